@@ -1,0 +1,198 @@
+#!/usr/bin/env tclsh
+# Runs tools/oscmeas.tcl on the records in tests/cases and checks each figure
+# against the answer the record was built with. Regenerate the records with
+# tclsh tests/cases/make_cases.tcl.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set tool [file join $root tools oscmeas.tcl]
+set cases [file join $root tests cases]
+unset -nocomplain env(SIGNOFF_DIR)
+cd $root
+
+proc run {arguments} {
+    global tool
+    set status [catch {exec [info nameofexecutable] $tool {*}$arguments 2>@1} output options]
+    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+        return [list 1 $output]
+    }
+    return [list $status $output]
+}
+
+proc figures {output} {
+    set result [dict create]
+    foreach line [split $output \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            error "unparsed line '$line'"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# Each check is one of:
+#   NAME LOW HIGH   the figure lies in [LOW, HIGH]
+#   absent NAME     the figure is not printed
+#   fails PATTERN   the command exits non-zero, prints no figure and its
+#                   message matches PATTERN
+proc check {label arguments checks} {
+    global passed failed
+    lassign [run $arguments] status output
+    set problems {}
+    if {[lindex $checks 0] eq "fails"} {
+        if {!$status} {
+            lappend problems "exited 0"
+        }
+        if {[regexp -line {^\w+ = } $output]} {
+            lappend problems "printed a figure"
+        }
+        if {![regexp -nocase -- [lindex $checks 1] $output]} {
+            lappend problems "message does not match '[lindex $checks 1]'"
+        }
+    } elseif {$status} {
+        lappend problems "exited non-zero"
+    } elseif {[catch {figures $output} values]} {
+        lappend problems $values
+    } else {
+        foreach {name low high} $checks {
+            if {$name eq "absent"} {
+                if {[dict exists $values $low]} {
+                    lappend problems "$low is printed"
+                }
+                set name {}
+                continue
+            }
+            if {![dict exists $values $name]} {
+                lappend problems "no $name"
+            } elseif {[dict get $values $name] < $low || [dict get $values $name] > $high} {
+                lappend problems "$name = [dict get $values $name], expected $low..$high"
+            }
+        }
+    }
+    if {[llength $problems]} {
+        incr failed
+        puts "FAIL $label: [join $problems {; }]"
+        puts "     [string map {\n "\n     "} [string trim $output]]"
+    } else {
+        incr passed
+        puts "pass $label"
+    }
+}
+
+proc case {name} {
+    global cases
+    file join $cases $name
+}
+
+set passed 0
+set failed 0
+
+# spectrum
+check "pure set at 1 MHz" [list spectrum [case pure.txt]] {
+    freq_mhz 0.9995 1.0005
+    amplitude_error_pct 0 0.01
+    thd_dbc -300 -60
+    phase_error_deg 0 0.01
+    idd_ma 0.3495 0.3505
+    amp0_ua 9.999 10.001
+    amp270_ua 9.999 10.001
+}
+check "pure set at 1.25 MHz, no idd column" [list spectrum [case pure_1m25.txt]] {
+    freq_mhz 1.2495 1.2505
+    amplitude_error_pct 0 0.01
+    phase_error_deg 0 0.01
+    absent idd_ma {}
+}
+check "record written by ngspice" [list spectrum [case ngspice_quad.txt]] {
+    freq_mhz 0.9995 1.0005
+    amplitude_error_pct 0 0.3
+    phase_error_deg 0 0.05
+    idd_ma 0.3595 0.3605
+}
+check "amplitude, worse output first" [list spectrum [case amp_first.txt]] {
+    amplitude_error_pct 19.9 20.1
+    amp0_ua 7.99 8.01
+    amp270_ua 10.99 11.01
+}
+check "amplitude, worse output last" [list spectrum [case amp_last.txt]] {
+    amplitude_error_pct 19.9 20.1
+    amp0_ua 10.99 11.01
+    amp270_ua 11.99 12.01
+}
+check "third harmonic, worse output first" [list spectrum [case thd_first.txt]] {
+    thd_dbc -35.5 -34.5
+    thd0_dbc -35.5 -34.5
+    thd270_dbc -45.5 -44.5
+    amplitude_error_pct 0 0.01
+}
+check "third harmonic, worse output last" [list spectrum [case thd_last.txt]] {
+    thd_dbc -35.5 -34.5
+    thd0_dbc -45.5 -44.5
+    thd90_dbc -300 -60
+    thd270_dbc -35.5 -34.5
+}
+check "phase, worse pair first" [list spectrum [case phase_first.txt]] {
+    phase_error_deg 1.98 2.02
+}
+check "phase, worse pair last" [list spectrum [case phase_last.txt]] {
+    phase_error_deg 1.98 2.02
+}
+check "phase, OUT90 leading OUT0" [list spectrum [case order_swapped.txt]] {
+    phase_error_deg 179 180
+}
+check "relative name without SIGNOFF_DIR" [list spectrum pure.txt] {fails "no such file"}
+set env(SIGNOFF_DIR) $cases
+check "relative name found in SIGNOFF_DIR" [list spectrum pure.txt] {
+    amplitude_error_pct 0 0.01
+}
+unset env(SIGNOFF_DIR)
+
+# wake-up: i0 or i270 ramps over 15 us, the others over 8 us, and the
+# one-cycle envelope reaches 9 uA half a cycle after the ramp does
+check "wake-up, slower output first" [list wakeup [case wake_first.txt] --release 4e-6 --cycles 10] {
+    t_wake_us 13.95 14.05
+}
+check "wake-up, slower output last" [list wakeup [case wake_last.txt] --release 4e-6 --cycles 10] {
+    t_wake_us 13.95 14.05
+}
+check "wake-up, release taken from pd" [list wakeup [case wake_first.txt] --cycles 10] {
+    t_wake_us 13.96 14.01
+}
+
+# step: the underlying envelope overshoots by 16.3%, and the one-cycle
+# window lowers the peak by about 1.5% of that
+check "step up" [list overshoot [case step_up.txt] --step 5e-6 --cycles 10] {
+    overshoot_pct 15.8 16.4
+    amp_initial_ua 9.99 10.01
+    amp_final_ua 10.49 10.51
+}
+check "step down" [list overshoot [case step_down.txt] --step 5e-6 --cycles 10] {
+    overshoot_pct 15.8 16.4
+    amp_initial_ua 10.49 10.51
+    amp_final_ua 9.99 10.01
+}
+
+# inputs that must fail
+check "missing file" [list spectrum [case no_such_record.txt]] {fails "no such file"}
+check "empty file" [list spectrum [case empty.txt]] {fails "empty file"}
+check "header without data" [list spectrum [case header_only.txt]] {fails "no data"}
+check "missing column" [list spectrum [case missing_column.txt]] {fails "no column 'i180'"}
+check "garbled field" [list spectrum [case garbled_word.txt]] {fails "not a number: 'overflow'"}
+check "truncated line" [list spectrum [case garbled_truncated.txt]] {fails "3 fields"}
+check "nan field" [list spectrum [case garbled_nan.txt]] {fails "not a number: 'nan'"}
+check "too short for 20 cycles" [list spectrum [case short.txt]] {fails "whole cycles"}
+check "too short for the cycles asked" [list spectrum [case pure.txt] --cycles 40] {fails "whole cycles"}
+check "no oscillation" [list spectrum [case flat.txt]] {fails "0 whole cycles"}
+check "step too coarse" [list spectrum [case coarse.txt]] {fails "too coarse"}
+check "negative supply current" [list spectrum [case negative_idd.txt]] {fails "negative"}
+check "wake-up not settled before the last cycles" [list wakeup [case wake_first.txt] --release 4e-6] {fails "not settled"}
+check "wake-up release after settling" [list wakeup [case wake_first.txt] --release 20e-6 --cycles 10] {fails "already within"}
+check "wake-up without release or pd" [list wakeup [case pure.txt]] {fails "no pd column"}
+check "wake-up missing column" [list wakeup [case missing_column.txt] --release 4e-6] {fails "no column 'i180'"}
+check "no step in the record" [list overshoot [case step_none.txt] --step 5e-6 --cycles 10] {fails "less than 0.5%"}
+check "overshoot without a step time" [list overshoot [case step_up.txt]] {fails "usage"}
+check "overshoot missing file" [list overshoot [case no_such_record.txt] --step 5e-6] {fails "no such file"}
+check "unknown command" [list thd [case pure.txt]] {fails "usage"}
+check "cycles not a number" [list spectrum [case pure.txt] --cycles many] {fails "--cycles"}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
