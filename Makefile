@@ -1,6 +1,8 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/niaquad.toml
+
+include mk/rtl.mk
 CORNER ?= tt
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))

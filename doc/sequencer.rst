@@ -1,0 +1,112 @@
+Wake-up sequencer
+=================
+
+The wake-up sequencer (``niaquad_seq``) brings the oscillator out of power-down in a fixed order. It enables the bias, then releases the capacitors of both allpass sections, and finally raises READY once the window comparator has reported the amplitude in range for long enough. It is synthesisable SystemVerilog in ``rtl/niaquad_seq.sv`` and is clocked from CLK (5 to 20 MHz, 10 MHz nominal).
+
+Ports
+-----
+
+=========  =========  =====================================================
+Port       Direction  Function
+=========  =========  =====================================================
+clk        input      sequencer clock
+pd         input      power-down, high active, asynchronous
+amp_ok     input      window comparator output, asynchronous
+bias_en    output     bias enable, high in BIAS, RUN and READY
+run        output     capacitor release, high in RUN and READY
+ready      output     amplitude settled, high in READY only
+=========  =========  =====================================================
+
+States
+------
+
+The state register holds the outputs themselves, so every output is driven straight from a flip-flop and never glitches on a state change.
+
+=======  ===========================  ==========================================================
+State    {ready, run, bias_en}        Left for
+=======  ===========================  ==========================================================
+OFF      000                          BIAS on the first clock after reset release
+BIAS     001                          RUN after 32 clocks
+RUN      011                          READY once amp_ok has been sampled high on 8 clocks in a
+                                      row, or BIAS after 1024 clocks without that
+READY    111                          RUN once amp_ok has been sampled low on 8 clocks in a row
+=======  ===========================  ==========================================================
+
+A return from RUN to BIAS holds the capacitors again, so the next RUN starts from a new kick. A single counter serves as the 32-clock and the 1024-clock timer. A second counter of three bits filters amp_ok in both directions and is cleared on every state change and on every sample that agrees with the current state.
+
+Power-down, reset and clock gate
+--------------------------------
+
+pd clears a two-flop reset synchroniser asynchronously. Its output is the asynchronous reset of every other flop, so pd forces OFF at once and the release is synchronous to the clock. amp_ok passes through its own two-flop synchroniser.
+
+The clock is gated by a latch that is transparent while clk is low, followed by an AND gate, which is the function of a standard-cell ICG (``sky130_fd_sc_hd__dlclkp``). Its enable is the inverse of pd. While pd is high the registers see no clock edge, so the sequencer draws no clock power in power-down. Synthesis to ``sky130_fd_sc_hd`` gives one ``dlxtn`` latch and 20 flops with asynchronous reset.
+
+Note that the enable of the clock gate is asynchronous. A pd edge close to a rising clock edge can give a runt pulse on the gated clock. On release such a pulse can reach only the first reset synchroniser stage, which is allowed to go metastable, because every other flop is still held in reset. On assertion every flop is being cleared anyway. The path from pd to the latch must therefore be declared false in timing analysis.
+
+Timing
+------
+
+Counted in rising clock edges after pd falls, with pd released while clk is low:
+
+=======================================  ======  =============
+Event                                    Edge    At 10 MHz
+=======================================  ======  =============
+reset released                           2       0.2 µs
+bias_en rises (BIAS)                     3       0.2 to 0.3 µs
+run rises (RUN)                          35      3.4 to 3.5 µs
+RUN timeout back to BIAS                 1059    about 106 µs
+=======================================  ======  =============
+
+ready rises on the 10th rising edge after amp_ok rises, which is two clocks of synchroniser and eight samples of the filter. It falls on the 10th edge after amp_ok falls. Any shorter pulse or dropout of amp_ok is ignored.
+
+Testbench
+---------
+
+``tests/seq_tb.sv`` is a self-checking Icarus testbench. It checks the outputs in power-down and that the gated clock stops, the exact edge counts of BIAS and RUN, that amp_ok pulses and dropouts of 7 clocks are ignored while 8 are accepted, the 1024-clock timeout and the new BIAS that follows it, and 200 power-down pulses of random phase and length. An unknown output at any time after the first power-down counts as a failure. It is run by ``make test-seq``, which prints ``N passed, N failed`` as its last line and exits non-zero on a failure. The current result is 421 passed, 0 failed.
+
+Co-simulation
+-------------
+
+Analog decks run the sequencer in ngspice through the XSPICE ``d_cosim`` model and Icarus Verilog (``simulation="ivlng"``). ``make rtl`` builds the image ``build/rtl/niaquad_seq.vvp`` with ``iverilog -g2012`` from the RTL and the co-simulation top ``niaquad_seq_cosim`` in ``tools/niaquad_seq_cosim.sv``. That top adds nothing but a power-down edge one picosecond after time zero, because the first input values reach Icarus before any process waits on them.
+
+``spice/niaquad_seq.spice`` holds the subcircuit ``niaquad_seq_link``:
+
+=========  ==========================================================
+Pin        Function
+=========  ==========================================================
+VDD        supply, for symmetry with the driver cells (not loaded)
+VSS        ground of the input pins
+CLK        clock input, 2 fF
+PD         power-down input, 2 fF
+AMP_OK     window comparator input, 2 fF
+BIAS_EN    bias enable output, 1 kΩ
+RUN        capacitor release output, 1 kΩ
+READY      ready output, 1 kΩ
+=========  ==========================================================
+
+The inputs are converted by an ``adc_bridge`` with its threshold at vdd/2 and 100 ps delay. ``d_cosim`` adds 500 ps from clock to output, about the clock-to-output delay of a flop. The outputs come from a ``dac_bridge`` that swings from 0 to {vdd} with 1 ns edges (vdd/2 for an unknown value), through 1 kΩ. The bridges stand only for the logic's own input and output cells. The deck must define the parameter vdd, and the outputs are referred to ground rather than to VSS.
+
+The image is named by ``$ROOT/build/rtl/niaquad_seq.vvp``. signoff replaces ``$ROOT`` in the deck and in every project file that the deck includes, and links the image into the run folder. The subcircuit file must therefore be included from the deck or from a SPICE file that the deck includes, never from a netlist that xschem writes, and only once. A deck at the top of the project tree includes it as ``.include spice/niaquad_seq.spice``, a deck in ``bench/`` as ``.include ../spice/niaquad_seq.spice``, and a file in ``spice/`` as ``.include niaquad_seq.spice``. A macro instantiates it as:
+
+.. code-block:: spice
+
+   xseq VDD VSS CLK PD AMP_OK BIAS_EN RUN READY niaquad_seq_link
+
+ngspice run by hand does not replace ``$ROOT``, and Icarus then waits for ever on a file that it cannot open. A hand run must use copies of the deck and of ``spice/niaquad_seq.spice`` in which ``$ROOT`` is written out, for example with ``sed 's|\$ROOT|/path/to/project|g'``.
+
+Link check
+----------
+
+The deck ``bench/seqlink.spice`` runs the link alone. CLK is a 10 MHz pulse with 1 ns edges through 50 Ω, PD and AMP_OK come through 1 kΩ, and each output drives 20 fF. PD is released at 1 µs and asserted again at 33 µs, and AMP_OK is high from 15 µs to 30 µs. The deck prints:
+
+==================  ===================================================  ==========
+Figure              Meaning                                              Value
+==================  ===================================================  ==========
+t_bias_us           PD release to bias_en rising                         0.221
+t_run_us            PD release to run rising                             3.421
+t_ready_us          PD release to ready rising                           14.921
+t_ready_low_us      amp_ok falling to ready falling                      0.921
+pd_outputs_low      1 if every output stays below vdd/10 in power-down   1
+==================  ===================================================  ==========
+
+The values were the same within 1 ns through ``signoff sim`` at tt, ss and ff and in a hand run at 1.8 V. The 36 µs transient takes under a second. Note that ``d_cosim`` starts every output at 0 and reports only changes, so an output that Icarus holds unknown from time zero would still read 0 in the deck. The Icarus testbench is the check for unknown outputs.
