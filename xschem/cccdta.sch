@@ -161,12 +161,12 @@ C {lab_pin.sym} 920 770 0 0 {name=l90 sel=true lab=VSS}
 C {lab_pin.sym} 880 740 0 0 {name=l91 sel=true lab=gn}
 C {lab_pin.sym} 920 740 0 0 {name=l92 sel=true lab=VSS}
 T {unit} 990 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 880 0 0 {name=Mpz L=1 W=56 nf=1 mult=1 ad=16.24 as=16.24 pd=112.6 ps=112.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 880 0 0 {name=Mpz L=1 W=52 nf=1 mult=1 ad=15.08 as=15.08 pd=104.6 ps=104.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 850 0 0 {name=l93 sel=true lab=VDD}
 C {lab_pin.sym} 920 910 0 0 {name=l94 sel=true lab=Z}
 C {lab_pin.sym} 880 880 0 0 {name=l95 sel=true lab=IBP}
 C {lab_pin.sym} 920 880 0 0 {name=l96 sel=true lab=VDD}
-T {3.5 Ifold, the servo sinks the excess} 990 870 0 0 0.2 0.2 {}
+T {3.25 Ifold, the servo sinks the excess} 990 870 0 0 0.2 0.2 {}
 T {level shift and tail} 1260 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 40 0 0 {name=Mqr L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 10 0 0 {name=l97 sel=true lab=VDD}
@@ -191,25 +191,25 @@ C {lab_pin.sym} 1340 430 0 0 {name=l109 sel=true lab=lz}
 C {lab_pin.sym} 1340 490 0 0 {name=l110 sel=true lab=VSS}
 C {lab_pin.sym} 1300 460 0 0 {name=l111 sel=true lab=Z}
 C {lab_pin.sym} 1340 460 0 0 {name=l112 sel=true lab=lz}
-T {short L: 0.7 V shift, own well} 1410 450 0 0 0.2 0.2 {}
+T {L sets the shift between margins at ss and ff} 1410 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 600 0 0 {name=Mlr L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 570 0 0 {name=l113 sel=true lab=lr}
 C {lab_pin.sym} 1340 630 0 0 {name=l114 sel=true lab=VSS}
 C {lab_pin.sym} 1300 600 0 0 {name=l115 sel=true lab=VR}
 C {lab_pin.sym} 1340 600 0 0 {name=l116 sel=true lab=lr}
 T {matched to the z follower} 1410 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 740 0 0 {name=Mt L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 740 0 0 {name=Mt L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 710 0 0 {name=l117 sel=true lab=ITAIL}
 C {lab_pin.sym} 1340 770 0 0 {name=l118 sel=true lab=VSS}
 C {lab_pin.sym} 1300 740 0 0 {name=l119 sel=true lab=ITAIL}
 C {lab_pin.sym} 1340 740 0 0 {name=l120 sel=true lab=VSS}
 T {base plus trim tail current} 1410 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 880 0 0 {name=Mtail L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 880 0 0 {name=Mtail L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 850 0 0 {name=l121 sel=true lab=tl}
 C {lab_pin.sym} 1340 910 0 0 {name=l122 sel=true lab=VSS}
 C {lab_pin.sym} 1300 880 0 0 {name=l123 sel=true lab=ITAIL}
 C {lab_pin.sym} 1340 880 0 0 {name=l124 sel=true lab=VSS}
-T {tail, 1:1} 1410 870 0 0 0.2 0.2 {}
+T {tail 1:1, wide for margin at ff} 1410 870 0 0 0.2 0.2 {}
 T {transconductor} 1680 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 40 0 0 {name=Mg1 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1760 10 0 0 {name=l125 sel=true lab=l1}
@@ -321,12 +321,12 @@ C {lab_pin.sym} 2140 1580 0 0 {name=l195 sel=true lab=n1}
 C {lab_pin.sym} 2180 1580 0 0 {name=l196 sel=true lab=VSS}
 T {x1} 2250 1570 0 0 0.2 0.2 {}
 T {z servo} 2520 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2580 40 0 0 {name=Mst L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2580 40 0 0 {name=Mst L=16 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2600 10 0 0 {name=l197 sel=true lab=st}
 C {lab_pin.sym} 2600 70 0 0 {name=l198 sel=true lab=VSS}
 C {lab_pin.sym} 2560 40 0 0 {name=l199 sel=true lab=ITAIL}
 C {lab_pin.sym} 2600 40 0 0 {name=l200 sel=true lab=VSS}
-T {about 0.15 uA tail} 2670 30 0 0 0.2 0.2 {}
+T {about 40 nA tail, gm near 0.6 uS} 2670 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 180 0 0 {name=Msa L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2600 150 0 0 {name=l201 sel=true lab=sa}
 C {lab_pin.sym} 2600 210 0 0 {name=l202 sel=true lab=st}
@@ -339,25 +339,25 @@ C {lab_pin.sym} 2600 350 0 0 {name=l206 sel=true lab=st}
 C {lab_pin.sym} 2560 320 0 0 {name=l207 sel=true lab=lr}
 C {lab_pin.sym} 2600 320 0 0 {name=l208 sel=true lab=VSS}
 T {senses VR} 2670 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2580 460 0 0 {name=Msla L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 460 0 0 {name=Msla L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2600 430 0 0 {name=l209 sel=true lab=VDD}
 C {lab_pin.sym} 2600 490 0 0 {name=l210 sel=true lab=sa}
 C {lab_pin.sym} 2560 460 0 0 {name=l211 sel=true lab=sa}
 C {lab_pin.sym} 2600 460 0 0 {name=l212 sel=true lab=VDD}
-T {mirror load} 2670 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2580 600 0 0 {name=Mslb L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {mirror load, low Vsg} 2670 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 600 0 0 {name=Mslb L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2600 570 0 0 {name=l213 sel=true lab=VDD}
 C {lab_pin.sym} 2600 630 0 0 {name=l214 sel=true lab=s}
 C {lab_pin.sym} 2560 600 0 0 {name=l215 sel=true lab=sa}
 C {lab_pin.sym} 2600 600 0 0 {name=l216 sel=true lab=VDD}
 T {mirror load} 2670 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 740 0 0 {name=Ccs model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 740 0 0 {name=Ccs model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2580 710 0 0 {name=l217 sel=true lab=s}
 C {lab_pin.sym} 2580 770 0 0 {name=l218 sel=true lab=VSS}
-T {2 pF: servo unity gain near 10 kHz} 2670 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2580 880 0 0 {name=Mmt L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {5 pF: servo unity gain near 20 kHz} 2670 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2580 880 0 0 {name=Mmt L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2600 850 0 0 {name=l219 sel=true lab=Z}
 C {lab_pin.sym} 2600 910 0 0 {name=l220 sel=true lab=VSS}
 C {lab_pin.sym} 2560 880 0 0 {name=l221 sel=true lab=s}
 C {lab_pin.sym} 2600 880 0 0 {name=l222 sel=true lab=VSS}
-T {sinks the z excess} 2670 870 0 0 0.2 0.2 {}
+T {sinks the z excess over the whole IB1 range} 2670 870 0 0 0.2 0.2 {}
