@@ -10,7 +10,7 @@ ibq xs_ibq 0 3u
 ibr xs_ibr 0 3u
 itl vdd xs_itl {tail}
 
-xs vdd 0 p n oa ob xp xn dp dm xs_ibp xs_ibq xs_ibr xs_itl section
+xs vdd 0 p n oa ob xp xn dp dm xs_ibp xs_ibq xs_ibr xs_itl 0 section
 
 * drive: dc-free copies of the previous section, 1 Mohm and 50 fF each
 iinp 0 p dc 0 ac 1

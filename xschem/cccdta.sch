@@ -5,21 +5,22 @@ V {}
 S {}
 E {}
 T {first drawn by tools/sch_draft.tcl from cells/cccdta.draft} 0 -140 0 0 0.2 0.2 {}
-C {iopin.sym} -200 -260 0 0 {name=p223 lab=VDD}
-C {iopin.sym} -200 -240 0 0 {name=p224 lab=VSS}
-C {ipin.sym} -200 -220 0 0 {name=p225 lab=P}
-C {ipin.sym} -200 -200 0 0 {name=p226 lab=N}
-C {iopin.sym} -200 -180 0 0 {name=p227 lab=Z}
-C {ipin.sym} -200 -160 0 0 {name=p228 lab=VR}
-C {opin.sym} -200 -140 0 0 {name=p229 lab=OUTA}
-C {opin.sym} -200 -120 0 0 {name=p230 lab=OUTB}
-C {opin.sym} -200 -100 0 0 {name=p231 lab=XP}
-C {opin.sym} -200 -80 0 0 {name=p232 lab=XN}
-C {opin.sym} -200 -60 0 0 {name=p233 lab=DP}
-C {opin.sym} -200 -40 0 0 {name=p234 lab=DM}
-C {ipin.sym} -200 -20 0 0 {name=p235 lab=IBP}
-C {ipin.sym} -200 0 0 0 {name=p236 lab=IBQ}
-C {ipin.sym} -200 20 0 0 {name=p237 lab=ITAIL}
+C {iopin.sym} -200 -260 0 0 {name=p231 lab=VDD}
+C {iopin.sym} -200 -240 0 0 {name=p232 lab=VSS}
+C {ipin.sym} -200 -220 0 0 {name=p233 lab=P}
+C {ipin.sym} -200 -200 0 0 {name=p234 lab=N}
+C {iopin.sym} -200 -180 0 0 {name=p235 lab=Z}
+C {ipin.sym} -200 -160 0 0 {name=p236 lab=VR}
+C {opin.sym} -200 -140 0 0 {name=p237 lab=OUTA}
+C {opin.sym} -200 -120 0 0 {name=p238 lab=OUTB}
+C {opin.sym} -200 -100 0 0 {name=p239 lab=XP}
+C {opin.sym} -200 -80 0 0 {name=p240 lab=XN}
+C {opin.sym} -200 -60 0 0 {name=p241 lab=DP}
+C {opin.sym} -200 -40 0 0 {name=p242 lab=DM}
+C {ipin.sym} -200 -20 0 0 {name=p243 lab=IBP}
+C {ipin.sym} -200 0 0 0 {name=p244 lab=IBQ}
+C {ipin.sym} -200 20 0 0 {name=p245 lab=ITAIL}
+C {ipin.sym} -200 40 0 0 {name=p246 lab=HOLD}
 T {ib1 reference and p loop} 0 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 40 0 0 {name=Mpr L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 10 0 0 {name=l1 sel=true lab=VDD}
@@ -321,43 +322,55 @@ C {lab_pin.sym} 2140 1580 0 0 {name=l195 sel=true lab=n1}
 C {lab_pin.sym} 2180 1580 0 0 {name=l196 sel=true lab=VSS}
 T {x1} 2250 1570 0 0 0.2 0.2 {}
 T {z servo} 2520 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2580 40 0 0 {name=Mst L=16 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2580 40 0 0 {name=Mst L=4 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2600 10 0 0 {name=l197 sel=true lab=st}
 C {lab_pin.sym} 2600 70 0 0 {name=l198 sel=true lab=VSS}
 C {lab_pin.sym} 2560 40 0 0 {name=l199 sel=true lab=ITAIL}
 C {lab_pin.sym} 2600 40 0 0 {name=l200 sel=true lab=VSS}
-T {about 40 nA tail, gm near 0.6 uS} 2670 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2580 180 0 0 {name=Msa L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2600 150 0 0 {name=l201 sel=true lab=sa}
-C {lab_pin.sym} 2600 210 0 0 {name=l202 sel=true lab=st}
-C {lab_pin.sym} 2560 180 0 0 {name=l203 sel=true lab=lz}
+T {about 0.3 uA tail while running, unity gain near 30 kHz} 2670 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2580 180 0 0 {name=Msf L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2600 150 0 0 {name=l201 sel=true lab=sf}
+C {lab_pin.sym} 2600 210 0 0 {name=l202 sel=true lab=VSS}
+C {lab_pin.sym} 2560 180 0 0 {name=l203 sel=true lab=ITAIL}
 C {lab_pin.sym} 2600 180 0 0 {name=l204 sel=true lab=VSS}
-T {senses z against VR} 2670 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2580 320 0 0 {name=Msb L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2600 290 0 0 {name=l205 sel=true lab=s}
-C {lab_pin.sym} 2600 350 0 0 {name=l206 sel=true lab=st}
-C {lab_pin.sym} 2560 320 0 0 {name=l207 sel=true lab=lr}
+T {one tail more while held: settles z within the BIAS state} 2670 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2580 320 0 0 {name=Msw L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2600 290 0 0 {name=l205 sel=true lab=st}
+C {lab_pin.sym} 2600 350 0 0 {name=l206 sel=true lab=sf}
+C {lab_pin.sym} 2560 320 0 0 {name=l207 sel=true lab=HOLD}
 C {lab_pin.sym} 2600 320 0 0 {name=l208 sel=true lab=VSS}
-T {senses VR} 2670 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2580 460 0 0 {name=Msla L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2600 430 0 0 {name=l209 sel=true lab=VDD}
-C {lab_pin.sym} 2600 490 0 0 {name=l210 sel=true lab=sa}
-C {lab_pin.sym} 2560 460 0 0 {name=l211 sel=true lab=sa}
-C {lab_pin.sym} 2600 460 0 0 {name=l212 sel=true lab=VDD}
-T {mirror load, low Vsg} 2670 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2580 600 0 0 {name=Mslb L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2600 570 0 0 {name=l213 sel=true lab=VDD}
-C {lab_pin.sym} 2600 630 0 0 {name=l214 sel=true lab=s}
-C {lab_pin.sym} 2560 600 0 0 {name=l215 sel=true lab=sa}
-C {lab_pin.sym} 2600 600 0 0 {name=l216 sel=true lab=VDD}
-T {mirror load} 2670 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 740 0 0 {name=Ccs model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2580 710 0 0 {name=l217 sel=true lab=s}
-C {lab_pin.sym} 2580 770 0 0 {name=l218 sel=true lab=VSS}
-T {5 pF: servo unity gain near 20 kHz} 2670 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2580 880 0 0 {name=Mmt L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2600 850 0 0 {name=l219 sel=true lab=Z}
-C {lab_pin.sym} 2600 910 0 0 {name=l220 sel=true lab=VSS}
-C {lab_pin.sym} 2560 880 0 0 {name=l221 sel=true lab=s}
-C {lab_pin.sym} 2600 880 0 0 {name=l222 sel=true lab=VSS}
-T {sinks the z excess over the whole IB1 range} 2670 870 0 0 0.2 0.2 {}
+T {fast mode switch} 2670 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2580 460 0 0 {name=Msa L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2600 430 0 0 {name=l209 sel=true lab=sa}
+C {lab_pin.sym} 2600 490 0 0 {name=l210 sel=true lab=st}
+C {lab_pin.sym} 2560 460 0 0 {name=l211 sel=true lab=lz}
+C {lab_pin.sym} 2600 460 0 0 {name=l212 sel=true lab=VSS}
+T {senses z against VR} 2670 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2580 600 0 0 {name=Msb L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2600 570 0 0 {name=l213 sel=true lab=s}
+C {lab_pin.sym} 2600 630 0 0 {name=l214 sel=true lab=st}
+C {lab_pin.sym} 2560 600 0 0 {name=l215 sel=true lab=lr}
+C {lab_pin.sym} 2600 600 0 0 {name=l216 sel=true lab=VSS}
+T {senses VR} 2670 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 740 0 0 {name=Msla L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2600 710 0 0 {name=l217 sel=true lab=VDD}
+C {lab_pin.sym} 2600 770 0 0 {name=l218 sel=true lab=sa}
+C {lab_pin.sym} 2560 740 0 0 {name=l219 sel=true lab=sa}
+C {lab_pin.sym} 2600 740 0 0 {name=l220 sel=true lab=VDD}
+T {mirror load, low Vsg} 2670 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 880 0 0 {name=Mslb L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2600 850 0 0 {name=l221 sel=true lab=VDD}
+C {lab_pin.sym} 2600 910 0 0 {name=l222 sel=true lab=s}
+C {lab_pin.sym} 2560 880 0 0 {name=l223 sel=true lab=sa}
+C {lab_pin.sym} 2600 880 0 0 {name=l224 sel=true lab=VDD}
+T {mirror load} 2670 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 1020 0 0 {name=Ccs model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2580 990 0 0 {name=l225 sel=true lab=s}
+C {lab_pin.sym} 2580 1050 0 0 {name=l226 sel=true lab=VSS}
+T {5 pF integrator} 2670 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2580 1160 0 0 {name=Mmt L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2600 1130 0 0 {name=l227 sel=true lab=Z}
+C {lab_pin.sym} 2600 1190 0 0 {name=l228 sel=true lab=VSS}
+C {lab_pin.sym} 2560 1160 0 0 {name=l229 sel=true lab=s}
+C {lab_pin.sym} 2600 1160 0 0 {name=l230 sel=true lab=VSS}
+T {sinks the z excess, low gm} 2670 1150 0 0 0.2 0.2 {}

@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 -80 0 80 0 {}
-L 4 -80 320 80 320 {}
-L 4 -80 0 -80 320 {}
-L 4 80 0 80 320 {}
+L 4 -80 340 80 340 {}
+L 4 -80 0 -80 340 {}
+L 4 80 0 80 340 {}
 T {@symname} -60 -24 0 0 0.3 0.3 {}
-T {@name} -60 324 0 0 0.25 0.25 {}
+T {@name} -60 344 0 0 0.25 0.25 {}
 B 5 77.5 17.5 82.5 22.5 {name=VDD dir=inout}
 T {VDD} 74 14 0 1 0.15 0.15 {}
 B 5 77.5 37.5 82.5 42.5 {name=VSS dir=inout}
@@ -43,3 +43,5 @@ B 5 -82.5 97.5 -77.5 102.5 {name=IBQ dir=in}
 T {IBQ} -74 94 0 0 0.15 0.15 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=ITAIL dir=in}
 T {ITAIL} -74 114 0 0 0.15 0.15 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=HOLD dir=in}
+T {HOLD} -74 134 0 0 0.15 0.15 {}

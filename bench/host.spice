@@ -1,0 +1,42 @@
+* host around the macro: bias outputs, clock, power-down pin and the four mixer inputs
+
+vdd vdd 0 {vdd}
+vhost vhost 0 {vdd}
+
+* host bias outputs: cascoded pfet sources, so a gated pin draws nothing
+xib1 vhost ib1_pin host_source iref={ib1}
+xib2 vhost ib2_pin host_source iref={ib2}
+vib1 ib1_pin ib1 0
+vib2 ib2_pin ib2 0
+
+* clock and power-down through a source resistance, real edges
+vclk clk_src 0 pulse(0 {vdd} 20n 1n 1n 49n {tclk})
+rclk clk_src clk 50
+vpd pd_src 0 pwl(0 {vdd} {tpd} {vdd} {tpd+2n} 0 {tpdoff} 0 {tpdoff+2n} {vdd})
+rpd pd_src pd 1k
+
+xdut vdd 0 ib1 ib2 pd clk out0 out90 out180 out270 ready amp_ok niaquad
+
+* mixer inputs at 0.9 V
+cl0 out0 0 2p
+rl0 out0 m0 200
+vload0 m0 0 0.9
+cl90 out90 0 2p
+rl90 out90 m90 200
+vload90 m90 0 0.9
+cl180 out180 0 2p
+rl180 out180 m180 200
+vload180 m180 0 0.9
+cl270 out270 0 2p
+rl270 out270 m270 200
+vload270 m270 0 0.9
+cready ready 0 1p
+camp amp_ok 0 1p
+
+.subckt host_source vsup out iref=10u
+iref ref 0 {iref}
+xa ga ga vsup vsup sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xb ref ref ga vsup sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xc mid ga vsup vsup sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xd out ref mid vsup sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+.ends

@@ -1,0 +1,143 @@
+# Runs the macro benches that need more than one transient: each transient is
+# its own ngspice run, because the co-simulated sequencer starts only once in a run.
+#   tclsh bench/macro.tcl spectrum|tuning
+
+source [file join [file dirname [info script]] .. tools oscmeas.tcl]
+
+namespace eval macro {
+    variable root [pwd]
+    variable dir
+    variable runs 0
+}
+
+proc macro::fail {message} {
+    puts stderr "macro: $message"
+    exit 1
+}
+
+proc macro::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set; run through signoff"
+    }
+    return $::env($name)
+}
+
+# copies of the spice levels with the project root written in
+proc macro::prepare {} {
+    variable root
+    variable dir
+    set dir [env SIGNOFF_DIR]
+    file mkdir [file join $dir spice]
+    foreach path [concat [glob [file join $root spice *.spice]] [list [file join $root bench host.spice]]] {
+        set channel [open $path r]
+        set text [string map [list {$ROOT} $root] [read $channel]]
+        close $channel
+        set target [file join $dir spice [file tail $path]]
+        set channel [open $target w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    close $channel
+}
+
+# one transient of the macro; returns the waveform table
+proc macro::transient {name params tstop} {
+    variable dir
+    set deck [file join $dir $name.spice]
+    set table [file join $dir $name.txt]
+    file delete -force $table
+    set channel [open $deck w]
+    puts $channel "niaquad $name"
+    puts $channel ".include [env SIGNOFF_HEADER]"
+    puts $channel ".include [env SIGNOFF_NETLIST]"
+    puts $channel ".include spice/niaquad.spice"
+    puts $channel ".param ib2=10u tclk=100n tpd=200n tpdoff=1"
+    foreach {key value} $params {
+        puts $channel ".param $key=$value"
+    }
+    puts $channel ".include spice/host.spice"
+    puts $channel ".control"
+    puts $channel "save i(vload0) i(vload90) i(vload180) i(vload270) i(vdd) i(vib1) i(vib2)"
+    puts $channel "tran 2n $tstop 0 5n"
+    puts $channel "let i0 = i(vload0)"
+    puts $channel "let i90 = i(vload90)"
+    puts $channel "let i180 = i(vload180)"
+    puts $channel "let i270 = i(vload270)"
+    puts $channel "let idd = -i(vdd) + i(vib1) + i(vib2)"
+    puts $channel "linearize i0 i90 i180 i270 idd"
+    puts $channel "set wr_singlescale"
+    puts $channel "set wr_vecnames"
+    puts $channel "wrdata $name.txt i0 i90 i180 i270 idd"
+    puts $channel ".endc"
+    puts $channel ".end"
+    close $channel
+
+    set log [file join $dir $name.log]
+    if {[catch {exec -ignorestderr sh -c "cd '$dir' && ngspice -b '$name.spice' > '$name.log' 2>&1"} message]} {
+        fail "$name: ngspice failed ($message), see $log"
+    }
+    if {![file exists $table]} {
+        fail "$name: no waveform written, see $log"
+    }
+    return [oscmeas::read_table $table]
+}
+
+proc macro::frequency {table cycles} {
+    if {[catch {oscmeas::spectrum $table $cycles} result]} {
+        fail "no oscillation measured: $result"
+    }
+    return [dict get $result freq_mhz]
+}
+
+# ib1 for 1 MHz: two short runs and a secant step
+proc macro::spectrum {} {
+    set target 1.0
+    set ib1a 6e-6
+    set fa [frequency [transient search1 [list ib1 $ib1a] 40u] 10]
+    set ib1b [expr {$ib1a * $target / $fa}]
+    set fb [frequency [transient search2 [list ib1 $ib1b] 40u] 10]
+    if {abs($fb - $fa) > 1e-9} {
+        set ib1 [expr {$ib1b + ($target - $fb) * ($ib1b - $ib1a) / ($fb - $fa)}]
+    } else {
+        set ib1 $ib1b
+    }
+    puts [format "ib1_search_mhz = %.5g" $fb]
+
+    set table [transient spectrum [list ib1 $ib1] 100u]
+    if {[catch {oscmeas::spectrum $table 20} result]} {
+        fail "spectrum: $result"
+    }
+    set freq [dict get $result freq_mhz]
+    if {abs($freq - $target) > 0.02 * $target} {
+        fail [format "ib1 = %.3g A gives %.4g MHz, outside 1 MHz +-2%%" $ib1 $freq]
+    }
+    puts [format "ib1_ua = %.5g" [expr {$ib1 * 1e6}]]
+    dict for {name value} $result {
+        puts [oscmeas::format_figure $name $value]
+    }
+}
+
+# both ends of the ib1 range, each held to a settled amplitude
+proc macro::tuning {} {
+    foreach {name ib1 figure} {low 2e-6 f_low_mhz high 16e-6 f_high_mhz} {
+        set table [transient tune_$name [list ib1 $ib1] 100u]
+        if {[catch {oscmeas::spectrum $table 20} result]} {
+            fail "tuning at ib1 = $ib1: $result"
+        }
+        set error [dict get $result amplitude_error_pct]
+        if {$error > 20} {
+            fail [format "tuning at ib1 = %g: amplitude %.1f%% from 10 uA, no usable sine" $ib1 $error]
+        }
+        puts [format "%s = %.5g" $figure [dict get $result freq_mhz]]
+        puts [format "amplitude_error_%s_pct = %.4g" $name $error]
+    }
+}
+
+macro::prepare
+switch -- [lindex $argv 0] {
+    spectrum {macro::spectrum}
+    tuning {macro::tuning}
+    default {macro::fail "usage: tclsh bench/macro.tcl spectrum|tuning"}
+}

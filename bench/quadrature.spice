@@ -1,0 +1,18 @@
+quadrature: four outputs at nominal IB1, amplitude and phase after settling
+.include ../spice/niaquad.spice
+.param ib1=6u ib2=10u tclk=100n tpd=200n tpdoff=1
+.include host.spice
+
+.control
+save i(vload0) i(vload90) i(vload180) i(vload270)
+tran 2n 80u 0 5n
+let i0 = i(vload0)
+let i90 = i(vload90)
+let i180 = i(vload180)
+let i270 = i(vload270)
+linearize i0 i90 i180 i270
+set wr_singlescale
+set wr_vecnames
+wrdata quadrature.txt i0 i90 i180 i270
+.endc
+.end

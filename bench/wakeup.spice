@@ -1,0 +1,22 @@
+wakeup: power-down release to settled amplitude, sequencer co-simulated
+.include ../spice/niaquad.spice
+.param ib1=6u ib2=10u tclk=100n tpd=1u tpdoff=1
+.include host.spice
+
+.control
+save i(vload0) i(vload90) i(vload180) i(vload270) v(pd) v(ready)
+tran 2n 100u 0 5n
+meas tran t_ready_s when v(ready)={vdd/2} rise=1
+let t_ready_us = (t_ready_s - 1e-6)*1e6
+print t_ready_us
+let i0 = i(vload0)
+let i90 = i(vload90)
+let i180 = i(vload180)
+let i270 = i(vload270)
+let pd = v(pd)
+linearize i0 i90 i180 i270 pd
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.txt i0 i90 i180 i270 pd
+.endc
+.end
