@@ -162,12 +162,12 @@ C {lab_pin.sym} 920 770 0 0 {name=l90 sel=true lab=VSS}
 C {lab_pin.sym} 880 740 0 0 {name=l91 sel=true lab=gn}
 C {lab_pin.sym} 920 740 0 0 {name=l92 sel=true lab=VSS}
 T {unit} 990 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 880 0 0 {name=Mpz L=1 W=52 nf=1 mult=1 ad=15.08 as=15.08 pd=104.6 ps=104.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 880 0 0 {name=Mpz L=1 W=56 nf=1 mult=1 ad=16.24 as=16.24 pd=112.6 ps=112.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 850 0 0 {name=l93 sel=true lab=VDD}
 C {lab_pin.sym} 920 910 0 0 {name=l94 sel=true lab=Z}
 C {lab_pin.sym} 880 880 0 0 {name=l95 sel=true lab=IBP}
 C {lab_pin.sym} 920 880 0 0 {name=l96 sel=true lab=VDD}
-T {3.25 Ifold, the servo sinks the excess} 990 870 0 0 0.2 0.2 {}
+T {3.5 Ifold, the servo sinks the excess} 990 870 0 0 0.2 0.2 {}
 T {level shift and tail} 1260 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 40 0 0 {name=Mqr L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 10 0 0 {name=l97 sel=true lab=VDD}
@@ -368,9 +368,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 1020 0 0 {name=Ccs model=cap_mim_m3_1 W=5
 C {lab_pin.sym} 2580 990 0 0 {name=l225 sel=true lab=s}
 C {lab_pin.sym} 2580 1050 0 0 {name=l226 sel=true lab=VSS}
 T {5 pF integrator} 2670 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2580 1160 0 0 {name=Mmt L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2580 1160 0 0 {name=Mmt L=4 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2600 1130 0 0 {name=l227 sel=true lab=Z}
 C {lab_pin.sym} 2600 1190 0 0 {name=l228 sel=true lab=VSS}
 C {lab_pin.sym} 2560 1160 0 0 {name=l229 sel=true lab=s}
 C {lab_pin.sym} 2600 1160 0 0 {name=l230 sel=true lab=VSS}
-T {sinks the z excess, low gm} 2670 1150 0 0 0.2 0.2 {}
+T {sinks the z excess up to the top of the IB1 range} 2670 1150 0 0 0.2 0.2 {}
