@@ -297,30 +297,30 @@ C {lab_pin.sym} 2180 1050 0 0 {name=l178 sel=true lab=VSS}
 C {lab_pin.sym} 2140 1020 0 0 {name=l179 sel=true lab=n1}
 C {lab_pin.sym} 2180 1020 0 0 {name=l180 sel=true lab=VSS}
 T {x0.5} 2250 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 1160 0 0 {name=Mdp1 L=0.25 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 1160 0 0 {name=Mdp1 L=0.25 W=4.8 nf=1 mult=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 1130 0 0 {name=l181 sel=true lab=VDD}
 C {lab_pin.sym} 2180 1190 0 0 {name=l182 sel=true lab=DP}
 C {lab_pin.sym} 2140 1160 0 0 {name=l183 sel=true lab=l1}
 C {lab_pin.sym} 2180 1160 0 0 {name=l184 sel=true lab=VDD}
-T {x1 to the detector} 2250 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 1300 0 0 {name=Mdp2 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {x1.2 to the detector, sets the amplitude} 2250 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 1300 0 0 {name=Mdp2 L=2 W=4.8 nf=1 mult=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 1270 0 0 {name=l185 sel=true lab=DP}
 C {lab_pin.sym} 2180 1330 0 0 {name=l186 sel=true lab=VSS}
 C {lab_pin.sym} 2140 1300 0 0 {name=l187 sel=true lab=n2}
 C {lab_pin.sym} 2180 1300 0 0 {name=l188 sel=true lab=VSS}
-T {x1} 2250 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 1440 0 0 {name=Mdm1 L=0.25 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {x1.2} 2250 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 1440 0 0 {name=Mdm1 L=0.25 W=4.8 nf=1 mult=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 1410 0 0 {name=l189 sel=true lab=VDD}
 C {lab_pin.sym} 2180 1470 0 0 {name=l190 sel=true lab=DM}
 C {lab_pin.sym} 2140 1440 0 0 {name=l191 sel=true lab=l2}
 C {lab_pin.sym} 2180 1440 0 0 {name=l192 sel=true lab=VDD}
-T {x1 to the detector} 2250 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 1580 0 0 {name=Mdm2 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {x1.2 to the detector} 2250 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 1580 0 0 {name=Mdm2 L=2 W=4.8 nf=1 mult=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 1550 0 0 {name=l193 sel=true lab=DM}
 C {lab_pin.sym} 2180 1610 0 0 {name=l194 sel=true lab=VSS}
 C {lab_pin.sym} 2140 1580 0 0 {name=l195 sel=true lab=n1}
 C {lab_pin.sym} 2180 1580 0 0 {name=l196 sel=true lab=VSS}
-T {x1} 2250 1570 0 0 0.2 0.2 {}
+T {x1.2} 2250 1570 0 0 0.2 0.2 {}
 T {z servo} 2520 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 40 0 0 {name=Mst L=4 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2600 10 0 0 {name=l197 sel=true lab=st}

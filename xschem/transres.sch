@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {first drawn by tools/sch_draft.tcl from cells/transres.draft} 0 -140 0 0 0.2 0.2 {}
-C {iopin.sym} -200 -260 0 0 {name=p53 lab=VDD}
-C {iopin.sym} -200 -240 0 0 {name=p54 lab=VSS}
-C {iopin.sym} -200 -220 0 0 {name=p55 lab=Z}
-C {iopin.sym} -200 -200 0 0 {name=p56 lab=VR}
-C {ipin.sym} -200 -180 0 0 {name=p57 lab=IBR}
+C {iopin.sym} -200 -260 0 0 {name=p51 lab=VDD}
+C {iopin.sym} -200 -240 0 0 {name=p52 lab=VSS}
+C {iopin.sym} -200 -220 0 0 {name=p53 lab=Z}
+C {iopin.sym} -200 -200 0 0 {name=p54 lab=VR}
+C {ipin.sym} -200 -180 0 0 {name=p55 lab=IBR}
 T {ib2 reference and vr} 0 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 40 0 0 {name=Mpr L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 10 0 0 {name=l1 sel=true lab=VDD}
@@ -71,24 +71,20 @@ C {lab_pin.sym} 500 290 0 0 {name=l37 sel=true lab=gm}
 C {lab_pin.sym} 500 350 0 0 {name=l38 sel=true lab=g}
 C {lab_pin.sym} 460 320 0 0 {name=l39 sel=true lab=VSS}
 C {lab_pin.sym} 500 320 0 0 {name=l40 sel=true lab=VDD}
-T {megohms of gate bias, corner near 150 kHz} 570 310 0 0 0.2 0.2 {}
+T {megohms of gate bias, corner near 130 kHz} 570 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 460 0 0 {name=Mrb2 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 430 0 0 {name=l41 sel=true lab=vg}
 C {lab_pin.sym} 500 490 0 0 {name=l42 sel=true lab=gm}
 C {lab_pin.sym} 460 460 0 0 {name=l43 sel=true lab=VSS}
 C {lab_pin.sym} 500 460 0 0 {name=l44 sel=true lab=VDD}
 T {second half, L=20 is the longest model} 570 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 600 0 0 {name=Ccc model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 600 0 0 {name=Ccc model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 480 570 0 0 {name=l45 sel=true lab=Z}
 C {lab_pin.sym} 480 630 0 0 {name=l46 sel=true lab=g}
-T {with cg drives the gate at about half of vz} 570 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 740 0 0 {name=Ccg model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 480 710 0 0 {name=l47 sel=true lab=g}
-C {lab_pin.sym} 480 770 0 0 {name=l48 sel=true lab=VSS}
-T {cancels the quadratic term of the triode} 570 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 880 0 0 {name=Mrk L=4 W=1.45 nf=1 mult=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 850 0 0 {name=l49 sel=true lab=Z}
-C {lab_pin.sym} 500 910 0 0 {name=l50 sel=true lab=VR}
-C {lab_pin.sym} 460 880 0 0 {name=l51 sel=true lab=g}
-C {lab_pin.sym} 500 880 0 0 {name=l52 sel=true lab=VSS}
-T {RK near 38 kohm: loop gain 1 at a 6 uA tail} 570 870 0 0 0.2 0.2 {}
+T {against the gate capacitance drives the gate at 0.7 vz} 570 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 740 0 0 {name=Mrk L=4 W=1.45 nf=1 mult=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 710 0 0 {name=l47 sel=true lab=Z}
+C {lab_pin.sym} 500 770 0 0 {name=l48 sel=true lab=VR}
+C {lab_pin.sym} 460 740 0 0 {name=l49 sel=true lab=g}
+C {lab_pin.sym} 500 740 0 0 {name=l50 sel=true lab=VSS}
+T {RK near 38 kohm: loop gain 1 at a 6 uA tail} 570 730 0 0 0.2 0.2 {}

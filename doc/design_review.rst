@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again by a second reading of the plan and the
+specification. Each finding below was worked as a concrete failing case, and the plan or the circuit was
+changed. No limit was eased. The last column names the bench or run that covers the finding. Where that run
+belongs to a part that is not built yet, the row says so, and the part is listed as open in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - Wake-up from a gain preset of 1.3 with a slow amplitude loop overshoots two to three times and needs
+       60 to 200 us to recover, against 50 us.
+     - blocks wakeup
+     - C_agc is preset during BIAS to a trim that gives a loop gain near 1.05, N1 is released from a charge
+       about 12 mV above its quiescent level, the integrator is degenerated so that it never slews, and the
+       crossover is near f/10 with the zero below it.
+     - wakeup and agcstep benches at every corner
+   * - R2
+     - At the top of the IB1 range at ss, 1.62 V, -20 C the translinear stack and the follower leave
+       saturation, so Rn follows VDD instead of IB1.
+     - blocks tune_high at ss
+     - Loop devices are W/L 40 at about 3 uA, fed from a plain PMOS source; the fold node sits near 1.0 V
+       behind a grounded-gate PMOS.
+     - section bench prints sat_margin_mv with IB1 at 16 uA; tune_high at ss and at both temperatures
+   * - R3
+     - Copies into z made of 0.15 um PMOS give a gain-of-two error with sigma near 4.7%, about 2 degrees of
+       phase error.
+     - blocks phase_mismatch
+     - Every copy into z is an NMOS of W = 40 um, L = 1 um (40 um2); the gain of two is two unit devices.
+     - cccdta bench prints gain_ratio_np; phase_mismatch over 20 samples at ss
+   * - R4
+     - A running clock in power-down costs about 5 uA at ff, and a co-simulated sequencer draws nothing in
+       ngspice, so pd_current would pass falsely.
+     - blocks pd_current
+     - The sequencer gates its clock with a latch-based gate while PD is high.
+     - Icarus test of the sequencer checks that no gated edge reaches the registers; pd_current stays open
+       until the powerdown bench simulates the synthesised netlist on the standard-cell SPICE models
+   * - R5
+     - A pair modulated to 0.5 gives HD3 of -33 to -41 dBc, and -25 dBc at the low trim end.
+     - costs thd margin
+     - Tail 6 uA for a 1 uA swing of each side (modulation 0.33).
+     - cccdta bench prints hd3_trim_low_dbc and hd3_trim_high_dbc; thd at every corner
+   * - R6
+     - Timing counted in clocks breaks at the ends of the clock range.
+     - blocks wakeup at the clock ends
+     - CLK range 5 to 20 MHz, BIAS 32 clocks, RUN timeout 1024 clocks.
+     - wakeup at 10 MHz; the project's own rows wakeup_5mhz and wakeup_20mhz
+   * - R7
+     - A detector reading a 10 uA pedestal turns a 1% copy offset into a 2% amplitude error.
+     - blocks amplitude_mismatch
+     - The detector inputs are the pedestal-free differences of the two sides of each transconductor.
+     - wincomp bench prints its offset; amplitude_mismatch over 20 samples
+   * - R8
+     - With z near 0.8 V the transresistor gate needs VDD or more at ss.
+     - blocks every row at ss
+     - z and VR sit near 0.4 V, held by a flipped follower; the gate stays 0.24 V under VDD at ss.
+     - transres bench prints rk_kohm, vg_headroom_mv and sat_margin_mv; function at ss
+   * - R9
+     - A detector fed with the trimmed tail's DC moves the set point with the trim.
+     - blocks function
+     - The detector sees no DC; the reference carries a fixed fraction of IB2.
+     - function and function_typ; agcstep
+   * - R10
+     - Excess phase of each section lowers f below 1/(2 pi Rn C), which a model without it misses.
+     - blocks model_agreement
+     - The section bench measures the phase at 1/(2 pi Rn C). The schematic shows 12 degrees, far more than
+       the plan's 1.4 to 3, mostly from the z node (see the section note).
+     - section bench prints excess_deg; the model that takes it is not built yet
+   * - R11
+     - Faults and the extracted configuration push CI past 40 minutes.
+     - minor
+     - Faults will aim at short rows at one corner.
+     - the CPU time per microsecond and the CI wall time are reported with each landing
+   * - R12
+     - A large internal signal at the bottom of the IB1 range raises f_low.
+     - minor
+     - Internal signal 1 uA peak into each input.
+     - tune_low at ff and both temperatures
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - Pushing a current into either input raises both the sink and the fold currents, so all-NMOS copies
+       add the n current at z instead of subtracting it, and the section never reaches 90 degrees.
+     - blocks function
+     - The p input takes the direct copy of the previous section and the n input the inverted one, while
+       every z copy stays NMOS.
+     - section bench (90 degrees at f90_mhz); spectrum at every corner
+   * - S2
+     - A DC offset in id rides on the difference the detector reads, so regulating on the largest peak
+       settles the amplitude low.
+     - blocks amplitude_mismatch
+     - The peaks of all four inputs are held apart and the integrator regulates on their mean.
+     - peakdet bench prints offset_pair_shift_pct; amplitude_mismatch over 20 samples
+   * - S3
+     - The tuning rows pass on a decaying ring or a badly wrong amplitude.
+     - blocks tune_low and tune_high
+     - The tuning bench measures after settling and fails unless all four outputs hold within 20% of 10 uA.
+     - tuning bench at every corner and both temperatures
