@@ -8,7 +8,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl sim test clean
+.PHONY: all netlist rtl sim test unit-test signoff pending plots clean
 
 all: netlist rtl
 
@@ -19,6 +19,32 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem gave no subcircuit for $*"; rm -f $@; exit 1; }
+
+# unit tests of the project's own measurements and logic
+unit-test:
+	tclsh tests/oscmeas_test.tcl
+	$(MAKE) -s test-seq
+
+# the sign-off tool, whole, on each configuration; only SIGNOFF PASS is signed off
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: netlist rtl
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+test: unit-test signoff pending
+
+# the macro at tt: figures and a picture of the four outputs
+SPECTRUM_RUN := build/signoff/niaquad.sim.spectrum/spec/spectrum/$(CORNER)
+
+sim: netlist rtl
+	signoff sim $(CONFIG) spectrum --corner $(CORNER)
+	@mkdir -p build/plots
+	gnuplot -e "data='$(SPECTRUM_RUN)/spectrum.txt'; out='build/plots/outputs_$(CORNER).png'" tools/outputs.gp
+	@echo "picture: build/plots/outputs_$(CORNER).png"
 
 # one bench at one corner while designing: make bench-cccdta CORNER=ss
 bench-%: netlist rtl

@@ -116,12 +116,16 @@ echo "integ_offset_mv = $&integ_offset_mv"
 
 alter ve dc = 0
 op
-let s_tail = abs(@m.xagc.xmptail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xagc.xmptail.msky130_fd_pr__pfet_01v8[vdsat])
+let s_tail = abs(@m.xagc.xmptaila.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xagc.xmptaila.msky130_fd_pr__pfet_01v8[vdsat])
+let s_tailb = abs(@m.xagc.xmptailb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xagc.xmptailb.msky130_fd_pr__pfet_01v8[vdsat])
 let s_pair = abs(@m.xagc.xmpa0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xagc.xmpa0.msky130_fd_pr__pfet_01v8[vdsat])
 let s_load = @m.xagc.xmnla.msky130_fd_pr__nfet_01v8[vds] - @m.xagc.xmnla.msky130_fd_pr__nfet_01v8[vdsat]
 let s_trim = @m.xagc.xmnt.msky130_fd_pr__nfet_01v8[vds] - @m.xagc.xmnt.msky130_fd_pr__nfet_01v8[vdsat]
 let s_out = abs(@m.xagc.xmpt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xagc.xmpt1.msky130_fd_pr__pfet_01v8[vdsat])
 let worst = s_tail
+if s_tailb < worst
+  let worst = s_tailb
+end
 if s_pair < worst
   let worst = s_pair
 end
@@ -136,7 +140,7 @@ if s_out < worst
 end
 let sat_margin_mv = 1000*worst
 echo "sat_margin_mv = $&sat_margin_mv"
-let itail = @m.xagc.xmptail.msky130_fd_pr__pfet_01v8[id]*1e9
+let itail = @m.xagc.xmptaila.msky130_fd_pr__pfet_01v8[id]*1e9
 echo "integ_tail_na = $&itail"
 
 ac dec 10 100 10meg

@@ -3,8 +3,8 @@ agcstep: amplitude-loop response to a 5 percent step of the amplitude reference
 .param ib1=6u ib2=10u tclk=100n tpd=200n tpdoff=1
 .include host.spice
 
-* step of the host's IB2 reference, hence of the amplitude target
-istep xib2.ref 0 pwl(0 0 60u 0 60.1u 0.5u)
+* 5% step of the amplitude reference alone, injected at the detector's reference input
+istep 0 xdut.iref pwl(0 0 60u 0 60.1u 0.5u)
 
 .control
 save i(vload0) i(vload90) i(vload180) i(vload270)

@@ -119,19 +119,28 @@ proc macro::spectrum {} {
     }
 }
 
-# both ends of the ib1 range, each held to a settled amplitude
+# both ends of the ib1 range, each held to a settled amplitude; an end that has
+# no usable sine prints no frequency, so its row fails
 proc macro::tuning {} {
+    set missing 0
     foreach {name ib1 figure} {low 2e-6 f_low_mhz high 16e-6 f_high_mhz} {
         set table [transient tune_$name [list ib1 $ib1] 100u]
         if {[catch {oscmeas::spectrum $table 20} result]} {
-            fail "tuning at ib1 = $ib1: $result"
+            puts stderr "tuning at ib1 = $ib1: $result"
+            incr missing
+            continue
         }
         set error [dict get $result amplitude_error_pct]
+        puts [format "amplitude_error_%s_pct = %.4g" $name $error]
         if {$error > 20} {
-            fail [format "tuning at ib1 = %g: amplitude %.1f%% from 10 uA, no usable sine" $ib1 $error]
+            puts stderr [format "tuning at ib1 = %g: amplitude %.1f%% from 10 uA, no usable sine" $ib1 $error]
+            incr missing
+            continue
         }
         puts [format "%s = %.5g" $figure [dict get $result freq_mhz]]
-        puts [format "amplitude_error_%s_pct = %.4g" $name $error]
+    }
+    if {$missing > 0} {
+        puts stderr "tuning: $missing end(s) without a settled sine"
     }
 }
 

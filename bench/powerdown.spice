@@ -1,14 +1,6 @@
-powerdown: supply and bias-pin current with PD high after a run
-.include ../spice/niaquad.spice
-.param ib1=16u ib2=10u tclk=100n tpd=200n tpdoff=30u
-.include host.spice
-
-.control
-save i(vdd) i(vib1) i(vib2)
-tran 5n 60u 0 10n
-let isup = -i(vdd) + i(vib1) + i(vib2)
-meas tran idd_a avg isup from=45u to=60u
-let idd_ua = idd_a*1e6
-print idd_ua
-.endc
-.end
+powerdown: supply and bias-pin current with PD high, the sequencer as standard cells
+* The co-simulated sequencer draws no current in ngspice, so this bench takes the sequencer's synthesised
+* netlist on the PDK's standard-cell SPICE models. The synthesis step that writes it is not built yet, and
+* the deck fails until it is.
+.include ../build/synth/niaquad_seq.spice
+.include pdanalog.spice

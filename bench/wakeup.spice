@@ -4,11 +4,10 @@ wakeup: power-down release to settled amplitude, sequencer co-simulated
 .include host.spice
 
 .control
-save i(vload0) i(vload90) i(vload180) i(vload270) v(pd) v(ready)
+save i(vload0) i(vload90) i(vload180) i(vload270) v(pd) v(ready) v(vdd)
 tran 2n 100u 0 5n
-meas tran t_ready_s when v(ready)={vdd/2} rise=1
-let t_ready_us = (t_ready_s - 1e-6)*1e6
-print t_ready_us
+let vhalf = 0.5*v(vdd)[0]
+meas tran t_ready_s when v(ready)=$&vhalf rise=1
 let i0 = i(vload0)
 let i90 = i(vload90)
 let i180 = i(vload180)

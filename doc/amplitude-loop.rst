@@ -21,12 +21,15 @@ copies of a channel (one unit of each device) carrying the pedestal plus a fixed
 use three droop units instead of one so that their constant follower current stands for the channel's peak current.
 The remaining offset is trimmed by the length of each branch's amplitude device (MPAREF, MPALO, MPAHI).
 
-``agc`` is a PMOS differential pair in weak inversion with four input devices, one for each Hk, against four devices
-on HREF, and an NMOS mirror load. Because the four devices share the tail, the output current follows the mean of the
-four held values, so a DC offset that appears with opposite signs in a pair of inputs (the offset of a transconductor
-pair) cancels. The output node VCTRL drives C_agc (10 pF) in series with the zero resistor, nine NMOS segments in
-triode with their gates at VDD, placed between the capacitor's lower plate and VSS. VCTRL also drives the trim
-transconductor MNT, whose drain current is mirrored 1:1 by PMOS devices to TRIM1 and TRIM2.
+``agc`` is a PMOS differential pair with four input devices, one for each Hk, against four devices on HREF,
+and an NMOS mirror load. Each side has its own 1 µA tail, and a long PMOS in triode between the two tails
+(MPDEG, about 1.8 MΩ at tt) degenerates the pair, so its transconductance stays near 1 µS while its linear
+input range grows to about a volt and the integrator never slews. Because the four devices of a side share
+their tail, the output current follows the mean of the four held values, so a DC offset that appears with
+opposite signs in a pair of inputs (the offset of a transconductor pair) cancels. The output node VCTRL
+drives C_agc (10 pF) in series with the zero resistor, nine NMOS segments in triode with their gates at VDD,
+placed between the capacitor's lower plate and VSS. VCTRL also drives the trim transconductor MNT, whose
+drain current is mirrored 1:1 by PMOS devices to TRIM1 and TRIM2.
 
 ``wincomp`` contains two copies of the same four-input pair, one against HLO and one against HHI, with long loads for
 gain. A three-input NOR of the lower comparator, the inverted upper comparator and PD gives AMP_OK through a buffer.
@@ -113,7 +116,7 @@ quantity                         device                         effect
 set point                        MPAREF length (L = 1.5/0.91)   amplitude at which the integrator current is zero
 window thresholds                MPALO, MPAHI length            lower and upper edge of AMP_OK
 detector pole and ripple         hold capacitors CHk, droop     pole ∝ droop current / C, ripple ∝ droop · period / C
-integrator gm                    MPTAIL (W = 0.42, L = 6)       gm ∝ tail current
+integrator gm                    MPDEG length (L = 16)          gm ≈ 2 / R_deg
 zero resistor                    number of MNRZ segments        about 66 kΩ a segment at tt
 zero frequency                   CAGC                           f_z = 1/(2π·R_z·C_agc)
 trim gain                        MNT (W = 1, L = 4)             dI/dV at the nominal trim
@@ -129,7 +132,7 @@ Figures are from the peakdet and agc benches at tt, on the schematic netlists.
 quantity                                     value at tt
 ============================================ =====================================
 detector gain K_d, mean held value           0.674 mV per % of amplitude (67 mV per unit of ln A)
-integrator transconductance gm               1.26 µS
+integrator transconductance gm               about 1.1 µS (degenerated; 1.26 µS before)
 zero resistor R_z                            598 kΩ
 C_agc (with the plate parasitics)            10.2 pF
 trim gain K_t at 2.4 µA, each output         15.3 µS
@@ -146,8 +149,9 @@ with the number of MNRZ segments or the tail current, and the zero is then moved
 is the detector ripple times f_c/f, about 1.5 % · 0.1 = 0.15 % peak to peak. Neither the crossover nor the phase
 margin has been simulated in a closed loop yet.
 
-During the growth from the kick the integrator slews at its full tail current, about 15 nA into 10 pF, or 1.5 mV/µs,
-which moves the trim by about 0.02 µA/µs.
+The integrator's full current is 2 µA, or 0.2 V/µs on C_agc, so it does not slew during the growth from the kick.
+An earlier integrator without degeneration, on a 0.14 µA tail, slewed at 1.5 mV/µs and wound up (see its failure note).
+In the macro at tt the loop settles about 25 µs after release (schematic).
 
 Measured figures
 ----------------
@@ -177,7 +181,8 @@ The offsets are 10 % of the amplitude. An offset of opposite sign in D0 and D180
 moves the set point by two thirds of it and an offset in one input by one third, so only the offset of the
 transconductor pair is rejected.
 
-agc bench (control node forced, held values driven from HREF plus an error):
+agc bench (control node forced, held values driven from HREF plus an error). These figures were taken with the
+earlier, undegenerated integrator; the trim figures are unchanged by the new pair, the integrator figures are not:
 
 =============================== ======= ======= =======
 figure                          tt      ss      ff

@@ -835,8 +835,28 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 -270 0 0 {name=lx2a lab=TAILB}
+C {lab_pin.sym} 1520 -270 0 0 {name=lx2a lab=DEGM}
 C {lab_pin.sym} 1480 -300 0 0 {name=lx2b lab=VSS}
 C {lab_pin.sym} 1520 -330 0 0 {name=lx2c lab=TAILA}
 C {lab_pin.sym} 1520 -300 0 0 {name=lx2d lab=VDD}
-T {about 1.8 Mohm between the tails: gm near 1.1 uS, no slew limit} 1440 -255 0 0 0.2 0.2 {}
+T {with MPDEG2 about 3.6 Mohm between the tails: gm near 0.55 uS, no slew limit} 1440 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=MPDEG2
+L=16
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 -270 0 0 {name=lx3a lab=TAILB}
+C {lab_pin.sym} 1780 -300 0 0 {name=lx3b lab=VSS}
+C {lab_pin.sym} 1820 -330 0 0 {name=lx3c lab=DEGM}
+C {lab_pin.sym} 1820 -300 0 0 {name=lx3d lab=VDD}
+T {second half of the degeneration} 1740 -255 0 0 0.2 0.2 {}

@@ -1,0 +1,70 @@
+# niaquad
+
+niaquad is a four-phase current-mode sine oscillator hard macro for SKY130. It delivers quadrature
+currents of 10 uA peak at 0, 90, 180 and 270 degrees into the mixer inputs of an impedance-measurement
+chip's synchronous detector, tuned from 0.7 to 1.4 MHz by the bias current IB1, with a power-down pin and
+a wake-up sequencer. It is built from nfet_01v8, pfet_01v8 and cap_mim_m3_1 of the sky130A PDK.
+
+Two identical first-order allpass sections form a loop with inverted feedback. Each section is a CCCDTA
+with a grounded 20 pF MIM capacitor and a two-device transresistor, and gives 90 degrees at
+1/(2 pi Rn C). IB1 sets Rn through the translinear input stages. An amplitude loop holds the peaks of the
+four pedestal-free detector currents, compares their mean with a reference from IB2 and trims the
+transconductor tails. The transresistor's gate overdrive is a replica of the transconductor's, biased from
+the untrimmed IB2, so the loop gain gm RK is set by device ratios and the trim only corrects the residue.
+
+```
+          IB1  IB2                      PD  CLK
+           |    |                        |   |
+        +--+----+---+              +-----+---+------+
+        |  biastree |--------------|  pdctl  | niaquad_seq (RTL) |
+        +--+----+---+   ENA HOLD   +--+------+------+
+           |    |                     | kick                READY AMP_OK
+   IB1/2   |    | tails, RK bias      v
+     +-----v----v-----+   +0.5 id1   +----------------+
+     |   section 1    |------------->|   section 2    |
+     | cccdta+transres|<-------------| cccdta+transres|
+     |   + 20 pF      |  -0.5 id2    |   + 20 pF      |
+     +--+---------+---+  (inverted)  +--+---------+---+
+        |         |                     |         |
+      OUT0     OUT180                 OUT90    OUT270
+        |  d0, d180                      |  d90, d270
+        +---------> peakdet -> agc (trim) -> tails
+                       \-> wincomp -> AMP_OK -> sequencer
+```
+
+## Results
+
+Figures from the sign-off tool's run on the schematic netlists (kind models); each names its corner
+(tt: 1.8 V, 27 C; ss: 1.62 V, -20 C, high R and C; ff: 1.98 V, 85 C, low R and C).
+
+RESULTS_TABLE
+
+Open items are listed in `signoff/pending`, which `make test` prints.
+
+## Use
+
+    make sim     # the macro at tt: frequency, amplitude, THD, phase error, and build/plots/outputs_tt.png
+    make test    # unit tests, then the sign-off tool on each configuration, then the open items
+
+`make sim CORNER=ss` runs another corner, and `make bench-NAME CORNER=tt` runs one bench at one corner.
+
+## Tools
+
+The project needs ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, Tcl with tcllib, GNU make,
+gnuplot (for `make sim`) and the sky130A PDK under `PDK_ROOT`. It also needs the sign-off tool `signoff`,
+which judges what the project builds: its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Layout of the tree
+
+| folder | contents |
+|---|---|
+| cells/ | drafts from which the leaf schematics were first drawn (`tools/sch_draft.tcl`) |
+| xschem/ | leaf cells: cccdta, transres, biastree, peakdet, agc, wincomp, pdctl |
+| spice/ | the section and the macro, and the sequencer's co-simulation link |
+| rtl/ | the wake-up sequencer in SystemVerilog |
+| bench/ | ngspice decks, and the Tcl driver of the benches that need several transients |
+| tools/ | the oscillator measurements, the schematic drafter, plot scripts |
+| tests/ | unit tests of the measurements and of the sequencer; their cases |
+| signoff/ | the sign-off configuration, the locked limits and the open items |
+| doc/ | design notes, the design review table and the notes of failures met |
