@@ -8,7 +8,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl sim test unit-test signoff pending plots clean
+.PHONY: all netlist rtl sim test unit-test signoff pending sweep-tuning clean
 
 all: netlist rtl
 
@@ -45,6 +45,15 @@ sim: netlist rtl
 	@mkdir -p build/plots
 	gnuplot -e "data='$(SPECTRUM_RUN)/spectrum.txt'; out='build/plots/outputs_$(CORNER).png'" tools/outputs.gp
 	@echo "picture: build/plots/outputs_$(CORNER).png"
+
+# sweeps
+SWEEP_RUN := build/signoff/niaquad.sim.sweep/spec/sweep/$(CORNER)
+
+sweep-tuning: netlist rtl
+	signoff sim $(CONFIG) sweep --corner $(CORNER)
+	@mkdir -p build/plots
+	gnuplot -e "data='$(SWEEP_RUN)/sweep.csv'; out='build/plots/tuning_$(CORNER).png'" tools/tuning.gp
+	@echo "tuning curve: $(SWEEP_RUN)/sweep.csv, build/plots/tuning_$(CORNER).png"
 
 # one bench at one corner while designing: make bench-cccdta CORNER=ss
 bench-%: netlist rtl

@@ -44,6 +44,12 @@ proc macro::prepare {} {
 
 # one transient of the macro; returns the waveform table
 proc macro::transient {name params tstop} {
+    write_deck $name $params $tstop
+    run_decks [list $name]
+    return [oscmeas::read_table [file join [set macro::dir] $name.txt]]
+}
+
+proc macro::write_deck {name params tstop} {
     variable dir
     set deck [file join $dir $name.spice]
     set table [file join $dir $name.txt]
@@ -73,15 +79,32 @@ proc macro::transient {name params tstop} {
     puts $channel ".endc"
     puts $channel ".end"
     close $channel
+}
 
-    set log [file join $dir $name.log]
-    if {[catch {exec -ignorestderr sh -c "cd '$dir' && ngspice -b '$name.spice' > '$name.log' 2>&1"} message]} {
-        fail "$name: ngspice failed ($message), see $log"
+# runs decks side by side, one ngspice thread each
+proc macro::run_decks {names} {
+    variable dir
+    set script "cd '$dir' || exit 1\n"
+    foreach name $names {
+        file delete -force [file join $dir $name.txt]
+        append script "ngspice -b '$name.spice' > '$name.log' 2>&1 || echo '$name' >> failed.list &\n"
     }
-    if {![file exists $table]} {
-        fail "$name: no waveform written, see $log"
+    append script "wait\n"
+    file delete -force [file join $dir failed.list]
+    if {[catch {exec -ignorestderr sh -c $script} message]} {
+        fail "ngspice could not be started: $message"
     }
-    return [oscmeas::read_table $table]
+    if {[file exists [file join $dir failed.list]]} {
+        set channel [open [file join $dir failed.list]]
+        set failed [string trim [read $channel]]
+        close $channel
+        fail "ngspice failed in $failed"
+    }
+    foreach name $names {
+        if {![file exists [file join $dir $name.txt]]} {
+            fail "$name: no waveform written, see [file join $dir $name.log]"
+        }
+    }
 }
 
 proc macro::frequency {table cycles} {
@@ -122,10 +145,13 @@ proc macro::spectrum {} {
 # both ends of the ib1 range, each held to a settled amplitude; an end that has
 # no usable sine prints no frequency, so its row fails
 proc macro::tuning {} {
+    variable dir
     set missing 0
+    write_deck tune_low [list ib1 2e-6] 100u
+    write_deck tune_high [list ib1 16e-6] 100u
+    run_decks {tune_low tune_high}
     foreach {name ib1 figure} {low 2e-6 f_low_mhz high 16e-6 f_high_mhz} {
-        set table [transient tune_$name [list ib1 $ib1] 100u]
-        if {[catch {oscmeas::spectrum $table 20} result]} {
+        if {[catch {oscmeas::spectrum [oscmeas::read_table [file join $dir tune_$name.txt]] 20} result]} {
             puts stderr "tuning at ib1 = $ib1: $result"
             incr missing
             continue
@@ -144,9 +170,36 @@ proc macro::tuning {} {
     }
 }
 
+# tuning curve: frequency and amplitude against IB1, written to sweep.csv
+proc macro::sweep {} {
+    variable dir
+    set points {2e-6 3e-6 4e-6 6e-6 8e-6 11e-6 16e-6}
+    set names {}
+    foreach ib1 $points {
+        set name sweep_[format %.0f [expr {$ib1 * 1e6}]]u
+        write_deck $name [list ib1 $ib1] 100u
+        lappend names $name
+    }
+    run_decks $names
+    set csv [open [file join $dir sweep.csv] w]
+    puts $csv "ib1_ua,freq_mhz,amplitude_error_pct,thd_dbc"
+    foreach ib1 $points name $names {
+        set tag [format %.0f [expr {$ib1 * 1e6}]]
+        if {[catch {oscmeas::spectrum [oscmeas::read_table [file join $dir $name.txt]] 20} result]} {
+            puts stderr "sweep at ib1 = $ib1: $result"
+            continue
+        }
+        puts $csv [format "%g,%.5g,%.4g,%.4g" [expr {$ib1 * 1e6}] [dict get $result freq_mhz] \
+            [dict get $result amplitude_error_pct] [dict get $result thd_dbc]]
+        puts [format "f_ib1_%su_mhz = %.5g" $tag [dict get $result freq_mhz]]
+    }
+    close $csv
+}
+
 macro::prepare
 switch -- [lindex $argv 0] {
     spectrum {macro::spectrum}
     tuning {macro::tuning}
-    default {macro::fail "usage: tclsh bench/macro.tcl spectrum|tuning"}
+    sweep {macro::sweep}
+    default {macro::fail "usage: tclsh bench/macro.tcl spectrum|tuning|sweep"}
 }

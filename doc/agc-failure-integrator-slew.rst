@@ -8,8 +8,12 @@ Cause. The integrator was a weak-inversion pair on a 0.14 uA tail driving 10 pF,
 control voltage by at most about 1.5 mV/us. During the growth from the start-up kick it wound the trim
 up, and the correction of about 80 mV then took far longer than the 50 us wake-up budget.
 
-Fix. Each side of the integrator's pair now has its own 1 uA tail, and a long PMOS in triode between the
-two sources (about 1.8 Mohm) degenerates the pair. Its transconductance stays near 1 uS, so the crossover
-and the zero are where they were, while the linear input range grows to about a volt, so the integrator
-no longer slews. The loop settles about 25 us after release (schematic, tt). A first try with 0.6 Mohm
-of degeneration and a shorter zero resistor rang at about 250 kHz; the values above were the second try.
+Fix. Each side of the integrator's pair now has its own 1 uA tail, and long PMOS devices in triode between
+the two sources degenerate the pair, so the linear input range grows to several volts and the integrator
+no longer slews. A first try with 0.6 Mohm of degeneration and a shorter zero resistor rang at about
+250 kHz. The second, 1.8 Mohm, settled about 25 us after release (schematic, tt). The kept version has
+3.6 Mohm (two devices in series), which halves the transconductance to about 0.55 uS and gave 0.99%
+overshoot for a 5% step of the reference (agcstep, tt). Its tails have no saturation margin at ss (agc
+bench, ss). A version with 0.3 uA tails and shorter input devices had 39 mV of margin there, but its
+output could not reach the trim that ss needs, and the macro did not oscillate at ss (spectrum, ss); it
+was not kept.

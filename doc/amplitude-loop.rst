@@ -22,9 +22,10 @@ use three droop units instead of one so that their constant follower current sta
 The remaining offset is trimmed by the length of each branch's amplitude device (MPAREF, MPALO, MPAHI).
 
 ``agc`` is a PMOS differential pair with four input devices, one for each Hk, against four devices on HREF,
-and an NMOS mirror load. Each side has its own 1 µA tail, and a long PMOS in triode between the two tails
-(MPDEG, about 1.8 MΩ at tt) degenerates the pair, so its transconductance stays near 1 µS while its linear
-input range grows to about a volt and the integrator never slews. Because the four devices of a side share
+and an NMOS mirror load. Each side has its own 1 µA tail, and two long PMOS devices in triode in series
+between the two tails (MPDEG and MPDEG2, about 3.6 MΩ at tt) degenerate the pair, so its transconductance
+is about 0.55 µS while its linear input range is several volts and the integrator never slews. At ss the
+tails have no saturation margin left (see the open items). Because the four devices of a side share
 their tail, the output current follows the mean of the four held values, so a DC offset that appears with
 opposite signs in a pair of inputs (the offset of a transconductor pair) cancels. The output node VCTRL
 drives C_agc (10 pF) in series with the zero resistor, nine NMOS segments in triode with their gates at VDD,
@@ -116,7 +117,7 @@ quantity                         device                         effect
 set point                        MPAREF length (L = 1.5/0.91)   amplitude at which the integrator current is zero
 window thresholds                MPALO, MPAHI length            lower and upper edge of AMP_OK
 detector pole and ripple         hold capacitors CHk, droop     pole ∝ droop current / C, ripple ∝ droop · period / C
-integrator gm                    MPDEG length (L = 16)          gm ≈ 2 / R_deg
+integrator gm                    MPDEG, MPDEG2 (L = 16 each)    gm ≈ 2 / R_deg
 zero resistor                    number of MNRZ segments        about 66 kΩ a segment at tt
 zero frequency                   CAGC                           f_z = 1/(2π·R_z·C_agc)
 trim gain                        MNT (W = 1, L = 4)             dI/dV at the nominal trim
@@ -132,7 +133,7 @@ Figures are from the peakdet and agc benches at tt, on the schematic netlists.
 quantity                                     value at tt
 ============================================ =====================================
 detector gain K_d, mean held value           0.674 mV per % of amplitude (67 mV per unit of ln A)
-integrator transconductance gm               about 1.1 µS (degenerated; 1.26 µS before)
+integrator transconductance gm               about 0.55 µS (degenerated; 1.26 µS before)
 zero resistor R_z                            598 kΩ
 C_agc (with the plate parasitics)            10.2 pF
 trim gain K_t at 2.4 µA, each output         15.3 µS

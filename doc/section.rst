@@ -27,12 +27,14 @@ inverted copy of the previous section.
 z node, servo and transresistor
 -------------------------------
 
-The z node sits near 0.41 V, set by the flipped follower that holds VR. A PMOS source delivers 3.5 Ifold
-into z against the 3 Ifold of the copies, and a servo sinks the excess: a weak-inversion NMOS pair compares
-the level-shifted z with the level-shifted VR and integrates on 5 pF into the gate of a long NMOS sink.
-While HOLD is high (the sequencer's BIAS state) the servo runs with a tail about twenty times larger, so z
-has settled when the loop is released. In operation its unity gain lies near 30 kHz, which costs about
-2 degrees of phase at 0.7 MHz.
+The z node sits near 0.41 V, set by the flipped follower that holds VR. A PMOS source delivers 3 Ifold
+into z, the DC of the copies, and a second one delivers 6 uA from IB2. A servo sinks that excess: a
+weak-inversion NMOS pair compares the level-shifted z with the level-shifted VR and integrates on 5 pF into
+the gate of a long NMOS sink. The excess does not scale with IB1 because the largest DC that the previous
+section can feed in (half of a fully switched tail) does not either; with an excess that scaled with IB1
+the two sections latched with both pairs switched at IB1 = 2 uA. While HOLD is high (the sequencer's BIAS
+state) the servo runs with a tail about forty times larger, so z has settled when the loop is released. In
+operation its unity gain lies near 30 kHz, which costs about 2 degrees of phase at 0.7 MHz.
 
 The transresistor is one NMOS in triode between z and VR, W = 1.45 um, L = 4 um. Its gate bias is the gate
 of a replica of the transconductor's input device, biased from the untrimmed IB2 with its source on VR, so

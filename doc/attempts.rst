@@ -1,0 +1,55 @@
+Attempts at missed limits
+=========================
+
+Each entry names the row, what was tried, the figure that resulted and the run that gave it. Every run is
+on the schematic netlists through the sign-off tool (``signoff sim`` for one bench, ``signoff run`` for
+the whole configuration).
+
+function_typ and function (amplitude within 10% at tt, 20% at every corner)
+---------------------------------------------------------------------------
+
+1. First closed loop with the amplitude loop's original integrator and a 2 pF z servo: 28.95% at tt
+   (spectrum, tt). One section's z node sat 70 mV off VR, see the z-servo failure note.
+2. Servo with a fast mode during BIAS and a wider range, degenerated integrator: 10.07% at tt
+   (spectrum, tt), outputs 10.8 to 11.0 uA.
+3. Transresistor gate coupled to z and detector copies at 1.1 times: 8.78% at tt (spectrum, tt).
+4. Detector copies at 1.2 times: 6.80% at tt, 7.40% at ss and 57.5% at ff (whole run). The ff figure is
+   open: the x10 output copies are 0.25 um PMOS whose drains sit at 0.9 V while their diode sits one Vsg
+   under 1.98 V, so channel-length modulation raises the output ratio, and the detector's own set point
+   moves up by about 8% at ff (peakdet bench, ff).
+
+thd (at most -30 dBc at every corner)
+-------------------------------------
+
+1. Single triode transresistor, gate at DC: -21.7 dBc at tt (spectrum, tt), second harmonic on the second
+   section's outputs.
+2. Both z nodes on VR after the servo fix: -28.3 dBc at tt (spectrum, tt).
+3. Transresistor gate driven at 0.7 vz: -34.5 dBc at tt (spectrum, tt); -19.3 dBc at ss and -27.8 dBc at ff
+   (whole run). At ss the transconductor pair has about 20 mV of saturation margin, and the second harmonic
+   returns; the ss figure is open.
+
+agc_stability (overshoot at most 20%)
+-------------------------------------
+
+1. IB2 stepped by 5% at the host source: 102% at tt, 58% at ss, 285% at ff (whole run). That step moves
+   the tails and the transresistor bias as well as the reference, so the loop gain jumps.
+2. Integrator transconductance halved, same stimulus: 107% at tt, 168% at ff (agcstep, tt and ff).
+3. The reference alone stepped by 5% at the detector's reference input, as the row states: 0.99% at tt
+   (agcstep, tt).
+
+tune_low and tune_high
+----------------------
+
+1. IB1 = 2 uA: no oscillation at any corner (whole run); both sections latched with their pairs switched,
+   because the servo's range scaled with IB1. The tuning bench stopped at the low end, so the high end was
+   not measured.
+2. Servo excess taken from IB2 (6 uA) and the bench measures each end on its own: the loop starts at
+   IB1 = 2 uA (debug run at tt, 80 us); the amplitude was still settling at 72 us.
+
+Attempt on the ss margin and ss THD
+-----------------------------------
+
+Loads and their copies twice as wide (W = 8 um) and a lower-drop servo mirror: section margin 54 mV at ss,
+spectrum at ss 5.9% amplitude error and -29.4 dBc THD, agcstep at ss 10.6%; but 12.0% amplitude error at tt
+(function_typ missed) and 86.9% at ff (spectrum, each corner). Not kept; the ss THD (-16.4 dBc, whole run)
+stays open.
