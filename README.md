@@ -37,7 +37,23 @@ the untrimmed IB2, so the loop gain gm RK is set by device ratios and the trim o
 Figures from the sign-off tool's run on the schematic netlists (kind models); each names its corner
 (tt: 1.8 V, 27 C; ss: 1.62 V, -20 C, high R and C; ff: 1.98 V, 85 C, low R and C).
 
-RESULTS_TABLE
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| worst output amplitude error at 1 MHz (spectrum) | 10% at tt, 20% | 6.8% | 4.6% | 61% (open) |
+| worst THD at 1 MHz (spectrum) | -30 dBc | -35.3 dBc | -16.4 dBc (open) | -22.6 dBc (open) |
+| phase error between adjacent outputs (spectrum) | 1 deg stretch at tt | 0.43 deg | 3.9 deg | 2.0 deg |
+| IB1 for 1 MHz (spectrum) | | 5.44 uA | 6.21 uA | 4.23 uA |
+| supply current with bias, 1 MHz (spectrum) | 0.6 mA at tt | 0.335 mA | 0.351 mA | 0.452 mA |
+| wake-up to 10% of final amplitude, 10 MHz clock (wakeup) | 50 us | 12.3 us | not settled (open) | 10.1 us |
+| wake-up at 5 and 20 MHz clock (wakeup) | 50 us | 34.5 and 27.8 us | not run | not run |
+| overshoot for a 5% reference step (agcstep) | 20% | 0.99% | not measurable (open) | 0.64% |
+| frequency at IB1 = 16 uA, -20 and 85 C (tuning) | 1.4 MHz or more | 2.39, 2.17 MHz | 2.06, 1.85 MHz | 2.88 MHz, none at 85 C (open) |
+| frequency at IB1 = 2 uA (tuning) | 0.7 MHz or less | amplitude 31 to 47% high, no figure (open) | 24 to 26% high (open) | 64 to 97% high (open) |
+| power-down current, sequencer co-simulated (pdanalog) | 2 uA at ff | | | 0.027 uA |
+| phase and amplitude error, 20 samples (quadrature) | 3 deg, 20% at ss | | up to 146 deg, 99% (open) | |
+
+The outputs at tt after settling (spectrum run, schematic, tt) are in `doc/plots/outputs_tt.png`.
+The power-down row proper waits for the sequencer's standard-cell netlist and is open.
 
 Open items are listed in `signoff/pending`, which `make test` prints.
 
@@ -46,7 +62,9 @@ Open items are listed in `signoff/pending`, which `make test` prints.
     make sim     # the macro at tt: frequency, amplitude, THD, phase error, and build/plots/outputs_tt.png
     make test    # unit tests, then the sign-off tool on each configuration, then the open items
 
-`make sim CORNER=ss` runs another corner, and `make bench-NAME CORNER=tt` runs one bench at one corner.
+`make sim CORNER=ss` runs another corner, `make bench-NAME CORNER=tt` runs one bench at one corner, and
+`make sweep-tuning` runs the tuning curve (IB1 from 2 to 16 uA) and draws it. The sweep was not run for
+this revision.
 
 ## Tools
 
