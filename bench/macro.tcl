@@ -1,13 +1,12 @@
 # Runs the macro benches that need more than one transient: each transient is
 # its own ngspice run, because the co-simulated sequencer starts only once in a run.
-#   tclsh bench/macro.tcl spectrum|tuning
+#   tclsh bench/macro.tcl spectrum|tuning|sweep
 
 source [file join [file dirname [info script]] .. tools oscmeas.tcl]
 
 namespace eval macro {
     variable root [pwd]
     variable dir
-    variable runs 0
 }
 
 proc macro::fail {message} {
@@ -46,15 +45,17 @@ proc macro::prepare {} {
 proc macro::transient {name params tstop} {
     write_deck $name $params $tstop
     run_decks [list $name]
-    return [oscmeas::read_table [file join [set macro::dir] $name.txt]]
+    return [table $name]
+}
+
+proc macro::table {name} {
+    variable dir
+    return [oscmeas::read_table [file join $dir $name.txt]]
 }
 
 proc macro::write_deck {name params tstop} {
     variable dir
-    set deck [file join $dir $name.spice]
-    set table [file join $dir $name.txt]
-    file delete -force $table
-    set channel [open $deck w]
+    set channel [open [file join $dir $name.spice] w]
     puts $channel "niaquad $name"
     puts $channel ".include [env SIGNOFF_HEADER]"
     puts $channel ".include [env SIGNOFF_NETLIST]"
@@ -145,13 +146,12 @@ proc macro::spectrum {} {
 # both ends of the ib1 range, each held to a settled amplitude; an end that has
 # no usable sine prints no frequency, so its row fails
 proc macro::tuning {} {
-    variable dir
     set missing 0
     write_deck tune_low [list ib1 2e-6] 100u
     write_deck tune_high [list ib1 16e-6] 100u
     run_decks {tune_low tune_high}
     foreach {name ib1 figure} {low 2e-6 f_low_mhz high 16e-6 f_high_mhz} {
-        if {[catch {oscmeas::spectrum [oscmeas::read_table [file join $dir tune_$name.txt]] 20} result]} {
+        if {[catch {oscmeas::spectrum [table tune_$name] 20} result]} {
             puts stderr "tuning at ib1 = $ib1: $result"
             incr missing
             continue
@@ -185,7 +185,7 @@ proc macro::sweep {} {
     puts $csv "ib1_ua,freq_mhz,amplitude_error_pct,thd_dbc"
     foreach ib1 $points name $names {
         set tag [format %.0f [expr {$ib1 * 1e6}]]
-        if {[catch {oscmeas::spectrum [oscmeas::read_table [file join $dir $name.txt]] 20} result]} {
+        if {[catch {oscmeas::spectrum [table $name] 20} result]} {
             puts stderr "sweep at ib1 = $ib1: $result"
             continue
         }

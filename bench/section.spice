@@ -2,7 +2,7 @@ allpass section: small-signal response and saturation margins
 .include spice/section.spice
 .param ibp=3u tail=6u
 
-* bias stand-in until the bias tree cell is in place
+* bias currents at their nominal values; the bias tree has its own bench
 vdd vdd 0 {vdd}
 ibp vdd_ibp 0 {ibp}
 vbp vdd_ibp xs_ibp 0
