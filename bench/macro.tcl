@@ -29,13 +29,18 @@ proc macro::prepare {} {
     file mkdir [file join $dir spice]
     foreach path [concat [glob [file join $root spice *.spice]] [list [file join $root bench host.spice]]] {
         set channel [open $path r]
-        set text [string map [list {$ROOT} $root] [read $channel]]
+        set text [string map [list {$ROOT/build/rtl/niaquad_seq.vvp} niaquad_seq.vvp {$ROOT} $root] [read $channel]]
         close $channel
         set target [file join $dir spice [file tail $path]]
         set channel [open $target w]
         puts -nonewline $channel $text
         close $channel
     }
+    # ngspice lowercases d_cosim's path, so the image goes in under a relative lower-case name
+    set image [file join $dir niaquad_seq.vvp]
+    file delete -force $image
+    file link -symbolic $image [file join $root build rtl niaquad_seq.vvp]
+
     set channel [open [file join $dir .spiceinit] w]
     puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
     close $channel
@@ -102,6 +107,14 @@ proc macro::run_decks {names} {
         fail "ngspice failed in $failed"
     }
     foreach name $names {
+        set channel [open [file join $dir $name.log]]
+        set log [read $channel]
+        close $channel
+        foreach sign {{Unable to open input file} {mismatched XSPICE/co-simulator}} {
+            if {[string first $sign $log] >= 0} {
+                fail "$name: the sequencer image did not load ($sign), see [file join $dir $name.log]"
+            }
+        }
         if {![file exists [file join $dir $name.txt]]} {
             fail "$name: no waveform written, see [file join $dir $name.log]"
         }
