@@ -146,6 +146,22 @@ check "relative name found in SIGNOFF_DIR" [list spectrum pure.txt] {
 }
 unset env(SIGNOFF_DIR)
 
+# settling: the earlier window over the later one, 40 us apart at 2000/s
+# growing gives 1.028/1.068, decaying 0.972/0.932
+check "settled set" [list quadrature [case settled.txt]] {
+    settling_pct 0 0.01
+    amplitude_error_pct 0 0.01
+    phase_error_deg 0 0.01
+}
+check "settling, faster output first" [list quadrature [case settle_first.txt]] {
+    settling_pct 3.70 3.79
+}
+check "settling, faster output last and decaying" [list quadrature [case settle_last.txt]] {
+    settling_pct 4.24 4.34
+}
+check "settling needs twice the cycles" [list quadrature [case pure.txt]] {fails "40 needed"}
+check "settling missing column" [list quadrature [case missing_column.txt]] {fails "no column 'i180'"}
+
 # wake-up: i0 or i270 ramps over 15 us, the others over 8 us, and the
 # one-cycle envelope reaches 9 uA half a cycle after the ramp does
 check "wake-up, slower output first" [list wakeup [case wake_first.txt] --release 4e-6 --cycles 10] {

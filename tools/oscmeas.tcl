@@ -320,6 +320,29 @@ proc oscmeas::spectrum {table {cycles 20}} {
     return [dict merge $figures $outputFigures]
 }
 
+# settling: each output's amplitude over the last N cycles against the N before
+
+proc oscmeas::quadrature {table {cycles 20}} {
+    variable outputs
+    set figures [spectrum $table $cycles]
+    set times [column $table time]
+    lassign [last_cycles $table $cycles] frequency middle stop
+    lassign [last_cycles $table [expr {2 * $cycles}]] - start
+    set earlierFrequency [expr {$cycles / ($middle - $start)}]
+    set worst 0.0
+    foreach name $outputs {
+        set values [column $table $name]
+        set earlier [lindex [fourier $times $values $start $middle $earlierFrequency 1] 0 0]
+        set later [lindex [fourier $times $values $middle $stop $frequency 1] 0 0]
+        if {$later <= 0.0} {
+            fail "[dict get $table path]: $name has no fundamental"
+        }
+        set worst [expr {max($worst, abs($earlier / $later - 1.0) * 100.0)}]
+    }
+    dict set figures settling_pct $worst
+    return $figures
+}
+
 # amplitude envelope
 
 # Sliding one-cycle Fourier amplitude of the fundamental, with the window mean
@@ -516,7 +539,7 @@ proc oscmeas::overshoot {table step {cycles 20}} {
 # command line
 
 proc oscmeas::usage {} {
-    fail "usage: oscmeas.tcl spectrum FILE \[--cycles N\] | wakeup FILE \[--release T\] \[--cycles N\] | overshoot FILE --step T \[--cycles N\]"
+    fail "usage: oscmeas.tcl spectrum|quadrature FILE \[--cycles N\] | wakeup FILE \[--release T\] \[--cycles N\] | overshoot FILE --step T \[--cycles N\]"
 }
 
 proc oscmeas::number_option {options name kind} {
@@ -569,6 +592,12 @@ proc oscmeas::main {arguments} {
                 usage
             }
             set figures [spectrum [read_table $path] $cycles]
+        }
+        quadrature {
+            if {$release ne "" || $step ne ""} {
+                usage
+            }
+            set figures [quadrature [read_table $path] $cycles]
         }
         wakeup {
             if {$step ne ""} {

@@ -44,9 +44,11 @@ proc quadrature {frequency duration step outputs {supply {}}} {
         set nominalPhase 0.0
         foreach spec $outputs {
             set amplitude 10e-6
+            set growth 0.0
             set shift 0.0
             set harmonics {}
             dict with spec {}
+            set amplitude [expr {$amplitude * (1.0 + $growth * $time)}]
             lappend row [output $time $frequency $amplitude [expr {$nominalPhase - $shift}] $harmonics]
             set nominalPhase [expr {$nominalPhase - 90.0}]
         }
@@ -82,6 +84,13 @@ write_case phase_first.txt [list time {*}$outputs] \
     [quadrature 1e6 24e-6 20e-9 {{} {shift 2} {} {shift 1}}]
 write_case phase_last.txt [list time {*}$outputs] \
     [quadrature 1e6 24e-6 20e-9 {{} {shift 1} {} {shift -2}}]
+# Settling: amplitudes still moving at 2000/s (4% over 20 us) and 1000/s,
+# growing or decaying, with the faster output first or last.
+write_case settle_first.txt [list time {*}$outputs] \
+    [quadrature 1e6 44e-6 20e-9 {{growth 2000} {} {} {growth 1000}}]
+write_case settle_last.txt [list time {*}$outputs] \
+    [quadrature 1e6 44e-6 20e-9 {{growth -1000} {} {} {growth -2000}}]
+write_case settled.txt [list time {*}$outputs] [quadrature 1e6 44e-6 20e-9 $plain]
 write_case order_swapped.txt [list time {*}$outputs] \
     [quadrature 1e6 24e-6 20e-9 {{} {shift -180} {} {shift -180}}]
 
