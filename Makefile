@@ -8,7 +8,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl sim test unit-test signoff pending sweep-tuning clean
+.PHONY: all deps netlist rtl sim test unit-test signoff pending sweep-tuning clean
 
 all: netlist rtl
 
@@ -37,10 +37,15 @@ pending:
 
 test: unit-test signoff pending
 
+# packages the plots need, installed on a fresh machine as CI does
+deps:
+	@command -v gnuplot > /dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox > /dev/null; }
+	@command -v gnuplot > /dev/null || { echo "gnuplot could not be installed"; exit 1; }
+
 # the macro at tt: figures and a picture of the four outputs
 SPECTRUM_RUN := build/signoff/niaquad.sim.spectrum/spec/spectrum/$(CORNER)
 
-sim: netlist rtl
+sim: deps netlist rtl
 	signoff sim $(CONFIG) spectrum --corner $(CORNER)
 	@mkdir -p build/plots
 	gnuplot -e "data='$(SPECTRUM_RUN)/spectrum.txt'; out='build/plots/outputs_$(CORNER).png'" tools/outputs.gp
@@ -49,7 +54,7 @@ sim: netlist rtl
 # sweeps
 SWEEP_RUN := build/signoff/niaquad.sim.sweep/spec/sweep/$(CORNER)
 
-sweep-tuning: netlist rtl
+sweep-tuning: deps netlist rtl
 	signoff sim $(CONFIG) sweep --corner $(CORNER)
 	@mkdir -p build/plots
 	gnuplot -e "data='$(SWEEP_RUN)/sweep.csv'; out='build/plots/tuning_$(CORNER).png'" tools/tuning.gp
