@@ -8,7 +8,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlist rtl sim test unit-test signoff pending sweep-tuning clean
+.PHONY: all deps netlist rtl sim test unit-test signoff pending sweep-tuning crossings clean
 
 all: netlist rtl
 
@@ -66,3 +66,16 @@ bench-%: netlist rtl
 
 clean:
 	rm -rf build
+
+# block benches at the crossings of the supply, temperature and passive ranges, outside CI
+CROSSINGS := ss_high_vdd ff_low_vdd tt_low_vdd_hot ff_passives_high ss_passives_low
+CROSSING_BENCHES := section cccdta transres biastree peakdet agc wincomp pdctl
+
+crossings: netlist rtl
+	@mkdir -p build
+	@: > build/crossings.txt
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  signoff sim mk/crossings.toml $$bench --corner $$corner 2>&1 | grep -v '^Not a sign-off' >> build/crossings.txt \
+	    || echo "$$bench $$corner: run failed" >> build/crossings.txt; \
+	done; done
+	@cat build/crossings.txt
