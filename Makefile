@@ -75,7 +75,8 @@ crossings: netlist rtl
 	@mkdir -p build
 	@: > build/crossings.txt
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
-	  signoff sim mk/crossings.toml $$bench --corner $$corner 2>&1 | grep -v '^Not a sign-off' >> build/crossings.txt \
-	    || echo "$$bench $$corner: run failed" >> build/crossings.txt; \
+	  out=$$(signoff sim mk/crossings.toml $$bench --corner $$corner 2>&1) \
+	    || out="$$out\n$$bench $$corner: run failed"; \
+	  printf '%b\n' "$$out" | grep -v '^Not a sign-off' >> build/crossings.txt; \
 	done; done
 	@cat build/crossings.txt
