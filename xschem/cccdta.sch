@@ -712,21 +712,21 @@ spiceprefix=X
 }
 T {fold cascode} 4580 514 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4530 700 0 0 {name=Ms1
-L=2
-W=32
+L=4
+W=55
 nf=1
 mult=1
-ad=9.28
-pd=64.58
-as=9.28
-ps=64.58
+ad=15.95
+pd=110.6
+as=15.95
+ps=110.6
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {2 tails: folds half a tail up} 4580 714 0 0 0.16 0.16 {}
+T {2 tails; L = 4 um for output resistance, W trimmed for the ratio} 4580 714 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4700 100 0 0 {name=Mo1
 L=1
 W=200
@@ -1057,14 +1057,14 @@ spiceprefix=X
 }
 T {fold cascode} 5750 514 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5700 700 0 0 {name=Ms2
-L=2
-W=32
+L=4
+W=55
 nf=1
 mult=1
-ad=9.28
-pd=64.58
-as=9.28
-ps=64.58
+ad=15.95
+pd=110.6
+as=15.95
+ps=110.6
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0

@@ -179,7 +179,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {RK = 1/(K (VGA + VGB - 2 VT)), near 24 kohm} 1220 314 0 0 0.16 0.16 {}
+T {RK = 1/(K (VGA + VGB - 2 VT)), near 27 kohm} 1220 314 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 100 0 0 {name=Mpb
 L=3
 W=8
