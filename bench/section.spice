@@ -134,11 +134,23 @@ set rcplot = $curplot
 let frc_hz = f_rc
 set frc = $&frc_hz
 
-* response into the next section's p input with the servo integrator shunted, phase taken from 10 kHz
+* n-to-p gain ratio from the z response at 20 kHz, integrator shunted
 alter cservo=1
 alter itest ac=0
 alter iinp ac=1
+alter iinn ac=0
+ac lin 1 20k 20k
+let zp = vm(xs.z)
+set zpplot = $curplot
+alter iinp ac=0
 alter iinn ac=1
+ac lin 1 20k 20k
+let gain_ratio_np = vm(xs.z)/{$zpplot}.zp
+set gainplot = $curplot
+
+* response into the next section's p input with the servo integrator shunted, phase taken from 10 kHz
+alter iinp ac=1
+alter iinn ac=1 180
 ac dec 100 10k 10meg
 let g = i(vmxp)
 let ph0 = cph(g)[0]
@@ -169,12 +181,13 @@ let f_rc_mhz = {$rcplot}.f_rc/1e6
 let f90_mhz = {$f90plot}.f90_mhz
 let gain_f90 = {$f90plot}.gain_f90
 let phase_1mhz_deg = {$f90plot}.phase_1mhz_deg
+let gain_ratio_np = {$gainplot}.gain_ratio_np
 let excess_deg = {$excessplot}.excess_deg
 let sat_margin_mv = {$opplot}.sat_margin_mv
 let servo_top_v = {$opplot}.servo_top_v
 let id_dc_na = {$dcplot}.id_dc_na
 let servo_v = {$dcplot}.servo_v
 print rn_kohm c_pf f_rc_mhz f90_mhz gain_f90 phase_1mhz_deg excess_deg servo_phase_deg
-print sat_margin_mv id_dc_na servo_top_v servo_v
+print sat_margin_mv id_dc_na servo_top_v servo_v gain_ratio_np
 .endc
 .end
