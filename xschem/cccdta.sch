@@ -1639,7 +1639,38 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 7380 2300 0 0 {name=Mcorr
+C {sky130_fd_pr/nfet_01v8.sym} 7380 1700 0 0 {name=Mhr
+L=0.5
+W=4
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {fast sense parked on VR while HOLD is low: a floating node stalls the simulator} 7430 1714 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7550 1700 0 0 {name=Mhq
+L=0.5
+W=4
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 7720 2300 0 0 {name=Mcorr
 L=1
 W=4
 nf=1
@@ -1654,16 +1685,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {z correction, about 1.5 uA} 7430 2314 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 7400 2500 0 0 {name=Rrd
+T {z correction, about 1.5 uA} 7770 2314 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7740 2500 0 0 {name=Rrd
 L=160
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {160 kohm: servo range of about 3 uA} 7450 2514 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 7570 2500 0 0 {name=Ccs1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-T {10 pF with cs2: unity gain near 10 kHz} 7620 2514 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 7740 2500 0 0 {name=Ccs2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+T {160 kohm: servo range of about 3 uA} 7790 2514 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7910 2500 0 0 {name=Ccs1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+T {10 pF with cs2: unity gain near 10 kHz} 7960 2514 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 8080 2500 0 0 {name=Ccs2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 T {bias from ib1 and ib2} -60 -40 0 0 0.3 0.3 {}
 N 20 20 20 70 {}
 N 190 20 190 70 {}
@@ -1878,11 +1909,11 @@ N 6890 20 6890 1070 {}
 N 6890 1130 6890 1200 {}
 N 6890 1200 6890 1270 {}
 N 6890 1330 6890 3780 {}
-N 7400 2330 7400 2400 {}
-N 7400 2400 7400 2470 {}
-N 7400 2530 7400 3780 {}
-N 7570 2530 7570 3780 {}
+N 7740 2330 7740 2400 {}
+N 7740 2400 7740 2470 {}
 N 7740 2530 7740 3780 {}
+N 7910 2530 7910 3780 {}
+N 8080 2530 8080 3780 {}
 C {lab_pin.sym} 20 130 0 0 {name=l11 sel=true lab=IBP}
 C {lab_pin.sym} 190 130 0 0 {name=l12 sel=true lab=IBQ}
 C {lab_pin.sym} 1040 330 0 0 {name=l13 sel=true lab=Z}
@@ -1929,9 +1960,19 @@ N 5400 400 5400 437 {}
 N 5400 437 7266 437 {}
 N 7266 437 7266 1730 {}
 N 7266 1730 7230 1730 {}
-C {lab_pin.sym} 7400 2270 0 0 {name=l25 sel=true lab=Z}
-C {lab_pin.sym} 7570 2470 0 0 {name=l26 sel=true lab=s}
-C {lab_pin.sym} 7740 2470 0 0 {name=l27 sel=true lab=s}
+N 5400 400 5400 441 {}
+N 5400 441 7438 441 {}
+N 7438 441 7438 1670 {}
+N 7438 1670 7400 1670 {}
+C {lab_pin.sym} 7400 1730 0 0 {name=l25 sel=true lab=VR}
+C {lab_pin.sym} 7570 1670 0 0 {name=l26 sel=true lab=VR}
+N 5400 400 5400 445 {}
+N 5400 445 7600 445 {}
+N 7600 445 7600 1730 {}
+N 7600 1730 7570 1730 {}
+C {lab_pin.sym} 7740 2270 0 0 {name=l27 sel=true lab=Z}
+C {lab_pin.sym} 7910 2470 0 0 {name=l28 sel=true lab=s}
+C {lab_pin.sym} 8080 2470 0 0 {name=l29 sel=true lab=s}
 N 20 20 190 20 {}
 N 190 20 360 20 {}
 N 360 20 530 20 {}
@@ -1958,7 +1999,7 @@ N 6060 20 6230 20 {}
 N 6230 20 6400 20 {}
 N 6400 20 6720 20 {}
 N 6720 20 6890 20 {}
-C {lab_pin.sym} -20 20 0 1 {name=l28 sel=true lab=VDD}
+C {lab_pin.sym} -20 20 0 1 {name=l30 sel=true lab=VDD}
 N -20 20 20 20 {}
 N 360 3780 530 3780 {}
 N 530 3780 700 3780 {}
@@ -1988,10 +2029,10 @@ N 6060 3780 6230 3780 {}
 N 6230 3780 6400 3780 {}
 N 6400 3780 6720 3780 {}
 N 6720 3780 6890 3780 {}
-N 6890 3780 7400 3780 {}
-N 7400 3780 7570 3780 {}
-N 7570 3780 7740 3780 {}
-C {lab_pin.sym} 320 3780 0 1 {name=l29 sel=true lab=VSS}
+N 6890 3780 7740 3780 {}
+N 7740 3780 7910 3780 {}
+N 7910 3780 8080 3780 {}
+C {lab_pin.sym} 320 3780 0 1 {name=l31 sel=true lab=VSS}
 N 320 3780 360 3780 {}
 N 6660 100 6660 300 {}
 N 6680 300 6660 300 {}
@@ -2031,223 +2072,227 @@ N 6640 3500 6640 3700 {}
 N 6680 3700 6640 3700 {}
 N 6680 3500 6640 3500 {}
 N 20 100 45 100 {}
-C {lab_pin.sym} 45 100 0 0 {name=l30 sel=true lab=VDD}
+C {lab_pin.sym} 45 100 0 0 {name=l32 sel=true lab=VDD}
 N 190 100 215 100 {}
-C {lab_pin.sym} 215 100 0 0 {name=l31 sel=true lab=VDD}
+C {lab_pin.sym} 215 100 0 0 {name=l33 sel=true lab=VDD}
 N 360 100 385 100 {}
-C {lab_pin.sym} 385 100 0 0 {name=l32 sel=true lab=VDD}
+C {lab_pin.sym} 385 100 0 0 {name=l34 sel=true lab=VDD}
 N 360 300 385 300 {}
-C {lab_pin.sym} 385 300 0 0 {name=l33 sel=true lab=VSS}
+C {lab_pin.sym} 385 300 0 0 {name=l35 sel=true lab=VSS}
 N 530 100 555 100 {}
-C {lab_pin.sym} 555 100 0 0 {name=l34 sel=true lab=VDD}
+C {lab_pin.sym} 555 100 0 0 {name=l36 sel=true lab=VDD}
 N 530 300 555 300 {}
-C {lab_pin.sym} 555 300 0 0 {name=l35 sel=true lab=VSS}
+C {lab_pin.sym} 555 300 0 0 {name=l37 sel=true lab=VSS}
 N 700 100 725 100 {}
-C {lab_pin.sym} 725 100 0 0 {name=l36 sel=true lab=VDD}
+C {lab_pin.sym} 725 100 0 0 {name=l38 sel=true lab=VDD}
 N 700 300 725 300 {}
-C {lab_pin.sym} 725 300 0 0 {name=l37 sel=true lab=VSS}
+C {lab_pin.sym} 725 300 0 0 {name=l39 sel=true lab=VSS}
 N 870 300 895 300 {}
-C {lab_pin.sym} 895 300 0 0 {name=l38 sel=true lab=VDD}
+C {lab_pin.sym} 895 300 0 0 {name=l40 sel=true lab=VDD}
 N 870 500 895 500 {}
-C {lab_pin.sym} 895 500 0 0 {name=l39 sel=true lab=VSS}
+C {lab_pin.sym} 895 500 0 0 {name=l41 sel=true lab=VSS}
 N 1040 100 1065 100 {}
-C {lab_pin.sym} 1065 100 0 0 {name=l40 sel=true lab=VDD}
+C {lab_pin.sym} 1065 100 0 0 {name=l42 sel=true lab=VDD}
 N 1040 300 1065 300 {}
-C {lab_pin.sym} 1065 300 0 0 {name=l41 sel=true lab=VDD}
+C {lab_pin.sym} 1065 300 0 0 {name=l43 sel=true lab=VDD}
 N 1360 100 1385 100 {}
-C {lab_pin.sym} 1385 100 0 0 {name=l42 sel=true lab=VDD}
+C {lab_pin.sym} 1385 100 0 0 {name=l44 sel=true lab=VDD}
 N 1360 300 1385 300 {}
-C {lab_pin.sym} 1385 300 0 0 {name=l43 sel=true lab=VSS}
+C {lab_pin.sym} 1385 300 0 0 {name=l45 sel=true lab=VSS}
 N 1360 500 1385 500 {}
-C {lab_pin.sym} 1385 500 0 0 {name=l44 sel=true lab=VSS}
+C {lab_pin.sym} 1385 500 0 0 {name=l46 sel=true lab=VSS}
 N 1530 100 1555 100 {}
-C {lab_pin.sym} 1555 100 0 0 {name=l45 sel=true lab=VDD}
+C {lab_pin.sym} 1555 100 0 0 {name=l47 sel=true lab=VDD}
 N 1530 300 1555 300 {}
-C {lab_pin.sym} 1555 300 0 0 {name=l46 sel=true lab=VSS}
+C {lab_pin.sym} 1555 300 0 0 {name=l48 sel=true lab=VSS}
 N 1530 500 1555 500 {}
-C {lab_pin.sym} 1555 500 0 0 {name=l47 sel=true lab=VSS}
+C {lab_pin.sym} 1555 500 0 0 {name=l49 sel=true lab=VSS}
 N 1700 300 1720 300 {}
 N 1720 300 1720 270 {}
 N 1720 270 1700 270 {}
 N 1700 500 1725 500 {}
-C {lab_pin.sym} 1725 500 0 0 {name=l48 sel=true lab=VSS}
+C {lab_pin.sym} 1725 500 0 0 {name=l50 sel=true lab=VSS}
 N 1870 100 1895 100 {}
-C {lab_pin.sym} 1895 100 0 0 {name=l49 sel=true lab=VDD}
+C {lab_pin.sym} 1895 100 0 0 {name=l51 sel=true lab=VDD}
 N 1870 300 1895 300 {}
-C {lab_pin.sym} 1895 300 0 0 {name=l50 sel=true lab=VSS}
+C {lab_pin.sym} 1895 300 0 0 {name=l52 sel=true lab=VSS}
 N 1870 500 1895 500 {}
-C {lab_pin.sym} 1895 500 0 0 {name=l51 sel=true lab=VSS}
+C {lab_pin.sym} 1895 500 0 0 {name=l53 sel=true lab=VSS}
 N 2040 100 2065 100 {}
-C {lab_pin.sym} 2065 100 0 0 {name=l52 sel=true lab=VDD}
+C {lab_pin.sym} 2065 100 0 0 {name=l54 sel=true lab=VDD}
 N 2040 300 2065 300 {}
-C {lab_pin.sym} 2065 300 0 0 {name=l53 sel=true lab=VSS}
+C {lab_pin.sym} 2065 300 0 0 {name=l55 sel=true lab=VSS}
 N 2040 500 2065 500 {}
-C {lab_pin.sym} 2065 500 0 0 {name=l54 sel=true lab=VSS}
+C {lab_pin.sym} 2065 500 0 0 {name=l56 sel=true lab=VSS}
 N 2210 300 2230 300 {}
 N 2230 300 2230 270 {}
 N 2230 270 2210 270 {}
 N 2210 500 2235 500 {}
-C {lab_pin.sym} 2235 500 0 0 {name=l55 sel=true lab=VSS}
+C {lab_pin.sym} 2235 500 0 0 {name=l57 sel=true lab=VSS}
 N 2380 500 2405 500 {}
-C {lab_pin.sym} 2405 500 0 0 {name=l56 sel=true lab=VSS}
+C {lab_pin.sym} 2405 500 0 0 {name=l58 sel=true lab=VSS}
 N 2550 500 2575 500 {}
-C {lab_pin.sym} 2575 500 0 0 {name=l57 sel=true lab=VSS}
+C {lab_pin.sym} 2575 500 0 0 {name=l59 sel=true lab=VSS}
 N 2720 500 2745 500 {}
-C {lab_pin.sym} 2745 500 0 0 {name=l58 sel=true lab=VSS}
+C {lab_pin.sym} 2745 500 0 0 {name=l60 sel=true lab=VSS}
 N 2890 500 2915 500 {}
-C {lab_pin.sym} 2915 500 0 0 {name=l59 sel=true lab=VSS}
+C {lab_pin.sym} 2915 500 0 0 {name=l61 sel=true lab=VSS}
 N 3060 500 3085 500 {}
-C {lab_pin.sym} 3085 500 0 0 {name=l60 sel=true lab=VSS}
+C {lab_pin.sym} 3085 500 0 0 {name=l62 sel=true lab=VSS}
 N 3230 500 3255 500 {}
-C {lab_pin.sym} 3255 500 0 0 {name=l61 sel=true lab=VSS}
+C {lab_pin.sym} 3255 500 0 0 {name=l63 sel=true lab=VSS}
 N 3550 300 3575 300 {}
-C {lab_pin.sym} 3575 300 0 0 {name=l62 sel=true lab=VDD}
+C {lab_pin.sym} 3575 300 0 0 {name=l64 sel=true lab=VDD}
 N 3550 500 3575 500 {}
-C {lab_pin.sym} 3575 500 0 0 {name=l63 sel=true lab=VSS}
+C {lab_pin.sym} 3575 500 0 0 {name=l65 sel=true lab=VSS}
 N 3720 300 3745 300 {}
-C {lab_pin.sym} 3745 300 0 0 {name=l64 sel=true lab=VDD}
+C {lab_pin.sym} 3745 300 0 0 {name=l66 sel=true lab=VDD}
 N 3720 500 3740 500 {}
 N 3740 500 3740 470 {}
 N 3740 470 3720 470 {}
 N 3870 300 3850 300 {}
-C {lab_pin.sym} 3850 300 0 1 {name=l65 sel=true lab=VSS}
+C {lab_pin.sym} 3850 300 0 1 {name=l67 sel=true lab=VSS}
 N 4060 300 4085 300 {}
-C {lab_pin.sym} 4085 300 0 0 {name=l66 sel=true lab=VDD}
+C {lab_pin.sym} 4085 300 0 0 {name=l68 sel=true lab=VDD}
 N 4060 500 4080 500 {}
 N 4080 500 4080 470 {}
 N 4080 470 4060 470 {}
 N 4230 700 4255 700 {}
-C {lab_pin.sym} 4255 700 0 0 {name=l67 sel=true lab=VSS}
+C {lab_pin.sym} 4255 700 0 0 {name=l69 sel=true lab=VSS}
 N 4550 100 4575 100 {}
-C {lab_pin.sym} 4575 100 0 0 {name=l68 sel=true lab=VDD}
+C {lab_pin.sym} 4575 100 0 0 {name=l70 sel=true lab=VDD}
 N 4550 300 4575 300 {}
-C {lab_pin.sym} 4575 300 0 0 {name=l69 sel=true lab=VDD}
+C {lab_pin.sym} 4575 300 0 0 {name=l71 sel=true lab=VDD}
 N 4550 500 4575 500 {}
-C {lab_pin.sym} 4575 500 0 0 {name=l70 sel=true lab=VSS}
+C {lab_pin.sym} 4575 500 0 0 {name=l72 sel=true lab=VSS}
 N 4550 700 4575 700 {}
-C {lab_pin.sym} 4575 700 0 0 {name=l71 sel=true lab=VSS}
+C {lab_pin.sym} 4575 700 0 0 {name=l73 sel=true lab=VSS}
 N 4720 100 4745 100 {}
-C {lab_pin.sym} 4745 100 0 0 {name=l72 sel=true lab=VDD}
+C {lab_pin.sym} 4745 100 0 0 {name=l74 sel=true lab=VDD}
 N 4720 300 4745 300 {}
-C {lab_pin.sym} 4745 300 0 0 {name=l73 sel=true lab=VDD}
+C {lab_pin.sym} 4745 300 0 0 {name=l75 sel=true lab=VDD}
 N 4890 100 4915 100 {}
-C {lab_pin.sym} 4915 100 0 0 {name=l74 sel=true lab=VDD}
+C {lab_pin.sym} 4915 100 0 0 {name=l76 sel=true lab=VDD}
 N 4890 300 4915 300 {}
-C {lab_pin.sym} 4915 300 0 0 {name=l75 sel=true lab=VDD}
+C {lab_pin.sym} 4915 300 0 0 {name=l77 sel=true lab=VDD}
 N 4890 500 4915 500 {}
-C {lab_pin.sym} 4915 500 0 0 {name=l76 sel=true lab=VSS}
+C {lab_pin.sym} 4915 500 0 0 {name=l78 sel=true lab=VSS}
 N 4890 700 4915 700 {}
-C {lab_pin.sym} 4915 700 0 0 {name=l77 sel=true lab=VSS}
+C {lab_pin.sym} 4915 700 0 0 {name=l79 sel=true lab=VSS}
 N 5060 100 5085 100 {}
-C {lab_pin.sym} 5085 100 0 0 {name=l78 sel=true lab=VDD}
+C {lab_pin.sym} 5085 100 0 0 {name=l80 sel=true lab=VDD}
 N 5060 300 5085 300 {}
-C {lab_pin.sym} 5085 300 0 0 {name=l79 sel=true lab=VDD}
+C {lab_pin.sym} 5085 300 0 0 {name=l81 sel=true lab=VDD}
 N 5060 500 5085 500 {}
-C {lab_pin.sym} 5085 500 0 0 {name=l80 sel=true lab=VSS}
+C {lab_pin.sym} 5085 500 0 0 {name=l82 sel=true lab=VSS}
 N 5060 700 5085 700 {}
-C {lab_pin.sym} 5085 700 0 0 {name=l81 sel=true lab=VSS}
+C {lab_pin.sym} 5085 700 0 0 {name=l83 sel=true lab=VSS}
 N 5230 100 5255 100 {}
-C {lab_pin.sym} 5255 100 0 0 {name=l82 sel=true lab=VDD}
+C {lab_pin.sym} 5255 100 0 0 {name=l84 sel=true lab=VDD}
 N 5230 300 5255 300 {}
-C {lab_pin.sym} 5255 300 0 0 {name=l83 sel=true lab=VDD}
+C {lab_pin.sym} 5255 300 0 0 {name=l85 sel=true lab=VDD}
 N 5230 500 5255 500 {}
-C {lab_pin.sym} 5255 500 0 0 {name=l84 sel=true lab=VSS}
+C {lab_pin.sym} 5255 500 0 0 {name=l86 sel=true lab=VSS}
 N 5230 700 5255 700 {}
-C {lab_pin.sym} 5255 700 0 0 {name=l85 sel=true lab=VSS}
+C {lab_pin.sym} 5255 700 0 0 {name=l87 sel=true lab=VSS}
 N 5400 100 5425 100 {}
-C {lab_pin.sym} 5425 100 0 0 {name=l86 sel=true lab=VDD}
+C {lab_pin.sym} 5425 100 0 0 {name=l88 sel=true lab=VDD}
 N 5400 300 5425 300 {}
-C {lab_pin.sym} 5425 300 0 0 {name=l87 sel=true lab=VDD}
+C {lab_pin.sym} 5425 300 0 0 {name=l89 sel=true lab=VDD}
 N 5400 500 5425 500 {}
-C {lab_pin.sym} 5425 500 0 0 {name=l88 sel=true lab=VSS}
+C {lab_pin.sym} 5425 500 0 0 {name=l90 sel=true lab=VSS}
 N 5400 700 5425 700 {}
-C {lab_pin.sym} 5425 700 0 0 {name=l89 sel=true lab=VSS}
+C {lab_pin.sym} 5425 700 0 0 {name=l91 sel=true lab=VSS}
 N 5720 100 5745 100 {}
-C {lab_pin.sym} 5745 100 0 0 {name=l90 sel=true lab=VDD}
+C {lab_pin.sym} 5745 100 0 0 {name=l92 sel=true lab=VDD}
 N 5720 300 5745 300 {}
-C {lab_pin.sym} 5745 300 0 0 {name=l91 sel=true lab=VDD}
+C {lab_pin.sym} 5745 300 0 0 {name=l93 sel=true lab=VDD}
 N 5720 500 5745 500 {}
-C {lab_pin.sym} 5745 500 0 0 {name=l92 sel=true lab=VSS}
+C {lab_pin.sym} 5745 500 0 0 {name=l94 sel=true lab=VSS}
 N 5720 700 5745 700 {}
-C {lab_pin.sym} 5745 700 0 0 {name=l93 sel=true lab=VSS}
+C {lab_pin.sym} 5745 700 0 0 {name=l95 sel=true lab=VSS}
 N 5890 100 5915 100 {}
-C {lab_pin.sym} 5915 100 0 0 {name=l94 sel=true lab=VDD}
+C {lab_pin.sym} 5915 100 0 0 {name=l96 sel=true lab=VDD}
 N 5890 300 5915 300 {}
-C {lab_pin.sym} 5915 300 0 0 {name=l95 sel=true lab=VDD}
+C {lab_pin.sym} 5915 300 0 0 {name=l97 sel=true lab=VDD}
 N 6060 100 6085 100 {}
-C {lab_pin.sym} 6085 100 0 0 {name=l96 sel=true lab=VDD}
+C {lab_pin.sym} 6085 100 0 0 {name=l98 sel=true lab=VDD}
 N 6060 300 6085 300 {}
-C {lab_pin.sym} 6085 300 0 0 {name=l97 sel=true lab=VDD}
+C {lab_pin.sym} 6085 300 0 0 {name=l99 sel=true lab=VDD}
 N 6060 500 6085 500 {}
-C {lab_pin.sym} 6085 500 0 0 {name=l98 sel=true lab=VSS}
+C {lab_pin.sym} 6085 500 0 0 {name=l100 sel=true lab=VSS}
 N 6060 700 6085 700 {}
-C {lab_pin.sym} 6085 700 0 0 {name=l99 sel=true lab=VSS}
+C {lab_pin.sym} 6085 700 0 0 {name=l101 sel=true lab=VSS}
 N 6230 100 6255 100 {}
-C {lab_pin.sym} 6255 100 0 0 {name=l100 sel=true lab=VDD}
+C {lab_pin.sym} 6255 100 0 0 {name=l102 sel=true lab=VDD}
 N 6230 300 6255 300 {}
-C {lab_pin.sym} 6255 300 0 0 {name=l101 sel=true lab=VDD}
+C {lab_pin.sym} 6255 300 0 0 {name=l103 sel=true lab=VDD}
 N 6230 500 6255 500 {}
-C {lab_pin.sym} 6255 500 0 0 {name=l102 sel=true lab=VSS}
+C {lab_pin.sym} 6255 500 0 0 {name=l104 sel=true lab=VSS}
 N 6230 700 6255 700 {}
-C {lab_pin.sym} 6255 700 0 0 {name=l103 sel=true lab=VSS}
+C {lab_pin.sym} 6255 700 0 0 {name=l105 sel=true lab=VSS}
 N 6400 100 6425 100 {}
-C {lab_pin.sym} 6425 100 0 0 {name=l104 sel=true lab=VDD}
+C {lab_pin.sym} 6425 100 0 0 {name=l106 sel=true lab=VDD}
 N 6400 300 6425 300 {}
-C {lab_pin.sym} 6425 300 0 0 {name=l105 sel=true lab=VDD}
+C {lab_pin.sym} 6425 300 0 0 {name=l107 sel=true lab=VDD}
 N 6400 500 6425 500 {}
-C {lab_pin.sym} 6425 500 0 0 {name=l106 sel=true lab=VSS}
+C {lab_pin.sym} 6425 500 0 0 {name=l108 sel=true lab=VSS}
 N 6400 700 6425 700 {}
-C {lab_pin.sym} 6425 700 0 0 {name=l107 sel=true lab=VSS}
+C {lab_pin.sym} 6425 700 0 0 {name=l109 sel=true lab=VSS}
 N 6720 100 6745 100 {}
-C {lab_pin.sym} 6745 100 0 0 {name=l108 sel=true lab=VDD}
+C {lab_pin.sym} 6745 100 0 0 {name=l110 sel=true lab=VDD}
 N 6720 300 6745 300 {}
-C {lab_pin.sym} 6745 300 0 0 {name=l109 sel=true lab=VDD}
+C {lab_pin.sym} 6745 300 0 0 {name=l111 sel=true lab=VDD}
 N 6720 500 6745 500 {}
-C {lab_pin.sym} 6745 500 0 0 {name=l110 sel=true lab=VDD}
+C {lab_pin.sym} 6745 500 0 0 {name=l112 sel=true lab=VDD}
 N 6720 700 6745 700 {}
-C {lab_pin.sym} 6745 700 0 0 {name=l111 sel=true lab=VDD}
+C {lab_pin.sym} 6745 700 0 0 {name=l113 sel=true lab=VDD}
 N 6720 900 6745 900 {}
-C {lab_pin.sym} 6745 900 0 0 {name=l112 sel=true lab=VDD}
+C {lab_pin.sym} 6745 900 0 0 {name=l114 sel=true lab=VDD}
 N 6720 1100 6745 1100 {}
-C {lab_pin.sym} 6745 1100 0 0 {name=l113 sel=true lab=VDD}
+C {lab_pin.sym} 6745 1100 0 0 {name=l115 sel=true lab=VDD}
 N 6720 1300 6745 1300 {}
-C {lab_pin.sym} 6745 1300 0 0 {name=l114 sel=true lab=VDD}
+C {lab_pin.sym} 6745 1300 0 0 {name=l116 sel=true lab=VDD}
 N 6720 1500 6745 1500 {}
-C {lab_pin.sym} 6745 1500 0 0 {name=l115 sel=true lab=VDD}
+C {lab_pin.sym} 6745 1500 0 0 {name=l117 sel=true lab=VDD}
 N 6720 1700 6745 1700 {}
-C {lab_pin.sym} 6745 1700 0 0 {name=l116 sel=true lab=VDD}
+C {lab_pin.sym} 6745 1700 0 0 {name=l118 sel=true lab=VDD}
 N 6720 1900 6745 1900 {}
-C {lab_pin.sym} 6745 1900 0 0 {name=l117 sel=true lab=VDD}
+C {lab_pin.sym} 6745 1900 0 0 {name=l119 sel=true lab=VDD}
 N 6720 2100 6745 2100 {}
-C {lab_pin.sym} 6745 2100 0 0 {name=l118 sel=true lab=VSS}
+C {lab_pin.sym} 6745 2100 0 0 {name=l120 sel=true lab=VSS}
 N 6720 2300 6745 2300 {}
-C {lab_pin.sym} 6745 2300 0 0 {name=l119 sel=true lab=VSS}
+C {lab_pin.sym} 6745 2300 0 0 {name=l121 sel=true lab=VSS}
 N 6720 2500 6745 2500 {}
-C {lab_pin.sym} 6745 2500 0 0 {name=l120 sel=true lab=VSS}
+C {lab_pin.sym} 6745 2500 0 0 {name=l122 sel=true lab=VSS}
 N 6720 2700 6745 2700 {}
-C {lab_pin.sym} 6745 2700 0 0 {name=l121 sel=true lab=VSS}
+C {lab_pin.sym} 6745 2700 0 0 {name=l123 sel=true lab=VSS}
 N 6720 2900 6745 2900 {}
-C {lab_pin.sym} 6745 2900 0 0 {name=l122 sel=true lab=VSS}
+C {lab_pin.sym} 6745 2900 0 0 {name=l124 sel=true lab=VSS}
 N 6720 3100 6745 3100 {}
-C {lab_pin.sym} 6745 3100 0 0 {name=l123 sel=true lab=VSS}
+C {lab_pin.sym} 6745 3100 0 0 {name=l125 sel=true lab=VSS}
 N 6720 3300 6745 3300 {}
-C {lab_pin.sym} 6745 3300 0 0 {name=l124 sel=true lab=VSS}
+C {lab_pin.sym} 6745 3300 0 0 {name=l126 sel=true lab=VSS}
 N 6720 3500 6745 3500 {}
-C {lab_pin.sym} 6745 3500 0 0 {name=l125 sel=true lab=VSS}
+C {lab_pin.sym} 6745 3500 0 0 {name=l127 sel=true lab=VSS}
 N 6720 3700 6745 3700 {}
-C {lab_pin.sym} 6745 3700 0 0 {name=l126 sel=true lab=VSS}
+C {lab_pin.sym} 6745 3700 0 0 {name=l128 sel=true lab=VSS}
 N 6890 1100 6915 1100 {}
-C {lab_pin.sym} 6915 1100 0 0 {name=l127 sel=true lab=VDD}
+C {lab_pin.sym} 6915 1100 0 0 {name=l129 sel=true lab=VDD}
 N 6890 1300 6915 1300 {}
-C {lab_pin.sym} 6915 1300 0 0 {name=l128 sel=true lab=VSS}
+C {lab_pin.sym} 6915 1300 0 0 {name=l130 sel=true lab=VSS}
 N 7060 1700 7085 1700 {}
-C {lab_pin.sym} 7085 1700 0 0 {name=l129 sel=true lab=VSS}
+C {lab_pin.sym} 7085 1700 0 0 {name=l131 sel=true lab=VSS}
 N 7230 1700 7255 1700 {}
-C {lab_pin.sym} 7255 1700 0 0 {name=l130 sel=true lab=VDD}
-N 7400 2300 7425 2300 {}
-C {lab_pin.sym} 7425 2300 0 0 {name=l131 sel=true lab=VSS}
-N 7380 2500 7360 2500 {}
-C {lab_pin.sym} 7360 2500 0 1 {name=l132 sel=true lab=VSS}
+C {lab_pin.sym} 7255 1700 0 0 {name=l132 sel=true lab=VDD}
+N 7400 1700 7425 1700 {}
+C {lab_pin.sym} 7425 1700 0 0 {name=l133 sel=true lab=VSS}
+N 7570 1700 7595 1700 {}
+C {lab_pin.sym} 7595 1700 0 0 {name=l134 sel=true lab=VDD}
+N 7740 2300 7765 2300 {}
+C {lab_pin.sym} 7765 2300 0 0 {name=l135 sel=true lab=VSS}
+N 7720 2500 7700 2500 {}
+C {lab_pin.sym} 7700 2500 0 1 {name=l136 sel=true lab=VSS}
 N -20 100 -40 100 {}
 N 1000 100 980 100 {}
 N 1320 100 1300 100 {}
@@ -2304,9 +2349,9 @@ N 4830 160 5000 160 {}
 N 5000 160 5170 160 {}
 N 5170 160 5340 160 {}
 N 5340 160 6660 160 {}
-N 4550 400 4550 441 {}
-N 4550 441 4465 441 {}
-N 4465 441 4465 160 {}
+N 4550 400 4550 449 {}
+N 4550 449 4465 449 {}
+N 4465 449 4465 160 {}
 N 4465 160 4490 160 {}
 N 5680 100 5660 100 {}
 N 5850 100 5830 100 {}
@@ -2322,9 +2367,9 @@ N 5660 168 5830 168 {}
 N 5830 168 6000 168 {}
 N 6000 168 6170 168 {}
 N 6170 168 6340 168 {}
-N 5720 400 5720 445 {}
-N 5720 445 5635 445 {}
-N 5635 445 5635 168 {}
+N 5720 400 5720 405 {}
+N 5720 405 5635 405 {}
+N 5635 405 5635 168 {}
 N 5635 168 5660 168 {}
 N 320 300 300 300 {}
 N 660 300 640 300 {}
@@ -2360,7 +2405,7 @@ N 2170 300 2150 300 {}
 N 1640 300 1640 368 {}
 N 2150 300 2150 368 {}
 N 1640 368 2150 368 {}
-C {lab_pin.sym} 1608 368 0 1 {name=l133 sel=true lab=VSS}
+C {lab_pin.sym} 1608 368 0 1 {name=l137 sel=true lab=VSS}
 N 1608 368 1640 368 {}
 N 1830 300 1810 300 {}
 N 2000 300 1980 300 {}
@@ -2413,7 +2458,7 @@ N 5660 392 5830 392 {}
 N 5830 392 6000 392 {}
 N 6000 392 6170 392 {}
 N 6170 392 6340 392 {}
-C {lab_pin.sym} 4458 392 0 1 {name=l134 sel=true lab=VCP}
+C {lab_pin.sym} 4458 392 0 1 {name=l138 sel=true lab=VCP}
 N 4458 392 4490 392 {}
 N 830 500 810 500 {}
 N 1320 500 1300 500 {}
@@ -2467,11 +2512,11 @@ N 2150 576 2195 576 {}
 N 2195 576 2195 470 {}
 N 2195 470 2210 470 {}
 N 3510 500 3490 500 {}
-C {lab_pin.sym} 3490 500 0 1 {name=l135 sel=true lab=ITAIL}
+C {lab_pin.sym} 3490 500 0 1 {name=l139 sel=true lab=ITAIL}
 N 3680 500 3660 500 {}
-C {lab_pin.sym} 3660 500 0 1 {name=l136 sel=true lab=Z}
+C {lab_pin.sym} 3660 500 0 1 {name=l140 sel=true lab=Z}
 N 4020 500 4000 500 {}
-C {lab_pin.sym} 4000 500 0 1 {name=l137 sel=true lab=VR}
+C {lab_pin.sym} 4000 500 0 1 {name=l141 sel=true lab=VR}
 N 4510 500 4490 500 {}
 N 4850 500 4830 500 {}
 N 5020 500 5000 500 {}
@@ -2498,7 +2543,7 @@ N 5340 584 5660 584 {}
 N 5660 584 6000 584 {}
 N 6000 584 6170 584 {}
 N 6170 584 6340 584 {}
-C {lab_pin.sym} 4458 584 0 1 {name=l138 sel=true lab=VCN}
+C {lab_pin.sym} 4458 584 0 1 {name=l142 sel=true lab=VCN}
 N 4458 584 4490 584 {}
 N 4190 700 4170 700 {}
 N 4510 700 4490 700 {}
@@ -2522,9 +2567,9 @@ N 6340 700 6340 744 {}
 N 4830 744 5000 744 {}
 N 5000 744 5340 744 {}
 N 5340 744 6340 744 {}
-N 6400 400 6400 449 {}
-N 6400 449 4805 449 {}
-N 4805 449 4805 744 {}
+N 6400 400 6400 409 {}
+N 6400 409 4805 409 {}
+N 4805 409 4805 744 {}
 N 4805 744 4830 744 {}
 N 5190 700 5170 700 {}
 N 6020 700 6000 700 {}
@@ -2534,31 +2579,41 @@ N 6000 700 6000 752 {}
 N 6170 700 6170 752 {}
 N 5170 752 6000 752 {}
 N 6000 752 6170 752 {}
-N 5230 400 5230 405 {}
-N 5230 405 5145 405 {}
-N 5145 405 5145 752 {}
+N 5230 400 5230 413 {}
+N 5230 413 5145 413 {}
+N 5145 413 5145 752 {}
 N 5145 752 5170 752 {}
 N 6680 1900 6660 1900 {}
-C {lab_pin.sym} 6660 1900 0 1 {name=l139 sel=true lab=VCP}
+C {lab_pin.sym} 6660 1900 0 1 {name=l143 sel=true lab=VCP}
 N 6680 2100 6660 2100 {}
-C {lab_pin.sym} 6660 2100 0 1 {name=l140 sel=true lab=VCN}
+C {lab_pin.sym} 6660 2100 0 1 {name=l144 sel=true lab=VCN}
 N 6680 2300 6660 2300 {}
-N 6400 400 6400 409 {}
-N 6400 409 6640 409 {}
-N 6640 409 6640 2300 {}
+N 6400 400 6400 417 {}
+N 6400 417 6640 417 {}
+N 6640 417 6640 2300 {}
 N 6640 2300 6660 2300 {}
-N 7360 2300 7340 2300 {}
-C {lab_pin.sym} 7340 2300 0 1 {name=l141 sel=true lab=s}
+N 7700 2300 7680 2300 {}
+C {lab_pin.sym} 7680 2300 0 1 {name=l145 sel=true lab=s}
 N 6850 1100 6830 1100 {}
-C {lab_pin.sym} 6830 1100 0 1 {name=l142 sel=true lab=HOLD}
+C {lab_pin.sym} 6830 1100 0 1 {name=l146 sel=true lab=HOLD}
 N 6850 1300 6830 1300 {}
-C {lab_pin.sym} 6830 1300 0 1 {name=l143 sel=true lab=HOLD}
+C {lab_pin.sym} 6830 1300 0 1 {name=l147 sel=true lab=HOLD}
 N 7020 1700 7000 1700 {}
-C {lab_pin.sym} 7000 1700 0 1 {name=l144 sel=true lab=HOLD}
+N 7530 1700 7510 1700 {}
+N 7000 1700 7000 1736 {}
+N 7510 1700 7510 1736 {}
+N 7000 1736 7510 1736 {}
+C {lab_pin.sym} 6968 1736 0 1 {name=l148 sel=true lab=HOLD}
+N 6968 1736 7000 1736 {}
 N 7190 1700 7170 1700 {}
-N 6890 1200 6890 1213 {}
-N 6890 1213 7170 1213 {}
-N 7170 1213 7170 1700 {}
+N 7360 1700 7340 1700 {}
+N 7170 1700 7170 1744 {}
+N 7340 1700 7340 1744 {}
+N 7170 1744 7340 1744 {}
+N 6890 1200 6890 1221 {}
+N 6890 1221 7145 1221 {}
+N 7145 1221 7145 1744 {}
+N 7145 1744 7170 1744 {}
 C {iopin.sym} -400 -180 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -155 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -130 0 0 {name=p3 lab=P}
