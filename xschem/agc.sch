@@ -406,7 +406,7 @@ spiceprefix=X
 T {2 uA unit} -270 -535 0 0 0.15 0.15 {}
 T {MNT x 2/3.4: 2.6 uA trim preset} -270 205 0 0 0.15 0.15 {}
 T {20 pF} 225 55 0 0 0.15 0.15 {}
-T {150 kOhm: zero near 50 kHz} 215 115 0 0 0.15 0.15 {}
+T {135 kOhm at tt: zero near 60 kHz} 215 115 0 0 0.15 0.15 {}
 T {short rz in hold} 330 125 0 0 0.15 0.15 {}
 T {discharge in PD} 590 65 0 0 0.15 0.15 {}
 T {6 uA: trim range} 830 -535 0 0 0.15 0.15 {}
