@@ -11,7 +11,7 @@ C {ipin.sym} -700 260 0 0 {name=p4 lab=PD}
 C {ipin.sym} -700 120 0 0 {name=p5 lab=HOLD}
 C {iopin.sym} -140 0 0 0 {name=p6 lab=ERR}
 C {opin.sym} 1100 -100 0 0 {name=p7 lab=TRIM1}
-C {opin.sym} 1600 -100 0 0 {name=p8 lab=TRIM2}
+C {opin.sym} 1700 -100 0 0 {name=p8 lab=TRIM2}
 N -540 150 -540 110 {}
 N -580 80 -580 120 {}
 N -580 120 -580 180 {}
@@ -41,13 +41,12 @@ N -140 0 -140 30 {}
 N -140 0 200 0 {}
 N 200 0 580 0 {}
 N 580 0 760 0 {}
-N 760 0 1260 0 {}
+N 760 0 1360 0 {}
 N 200 0 200 30 {}
-N 200 330 200 400 {}
+N 200 270 200 400 {}
 N 180 120 180 180 {}
 N 180 180 180 240 {}
-N 180 240 180 300 {}
-N 180 300 180 400 {}
+N 180 240 180 400 {}
 N 320 120 320 150 {}
 N 320 150 320 400 {}
 N 440 120 440 150 {}
@@ -63,8 +62,11 @@ N 920 -540 920 -570 {}
 N 920 -570 920 -600 {}
 N 1020 -540 1020 -570 {}
 N 1020 -570 1020 -600 {}
+N 1120 -540 1120 -570 {}
+N 1120 -570 1120 -600 {}
 N 820 -510 920 -510 {}
 N 920 -510 1020 -510 {}
+N 1020 -510 1120 -510 {}
 N 820 200 820 230 {}
 N 820 230 820 400 {}
 N 780 200 760 200 {}
@@ -72,29 +74,34 @@ N 760 200 760 0 {}
 N 820 -510 820 -100 {}
 N 820 -100 820 170 {}
 N 820 -100 1100 -100 {}
-N 1320 -540 1320 -570 {}
-N 1320 -570 1320 -600 {}
 N 1420 -540 1420 -570 {}
 N 1420 -570 1420 -600 {}
 N 1520 -540 1520 -570 {}
 N 1520 -570 1520 -600 {}
-N 1320 -510 1420 -510 {}
+N 1620 -540 1620 -570 {}
+N 1620 -570 1620 -600 {}
+N 1720 -540 1720 -570 {}
+N 1720 -570 1720 -600 {}
 N 1420 -510 1520 -510 {}
-N 1320 200 1320 230 {}
-N 1320 230 1320 400 {}
-N 1280 200 1260 200 {}
-N 1260 200 1260 0 {}
-N 1320 -510 1320 -100 {}
-N 1320 -100 1320 170 {}
-N 1320 -100 1600 -100 {}
+N 1520 -510 1620 -510 {}
+N 1620 -510 1720 -510 {}
+N 1420 200 1420 230 {}
+N 1420 230 1420 400 {}
+N 1380 200 1360 200 {}
+N 1360 200 1360 0 {}
+N 1420 -510 1420 -100 {}
+N 1420 -100 1420 170 {}
+N 1420 -100 1700 -100 {}
 N -700 -600 -540 -600 {}
 N -540 -600 -280 -600 {}
 N -280 -600 820 -600 {}
 N 820 -600 920 -600 {}
 N 920 -600 1020 -600 {}
-N 1020 -600 1320 -600 {}
-N 1320 -600 1420 -600 {}
+N 1020 -600 1120 -600 {}
+N 1120 -600 1420 -600 {}
 N 1420 -600 1520 -600 {}
+N 1520 -600 1620 -600 {}
+N 1620 -600 1720 -600 {}
 N -700 400 -540 400 {}
 N -540 400 -280 400 {}
 N -280 400 180 400 {}
@@ -103,7 +110,7 @@ N 200 400 320 400 {}
 N 320 400 440 400 {}
 N 440 400 580 400 {}
 N 580 400 820 400 {}
-N 820 400 1320 400 {}
+N 820 400 1420 400 {}
 C {lab_pin.sym} -700 -300 0 0 {name=l9 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} -700 260 0 0 {name=l10 sig_type=std_logic lab=PD}
 C {sky130_fd_pr/nfet_01v8.sym} -560 180 0 0 {name=MNIHD
@@ -155,13 +162,13 @@ spiceprefix=X
 C {lab_pin.sym} -320 -540 0 0 {name=l12 sig_type=std_logic lab=VBP}
 C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MNPR
 L=4
-W=0.6
+W=1
 nf=1
 mult=1
-ad=0.174
-pd=1.78
-as=0.174
-ps=1.78
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -205,8 +212,8 @@ C {lab_pin.sym} -180 60 0 0 {name=l16 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} -140 60 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 60 0 0 {name=CAGC
 model=cap_mim_m3_1
-W=100
-L=100
+W=122
+L=122
 MF=1
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 120 0 0 {name=RZ1
@@ -220,11 +227,6 @@ model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 240 0 0 {name=RZ3
-L=33
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 300 0 0 {name=RZ4
 L=33
 model=res_high_po_0p35
 spiceprefix=X
@@ -325,38 +327,38 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 980 -540 0 0 {name=l23 sig_type=std_logic lab=VBP}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MNT1
-L=4
-W=1
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -540 0 0 {name=MPT21
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -540 0 0 {name=MPT14
 L=2.5
-W=16
+W=4
 nf=1
 mult=1
-ad=4.64
-pd=32.58
-as=4.64
-ps=32.58
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 -540 0 0 {name=l24 sig_type=std_logic lab=VBP}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -540 0 0 {name=MPT22
+C {lab_pin.sym} 1080 -540 0 0 {name=l24 sig_type=std_logic lab=VBP}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MNT1
+L=4
+W=2
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -540 0 0 {name=MPT21
 L=2.5
 W=16
 nf=1
@@ -372,7 +374,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1380 -540 0 0 {name=l25 sig_type=std_logic lab=VBP}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -540 0 0 {name=MPT23
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -540 0 0 {name=MPT22
 L=2.5
 W=16
 nf=1
@@ -388,15 +390,47 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1480 -540 0 0 {name=l26 sig_type=std_logic lab=VBP}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=MNT2
-L=4
-W=1
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -540 0 0 {name=MPT23
+L=2.5
+W=16
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1580 -540 0 0 {name=l27 sig_type=std_logic lab=VBP}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -540 0 0 {name=MPT24
+L=2.5
+W=4
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1680 -540 0 0 {name=l28 sig_type=std_logic lab=VBP}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MNT2
+L=4
+W=2
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -404,10 +438,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {2 uA unit} -270 -535 0 0 0.15 0.15 {}
-T {MNT x 2/3.4: 2.6 uA trim preset} -270 205 0 0 0.15 0.15 {}
-T {20 pF} 225 55 0 0 0.15 0.15 {}
-T {135 kOhm at tt: zero near 60 kHz} 215 115 0 0 0.15 0.15 {}
+T {MNT x 2/4: 2.5 uA trim preset} -270 205 0 0 0.15 0.15 {}
+T {30 pF} 225 55 0 0 0.15 0.15 {}
+T {100 kOhm at tt: zero near 50 kHz} 215 115 0 0 0.15 0.15 {}
 T {short rz in hold} 330 125 0 0 0.15 0.15 {}
 T {discharge in PD} 590 65 0 0 0.15 0.15 {}
-T {6 uA: trim range} 830 -535 0 0 0.15 0.15 {}
-T {about 19 uS} 830 205 0 0 0.15 0.15 {}
+T {6.5 uA: trim range with margin} 830 -535 0 0 0.15 0.15 {}
+T {W/L 0.5: margin at 6.5 uA} 830 205 0 0 0.15 0.15 {}

@@ -1304,7 +1304,7 @@ T {cascode, equal Vds} 30 485 0 0 0.15 0.15 {}
 T {2 uA out of the string} 670 545 0 0 0.15 0.15 {}
 T {2 uA into the string} 670 -935 0 0 0.15 0.15 {}
 T {IREF/5 both ways: the reference amplitude} 420 -1060 0 0 0.2 0.2 {}
-T {ten squarers wide: 0.2 uA each} 910 545 0 0 0.15 0.15 {}
+T {ten squarers wide: 0.15 uA each} 910 545 0 0 0.15 0.15 {}
 T {long: VCN near 1 V} 1030 545 0 0 0.15 0.15 {}
 T {narrow: VPC one Vsdsat low} 1030 -935 0 0 0.15 0.15 {}
 T {PD: bias to rails} 1150 545 0 0 0.15 0.15 {}
