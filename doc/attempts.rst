@@ -53,3 +53,41 @@ Loads and their copies twice as wide (W = 8 um) and a lower-drop servo mirror: s
 spectrum at ss 5.9% amplitude error and -29.4 dBc THD, agcstep at ss 10.6%; but 12.0% amplitude error at tt
 (function_typ missed) and 86.9% at ff (spectrum, each corner). Not kept; the ss THD (-16.4 dBc, whole run)
 stays open.
+
+peakdet_margin (at least 50 mV at every corner)
+-----------------------------------------------
+
+The square-law detector's worst device at ff, 1.98 V, 85 C is the cascode of the minus reference current (MNCM),
+whose drain sits at the lower end of the reference string while its gate shares VCN with the squarer cascodes.
+
+1. The three reference-current cascodes on their own gate bias, from a W = 0.42 µm, L = 1 µm diode: 9 mV at tt,
+   23 mV at ss and −11 mV at ff, and the detector's balance moved to +1.9 % at ff (peakdet bench, each corner).
+   Not kept.
+2. Narrower reference-current cascodes (W = 1 µm and 5 µm, L = 2 µm) on VCN: 54 mV at ss but 1.3 mV at ff, and the
+   balance moved to −1.15 % at ss (peakdet bench, ss and ff). Not kept.
+3. No cascodes on the reference currents: 66 mV at ss and 143 mV at ff, but the balance moved to −3.1 % at ss and
+   +3.1 % at ff, because the mirror outputs and the IREF diode then sit at different drain voltages (peakdet bench,
+   ss and ff). Not kept.
+
+The kept circuit gives 131 mV at tt, 56 mV at ss and 2.7 mV at ff (peakdet bench).
+
+setpoint_0p7, setpoint_1p0 and setpoint_1p4 (within 3 % of the 10 µA target)
+-----------------------------------------------------------------------------
+
+The detector balances against IREF/5 and holds that balance to within 0.82 % at every corner and frequency
+(detector rows, peakdet bench). The set point rows miss by the bias tree's IREF error: 10.6 µA at tt, 9.70 µA at ss
+and 13.2 µA at ff give 5.8 to 6.2 %, −3.8 to −3.4 % and 31.8 to 32.1 % (peakdet bench, each corner). No attempt
+was made inside the amplitude loop, because the error lies in the bias tree's IREF branch.
+
+setpoint_sigma (sigma of the balance at most 2 % over 20 samples at ss)
+-----------------------------------------------------------------------
+
+1. Kept circuit, squarers W = 1 µm, L = 20 µm with 12 µm resistor units: about 4.3 % over 8 samples at tt with an
+   ideal 10 µA reference (scratch deck of the peakdet circuit), and 3.5 % for the detector alone over 15 samples at
+   tt fed from the bias tree (peakdet bench, tt, samples), where IREF itself spread from 9.5 to 11.4 µA.
+2. Squarers of two W = 0.5 µm, L = 20 µm devices in series and 17 µm resistor units, for a larger swing at a quarter
+   of the gain: about 2.7 % over 8 samples (scratch deck, tt), but the balance moved to +1.4 to +2.5 % with frequency
+   and a squarer left saturation at its peak (peakdet bench, tt: −228 mV). Not kept.
+3. The same with a diode of eight squarers' width for VC: about 2.5 % over 8 samples (scratch deck, tt); not carried
+   to the bench for the same saturation reason. Stronger reference units (W = 4 µm, L = 20 µm NMOS and
+   W = 16 µm, L = 10 µm PMOS) moved the balance to +1.3 to +1.7 % at tt (peakdet bench, tt). Not kept.
