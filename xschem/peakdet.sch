@@ -492,21 +492,21 @@ spiceprefix=X
 C {lab_pin.sym} 860 540 0 0 {name=l34 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 900 510 0 0 {name=l35 sig_type=std_logic lab=VC}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -940 0 0 {name=MPCN
-L=2.5
-W=16
+L=4
+W=1
 nf=1
 mult=1
-ad=4.64
-pd=32.58
-as=4.64
-ps=32.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 860 -940 0 0 {name=l36 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 860 -940 0 0 {name=l36 sig_type=std_logic lab=VPC}
 C {lab_pin.sym} 900 -910 0 0 {name=l37 sig_type=std_logic lab=VCN}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 540 0 0 {name=MNCN
 L=12
@@ -1305,6 +1305,7 @@ T {2 uA out of the string} 670 545 0 0 0.15 0.15 {}
 T {2 uA into the string} 670 -935 0 0 0.15 0.15 {}
 T {IREF/5 both ways: the reference amplitude} 420 -1060 0 0 0.2 0.2 {}
 T {ten squarers wide: 0.15 uA each} 910 545 0 0 0.15 0.15 {}
+T {copy of MPPC: VCN does not wait for VBP} 910 -935 0 0 0.15 0.15 {}
 T {long: VCN near 1 V} 1030 545 0 0 0.15 0.15 {}
 T {narrow: VPC one Vsdsat low} 1030 -935 0 0 0.15 0.15 {}
 T {PD: bias to rails} 1150 545 0 0 0.15 0.15 {}
