@@ -123,17 +123,18 @@ tail current per volt, so above the zero the crossover is
 ================================== ========= ========= ========= ====================================
 quantity                           tt        ss        ff        run
 ================================== ========= ========= ========= ====================================
-K_d, µA per unit of ln A           KDTT      KDSS      KDFF      peakdet bench
-R_z, kΩ                            RZTT      RZSS      RZFF      agc bench
-C_agc, pF                          CTT       CSS       CFF       agc bench
-K_t, µS                            KTTT      KTSS      KTFF      agc bench
-f_c / f for k = 1                  FCTT      FCSS      FCFF      computed from the rows above
-zero, kHz                          FZTT      FZSS      FZFF      computed from the rows above
+K_d, µA per unit of ln A           0.366     0.475     0.262     peakdet bench
+R_z, kΩ                            101       109       92.3      agc bench
+C_agc, pF                          29.9      33.4      26.6      agc bench
+K_t, µS                            31.9      33.1      33.0      agc bench
+f_c / f for k = 1                  0.197     0.286     0.133     computed from the rows above
+zero, kHz                          52        44        65        computed from the rows above
 ================================== ========= ========= ========= ====================================
 
-The crossover lies between 0.1·f and 0.3·f for k between 0.5 and 1, a little above the plan's f/10, and the zero
-lies at 1.5 to 4 times below it. The ripple of the ERR current at 4f is under 0.3 % of ln A, so the gain ripple is
-well under the plan's 0.3 %. No acquisition mode is used. The closed loop's phase margin has not been measured.
+At 1 MHz the crossover lies between 67 kHz (ff, k = 0.5) and 286 kHz (ss, k = 1), so it spreads around f/10 by the
+spread of K_d, which follows k·R² of the squarers. The zero lies 1 to 6.6 times below the crossover. At ff with
+k = 0.5 it falls near the crossover, which leaves about 45 degrees before other lags. The ripple of the ERR current at 4f is under 0.3 % of ln A, so the gain ripple is
+well under the plan's 0.3 %. No acquisition mode is used.
 
 Measured figures
 ----------------
@@ -175,7 +176,20 @@ wincomp bench (amplitude ramped from 0.8 to 1.25 of the target and back over 88 
 directions; the ramp is scaled by the measured IREF). The offsets are the edges less 90 % and 110 % of the detector's
 own target IREF/5, in % of the amplitude; a third of the half-window is 3.33 %.
 
-WINTABLE
+=============================== ======= ======= =======
+figure                          tt      ss      ff
+=============================== ======= ======= =======
+iref_ua (from the bias tree)    10.64   9.70    13.24
+lower_threshold_pct (of 10 µA)  94.92   86.38   118.47
+upper_threshold_pct (of 10 µA)  115.83  105.36  144.60
+offset_lo_pct                   −0.74   −0.97   −0.52
+offset_hi_pct                   −1.08   −1.40   −0.78
+ramp_lag_pct (half the spread)  3.88    3.40    4.59
+sat_margin_mv                   128     110     146
+=============================== ======= ======= =======
+
+The ramp lag is half the difference between the edges found on the rising and the falling ramp. It comes from the
+comparison nodes' capacitance at this ramp rate of about 1 % per µs and cancels in the average.
 
 Known limitations
 -----------------
@@ -183,4 +197,7 @@ Known limitations
 The amplitude follows IREF exactly, and the bias tree's IREF is 6 % high at tt, 3 % low at ss and 32 % high at ff
 (see the note on the reference current), so the set point rows miss although the detector alone holds 1 %. The
 cascodes of the reference currents have 3 mV of margin at ff, 1.98 V, 85 C, because VCN is shared with the squarer
-cascodes, which need a higher gate. The crossover lies somewhat above f/10 because C_agc is limited by area.
+cascodes, which need a higher gate. The crossover spreads from 0.07·f to 0.29·f with K_d, and C_agc is limited by area. In one closed-loop run of the
+macro at tt (agcstep, schematic, with the macro connected to the new ports and the detector copies at 1.0), the
+amplitude settled at 9.84 µA and moved to 10.21 µA after the 5 % reference step, but it rang on the way with an
+overshoot of 4.3 times the step, so the loop is underdamped at tt and the proportional gain must come down.

@@ -91,3 +91,10 @@ setpoint_sigma (sigma of the balance at most 2 % over 20 samples at ss)
 3. The same with a diode of eight squarers' width for VC: about 2.5 % over 8 samples (scratch deck, tt); not carried
    to the bench for the same saturation reason. Stronger reference units (W = 4 µm, L = 20 µm NMOS and
    W = 16 µm, L = 10 µm PMOS) moved the balance to +1.3 to +1.7 % at tt (peakdet bench, tt). Not kept.
+
+agc_stability (overshoot at most 20 %) with the square-law detector
+-------------------------------------------------------------------
+
+4. Square-law detector, current-mode integrator with R_z = 100 kΩ (three units) and C_agc = 30 pF: the amplitude
+   settled at 9.84 µA, moved to 10.21 µA after the 5 % reference step and overshot by 429 % of the step (agcstep,
+   tt, schematic, macro connected to the new ports outside the project, detector copies at 1.0).
