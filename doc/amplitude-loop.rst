@@ -152,17 +152,17 @@ figure                          tt      ss      ff
 =============================== ======= ======= =======
 iref_ua (from the bias tree)    10.64   9.70    13.24
 setpoint_0p7_pct                5.82    −3.77   31.77
-setpoint_1p0_pct                5.95    −3.62   31.90
-setpoint_1p4_pct                6.19    −3.35   32.14
-detector_0p7_pct                −0.49   −0.81   −0.48
+setpoint_1p0_pct                5.95    −3.63   31.90
+setpoint_1p4_pct                6.19    −3.36   32.14
+detector_0p7_pct                −0.49   −0.82   −0.48
 detector_1p0_pct                −0.37   −0.67   −0.38
-detector_1p4_pct                −0.14   −0.39   −0.20
-kd_ua_per_ln                    0.366   0.475   0.262
+detector_1p4_pct                −0.15   −0.40   −0.20
+kd_ua_per_ln                    0.366   0.474   0.262
 ripple_pct (of ln A, p-p)       0.15    0.24    0.06
 input_swing_v (peak)            0.129   0.139   0.117
-window_low_pct                  −4.59   −13.43  19.01
-window_high_pct                 16.26   5.89    44.59
-sat_margin_mv                   131     56      2.7
+window_low_pct                  −4.59   −13.44  19.01
+window_high_pct                 16.26   5.88    44.59
+sat_margin_mv                   129     56      3.4
 =============================== ======= ======= =======
 
 The window figures are static estimates from the same balance, in % of the 10 µA target, so they carry IREF's error
@@ -170,7 +170,22 @@ as well.
 
 agc bench (trim curve with ERR driven, trims into tail diodes beside the bias tree's base tail):
 
-AGCTABLE
+=============================== ======= ======= =======
+figure                          tt      ss      ff
+=============================== ======= ======= =======
+err_trim_zero_v                 0.900   0.906   0.936
+err_nom_v (2.4 µA)              0.834   0.844   0.870
+err_trim_6u_v                   0.685   0.680   0.745
+trim_gain_us                    31.9    33.1    33.0
+rz_kohm                         101     109     92.3
+cagc_pf                         29.9    33.4    26.6
+trim_preset_ua                  2.43    1.94    3.48
+sat_margin_mv                   144     134     155
+=============================== ======= ======= =======
+
+The margin is the worst of the devices on ERR (the reference group, its cascode, the mirror's copy and cascode) and
+of the trim devices, at both ends of the trim range. These runs were made before the detector's VCN was moved to the
+VPC branch, which changed the detector's figures by under 0.02 %.
 
 wincomp bench (amplitude ramped from 0.8 to 1.25 of the target and back over 88 µs, edges averaged over the two
 directions; the ramp is scaled by the measured IREF). The offsets are the edges less 90 % and 110 % of the detector's
@@ -196,7 +211,7 @@ Known limitations
 
 The amplitude follows IREF exactly, and the bias tree's IREF is 6 % high at tt, 3 % low at ss and 32 % high at ff
 (see the note on the reference current), so the set point rows miss although the detector alone holds 1 %. The
-cascodes of the reference currents have 3 mV of margin at ff, 1.98 V, 85 C, because VCN is shared with the squarer
+cascodes of the reference currents have 3.4 mV of margin at ff, 1.98 V, 85 C, because VCN is shared with the squarer
 cascodes, which need a higher gate. The crossover spreads from 0.07·f to 0.29·f with K_d, and C_agc is limited by area. In one closed-loop run of the
 macro at tt (agcstep, schematic, with the macro connected to the new ports and the detector copies at 1.0), the
 amplitude settled at 9.84 µA and moved to 10.21 µA after the 5 % reference step, but it rang on the way with an

@@ -69,7 +69,7 @@ whose drain sits at the lower end of the reference string while its gate shares 
    +3.1 % at ff, because the mirror outputs and the IREF diode then sit at different drain voltages (peakdet bench,
    ss and ff). Not kept.
 
-The kept circuit gives 131 mV at tt, 56 mV at ss and 2.7 mV at ff (peakdet bench).
+The kept circuit gives 129 mV at tt, 56 mV at ss and 3.4 mV at ff (peakdet bench).
 
 setpoint_0p7, setpoint_1p0 and setpoint_1p4 (within 3 % of the 10 µA target)
 -----------------------------------------------------------------------------
