@@ -28,7 +28,8 @@ law, which the bench finds to be under 1 %.
 The signal group's current is mirrored by a cascoded PMOS mirror (W = 80 µm, L = 5 µm) to three outputs. ERR receives
 I_S less the reference group's current, LOW receives I_S less the lower edge's group and HIGH receives I_S less the
 upper edge's group. Every group drain sits under its own NMOS cascode on VCN, so the comparison does not move with the
-output node.
+output node. The plus and minus reference currents are cascoded too. VPC comes from a PMOS diode fed straight from
+IREF, and VCN from a copy of that branch, so every bias of the detector starts as soon as IREF flows.
 
 Integrator and trim
 -------------------
