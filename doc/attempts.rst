@@ -98,3 +98,6 @@ agc_stability (overshoot at most 20 %) with the square-law detector
 4. Square-law detector, current-mode integrator with R_z = 100 kΩ (three units) and C_agc = 30 pF: the amplitude
    settled at 9.84 µA, moved to 10.21 µA after the 5 % reference step and overshot by 429 % of the step (agcstep,
    tt, schematic, macro connected to the new ports outside the project, detector copies at 1.0).
+5. The same with R_z of two units (about 67 kΩ at tt), so a third less proportional gain: overshoot 62.8 % of the
+   step, with 11.06 µA before and 10.21 µA after the step, so the amplitude had not settled by 60 µs (agcstep, tt,
+   same setup). Not carried into the cell, because the agc bench was not rerun with it.
