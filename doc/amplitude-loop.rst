@@ -210,6 +210,10 @@ comparison nodes' capacitance at this ramp rate of about 1 % per µs and cancels
 Known limitations
 -----------------
 
+Over 20 mismatch samples at ss the set point spreads with a sigma of 7.19 %, most of it from IREF (sigma 0.68 µA),
+and the detector's own balance with a sigma of about 3.4 % (peakdet bench, ss, 20 samples). The squarers' offsets and
+the signal mirror's copy error both act against a pedestal that is larger than the signal term.
+
 The amplitude follows IREF exactly, and the bias tree's IREF is 6 % high at tt, 3 % low at ss and 32 % high at ff
 (see the note on the reference current), so the set point rows miss although the detector alone holds 1 %. The
 cascodes of the reference currents have 3.4 mV of margin at ff, 1.98 V, 85 C, because VCN is shared with the squarer

@@ -83,8 +83,9 @@ setpoint_sigma (sigma of the balance at most 2 % over 20 samples at ss)
 -----------------------------------------------------------------------
 
 1. Kept circuit, squarers W = 1 µm, L = 20 µm with 12 µm resistor units: about 4.3 % over 8 samples at tt with an
-   ideal 10 µA reference (scratch deck of the peakdet circuit), and 3.5 % for the detector alone over 15 samples at
-   tt fed from the bias tree (peakdet bench, tt, samples), where IREF itself spread from 9.5 to 11.4 µA.
+   ideal 10 µA reference (scratch deck of the peakdet circuit). Over 20 samples at ss fed from the bias tree the row
+   gives 7.19 %, of which IREF's own spread (sigma 0.68 µA) is most; the detector alone spreads by about 3.4 %
+   (peakdet bench, ss, 20 samples).
 2. Squarers of two W = 0.5 µm, L = 20 µm devices in series and 17 µm resistor units, for a larger swing at a quarter
    of the gain: about 2.7 % over 8 samples (scratch deck, tt), but the balance moved to +1.4 to +2.5 % with frequency
    and a squarer left saturation at its peak (peakdet bench, tt: −228 mV). Not kept.
