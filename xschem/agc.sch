@@ -217,17 +217,17 @@ L=122
 MF=1
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 120 0 0 {name=RZ1
-L=33
+L=22
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 180 0 0 {name=RZ2
-L=33
+L=22
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 240 0 0 {name=RZ3
-L=33
+L=22
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
