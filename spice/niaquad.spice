@@ -1,6 +1,6 @@
 * niaquad: four-phase current-mode sine oscillator macro
 
-.include section.spice
+.include niaquad_core.spice
 .include niaquad_seq.spice
 
 .subckt niaquad VDD VSS IB1 IB2 PD CLK OUT0 OUT90 OUT180 OUT270 READY AMP_OK
@@ -9,8 +9,8 @@
 xbias VDD VSS IB1 IB2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ikp biastree
 
 * allpass loop: section 2 feeds section 1 inverted
-xs1 VDD VSS p1 n1 OUT0 OUT180 p2 n2 d0 d180 ibp1 ibq1 ibr1 itl1 hold section
-xs2 VDD VSS p2 n2 OUT90 OUT270 n1 p1 d90 d270 ibp2 ibq2 ibr2 itl2 hold section
+xcore VDD VSS OUT0 OUT90 OUT180 OUT270 d0 d90 d180 d270 p1 n1 n2 n1 p1
++ ibp1 ibq1 ibr1 itl1 ibp2 ibq2 ibr2 itl2 hold niaquad_core
 
 * amplitude loop
 xpk VDD VSS iref d0 d90 d180 d270 enb hold h0 h90 h180 h270 href hlo hhi vbp peakdet
