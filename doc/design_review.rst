@@ -119,3 +119,21 @@ Second review
      - blocks tune_low and tune_high
      - The tuning bench measures after settling and fails unless all four outputs hold within 20% of 10 uA.
      - tuning bench at every corner and both temperatures
+
+Planted faults
+--------------
+
+Each fault is a patch under ``tests/faults`` that the sign-off run applies to a copy of the project. The
+named item must fail on the copy and pass on the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 50 26
+
+   * - patch
+     - slip
+     - item that fails
+   * - cap_unit_swapped
+     - One unit of C1 in the lower row of the common-centroid array is drawn as a unit of C2, so N1 carries
+       three units and N2 five.
+     - niaquad_core lvs

@@ -15,5 +15,6 @@ build/gds/niaquad_core.gds: layout/niaquad_core.tcl
 layout-drc: layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/drc.tcl
 
+# picture for the documents, committed
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py build/gds/niaquad_core.gds doc/plots/niaquad_core.png
+	klayout -zz -r layout/plot.py -rd gds=build/gds/niaquad_core.gds -rd png=doc/plots/niaquad_core.png
