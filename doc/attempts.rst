@@ -53,3 +53,14 @@ Loads and their copies twice as wide (W = 8 um) and a lower-drop servo mirror: s
 spectrum at ss 5.9% amplitude error and -29.4 dBc THD, agcstep at ss 10.6%; but 12.0% amplitude error at tt
 (function_typ missed) and 86.9% at ff (spectrum, each corner). Not kept; the ss THD (-16.4 dBc, whole run)
 stays open.
+
+core_phase_mismatch (drawn core, at most 3 degrees on 20 samples at ss)
+-----------------------------------------------------------------------
+
+These runs are on the extracted core of ``signoff/niaquad_core.toml`` unless they say schematic.
+
+1. First drawn core with the first-cut section cells: 0.03 to 11.2 degrees, 12 of 20 samples over 3
+   (core bench, ss, 20 samples); 0.009 degrees without mismatch (core bench, ss).
+2. The same bench on the core's schematic: 0.06 to 8.7 degrees, 11 of 20 over 3 (core bench, ss, 20 samples,
+   schematic); 0.21 degrees without mismatch. The layout adds no systematic error, and the spread comes
+   from the section cells' small XP and XN copies and uncascoded quiescent mirrors.
