@@ -64,3 +64,8 @@ These runs are on the extracted core of ``signoff/niaquad_core.toml`` unless the
 2. The same bench on the core's schematic: 0.06 to 8.7 degrees, 11 of 20 over 3 (core bench, ss, 20 samples,
    schematic); 0.21 degrees without mismatch. The layout adds no systematic error, and the spread comes
    from the section cells' small XP and XN copies and uncascoded quiescent mirrors.
+3. Tracks of each channel grouped by section, with the shared rails between the groups, which cut the
+   coupling between z1 and z2 from 60 fF to 5 fF (Magic extraction of the core): 0.29 degrees without
+   mismatch at ss against 0.009 degrees with the two sections' tracks side by side (core bench, ss,
+   extracted). The grouped tracks gave section 2's nodes up to 20 fF more than section 1's, so the
+   side-by-side tracks were kept.
