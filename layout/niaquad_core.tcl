@@ -1,85 +1,147 @@
 # niaquad_core: two allpass sections and their capacitors
 # run from build/layout: magic -dnull -noconsole -rcfile $MAGICRC ../../layout/niaquad_core.tcl
 
-# devices of one section: name type w l units drain gate source bulk
-# lower-case nets are local to the section, upper-case nets are its ports
+# devices of one section, with the schematic's net names: name type w l units drain gate source bulk
+# a resistor (type r) gives its terminals as drain and source and its length as l; rd is eight segments
+# nets that are not section ports are local to the section
 set devices {
-    pr   p 8    1    1 IBP IBP VDD VDD
-    pbp  p 8    1    1 bp IBP VDD VDD
-    d1p  n 40   1    4 ap ap VSS VSS
-    d2p  n 40   1    4 bp bp ap VSS
-    mfp  n 40   1    4 fp bp P VSS
-    msp  n 40   1    4 P P VSS VSS
-    pfp  p 16   1    2 fp IBP VDD VDD
-    cgp  p 4    0.5  1 gp VSS fp fp
-    nfp  n 40   1    4 gp gp VSS VSS
-    pbn  p 8    1    1 bn IBP VDD VDD
-    d1n  n 40   1    4 an an VSS VSS
-    d2n  n 40   1    4 bn bn an VSS
-    mfn  n 40   1    4 fn bn N VSS
-    msn  n 40   1    4 N N VSS VSS
-    pfn  p 16   1    2 fn IBP VDD VDD
-    cgn  p 4    0.5  1 gn VSS fn fn
-    nfn  n 40   1    4 gn gn VSS VSS
-    zp1  n 40   1    4 z P VSS VSS
-    zp2  n 40   1    4 z gp VSS VSS
-    zn1  n 40   1    4 z N VSS VSS
-    zn2  n 40   1    4 z N VSS VSS
-    zn3  n 40   1    4 z gn VSS VSS
-    zn4  n 40   1    4 z gn VSS VSS
-    pz   p 48   1    4 z IBP VDD VDD
-    qr   p 8    1    1 IBQ IBQ VDD VDD
-    qz   p 8    1    1 lz IBQ VDD VDD
-    qv   p 8    1    1 lr IBQ VDD VDD
-    qs   p 16   1    2 z IBQ VDD VDD
-    lz   p 8    0.15 1 VSS z lz lz
-    lr   p 8    0.15 1 VSS vr lr lr
-    t    n 16   2    2 ITAIL ITAIL VSS VSS
-    tail n 16   2    2 tl ITAIL VSS VSS
-    g1   n 4    1    1 l1 lz tl VSS
-    g2   n 4    1    1 l2 lr tl VSS
-    l1   p 4    0.25 1 l1 l1 VDD VDD
-    l2   p 4    0.25 1 l2 l2 VDD VDD
-    o1   p 40   0.25 4 OUTA l1 VDD VDD
-    o2   p 40   0.25 4 OUTB l2 VDD VDD
-    c1   p 4    0.25 1 n1 l1 VDD VDD
-    c2   p 4    0.25 1 n2 l2 VDD VDD
-    n1   n 4    2    1 n1 n1 VSS VSS
-    n2   n 4    2    1 n2 n2 VSS VSS
-    xp1  p 2    0.25 1 XP l1 VDD VDD
-    xp2  n 2    2    1 XP n2 VSS VSS
-    xn1  p 2    0.25 1 XN l2 VDD VDD
-    xn2  n 2    2    1 XN n1 VSS VSS
-    dp1  p 4.8  0.25 1 DP l1 VDD VDD
-    dp2  n 4.8  2    1 DP n2 VSS VSS
-    dm1  p 4.8  0.25 1 DM l2 VDD VDD
-    dm2  n 4.8  2    1 DM n1 VSS VSS
-    st   n 0.84 4    1 st ITAIL VSS VSS
-    sf   n 16   2    2 sf ITAIL VSS VSS
-    sw   n 4    0.5  1 st HOLD sf VSS
-    sa   n 1    2    1 sa lz st VSS
-    sb   n 1    2    1 s lr st VSS
-    sla  p 2    1    1 sa sa VDD VDD
-    slb  p 2    1    1 s sa VDD VDD
-    mt   n 1.68 4    1 z s VSS VSS
-    rpr  p 8    1    1 IBR IBR VDD VDD
-    pb1  p 8    1    1 d1 IBR VDD VDD
-    pb2  p 8    1    1 vb IBR VDD VDD
-    mc   n 80   0.5  8 vc vc VSS VSS
-    mb   n 32   1    4 vb vb vc VSS
-    m1   n 4    1    1 d1 vb vr VSS
-    m2   n 8    1    1 vr d1 VSS VSS
-    pb3  p 8    1    1 vg IBR VDD VDD
-    rep  n 2    4    1 vg vg vr VSS
-    rb1  p 0.42 20   1 g VSS gm VDD
-    rb2  p 0.42 20   1 gm VSS vg VDD
-    rk   n 1.45 4    1 z g vr VSS
+    pr     p 32    2      2 IBP IBP VDD VDD
+    qr     p 8     1      1 IBQ IBQ VDD VDD
+    qa     p 8     1      1 net1 IBQ VDD VDD
+    qn     n 4     2      1 net1 net1 VSS VSS
+    qb     p 8     1      1 VCN IBQ VDD VDD
+    vcn    n 1     4      1 VCN VCN VSS VSS
+    vcp    p 1     1      1 VCP VCP VDD VDD
+    qc     n 4     2      1 VCP net1 VSS VSS
+    pzb    p 4     4      1 VCPZ VCPZ VDD VDD
+    pzn    n 40    1      2 VCPZ net4 VSS VSS
+    pz     p 190   2     10 net2 IBP VDD VDD
+    pzc    p 190   0.5   10 Z VCPZ net2 VDD
+    pbp    p 32    2      2 net3 IBP VDD VDD
+    d2p    n 40    1      2 net3 net3 net4 VSS
+    d1p    n 40    1      2 net4 net4 VSS VSS
+    pfp    p 64    2      4 net5 IBP VDD VDD
+    mfp    n 40    1      2 net5 net3 P VSS
+    msp    n 40    1      2 P P VSS VSS
+    cgp    p 4     0.5    1 net6 VSS net5 net5
+    nfp    n 40    1      2 net6 net6 VSS VSS
+    pbn    p 32    2      2 net7 IBP VDD VDD
+    d2n    n 40    1      2 net7 net7 net8 VSS
+    d1n    n 40    1      2 net8 net8 VSS VSS
+    pfn    p 64    2      4 net9 IBP VDD VDD
+    mfn    n 40    1      2 net9 net7 N VSS
+    msn    n 40    1      2 N N VSS VSS
+    cgn    p 4     0.5    1 net10 VSS net9 net9
+    nfn    n 40    1      2 net10 net10 VSS VSS
+    zp1    n 40    1      2 Z P VSS VSS
+    zp2    n 40    1      2 Z net6 VSS VSS
+    zn1    n 40    1      2 Z N VSS VSS
+    zn2    n 40    1      2 Z N VSS VSS
+    zn3    n 40    1      2 Z net10 VSS VSS
+    zn4    n 40    1      2 Z net10 VSS VSS
+    tp     p 40    0.5    2 net11 net11 VDD VDD
+    tr     n 16    2      1 net11 ITAIL VSS VSS
+    tail1  p 60    0.5    3 net12 net11 VDD VDD
+    g1     p 40    0.25   2 net16 Z net12 net12
+    tail2  p 60    0.5    3 net13 net11 VDD VDD
+    g2     p 40    0.25   2 net29 VR net13 net13
+    t      n 16    2      1 ITAIL ITAIL VSS VSS
+    p1     p 20    1      1 net14 net15 VDD VDD
+    c1     p 20    0.5    1 net15 VCP net14 VDD
+    f1     n 20    0.5    1 net15 VCN net16 VSS
+    s1     n 55    4      3 net16 ITAIL VSS VSS
+    o1     p 200   1     10 net17 net15 VDD VDD
+    oc1    p 200   0.5   10 OUTA VCP net17 VDD
+    xp1    p 10    1      1 net18 net15 VDD VDD
+    xpc1   p 10    0.5    1 XP VCP net18 VDD
+    xpc2   n 10    1      1 XP VCN net19 VSS
+    xp2    n 10    2      1 net19 net36 VSS VSS
+    dp1    p 20    1      1 net20 net15 VDD VDD
+    dpc1   p 20    0.5    1 DP VCP net20 VDD
+    dpc2   n 20    1      1 DP VCN net21 VSS
+    dp2    n 20    2      1 net21 net36 VSS VSS
+    k1     p 20    1      1 net22 net15 VDD VDD
+    kc1    p 20    0.5    1 net23 VCP net22 VDD
+    nc1    n 20    1      1 net23 VCN net24 VSS
+    n1     n 20    2      1 net24 net23 VSS VSS
+    sf1    p 10    1      1 net25 net15 VDD VDD
+    sfc1   p 10    0.5    1 s GCP net25 VDD
+    sfc4   n 10    1      1 s GCN net26 VSS
+    sf4    n 10    2      1 net26 net36 VSS VSS
+    p2     p 20    1      1 net27 net28 VDD VDD
+    c2     p 20    0.5    1 net28 VCP net27 VDD
+    f2     n 20    0.5    1 net28 VCN net29 VSS
+    s2     n 55    4      3 net29 ITAIL VSS VSS
+    o2     p 200   1     10 net30 net28 VDD VDD
+    oc2    p 200   0.5   10 OUTB VCP net30 VDD
+    xn1    p 10    1      1 net31 net28 VDD VDD
+    xnc1   p 10    0.5    1 XN VCP net31 VDD
+    xnc2   n 10    1      1 XN VCN net32 VSS
+    xn2    n 10    2      1 net32 net23 VSS VSS
+    dm1    p 20    1      1 net33 net28 VDD VDD
+    dmc1   p 20    0.5    1 DM VCP net33 VDD
+    dmc2   n 20    1      1 DM VCN net34 VSS
+    dm2    n 20    2      1 net34 net23 VSS VSS
+    k2     p 20    1      1 net35 net28 VDD VDD
+    kc2    p 20    0.5    1 net36 VCP net35 VDD
+    nc2    n 20    1      1 net36 VCN net37 VSS
+    n2     n 20    2      1 net37 net36 VSS VSS
+    sv1a   p 10    1      1 net38 net15 VDD VDD
+    sv1b   p 10    1      1 net39 net15 net38 VDD
+    sv1c   p 10    1      1 net40 net15 net39 VDD
+    sv1d   p 10    1      1 net41 net15 net40 VDD
+    sv1e   p 10    1      1 net42 net15 net41 VDD
+    sv1f   p 10    1      1 net43 net15 net42 VDD
+    sv1g   p 10    1      1 net44 net15 net43 VDD
+    sv1h   p 10    1      1 net45 net15 net44 VDD
+    sv1i   p 10    1      1 net46 net15 net45 VDD
+    svc1   p 10    0.5    1 s VCP net46 VDD
+    svc4   n 10    1      1 s VCN net47 VSS
+    sv4h   n 10    2      1 net47 net36 net48 VSS
+    sv4g   n 10    2      1 net48 net36 net49 VSS
+    sv4f   n 10    2      1 net49 net36 net50 VSS
+    sv4e   n 10    2      1 net50 net36 net51 VSS
+    sv4d   n 10    2      1 net51 net36 net52 VSS
+    sv4c   n 10    2      1 net52 net36 net53 VSS
+    sv4b   n 10    2      1 net53 net36 net54 VSS
+    sv4a   n 10    2      1 net54 net36 VSS VSS
+    hi2    p 2     0.5    1 net55 HOLD VDD VDD
+    hi1    n 1     0.5    1 net55 HOLD VSS VSS
+    cup    p 2     0.5    1 GCP HOLD VDD VDD
+    ctp    n 2     0.5    1 GCP HOLD VCP VSS
+    ctq    p 2     0.5    1 GCP net55 VCP VDD
+    cnq    p 2     0.5    1 GCN net55 VCN VDD
+    cnp    n 2     0.5    1 GCN HOLD VCN VSS
+    cdn    n 2     0.5    1 GCN net55 VSS VSS
+    corr   n 4     1      1 Z s net56 VSS
+    rs     r 1     8      1 net13 - net12 VSS
+    rd1    r 1     20     1 VSS - rd1 VSS
+    rd2    r 1     20     1 rd1 - rd2 VSS
+    rd3    r 1     20     1 rd2 - rd3 VSS
+    rd4    r 1     20     1 rd3 - rd4 VSS
+    rd5    r 1     20     1 rd4 - rd5 VSS
+    rd6    r 1     20     1 rd5 - rd6 VSS
+    rd7    r 1     20     1 rd6 - rd7 VSS
+    rd8    r 1     20     1 rd7 - net56 VSS
+    rpr    p 8     1      1 IBR IBR VDD VDD
+    rpb2   p 8     1      1 tr1 IBR VDD VDD
+    rmb    n 32    1      2 tr1 tr1 tr2 VSS
+    rmc    n 10    1      1 tr2 tr2 VSS VSS
+    rpb1   p 8     1      1 tr3 IBR VDD VDD
+    rm1    n 4     1      1 tr3 tr1 VR VSS
+    rm2    n 2     2      1 VR tr3 VSS VSS
+    rpa    p 8     3      1 tr4 IBR VDD VDD
+    rfa    n 1     5      1 tr4 tr4 VR VSS
+    rra    n 1.6   2.8    1 Z tr4 VR VSS
+    rrb    n 1.2   2.8    1 Z tr5 VR VSS
+    rpb    p 8     3      1 tr5 IBR VDD VDD
+    rfb    n 1     5      1 tr5 tr5 Z VSS
 }
 
 # capacitors of one section: name w l top bottom
 set capacitors {
-    cs 50 50 s VSS
-    cc 10 10 z g
+    cs1 50 50 s VSS
+    cs2 50 50 s VSS
 }
 
 # section ports on the core's nets
@@ -91,27 +153,34 @@ set shared {VDD VSS HOLD}
 set core_ports {VDD VSS OUT0 OUT90 OUT180 OUT270 D0 D90 D180 D270 P1 N1 N2 X2P X2N
     IBP1 IBQ1 IBR1 ITL1 IBP2 IBQ2 IBR2 ITL2 HOLD}
 
-# rows, top to bottom; the units of each device alternate between the sections
+# rows, top to bottom; the units of the two sections alternate in pairs, AB BA AB
 set rows {
-    {tc own wells and transresistor bias} {cgp cgn lz lr rpr pb1 pb2 pb3 rb1 rb2}
-    {pc transconductor loads and copies} {l1 l2 o1 o2 c1 c2 xp1 xn1 dp1 dm1 sla slb}
-    {pm mirror sources} {pr pbp pfp pbn pfn pz qr qz qv qs}
-    {lp p translinear loops} {d1p d2p mfp msp nfp}
-    {ln n translinear loops} {d1n d2n mfn msn nfn}
-    {zm z mirrors} {zp1 zp2 zn1 zn2 zn3 zn4}
-    {gp pairs, tails and copy sinks} {t tail g1 g2 n1 n2 xp2 xn2 dp2 dm2}
-    {sv servo and transresistor} {st sf sw sa sb mt mc mb m1 m2 rep rk}
+    {pb bias mirrors} {pr qr qa qb vcp pzb pbp pfp pbn pfn rpr rpb2 rpb1 rpa rpb}
+    {pz z source and its cascode} {pz pzc}
+    {pt tails, pair and fold common-gates} {tp tail1 tail2 g1 g2 cgp cgn}
+    {po output copies} {p1 p2 o1 o2}
+    {oc output cascodes} {c1 c2 oc1 oc2}
+    {pk copy bank} {xp1 xn1 xpc1 xnc1 dp1 dm1 dpc1 dmc1 k1 k2 kc1 kc2 sf1 sfc1}
+    {ps servo stack and hold switches} {sv1a sv1b sv1c sv1d sv1e sv1f sv1g sv1h sv1i svc1 hi2 cup ctq cnq}
+    {lp translinear loops} {d1p d2p mfp msp nfp d1n d2n mfn msn nfn}
+    {zm z mirrors} {zp1 zp2 zn1 zn2 zn3 zn4 pzn}
+    {nk copy sinks} {tr t f1 f2 s1 s2 xpc2 xnc2 xp2 xn2 dpc2 dmc2 dp2 dm2 nc1 nc2 n1 n2 sfc4 sf4}
+    {ns servo sinks and hold switches} {svc4 sv4h sv4g sv4f sv4e sv4d sv4c sv4b sv4a hi1 ctp cnp cdn corr qn qc vcn}
+    {nr transresistor} {rmb rmc rm1 rm2 rfa rra rrb rfb}
+    {rr resistors} {rs rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8}
 }
 
 # the eight units of C, common-centroid: ABBA over BAAB
 set array {{A B B A} {B A A B}}
 set array_net {A N1 B N2}
+set low_columns {{0 3} {1 2}}
 
 # wiring pitches (um)
 set track_pitch 0.6
-set trunk_pitch 0.8
+set trunk_pitch 1.6
 set unit_gap(n) 0.4
 set unit_gap(p) 1.4
+set unit_gap(r) 1.0
 
 proc r2 {x} { return [expr {round($x * 200.0) / 200.0}] }
 
@@ -143,8 +212,13 @@ proc unit_cell {type w l} {
     if {![info exists unit_cells($key)]} {
         load scratch -silent
         box 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 u w $w l $l nf 1 \
-            guard 1 glc 1 grc 1 gtc 0 gbc 0 topc 1 botc 0 full_metal 0 viagl 100 viagr 100
+        if {$type eq "r"} {
+            magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 u l $l \
+                guard 1 glc 1 grc 1 gtc 0 gbc 0 viagl 100 viagr 100
+        } else {
+            magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 u w $w l $l nf 1 \
+                guard 1 glc 1 grc 1 gtc 0 gbc 0 topc 1 botc 0 full_metal 0 viagl 100 viagr 100
+        }
         set unit_cells($key) [lindex [cellname list children scratch] end]
         select cell u
         delete
@@ -153,16 +227,33 @@ proc unit_cell {type w l} {
     return $unit_cells($key)
 }
 
-# terminals of a unit placed at (x, y), from the generator's geometry
-proc terminals {x y w l} {
-    set y_diffusion [expr {$y - 0.155}]
-    set y_gate [expr {$y + $w / 2.0 + 0.095}]
+# size and terminals of a unit placed at (x, y), from the generators' geometry
+proc half_width {type w l} {
+    if {$type eq "r"} { return 0.9 }
+    return [expr {$l / 2.0 + 0.98}]
+}
+
+proc height {type w l} {
+    if {$type eq "r"} { return [expr {$l + 5.5}] }
+    return [expr {$w + 1.84}]
+}
+
+proc side {type pin} {
+    if {$pin eq "g" || ($type eq "r" && $pin eq "d")} { return up }
+    return down
+}
+
+proc terminals {type x y w l} {
+    if {$type eq "r"} {
+        return [list d [list $x [expr {$y + $l / 2.0 + 1.0}]] s [list $x [expr {$y - $l / 2.0 - 1.0}]] \
+            b [list [expr {$x - 0.74}] $y]]
+    }
     set sd [expr {$l / 2.0 + 0.145}]
     return [list \
-        d [list [expr {$x + $sd}] $y_diffusion down] \
-        g [list $x $y_gate up] \
-        s [list [expr {$x - $sd}] $y_diffusion down] \
-        b [list [expr {$x - $l / 2.0 - 0.715}] $y down]]
+        d [list [expr {$x + $sd}] [expr {$y - 0.155}]] \
+        g [list $x [expr {$y + $w / 2.0 + 0.095}]] \
+        s [list [expr {$x - $sd}] [expr {$y - 0.155}]] \
+        b [list [expr {$x - $l / 2.0 - 0.715}] $y]]
 }
 
 proc net_of {net section} {
@@ -171,6 +262,17 @@ proc net_of {net section} {
     array set map $ports($section)
     if {[info exists map($net)]} { return $map($net) }
     return ${net}_$section
+}
+
+# section nets on the first section's side of a channel, shared nets in the middle
+proc rank {net} {
+    global owner first_section
+    if {$owner($net) == 0} { return 1 }
+    return [expr {$owner($net) == $first_section ? 0 : 2}]
+}
+
+proc by_owner {a b} {
+    return [expr {[rank $a] - [rank $b]}]
 }
 
 # device table
@@ -182,59 +284,79 @@ load niaquad_core -silent
 
 # rows of units with a gate channel above and a drain, source and bulk channel below
 set stubs {}
+set first_section 2
 set y 0.0
 set row_right 0.0
 foreach {title members} $rows {
     set title [lindex $title 0]
     set sequence {}
+    set pair 0
     foreach name $members {
         lassign $device($name) type w l units
         for {set u 0} {$u < $units} {incr u} {
-            lappend sequence [list $name 1] [list $name 2]
+            if {[incr pair] % 2} {
+                lappend sequence [list $name 1] [list $name 2]
+            } else {
+                lappend sequence [list $name 2] [list $name 1]
+            }
         }
+        lappend placed_names $name
     }
     lassign $device([lindex $members 0]) type w_first l_first units_first
     lassign $device([lindex $members end]) - w_last l_last units_last
     set dummy_rail [expr {$type eq "n" ? "VSS" : "VDD"}]
-    set sequence [linsert $sequence 0 [list dummy [expr {$w_first / $units_first}] $l_first]]
-    lappend sequence [list dummy [expr {$w_last / $units_last}] $l_last]
+    if {$type ne "r"} {
+        set sequence [linsert $sequence 0 [list dummy [expr {$w_first / $units_first}] $l_first]]
+        lappend sequence [list dummy [expr {$w_last / $units_last}] $l_last]
+    }
 
     # unit sizes and nets
     set placed {}
-    set height 0.0
+    set row_height 0.0
     foreach entry $sequence {
         lassign $entry name section l_dummy
         if {$name eq "dummy"} {
             set wu $section
             set lu $l_dummy
             set nets [list d $dummy_rail g $dummy_rail s $dummy_rail b $dummy_rail]
+            set owner($dummy_rail) 0
         } else {
             lassign $device($name) type w lu units d g s b
-            set wu [expr {$w / double($units)}]
+            set wu [expr {$type eq "r" ? $w : $w / double($units)}]
             set nets {}
             foreach pin {d g s b} net [list $d $g $s $b] {
-                lappend nets $pin [net_of $net $section]
+                if {$net eq "-"} continue
+                set net [net_of $net $section]
+                lappend nets $pin $net
+                if {![info exists owner($net)]} {
+                    set owner($net) [expr {$net in $shared ? 0 : $section}]
+                }
             }
         }
-        lappend placed [list $wu $lu $nets]
-        set height [expr {max($height, $wu + 1.84)}]
+        lappend placed [list [r2 $wu] $lu $nets]
+        set row_height [expr {max($row_height, [height $type $wu $lu])}]
     }
 
-    # tracks: gate nets above the row, the rest below
+    # tracks: gate nets above the row, the rest below; each section's nets keep together, on the side
+    # that alternates from row to row, with the shared nets between them
     set top_nets {}
     set bottom_nets {}
     foreach unit $placed {
-        foreach {pin net} [lindex $unit 2] {
-            if {$pin eq "g"} {
+        lassign $unit wu lu nets
+        foreach {pin net} $nets {
+            if {[side $type $pin] eq "up"} {
                 if {$net ni $top_nets} { lappend top_nets $net }
             } elseif {$net ni $bottom_nets} {
                 lappend bottom_nets $net
             }
         }
     }
+    set first_section [expr {$first_section == 1 ? 2 : 1}]
+    set top_nets [lsort -command by_owner $top_nets]
+    set bottom_nets [lsort -command by_owner $bottom_nets]
     set y_top_track [expr {$y - 0.8}]
-    set row_center [expr {$y - 1.6 - [llength $top_nets] * $track_pitch - $height / 2.0}]
-    set y_bottom_track [expr {$row_center - $height / 2.0 - 0.8}]
+    set row_center [expr {$y - 1.6 - [llength $top_nets] * $track_pitch - $row_height / 2.0}]
+    set y_bottom_track [expr {$row_center - $row_height / 2.0 - 0.8}]
     foreach net $top_nets {
         set track($net,$title,up) $y_top_track
         set y_top_track [expr {$y_top_track - $track_pitch}]
@@ -248,24 +370,33 @@ foreach {title members} $rows {
     set x 0.0
     foreach unit $placed {
         lassign $unit wu lu nets
-        set half [expr {$lu / 2.0 + 0.98}]
-        set x [expr {$x + $half}]
-        set cell [unit_cell $type [r2 $wu] $lu]
-        box [r2 $x]um [r2 $row_center]um [r2 $x]um [r2 $row_center]um
-        getcell $cell child 0 0 parent [r2 $x]um [r2 $row_center]um
-        foreach {pin place} [terminals [r2 $x] [r2 $row_center] [r2 $wu] $lu] {
-            lassign $place xt yt side
-            set net [dict get $nets $pin]
-            lappend stubs [list $net $title $side [r2 $xt] $yt]
+        set half [half_width $type $wu $lu]
+        set x [r2 [expr {$x + $half}]]
+        set cell [unit_cell $type $wu $lu]
+        box ${x}um [r2 $row_center]um ${x}um [r2 $row_center]um
+        getcell $cell child 0 0 parent ${x}um [r2 $row_center]um
+        foreach {pin place} [terminals $type $x [r2 $row_center] $wu $lu] {
+            lassign $place xt yt
+            if {![dict exists $nets $pin]} continue
+            lappend stubs [list [dict get $nets $pin] $title [side $type $pin] [r2 $xt] $yt]
         }
         set x [expr {$x + $half + $unit_gap($type)}]
     }
     set row_right [expr {max($row_right, $x)}]
     set y [expr {$y_bottom_track - 1.4}]
 }
+if {[lsort $placed_names] ne [lsort [array names device]]} {
+    error "rows and device table differ"
+}
 set y_bottom $y
 
 # every net on more than one track, or on a capacitor, gets a vertical trunk on metal3
+set capacitor_nets {VSS N1 N2}
+foreach section {1 2} {
+    foreach {name w l top bottom} $capacitors {
+        lappend capacitor_nets [net_of $top $section] [net_of $bottom $section]
+    }
+}
 foreach stub $stubs {
     lassign $stub net title side
     dict lappend channels $net "$title,$side"
@@ -274,7 +405,7 @@ set trunk_nets {}
 foreach net [dict keys $channels] {
     set channels_of_net [lsort -unique [dict get $channels $net]]
     dict set channels $net $channels_of_net
-    if {[llength $channels_of_net] > 1 || $net in {VSS N1 N2 s_1 s_2 z_1 z_2 g_1 g_2}} {
+    if {[llength $channels_of_net] > 1 || $net in $capacitor_nets} {
         lappend trunk_nets $net
     }
 }
@@ -362,18 +493,15 @@ foreach net {N1 N2} y_bus [list $y_n1 $y_n2] {
     to_trunk $net $x0 $y_bus
 }
 
-# integrator and gate-drive capacitors of each section, below the array
+# servo capacitors of each section, below the array, section 1 outside
 set y_low [expr {$y_n2 - 4.0 - $unit}]
 set low_caps {}
-foreach {section x_cap} [list 1 $x0 2 [expr {$x0 + 3 * $pitch}]] {
-    foreach {name w l top bottom} $capacitors {
-        if {$name eq "cc"} {
-            set x_cap [expr {$section == 1 ? $x0 + $pitch : $x0 + 2 * $pitch + $unit - $w}]
-        }
-        set x_cap [r2 $x_cap]
-        rect m3 [expr {$x_cap - 1.0}] [expr {$y_low + $unit - $l - 4.0}] [expr {$x_cap + $w + 1.0}] [expr {$y_low + $unit + 1.0}]
-        mim $x_cap [expr {$y_low + $unit - $l}] $w $l
+foreach section {1 2} columns $low_columns {
+    foreach {name w l top bottom} $capacitors column $columns {
+        set x_cap [expr {$x0 + $column * $pitch}]
         set y_cap [expr {$y_low + $unit - $l}]
+        rect m3 [expr {$x_cap - 1.0}] [expr {$y_cap - 4.0}] [expr {$x_cap + $w + 1.0}] [expr {$y_low + $unit + 1.0}]
+        mim $x_cap $y_cap $w $l
         lappend low_caps [list [expr {$x_cap + $w / 2.0 - 2.0}] [net_of $top $section] m4 $y_cap]
         lappend low_caps [list [expr {$x_cap + $w / 2.0 + 2.0}] [net_of $bottom $section] m3 [expr {$y_cap - 2.0}]]
     }
@@ -387,7 +515,19 @@ foreach entry [lsort -real -index 0 $low_caps] {
     set y_wire [expr {$y_wire - 2.0}]
 }
 
-# trunks
+# trunks, with a VSS shield between neighbours; the shields join on metal4 below the rows
+set y_shield [expr {$y_bottom - 2.0}]
+set x_first [tcl::mathfunc::min {*}[lmap net $trunk_nets {set trunk_x($net)}]]
+set x_last [tcl::mathfunc::max {*}[lmap net $trunk_nets {set trunk_x($net)}]]
+rect m4 [expr {$x_first - 0.3}] [expr {$y_shield - 0.3}] [expr {$x_last + 0.3}] [expr {$y_shield + 0.3}]
+via3 $trunk_x(VSS) $y_shield
+lappend trunk_y(VSS) $y_shield
+foreach net $trunk_nets {
+    set x_shield [expr {$trunk_x($net) + $trunk_pitch / 2.0}]
+    if {$x_shield > $x_last} continue
+    rect m3 [expr {$x_shield - 0.15}] [expr {$y_shield - 0.2}] [expr {$x_shield + 0.15}] 1.0
+    via3 $x_shield $y_shield
+}
 foreach net $trunk_nets {
     set ys $trunk_y($net)
     rect m3 [expr {$trunk_x($net) - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.35}] \
