@@ -69,3 +69,13 @@ These runs are on the extracted core of ``signoff/niaquad_core.toml`` unless the
    mismatch at ss against 0.009 degrees with the two sections' tracks side by side (core bench, ss,
    extracted). The grouped tracks gave section 2's nodes up to 20 fF more than section 1's, so the
    side-by-side tracks were kept.
+4. The redesigned section cells (folded PMOS transconductor, cascoded copy bank of long units) in the
+   same layout: 2.28 degrees without mismatch at ss against 0.075 degrees for their schematic (core bench,
+   ss). The two sections' tracks side by side coupled them by 5.5 pF; see the note on section coupling.
+5. Tracks kept apart by section with the sides swapped from row to row, VSS shields between the trunks,
+   unit pairs alternating AB and BA, and the cells' later revision (copy-bank sinks at L = 4 um, switched
+   servo sense): 0.24 degrees without mismatch at ss (0.18 on the schematic), and 0.35 to 3.30 degrees
+   over the 20 samples, one over 3 (sample 8), at 0.85 to 1.05 MHz (whole configuration run, ss,
+   extracted, IB1 = 8 uA).
+   The same bench on the schematic gives 0.25 to 3.11 degrees, one over 3 (sample 15), so the miss is the
+   cells' spread and not the layout's.

@@ -10,12 +10,14 @@ from ``make layout-plot``.
 Devices
 -------
 
-Every transistor is drawn by the kit's generator as unit devices of at most 12 um width, each in its own
+Every transistor is drawn by the kit's generator as unit devices of at most 20 um width, each in its own
 guard ring: a substrate tap ring around each NMOS, and an n-well with its tap ring around each PMOS. The
-W = 40 um loop, z-mirror and output devices are four units each. The units of section 1 and section 2
-alternate along every row, and each row ends in a dummy unit at both sides, with all terminals on its
-rail. The grounded-gate fold devices and the level-shift followers sit in their own wells, tied to their
-sources as in the schematic.
+W = 40 um loop and z-mirror devices are two units each, and the 200 um output copies ten. The units of
+section 1 and section 2 alternate along every row in pairs, AB then BA, and each transistor row ends in a
+dummy unit at both sides, with all terminals on its rail. The transconductor pair and the grounded-gate
+fold devices sit in their own wells, tied to their sources as in the schematic. The poly resistors are the
+generator's straight high-resistance resistors in tap rings; the 160 um one is eight 20 um segments in
+series.
 
 .. list-table::
    :header-rows: 1
@@ -23,39 +25,52 @@ sources as in the schematic.
 
    * - row
      - devices, both sections interleaved
-   * - tc
-     - own-well PMOS (fold common-gates, level shifts), transresistor bias sources and gate resistors
-   * - pc
-     - transconductor loads, output copies, DC-free copy sources, servo loads
-   * - pm
-     - quiescent mirror sources, z balance and IB2 sources
-   * - lp, ln
+   * - pb
+     - bias mirrors of IB1, IB2 and the transresistor
+   * - pz
+     - z source and its cascode
+   * - pt
+     - tail sources, transconductor pair, fold common-gates
+   * - po, oc
+     - output copies and their cascodes
+   * - pk
+     - copy bank for the next section, the detector and the servo
+   * - ps
+     - servo source stack and hold switches
+   * - lp
      - p and n translinear loops with their fold diodes
    * - zm
      - z mirrors, the gain of one and the gain of two
-   * - gp
-     - tails, transconductor pairs, copy sinks
-   * - sv
-     - z servo, transresistor reference and triode device
+   * - nk
+     - folds, tail sinks and the sinks of the copy bank
+   * - ns
+     - servo sink stack, hold switches, z correction, cascode bias
+   * - nr
+     - transresistor and its reference
+   * - rr
+     - tail degeneration and z-correction resistors
 
-The device table and the row table are the first two tables of the script, so a change of the section
-cells is a change of those lines.
+The device table and the row table are the first tables of the script and keep the schematic's device and
+net names, so a change of the section cells is a change of those lines.
 
 Wiring
 ------
 
 Each row has one metal2 track per gate net above it and one per drain, source or bulk net below it. Every
-terminal reaches its track by a metal1 stub. A net that lies on more than one track, or on a capacitor,
-runs on a vertical metal3 trunk to the right of the rows, and the capacitors reach their trunks on metal4.
-The ports are labelled on their trunk, or on their track where they have none.
+terminal reaches its track by a metal1 stub. In each channel the nets of one section lie together, the
+shared rails in the middle and the other section's nets beyond, and the sides swap from row to row, so
+that no net runs beside its counterpart in the other section. A net that lies on more than one track, or
+on a capacitor, runs on a vertical metal3 trunk to the right of the rows, with a VSS shield between
+neighbouring trunks, and the capacitors reach their trunks on metal4. The ports are labelled on their
+trunk, or on their track where they have none.
 
 Capacitors
 ----------
 
 C1 (A) and C2 (B) are eight 50 x 50 um units in an ABBA row over a BAAB row, on one bottom plate at VSS.
 C1's units join on a metal4 bus above the array and C2's on one below it, through the gaps between the
-columns. The two 5 pF servo capacitors and the two 10 x 10 um transresistor coupling capacitors form a
-row below. The units are painted by the script, because the kit's MIM generator stops at 30 um.
+columns. The four 5 pF servo units form a row below, section 1's at the ends and section 2's inside. The
+units are painted by the script, because the kit's MIM generator stops at 30 um.
 
 Ports
 -----
@@ -90,12 +105,15 @@ The loop closes through the ports, so the core bench can open it at X2P and X2N 
 Checks and figures
 ------------------
 
-The layout has no error in the kit's KLayout deck or in Magic's full rules, and LVS matches the netlist
-(``signoff run signoff/niaquad_core.toml``). Its area is 1.18e5 um2.
+The layout has no error in the kit's KLayout deck or in Magic's full rules, LVS matches the netlist, and the
+planted fault fails LVS (``signoff run signoff/niaquad_core.toml``). Its area is 3.69e5 um2, well above the
+plan's 300 x 250 um for the whole macro: the units sit in their own guard rings, and the channels and
+trunks take about half of the device area.
 
 The core bench (``bench/core.spice``) drives P1 and N1 with a test current in opposition, feeds X2P and
 X2N into section 1 of a second core, and reads each section's phase shift from the output pins where the
-two shifts add to 180 degrees.
+two shifts add to 180 degrees. IB1 is 8 uA. The figures below are for the section cells now in the
+project; the attempts record holds those of the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -105,27 +123,24 @@ two shifts add to 180 degrees.
      - netlist
      - f (MHz)
      - phase error (deg)
-   * - core, tt, no mismatch
-     - extracted
-     - 0.913
-     - 0.093
    * - core, ss, no mismatch
      - extracted
-     - 0.847
-     - 0.009
+     - 0.953
+     - 0.24
    * - core, ss, no mismatch
      - schematic
-     - 0.985
-     - 0.21
+     - 1.11
+     - 0.18
    * - core, ss, 20 samples
      - extracted
-     - 0.70 to 0.98
-     - 0.03 to 11.2
+     - 0.85 to 1.05
+     - 0.35 to 3.30
    * - core, ss, 20 samples
      - schematic
-     - 0.86 to 1.16
-     - 0.06 to 8.7
+     - 0.99 to 1.23
+     - 0.25 to 3.11
 
-The extracted core runs 14% lower in frequency at ss. Magic gives N1 and N2 1.1 pF each of wiring to VSS,
-most of it the metal4 top plates over the metal3 bottom plate, and each z node 0.29 pF, of which 0.06 pF
-couples z1 to z2 along the shared tracks (extracted netlist of the core bench, ss).
+The extracted core runs about 15% lower in frequency at ss. Magic gives N1 and N2 1.24 and 1.30 pF of
+wiring, most of it the metal4 top plates over the metal3 bottom plate, and each z node about 0.43 pF
+(extracted netlist of the core bench, ss). The two sections' nets share 0.31 pF, 3 fF of it between z1
+and z2.
