@@ -105,8 +105,8 @@ set devices {
     sv4c   n 10    2      1 net52 net36 net53 VSS
     sv4b   n 10    2      1 net53 net36 net54 VSS
     sv4a   n 10    2      1 net54 net36 VSS VSS
-    hi2    p 2     0.5    1 net55 HOLD VDD VDD
-    hi1    n 1     0.5    1 net55 HOLD VSS VSS
+    hi2    p 2     2      1 net55 HOLD VDD VDD
+    hi1    n 1     2      1 net55 HOLD VSS VSS
     cup    p 2     0.5    1 GCP HOLD VDD VDD
     ctp    n 2     0.5    1 GCP HOLD VCP VSS
     ctq    p 2     0.5    1 GCP net55 VCP VDD
