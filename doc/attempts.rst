@@ -79,3 +79,6 @@ These runs are on the extracted core of ``signoff/niaquad_core.toml`` unless the
    extracted, IB1 = 8 uA).
    The same bench on the schematic gives 0.25 to 3.11 degrees, one over 3 (sample 15), so the miss is the
    cells' spread and not the layout's.
+6. The cells' next revision (longer HOLD inverter in the servo's fast-mode switch) in the same layout:
+   0.13 to 2.50 degrees over the 20 samples at 0.84 to 1.05 MHz, all within 3 (whole configuration run,
+   ss, extracted, IB1 = 8 uA). The row is met.

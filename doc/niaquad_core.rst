@@ -133,12 +133,15 @@ project; the attempts record holds those of the first cut.
      - 0.18
    * - core, ss, 20 samples
      - extracted
-     - 0.85 to 1.05
-     - 0.35 to 3.30
+     - 0.84 to 1.05
+     - 0.13 to 2.50
    * - core, ss, 20 samples
      - schematic
      - 0.99 to 1.23
      - 0.25 to 3.11
+
+The schematic row is from the cells' previous revision, whose HOLD inverter was shorter; that revision
+gave 0.35 to 3.30 degrees on the extracted core.
 
 The extracted core runs about 15% lower in frequency at ss. Magic gives N1 and N2 1.24 and 1.30 pF of
 wiring, most of it the metal4 top plates over the metal3 bottom plate, and each z node about 0.43 pF
