@@ -102,3 +102,32 @@ agc_stability (overshoot at most 20 %) with the square-law detector
 5. The same with R_z of two units (about 67 kΩ at tt), so a third less proportional gain: overshoot 62.8 % of the
    step, with 11.06 µA before and 10.21 µA after the step, so the amplitude had not settled by 60 µs (agcstep, tt,
    same setup). Not carried into the cell, because the agc bench was not rerun with it.
+
+core_phase_mismatch (drawn core, at most 3 degrees on 20 samples at ss)
+-----------------------------------------------------------------------
+
+These runs are on the extracted core of ``signoff/niaquad_core.toml`` unless they say schematic.
+
+1. First drawn core with the first-cut section cells: 0.03 to 11.2 degrees, 12 of 20 samples over 3
+   (core bench, ss, 20 samples); 0.009 degrees without mismatch (core bench, ss).
+2. The same bench on the core's schematic: 0.06 to 8.7 degrees, 11 of 20 over 3 (core bench, ss, 20 samples,
+   schematic); 0.21 degrees without mismatch. The layout adds no systematic error, and the spread comes
+   from the section cells' small XP and XN copies and uncascoded quiescent mirrors.
+3. Tracks of each channel grouped by section, with the shared rails between the groups, which cut the
+   coupling between z1 and z2 from 60 fF to 5 fF (Magic extraction of the core): 0.29 degrees without
+   mismatch at ss against 0.009 degrees with the two sections' tracks side by side (core bench, ss,
+   extracted). The grouped tracks gave section 2's nodes up to 20 fF more than section 1's, so the
+   side-by-side tracks were kept.
+4. The redesigned section cells (folded PMOS transconductor, cascoded copy bank of long units) in the
+   same layout: 2.28 degrees without mismatch at ss against 0.075 degrees for their schematic (core bench,
+   ss). The two sections' tracks side by side coupled them by 5.5 pF; see the note on section coupling.
+5. Tracks kept apart by section with the sides swapped from row to row, VSS shields between the trunks,
+   unit pairs alternating AB and BA, and the cells' later revision (copy-bank sinks at L = 4 um, switched
+   servo sense): 0.24 degrees without mismatch at ss (0.18 on the schematic), and 0.35 to 3.30 degrees
+   over the 20 samples, one over 3 (sample 8), at 0.85 to 1.05 MHz (whole configuration run, ss,
+   extracted, IB1 = 8 uA).
+   The same bench on the schematic gives 0.25 to 3.11 degrees, one over 3 (sample 15), so the miss is the
+   cells' spread and not the layout's.
+6. The cells' next revision (longer HOLD inverter in the servo's fast-mode switch) in the same layout:
+   0.13 to 2.50 degrees over the 20 samples at 0.84 to 1.05 MHz, all within 3 (whole configuration run,
+   ss, extracted, IB1 = 8 uA). The row is met.

@@ -176,3 +176,21 @@ Review of the first cut: allpass section
      - cccdta and transres redrawn with wired columns from VDD to VSS, wired mirror gates and labels only
        for ports, the cascode gates and the servo node.
      - make netlist, compared device by device with the design list
+
+Planted faults
+--------------
+
+Each fault is a patch under ``tests/faults`` that the sign-off run applies to a copy of the project. The
+named item must fail on the copy and pass on the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 50 26
+
+   * - patch
+     - slip
+     - item that fails
+   * - cap_unit_swapped
+     - One unit of C1 in the lower row of the common-centroid array is drawn as a unit of C2, so N1 carries
+       three units and N2 five.
+     - niaquad_core lvs
