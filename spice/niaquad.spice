@@ -1,6 +1,5 @@
 * niaquad: four-phase current-mode sine oscillator macro
 
-.include niaquad_core.spice
 .include niaquad_seq.spice
 
 .subckt niaquad VDD VSS IB1 IB2 PD CLK OUT0 OUT90 OUT180 OUT270 READY AMP_OK
@@ -25,7 +24,6 @@ xseq VDD VSS CLK PD amp_ok_int bias_en run ready_seq niaquad_seq_link
 
 * estimated wire loads between blocks
 cw_p1 p1 VSS 30f
-cw_p2 p2 VSS 30f
 cw_n1 n1 VSS 30f
 cw_n2 n2 VSS 30f
 cw_d0 d0 VSS 25f
