@@ -38,7 +38,10 @@ vlxn2 xn2 0 0.55
 * detector
 vmdp dp dpd 0
 vmdm dm dmd 0
-xpk vdd 0 iref dpd dp2 dmd dm2 enb hold h0 h90 h180 h270 href hlo hhi vbp peakdet
+xpk vdd 0 iref dpd dp2 dmd dm2 enb err low high vbp peakdet
+verr err 0 0.95
+vlow low 0 {vdd/2}
+vhigh high 0 {vdd/2}
 
 * mixer inputs at 0.9 V
 rloa oa moa 200
@@ -112,10 +115,17 @@ let x = x - mean(x)
 let ad = sqrt(mean(x*sin(win))^2 + mean(x*cos(win))^2)
 let x = i(vloa)[n/2,n-2]
 let x = x - mean(x)
-let outa_ratio = sqrt(mean(x*sin(win))^2 + mean(x*cos(win))^2)/(10*a1)
+let sa = mean(x*sin(win))
+let ca = mean(x*cos(win))
+let outa_ratio = sqrt(sa^2 + ca^2)/(5*ad)
 let x = i(vlob)[n/2,n-2]
 let x = x - mean(x)
-let outb_ratio = sqrt(mean(x*sin(win))^2 + mean(x*cos(win))^2)/(10*a2)
+let sb = mean(x*sin(win))
+let cb = mean(x*cos(win))
+let outb_ratio = sqrt(sb^2 + cb^2)/(5*ad)
+
+* outa against the inverted outb; the macro's quadrature error is about this angle
+let pin_skew_deg = 180/pi*atan((sa*cb - ca*sb)/(sa*sb + ca*cb))
 let x = i(vmxp)[n/2,n-2]
 let x = x - mean(x)
 let xp_ratio = sqrt(mean(x*sin(win))^2 + mean(x*cos(win))^2)/(0.5*ad)
@@ -208,7 +218,8 @@ let dm_ratio = {$copyplot}.dm_ratio
 let copy_error_pct = {$copyplot}.copy_error_pct
 let section_hd2_dbc = {$copyplot}.section_hd2_dbc
 let section_hd3_dbc = {$copyplot}.section_hd3_dbc
+let pin_skew_deg = {$copyplot}.pin_skew_deg
 print gain_ratio_np outa_ratio outb_ratio xp_ratio xn_ratio dp_ratio dm_ratio copy_error_pct
-print section_hd2_dbc section_hd3_dbc hd3_trim_low_dbc hd3_trim_high_dbc
+print section_hd2_dbc section_hd3_dbc pin_skew_deg hd3_trim_low_dbc hd3_trim_high_dbc
 .endc
 .end

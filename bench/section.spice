@@ -38,7 +38,10 @@ vlxn2 xn2 0 0.55
 * detector
 vmdp dp dpd 0
 vmdm dm dmd 0
-xpk vdd 0 iref dpd dp2 dmd dm2 enb hold h0 h90 h180 h270 href hlo hhi vbp peakdet
+xpk vdd 0 iref dpd dp2 dmd dm2 enb err low high vbp peakdet
+verr err 0 0.95
+vlow low 0 {vdd/2}
+vhigh high 0 {vdd/2}
 
 * mixer inputs at 0.9 V
 rloa oa moa 200
@@ -159,6 +162,10 @@ let mag = abs(g)
 meas ac f90 when ph=-90
 meas ac gain_f90 find mag at=f90
 meas ac phase_1mhz_deg find ph at=1meg
+
+* outa against the inverted outb at 1 MHz; the macro's quadrature error is about this angle
+let skew = 180/pi*ph(-i(vloa)/i(vlob))
+meas ac pin_skew_deg find skew at=1meg
 let f90_mhz = f90/1e6
 set f90plot = $curplot
 
@@ -181,13 +188,14 @@ let f_rc_mhz = {$rcplot}.f_rc/1e6
 let f90_mhz = {$f90plot}.f90_mhz
 let gain_f90 = {$f90plot}.gain_f90
 let phase_1mhz_deg = {$f90plot}.phase_1mhz_deg
+let pin_skew_deg = {$f90plot}.pin_skew_deg
 let gain_ratio_np = {$gainplot}.gain_ratio_np
 let excess_deg = {$excessplot}.excess_deg
 let sat_margin_mv = {$opplot}.sat_margin_mv
 let servo_top_v = {$opplot}.servo_top_v
 let id_dc_na = {$dcplot}.id_dc_na
 let servo_v = {$dcplot}.servo_v
-print rn_kohm c_pf f_rc_mhz f90_mhz gain_f90 phase_1mhz_deg excess_deg servo_phase_deg
+print rn_kohm c_pf f_rc_mhz f90_mhz gain_f90 phase_1mhz_deg excess_deg servo_phase_deg pin_skew_deg
 print sat_margin_mv id_dc_na servo_top_v servo_v gain_ratio_np
 .endc
 .end
