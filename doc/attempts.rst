@@ -102,3 +102,42 @@ agc_stability (overshoot at most 20 %) with the square-law detector
 5. The same with R_z of two units (about 67 kΩ at tt), so a third less proportional gain: overshoot 62.8 % of the
    step, with 11.06 µA before and 10.21 µA after the step, so the amplitude had not settled by 60 µs (agcstep, tt,
    same setup). Not carried into the cell, because the agc bench was not rerun with it.
+
+phase_stretch (quadrature error at most 1 degree at tt) and the section's pin skew
+----------------------------------------------------------------------------------
+
+The redrawn section gave 2.83 degrees in the macro (spectrum, tt, schematic) and 2.25 degrees between OUTA
+and the inverted OUTB (section bench, tt, schematic), see the note on the pin skew.
+
+1. Pins push-pull, five units of each side's PMOS bank less five NMOS units of the other side: 1.63
+   degrees at tt (section bench, tt, schematic). The unequal gate loads of the servo sense remained.
+2. The same with dummy gate loads on the side 2 PMOS diode and the side 1 NMOS diode: 0.66 degrees at tt,
+   0.78 at ss and 0.94 at ff (section bench, each corner, schematic). Kept.
+
+thd (the section's share)
+-------------------------
+
+4. Push-pull pins: second harmonic of OUTA -35.1 dBc at tt, against -29.8 dBc with single-ended pins
+   (cccdta bench, tt, schematic).
+5. The same with the dummy gate loads: -36.2 dBc at tt, -33.7 at ss and -44.1 at ff, third harmonic -41.3,
+   -42.2 and -40.5 dBc (cccdta bench, each corner, schematic). Kept.
+
+hd3_trim_low (at most -46 dBc)
+------------------------------
+
+1. Redrawn section as handed over: -43.5 dBc at tt (cccdta bench, tt, schematic).
+2. Push-pull pins and dummy gate loads: -42.7 dBc at tt, -43.6 at ss and -41.1 at ff (cccdta bench, each
+   corner, schematic). The dummies add gate to the bank diodes, whose node makes this harmonic.
+3. Sink bank fed at twice the current (Mk and the NMOS diodes at W = 40 um): -42.0 dBc at tt and -39.0 at
+   ff (cccdta bench, tt and ff, schematic). Not kept.
+
+copy_ratio (at most 1%)
+-----------------------
+
+1. Redrawn section as handed over: 1.26% at tt, XN (cccdta bench, tt, schematic).
+2. Push-pull pins and dummy gate loads: 1.62% at tt (DP), 1.18% at ss (DP) and 2.84% at ff (OUTA) (cccdta
+   bench, each corner, schematic). At DC the pin and detector copies are within 0.2% of their sizes at ff
+   (operating point of the same deck), so the loss at 1 MHz is dynamic. The PMOS half of XP and XN, one
+   W = 10 um unit against a W = 20 um diode, is 3.8% high at DC at ff.
+3. Sink bank fed at twice the current, for a faster NMOS diode node: 1.68% at tt and 2.08% at ff (cccdta
+   bench, tt and ff, schematic). Not kept, because hd3_trim_low fell by 2 dB at ff.
