@@ -141,3 +141,18 @@ copy_ratio (at most 1%)
    W = 10 um unit against a W = 20 um diode, is 3.8% high at DC at ff.
 3. Sink bank fed at twice the current, for a faster NMOS diode node: 1.68% at tt and 2.08% at ff (cccdta
    bench, tt and ff, schematic). Not kept, because hd3_trim_low fell by 2 dB at ff.
+
+Closed-loop check of the push-pull pins
+---------------------------------------
+
+The macro with the redrawn amplitude loop does not settle yet, so the section was checked in a copy of the
+macro outside the project that connects the first cut's detector, integrator and window comparator, with
+the detector copies at 1.2 times as that detector expects. The first search run stopped at power-down
+release with "Timestep too small" at the integrator's PD inverter (see the note on the release timestep),
+and the copy was run with gear integration. The result (spectrum, tt, schematic, that copy): IB1 =
+6.70 uA, 0.9953 MHz, amplitude error 6.06%, THD -28.94 dBc on OUT90 (-34.5, -37.2 and -29.9 dBc on OUT0,
+OUT180 and OUT270), 1.70 degrees of phase error and 0.441 mA of supply current. The same check gave
+-27.7 dBc and 2.83 degrees with single-ended pins (see the note on the release timestep). The second
+section's outputs carry 5 to 8 dB more distortion than the first's, so the two sections do not work at
+the same point in the loop. That difference and the 1.0 degree beyond the section bench's pin skew are
+not explained yet.
