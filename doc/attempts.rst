@@ -27,6 +27,12 @@ thd (at most -30 dBc at every corner)
 3. Transresistor gate driven at 0.7 vz: -34.5 dBc at tt (spectrum, tt); -19.3 dBc at ss and -27.8 dBc at ff
    (whole run). At ss the transconductor pair has about 20 mV of saturation margin, and the second harmonic
    returns; the ss figure is open.
+4. Push-pull pins: second harmonic of OUTA -35.1 dBc at tt, against -29.8 dBc with single-ended pins
+   (cccdta bench, tt, schematic).
+5. The same with the dummy gate loads: -36.2 dBc at tt, -33.7 at ss and -44.1 at ff, third harmonic -41.3,
+   -42.2 and -40.5 dBc (cccdta bench, each corner, schematic). Kept.
+6. The same section in closed loop with the first cut's amplitude loop: -28.94 dBc at tt on OUT90 (spectrum,
+   tt, schematic, a copy outside the project, see the closed-loop check below).
 
 agc_stability (overshoot at most 20%)
 -------------------------------------
@@ -113,14 +119,8 @@ and the inverted OUTB (section bench, tt, schematic), see the note on the pin sk
    degrees at tt (section bench, tt, schematic). The unequal gate loads of the servo sense remained.
 2. The same with dummy gate loads on the side 2 PMOS diode and the side 1 NMOS diode: 0.66 degrees at tt,
    0.78 at ss and 0.94 at ff (section bench, each corner, schematic). Kept.
-
-thd (the section's share)
--------------------------
-
-4. Push-pull pins: second harmonic of OUTA -35.1 dBc at tt, against -29.8 dBc with single-ended pins
-   (cccdta bench, tt, schematic).
-5. The same with the dummy gate loads: -36.2 dBc at tt, -33.7 at ss and -44.1 at ff, third harmonic -41.3,
-   -42.2 and -40.5 dBc (cccdta bench, each corner, schematic). Kept.
+3. The same section in closed loop with the first cut's amplitude loop: 1.70 degrees at tt (spectrum, tt,
+   schematic, a copy outside the project, see the closed-loop check below), against 2.83 degrees before.
 
 hd3_trim_low (at most -46 dBc)
 ------------------------------
