@@ -27,6 +27,12 @@ thd (at most -30 dBc at every corner)
 3. Transresistor gate driven at 0.7 vz: -34.5 dBc at tt (spectrum, tt); -19.3 dBc at ss and -27.8 dBc at ff
    (whole run). At ss the transconductor pair has about 20 mV of saturation margin, and the second harmonic
    returns; the ss figure is open.
+4. Push-pull pins: second harmonic of OUTA -35.1 dBc at tt, against -29.8 dBc with single-ended pins
+   (cccdta bench, tt, schematic).
+5. The same with the dummy gate loads: -36.2 dBc at tt, -33.7 at ss and -44.1 at ff, third harmonic -41.3,
+   -42.2 and -40.5 dBc (cccdta bench, each corner, schematic). Kept.
+6. The same section in closed loop with the first cut's amplitude loop: -28.94 dBc at tt on OUT90 (spectrum,
+   tt, schematic, a copy outside the project, see the closed-loop check below).
 
 agc_stability (overshoot at most 20%)
 -------------------------------------
@@ -131,3 +137,51 @@ These runs are on the extracted core of ``signoff/niaquad_core.toml`` unless the
 6. The cells' next revision (longer HOLD inverter in the servo's fast-mode switch) in the same layout:
    0.13 to 2.50 degrees over the 20 samples at 0.84 to 1.05 MHz, all within 3 (whole configuration run,
    ss, extracted, IB1 = 8 uA). The row is met.
+
+phase_stretch (quadrature error at most 1 degree at tt) and the section's pin skew
+----------------------------------------------------------------------------------
+
+The redrawn section gave 2.83 degrees in the macro (spectrum, tt, schematic) and 2.25 degrees between OUTA
+and the inverted OUTB (section bench, tt, schematic), see the note on the pin skew.
+
+1. Pins push-pull, five units of each side's PMOS bank less five NMOS units of the other side: 1.63
+   degrees at tt (section bench, tt, schematic). The unequal gate loads of the servo sense remained.
+2. The same with dummy gate loads on the side 2 PMOS diode and the side 1 NMOS diode: 0.66 degrees at tt,
+   0.78 at ss and 0.94 at ff (section bench, each corner, schematic). Kept.
+3. The same section in closed loop with the first cut's amplitude loop: 1.70 degrees at tt (spectrum, tt,
+   schematic, a copy outside the project, see the closed-loop check below), against 2.83 degrees before.
+
+hd3_trim_low (at most -46 dBc)
+------------------------------
+
+1. Redrawn section as handed over: -43.5 dBc at tt (cccdta bench, tt, schematic).
+2. Push-pull pins and dummy gate loads: -42.7 dBc at tt, -43.6 at ss and -41.1 at ff (cccdta bench, each
+   corner, schematic). The dummies add gate to the bank diodes, whose node makes this harmonic.
+3. Sink bank fed at twice the current (Mk and the NMOS diodes at W = 40 um): -42.0 dBc at tt and -39.0 at
+   ff (cccdta bench, tt and ff, schematic). Not kept.
+
+copy_ratio (at most 1%)
+-----------------------
+
+1. Redrawn section as handed over: 1.26% at tt, XN (cccdta bench, tt, schematic).
+2. Push-pull pins and dummy gate loads: 1.62% at tt (DP), 1.18% at ss (DP) and 2.84% at ff (OUTA) (cccdta
+   bench, each corner, schematic). At DC the pin and detector copies are within 0.2% of their sizes at ff
+   (operating point of the same deck), so the loss at 1 MHz is dynamic. The PMOS half of XP and XN, one
+   W = 10 um unit against a W = 20 um diode, is 3.8% high at DC at ff.
+3. Sink bank fed at twice the current, for a faster NMOS diode node: 1.68% at tt and 2.08% at ff (cccdta
+   bench, tt and ff, schematic). Not kept, because hd3_trim_low fell by 2 dB at ff.
+
+Closed-loop check of the push-pull pins
+---------------------------------------
+
+The macro with the redrawn amplitude loop does not settle yet, so the section was checked in a copy of the
+macro outside the project that connects the first cut's detector, integrator and window comparator, with
+the detector copies at 1.2 times as that detector expects. The first search run stopped at power-down
+release with "Timestep too small" at the integrator's PD inverter (see the note on the release timestep),
+and the copy was run with gear integration. The result (spectrum, tt, schematic, that copy): IB1 =
+6.70 uA, 0.9953 MHz, amplitude error 6.06%, THD -28.94 dBc on OUT90 (-34.5, -37.2 and -29.9 dBc on OUT0,
+OUT180 and OUT270), 1.70 degrees of phase error and 0.441 mA of supply current. The same check gave
+-27.7 dBc and 2.83 degrees with single-ended pins (see the note on the release timestep). The second
+section's outputs carry 5 to 8 dB more distortion than the first's, so the two sections do not work at
+the same point in the loop. That difference and the 1.0 degree beyond the section bench's pin skew are
+not explained yet.
