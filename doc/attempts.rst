@@ -2,8 +2,9 @@ Attempts at missed limits
 =========================
 
 Each entry names the row, what was tried, the figure that resulted and the run that gave it. Every run is
-on the schematic netlists through the sign-off tool (``signoff sim`` for one bench, ``signoff run`` for
-the whole configuration).
+on the schematic netlists; each bench run goes through the sign-off tool (``signoff sim`` for one bench, ``signoff run`` for
+the whole configuration). A debug transient is a hand-run ngspice deck built from a bench's deck with
+internal nodes saved, and is named as such.
 
 function_typ and function (amplitude within 10% at tt, 20% at every corner)
 ---------------------------------------------------------------------------
@@ -17,6 +18,23 @@ function_typ and function (amplitude within 10% at tt, 20% at every corner)
    open: the x10 output copies are 0.25 um PMOS whose drains sit at 0.9 V while their diode sits one Vsg
    under 1.98 V, so channel-length modulation raises the output ratio, and the detector's own set point
    moves up by about 8% at ff (peakdet bench, ff).
+5. Redesigned section and amplitude loop connected in the macro, zero resistor units at L = 22 µm: no
+   oscillation measured, 9 whole cycles of i0 - i180 in the first 40 µs search run (spectrum, tt, schematic).
+   A 40 µs debug transient of the same deck shows the cause. The agc preset charges C_agc from one 2 µA unit,
+   so the error node is at 0.44 V instead of 0.83 V at the end of BIAS, the loop swings at up to 221 µA peak
+   to peak during BIAS, and after release the integrator turns the trim down to zero. See the amplitude loop's
+   slow-preset note and the section's note on the z nodes at hold release.
+6. Preset at 16 µA while HOLD is high and the trim outputs opened during HOLD (agc cell): no oscillation
+   measured, 3 whole cycles in the first search run (spectrum, tt, schematic). In a 60 µs debug transient z2
+   was 60 to 80 mV below VR at release, the oscillation decayed below 1 µA peak to peak by 22 µs, and AMP_OK
+   rose with no oscillation. Not kept, because the agc bench's margin fell to -99.9 mV (agc, tt).
+7. The 16 µA preset without the trim switches and with C_agc doubled to 60 pF, in a scratch netlist: the
+   oscillation decayed from 205 µA to under 1 µA peak to peak by 36 µs with the error node at 0.83 V, the
+   nominal trim (60 µs debug transient, tt, schematic). Not kept.
+8. Attempt 6 with the servo's fast-mode copies (MSF1, MSFC1, MSFC4, MSF4) four times wider, in a scratch
+   netlist: the servo node swung between 0.4 and 1.5 V during BIAS while z1 stayed 92 mV below VR, and z2
+   was still 36 mV below VR 12 µs after release (60 µs debug transient, tt, schematic). Not kept, so the
+   servo's fast mode is not what leaves z off VR at release.
 
 thd (at most -30 dBc at every corner)
 -------------------------------------
