@@ -35,7 +35,7 @@ Integrator and trim
 -------------------
 
 ERR is the integrator's node. The error current flows into C_agc (30 pF) in series with the zero resistor R_z (three
-poly units, 100 kΩ at tt), so the integrator needs no input pair. Each trim output is a fixed 6.5 µA source from VBP
+poly units of L = 22 µm, 68.6 kΩ at tt), so the integrator needs no input pair. Each trim output is a fixed 6.5 µA source from VBP
 less the drain current of an NMOS device (W = 2 µm, L = 4 µm) whose gate is ERR. When the amplitude is high, ERR rises,
 the sink takes more current and the trim falls. The trim range of 0 to 6 µA puts the tail between 0.6 and 1.6 times
 its nominal 6 µA.
@@ -125,12 +125,15 @@ tail current per volt, so above the zero the crossover is
 quantity                           tt        ss        ff        run
 ================================== ========= ========= ========= ====================================
 K_d, µA per unit of ln A           0.366     0.475     0.262     peakdet bench
-R_z, kΩ                            101       109       92.3      agc bench
+R_z, kΩ                            68.6      109       92.3      agc bench
 C_agc, pF                          29.9      33.4      26.6      agc bench
 K_t, µS                            31.9      33.1      33.0      agc bench
-f_c / f for k = 1                  0.197     0.286     0.133     computed from the rows above
-zero, kHz                          52        44        65        computed from the rows above
+f_c / f for k = 1                  0.133     0.286     0.133     computed from the rows above
+zero, kHz                          78        44        65        computed from the rows above
 ================================== ========= ========= ========= ====================================
+
+The tt column has R_z of three units at L = 22 µm (agc bench, tt). The ss and ff columns are from the earlier
+units at L = 33 µm and were not rerun.
 
 At 1 MHz the crossover lies between 67 kHz (ff, k = 0.5) and 286 kHz (ss, k = 1), so it spreads around f/10 by the
 spread of K_d, which follows k·R² of the squarers. The zero lies 1 to 6.6 times below the crossover. At ff with
@@ -178,13 +181,14 @@ err_trim_zero_v                 0.900   0.906   0.936
 err_nom_v (2.4 µA)              0.834   0.844   0.870
 err_trim_6u_v                   0.685   0.680   0.745
 trim_gain_us                    31.9    33.1    33.0
-rz_kohm                         101     109     92.3
+rz_kohm                         68.6    109     92.3
 cagc_pf                         29.9    33.4    26.6
 trim_preset_ua                  2.43    1.94    3.48
-sat_margin_mv                   144     134     155
+sat_margin_mv                   141     134     155
 =============================== ======= ======= =======
 
-The margin is the worst of the devices on ERR (the reference group, its cascode, the mirror's copy and cascode) and
+The tt column is the run with the L = 22 µm zero resistor units; ss and ff were run with the earlier L = 33 µm
+units and not since. The margin is the worst of the devices on ERR (the reference group, its cascode, the mirror's copy and cascode) and
 of the trim devices, at both ends of the trim range. These runs were made before the detector's VCN was moved to the
 VPC branch, which changed the detector's figures by under 0.02 %.
 
