@@ -120,8 +120,17 @@ agc_stability (overshoot at most 20 %) with the square-law detector
 5. The same with R_z of two units (about 67 kΩ at tt), so a third less proportional gain: overshoot 62.8 % of the
    step, with 11.06 µA before and 10.21 µA after the step, so the amplitude had not settled by 60 µs (agcstep, tt,
    same setup). Not carried into the cell, because the agc bench was not rerun with it.
-6. R_z of three units at L = 22 µm (68.5 kΩ at tt, agc bench) in the cell, macro as connected in the project:
+6. R_z of three units at L = 22 µm (68.6 kΩ at tt, agc bench) in the cell, macro as connected in the project:
    118.6 % (agcstep, tt, schematic). The figure is not a step response. The oscillation died about 15 µs after
    release and was absent at the step (0.16 µA before it), restarted near 88 µs, rose to 94.5 µA peak to peak
    of i0 - i180 near 95 µs and settled at 10.8 µA by about 105 µs. The start-up failure (function_typ, attempts
    5 to 8) has to be closed before this row can be judged.
+
+wakeup (at most 50 µs)
+----------------------
+
+1. Redesigned section and amplitude loop, R_z of three units at L = 22 µm: no value (wakeup, tt, schematic).
+   The oscillation died about 15 µs after release and was not back by 100 µs, so only 9 whole cycles of
+   i0 - i180 were found. READY rose at 32.4 µs with no oscillation, because section 2's z offset reaches the
+   detector as a DC current that the square-law sum counts as amplitude (see the section's note on the z
+   nodes at hold release).
