@@ -1,10 +1,10 @@
 Detector failure: section offset read as amplitude
 ===================================================
 
-Seen in the macro at tt (schematic). In a 60 us debug transient built from the spectrum bench's first search
-deck, AMP_OK was high from 22 to 32 us while i0 - i180 was under 1 uA peak to peak, and on the wakeup bench
-READY rose at 32.4 us with no oscillation (wakeup, tt). Section 2's z node was 30 to 40 mV below VR at the
-time.
+Seen in the macro at tt (schematic). On the wakeup bench READY rose at 32.4 us with no oscillation
+(wakeup, tt). In a 60 us debug transient built from the spectrum bench's first search deck, with the trial
+agc preset of the amplitude loop's slow-preset note, AMP_OK was high from 22 to 32 us while i0 - i180 was
+under 1 uA peak to peak, and section 2's z node was 28 to 35 mV below VR.
 
 Cause
 -----
