@@ -134,3 +134,6 @@ wakeup (at most 50 µs)
    i0 - i180 were found. READY rose at 32.4 µs with no oscillation, because section 2's z offset reaches the
    detector as a DC current that the square-law sum counts as amplitude (see the section's note on the z
    nodes at hold release).
+   The same bench run with the 5 MHz clock, whose BIAS state lasts 6.4 µs, gave 37.4 µs (wakeup, tt,
+   tclk = 200 ns), and with the 20 MHz clock it found only 10 whole cycles (wakeup, tt, tclk = 50 ns). The
+   start-up transient therefore outlasts BIAS at 10 MHz and 20 MHz.

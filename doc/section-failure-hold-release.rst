@@ -20,6 +20,8 @@ The n nodes start from VSS after power-down. In the same transient n1 rises at a
 0.55 V 1.4 us after BIAS begins, and the loop runs through that ramp with both pairs switched. The z nodes
 then swing back through VR as the sections recover, and the last swing is still under way when HOLD falls,
 3.2 us after BIAS begins at 10 MHz.
+The wakeup bench at tt agrees. With the 5 MHz clock, whose BIAS state lasts 6.4 us, the macro settled
+37.4 us after release, while with the 10 MHz and 20 MHz clocks the oscillation died after release.
 
 The servo's fast mode does not limit the settling. With its fast-mode copy devices four times wider (MSF1,
 MSFC1, MSFC4 and MSF4 at W = 40 um, in a scratch netlist of the same transient), the servo node swung
