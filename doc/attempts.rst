@@ -45,6 +45,9 @@ thd (at most -30 dBc at every corner)
 3. Transresistor gate driven at 0.7 vz: -34.5 dBc at tt (spectrum, tt); -19.3 dBc at ss and -27.8 dBc at ff
    (whole run). At ss the transconductor pair has about 20 mV of saturation margin, and the second harmonic
    returns; the ss figure is open.
+4. Redesigned section and amplitude loop: no value at tt, because no oscillation was measured (spectrum, tt,
+   schematic). The same runs as function_typ attempts 5 to 8 apply, and supply_current has no value for the
+   same reason.
 
 agc_stability (overshoot at most 20%)
 -------------------------------------
