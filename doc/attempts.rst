@@ -2,8 +2,9 @@ Attempts at missed limits
 =========================
 
 Each entry names the row, what was tried, the figure that resulted and the run that gave it. Every run is
-on the schematic netlists through the sign-off tool (``signoff sim`` for one bench, ``signoff run`` for
-the whole configuration).
+on the schematic netlists; each bench run goes through the sign-off tool (``signoff sim`` for one bench, ``signoff run`` for
+the whole configuration). A debug transient is a hand-run ngspice deck built from a bench's deck with
+internal nodes saved, and is named as such.
 
 function_typ and function (amplitude within 10% at tt, 20% at every corner)
 ---------------------------------------------------------------------------
@@ -17,6 +18,23 @@ function_typ and function (amplitude within 10% at tt, 20% at every corner)
    open: the x10 output copies are 0.25 um PMOS whose drains sit at 0.9 V while their diode sits one Vsg
    under 1.98 V, so channel-length modulation raises the output ratio, and the detector's own set point
    moves up by about 8% at ff (peakdet bench, ff).
+5. Redesigned section and amplitude loop connected in the macro, zero resistor units at L = 22 µm: no
+   oscillation measured, 9 whole cycles of i0 - i180 in the first 40 µs search run (spectrum, tt, schematic).
+   A 40 µs debug transient of the same deck shows the cause. The agc preset charges C_agc from one 2 µA unit,
+   so the error node is at 0.44 V instead of 0.83 V at the end of BIAS, the loop swings at up to 221 µA peak
+   to peak during BIAS, and after release the integrator turns the trim down to zero. See the amplitude loop's
+   slow-preset note and the section's note on the z nodes at hold release.
+6. Preset at 16 µA while HOLD is high and the trim outputs opened during HOLD (agc cell): no oscillation
+   measured, 3 whole cycles in the first search run (spectrum, tt, schematic). In a 60 µs debug transient z2
+   was 60 to 80 mV below VR at release, the oscillation decayed below 1 µA peak to peak by 22 µs, and AMP_OK
+   rose with no oscillation. Not kept, because the agc bench's margin fell to -99.9 mV (agc, tt).
+7. The 16 µA preset without the trim switches and with C_agc doubled to 60 pF, in a scratch netlist: the
+   oscillation decayed from 205 µA to under 1 µA peak to peak by 36 µs with the error node at 0.83 V, the
+   nominal trim (60 µs debug transient, tt, schematic). Not kept.
+8. Attempt 6 with the servo's fast-mode copies (MSF1, MSFC1, MSFC4, MSF4) four times wider, in a scratch
+   netlist: the servo node swung between 0.4 and 1.5 V during BIAS while z1 stayed 92 mV below VR, and z2
+   was still 36 mV below VR 12 µs after release (60 µs debug transient, tt, schematic). Not kept, so the
+   servo's fast mode is not what leaves z off VR at release.
 
 thd (at most -30 dBc at every corner)
 -------------------------------------
@@ -33,6 +51,10 @@ thd (at most -30 dBc at every corner)
    -42.2 and -40.5 dBc (cccdta bench, each corner, schematic). Kept.
 6. The same section in closed loop with the first cut's amplitude loop: -28.94 dBc at tt on OUT90 (spectrum,
    tt, schematic, a copy outside the project, see the closed-loop check below).
+
+4. Redesigned section and amplitude loop: no value at tt, because no oscillation was measured (spectrum, tt,
+   schematic). The same runs as function_typ attempts 5 to 8 apply, and supply_current has no value for the
+   same reason.
 
 agc_stability (overshoot at most 20%)
 -------------------------------------
@@ -185,3 +207,21 @@ OUT180 and OUT270), 1.70 degrees of phase error and 0.441 mA of supply current. 
 section's outputs carry 5 to 8 dB more distortion than the first's, so the two sections do not work at
 the same point in the loop. That difference and the 1.0 degree beyond the section bench's pin skew are
 not explained yet.
+
+6. R_z of three units at L = 22 µm (68.6 kΩ at tt, agc bench) in the cell, macro as connected in the project:
+   118.6 % (agcstep, tt, schematic). The figure is not a step response. The oscillation died about 15 µs after
+   release and was absent at the step (0.16 µA before it), restarted near 88 µs, rose to 94.5 µA peak to peak
+   of i0 - i180 near 95 µs and settled at 10.8 µA by about 105 µs. The start-up failure (function_typ, attempts
+   5 to 8) has to be closed before this row can be judged.
+
+wakeup (at most 50 µs)
+----------------------
+
+1. Redesigned section and amplitude loop, R_z of three units at L = 22 µm: no value (wakeup, tt, schematic).
+   The oscillation died about 15 µs after release and was not back by 100 µs, so only 9 whole cycles of
+   i0 - i180 were found. READY rose at 32.4 µs with no oscillation, because section 2's z offset reaches the
+   detector as a DC current that the square-law sum counts as amplitude (see the section's note on the z
+   nodes at hold release).
+   The same bench run with the 5 MHz clock, whose BIAS state lasts 6.4 µs, gave 37.4 µs (wakeup, tt,
+   tclk = 200 ns), and with the 20 MHz clock it found only 10 whole cycles (wakeup, tt, tclk = 50 ns). The
+   start-up transient therefore outlasts BIAS at 10 MHz and 20 MHz.
