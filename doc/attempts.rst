@@ -2,8 +2,9 @@ Attempts at missed limits
 =========================
 
 Each entry names the row, what was tried, the figure that resulted and the run that gave it. Every run is
-on the schematic netlists through the sign-off tool (``signoff sim`` for one bench, ``signoff run`` for
-the whole configuration).
+on the schematic netlists; each bench run goes through the sign-off tool (``signoff sim`` for one bench, ``signoff run`` for
+the whole configuration). A debug transient is a hand-run ngspice deck built from a bench's deck with
+internal nodes saved, and is named as such.
 
 function_typ and function (amplitude within 10% at tt, 20% at every corner)
 ---------------------------------------------------------------------------
@@ -17,6 +18,23 @@ function_typ and function (amplitude within 10% at tt, 20% at every corner)
    open: the x10 output copies are 0.25 um PMOS whose drains sit at 0.9 V while their diode sits one Vsg
    under 1.98 V, so channel-length modulation raises the output ratio, and the detector's own set point
    moves up by about 8% at ff (peakdet bench, ff).
+5. Redesigned section and amplitude loop connected in the macro, zero resistor units at L = 22 µm: no
+   oscillation measured, 9 whole cycles of i0 - i180 in the first 40 µs search run (spectrum, tt, schematic).
+   A 40 µs debug transient of the same deck shows the cause. The agc preset charges C_agc from one 2 µA unit,
+   so the error node is at 0.44 V instead of 0.83 V at the end of BIAS, the loop swings at up to 221 µA peak
+   to peak during BIAS, and after release the integrator turns the trim down to zero. See the amplitude loop's
+   slow-preset note and the section's note on the z nodes at hold release.
+6. Preset at 16 µA while HOLD is high and the trim outputs opened during HOLD (agc cell): no oscillation
+   measured, 3 whole cycles in the first search run (spectrum, tt, schematic). In a 60 µs debug transient z2
+   was 60 to 80 mV below VR at release, the oscillation decayed below 1 µA peak to peak by 22 µs, and AMP_OK
+   rose with no oscillation. Not kept, because the agc bench's margin fell to -99.9 mV (agc, tt).
+7. The 16 µA preset without the trim switches and with C_agc doubled to 60 pF, in a scratch netlist: the
+   oscillation decayed from 205 µA to under 1 µA peak to peak by 36 µs with the error node at 0.83 V, the
+   nominal trim (60 µs debug transient, tt, schematic). Not kept.
+8. Attempt 6 with the servo's fast-mode copies (MSF1, MSFC1, MSFC4, MSF4) four times wider, in a scratch
+   netlist: the servo node swung between 0.4 and 1.5 V during BIAS while z1 stayed 92 mV below VR, and z2
+   was still 36 mV below VR 12 µs after release (60 µs debug transient, tt, schematic). Not kept, so the
+   servo's fast mode is not what leaves z off VR at release.
 
 thd (at most -30 dBc at every corner)
 -------------------------------------
@@ -27,6 +45,16 @@ thd (at most -30 dBc at every corner)
 3. Transresistor gate driven at 0.7 vz: -34.5 dBc at tt (spectrum, tt); -19.3 dBc at ss and -27.8 dBc at ff
    (whole run). At ss the transconductor pair has about 20 mV of saturation margin, and the second harmonic
    returns; the ss figure is open.
+4. Push-pull pins: second harmonic of OUTA -35.1 dBc at tt, against -29.8 dBc with single-ended pins
+   (cccdta bench, tt, schematic).
+5. The same with the dummy gate loads: -36.2 dBc at tt, -33.7 at ss and -44.1 at ff, third harmonic -41.3,
+   -42.2 and -40.5 dBc (cccdta bench, each corner, schematic). Kept.
+6. The same section in closed loop with the first cut's amplitude loop: -28.94 dBc at tt on OUT90 (spectrum,
+   tt, schematic, a copy outside the project, see the closed-loop check below).
+
+4. Redesigned section and amplitude loop: no value at tt, because no oscillation was measured (spectrum, tt,
+   schematic). The same runs as function_typ attempts 5 to 8 apply, and supply_current has no value for the
+   same reason.
 
 agc_stability (overshoot at most 20%)
 -------------------------------------
@@ -53,3 +81,147 @@ Loads and their copies twice as wide (W = 8 um) and a lower-drop servo mirror: s
 spectrum at ss 5.9% amplitude error and -29.4 dBc THD, agcstep at ss 10.6%; but 12.0% amplitude error at tt
 (function_typ missed) and 86.9% at ff (spectrum, each corner). Not kept; the ss THD (-16.4 dBc, whole run)
 stays open.
+
+peakdet_margin (at least 50 mV at every corner)
+-----------------------------------------------
+
+The square-law detector's worst device at ff, 1.98 V, 85 C is the cascode of the minus reference current (MNCM),
+whose drain sits at the lower end of the reference string while its gate shares VCN with the squarer cascodes.
+
+1. The three reference-current cascodes on their own gate bias, from a W = 0.42 µm, L = 1 µm diode: 9 mV at tt,
+   23 mV at ss and −11 mV at ff, and the detector's balance moved to +1.9 % at ff (peakdet bench, each corner).
+   Not kept.
+2. Narrower reference-current cascodes (W = 1 µm and 5 µm, L = 2 µm) on VCN: 54 mV at ss but 1.3 mV at ff, and the
+   balance moved to −1.15 % at ss (peakdet bench, ss and ff). Not kept.
+3. No cascodes on the reference currents: 66 mV at ss and 143 mV at ff, but the balance moved to −3.1 % at ss and
+   +3.1 % at ff, because the mirror outputs and the IREF diode then sit at different drain voltages (peakdet bench,
+   ss and ff). Not kept.
+
+The kept circuit gives 129 mV at tt, 56 mV at ss and 3.4 mV at ff (peakdet bench).
+
+setpoint_0p7, setpoint_1p0 and setpoint_1p4 (within 3 % of the 10 µA target)
+-----------------------------------------------------------------------------
+
+The detector balances against IREF/5 and holds that balance to within 0.82 % at every corner and frequency
+(detector rows, peakdet bench). The set point rows miss by the bias tree's IREF error: 10.6 µA at tt, 9.70 µA at ss
+and 13.2 µA at ff give 5.8 to 6.2 %, −3.8 to −3.4 % and 31.8 to 32.1 % (peakdet bench, each corner). No attempt
+was made inside the amplitude loop, because the error lies in the bias tree's IREF branch.
+
+setpoint_sigma (sigma of the balance at most 2 % over 20 samples at ss)
+-----------------------------------------------------------------------
+
+1. Kept circuit, squarers W = 1 µm, L = 20 µm with 12 µm resistor units: about 4.3 % over 8 samples at tt with an
+   ideal 10 µA reference (scratch deck of the peakdet circuit). Over 20 samples at ss fed from the bias tree the row
+   gives 7.19 %, of which IREF's own spread (sigma 0.68 µA) is most; the detector alone spreads by about 3.4 %
+   (peakdet bench, ss, 20 samples).
+2. Squarers of two W = 0.5 µm, L = 20 µm devices in series and 17 µm resistor units, for a larger swing at a quarter
+   of the gain: about 2.7 % over 8 samples (scratch deck, tt), but the balance moved to +1.4 to +2.5 % with frequency
+   and a squarer left saturation at its peak (peakdet bench, tt: −228 mV). Not kept.
+3. The same with a diode of eight squarers' width for VC: about 2.5 % over 8 samples (scratch deck, tt); not carried
+   to the bench for the same saturation reason. Stronger reference units (W = 4 µm, L = 20 µm NMOS and
+   W = 16 µm, L = 10 µm PMOS) moved the balance to +1.3 to +1.7 % at tt (peakdet bench, tt). Not kept.
+
+agc_stability (overshoot at most 20 %) with the square-law detector
+-------------------------------------------------------------------
+
+4. Square-law detector, current-mode integrator with R_z = 100 kΩ (three units) and C_agc = 30 pF: the amplitude
+   settled at 9.84 µA, moved to 10.21 µA after the 5 % reference step and overshot by 429 % of the step (agcstep,
+   tt, schematic, macro connected to the new ports outside the project, detector copies at 1.0).
+5. The same with R_z of two units (about 67 kΩ at tt), so a third less proportional gain: overshoot 62.8 % of the
+   step, with 11.06 µA before and 10.21 µA after the step, so the amplitude had not settled by 60 µs (agcstep, tt,
+   same setup). Not carried into the cell, because the agc bench was not rerun with it.
+
+core_phase_mismatch (drawn core, at most 3 degrees on 20 samples at ss)
+-----------------------------------------------------------------------
+
+These runs are on the extracted core of ``signoff/niaquad_core.toml`` unless they say schematic.
+
+1. First drawn core with the first-cut section cells: 0.03 to 11.2 degrees, 12 of 20 samples over 3
+   (core bench, ss, 20 samples); 0.009 degrees without mismatch (core bench, ss).
+2. The same bench on the core's schematic: 0.06 to 8.7 degrees, 11 of 20 over 3 (core bench, ss, 20 samples,
+   schematic); 0.21 degrees without mismatch. The layout adds no systematic error, and the spread comes
+   from the section cells' small XP and XN copies and uncascoded quiescent mirrors.
+3. Tracks of each channel grouped by section, with the shared rails between the groups, which cut the
+   coupling between z1 and z2 from 60 fF to 5 fF (Magic extraction of the core): 0.29 degrees without
+   mismatch at ss against 0.009 degrees with the two sections' tracks side by side (core bench, ss,
+   extracted). The grouped tracks gave section 2's nodes up to 20 fF more than section 1's, so the
+   side-by-side tracks were kept.
+4. The redesigned section cells (folded PMOS transconductor, cascoded copy bank of long units) in the
+   same layout: 2.28 degrees without mismatch at ss against 0.075 degrees for their schematic (core bench,
+   ss). The two sections' tracks side by side coupled them by 5.5 pF; see the note on section coupling.
+5. Tracks kept apart by section with the sides swapped from row to row, VSS shields between the trunks,
+   unit pairs alternating AB and BA, and the cells' later revision (copy-bank sinks at L = 4 um, switched
+   servo sense): 0.24 degrees without mismatch at ss (0.18 on the schematic), and 0.35 to 3.30 degrees
+   over the 20 samples, one over 3 (sample 8), at 0.85 to 1.05 MHz (whole configuration run, ss,
+   extracted, IB1 = 8 uA).
+   The same bench on the schematic gives 0.25 to 3.11 degrees, one over 3 (sample 15), so the miss is the
+   cells' spread and not the layout's.
+6. The cells' next revision (longer HOLD inverter in the servo's fast-mode switch) in the same layout:
+   0.13 to 2.50 degrees over the 20 samples at 0.84 to 1.05 MHz, all within 3 (whole configuration run,
+   ss, extracted, IB1 = 8 uA). The row is met.
+
+phase_stretch (quadrature error at most 1 degree at tt) and the section's pin skew
+----------------------------------------------------------------------------------
+
+The redrawn section gave 2.83 degrees in the macro (spectrum, tt, schematic) and 2.25 degrees between OUTA
+and the inverted OUTB (section bench, tt, schematic), see the note on the pin skew.
+
+1. Pins push-pull, five units of each side's PMOS bank less five NMOS units of the other side: 1.63
+   degrees at tt (section bench, tt, schematic). The unequal gate loads of the servo sense remained.
+2. The same with dummy gate loads on the side 2 PMOS diode and the side 1 NMOS diode: 0.66 degrees at tt,
+   0.78 at ss and 0.94 at ff (section bench, each corner, schematic). Kept.
+3. The same section in closed loop with the first cut's amplitude loop: 1.70 degrees at tt (spectrum, tt,
+   schematic, a copy outside the project, see the closed-loop check below), against 2.83 degrees before.
+
+hd3_trim_low (at most -46 dBc)
+------------------------------
+
+1. Redrawn section as handed over: -43.5 dBc at tt (cccdta bench, tt, schematic).
+2. Push-pull pins and dummy gate loads: -42.7 dBc at tt, -43.6 at ss and -41.1 at ff (cccdta bench, each
+   corner, schematic). The dummies add gate to the bank diodes, whose node makes this harmonic.
+3. Sink bank fed at twice the current (Mk and the NMOS diodes at W = 40 um): -42.0 dBc at tt and -39.0 at
+   ff (cccdta bench, tt and ff, schematic). Not kept.
+
+copy_ratio (at most 1%)
+-----------------------
+
+1. Redrawn section as handed over: 1.26% at tt, XN (cccdta bench, tt, schematic).
+2. Push-pull pins and dummy gate loads: 1.62% at tt (DP), 1.18% at ss (DP) and 2.84% at ff (OUTA) (cccdta
+   bench, each corner, schematic). At DC the pin and detector copies are within 0.2% of their sizes at ff
+   (operating point of the same deck), so the loss at 1 MHz is dynamic. The PMOS half of XP and XN, one
+   W = 10 um unit against a W = 20 um diode, is 3.8% high at DC at ff.
+3. Sink bank fed at twice the current, for a faster NMOS diode node: 1.68% at tt and 2.08% at ff (cccdta
+   bench, tt and ff, schematic). Not kept, because hd3_trim_low fell by 2 dB at ff.
+
+Closed-loop check of the push-pull pins
+---------------------------------------
+
+The macro with the redrawn amplitude loop does not settle yet, so the section was checked in a copy of the
+macro outside the project that connects the first cut's detector, integrator and window comparator, with
+the detector copies at 1.2 times as that detector expects. The first search run stopped at power-down
+release with "Timestep too small" at the integrator's PD inverter (see the note on the release timestep),
+and the copy was run with gear integration. The result (spectrum, tt, schematic, that copy): IB1 =
+6.70 uA, 0.9953 MHz, amplitude error 6.06%, THD -28.94 dBc on OUT90 (-34.5, -37.2 and -29.9 dBc on OUT0,
+OUT180 and OUT270), 1.70 degrees of phase error and 0.441 mA of supply current. The same check gave
+-27.7 dBc and 2.83 degrees with single-ended pins (see the note on the release timestep). The second
+section's outputs carry 5 to 8 dB more distortion than the first's, so the two sections do not work at
+the same point in the loop. That difference and the 1.0 degree beyond the section bench's pin skew are
+not explained yet.
+
+6. R_z of three units at L = 22 µm (68.6 kΩ at tt, agc bench) in the cell, macro as connected in the project:
+   118.6 % (agcstep, tt, schematic). The figure is not a step response. The oscillation died about 15 µs after
+   release and was absent at the step (0.16 µA before it), restarted near 88 µs, rose to 94.5 µA peak to peak
+   of i0 - i180 near 95 µs and settled at 10.8 µA by about 105 µs. The start-up failure (function_typ, attempts
+   5 to 8) has to be closed before this row can be judged.
+
+wakeup (at most 50 µs)
+----------------------
+
+1. Redesigned section and amplitude loop, R_z of three units at L = 22 µm: no value (wakeup, tt, schematic).
+   The oscillation died about 15 µs after release and was not back by 100 µs, so only 9 whole cycles of
+   i0 - i180 were found. READY rose at 32.4 µs with no oscillation, because section 2's z offset reaches the
+   detector as a DC current that the square-law sum counts as amplitude (see the section's note on the z
+   nodes at hold release).
+   The same bench run with the 5 MHz clock, whose BIAS state lasts 6.4 µs, gave 37.4 µs (wakeup, tt,
+   tclk = 200 ns), and with the 20 MHz clock it found only 10 whole cycles (wakeup, tt, tclk = 50 ns). The
+   start-up transient therefore outlasts BIAS at 10 MHz and 20 MHz.
