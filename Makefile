@@ -3,7 +3,6 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/niaquad.toml
 
 include mk/rtl.mk
-include mk/layout.mk
 CORNER ?= tt
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -21,7 +20,7 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem gave no subcircuit for $*"; rm -f $@; exit 1; }
 
-# the drawn core with its section cells, the reference for LVS
+# both sections and their capacitors with the section cells, the core configuration's schematic
 build/netlist/niaquad_core.spice: spice/niaquad_core.spice build/netlist/cccdta.spice build/netlist/transres.spice
 	cat $^ > $@
 
@@ -33,7 +32,7 @@ unit-test:
 # the sign-off tool, whole, on each configuration; only SIGNOFF PASS is signed off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlist rtl layout
+signoff: netlist rtl
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

@@ -7,9 +7,9 @@ copies, the direct one into p and the inverted one into n, so the current that t
 
     Iz = Ip - 2 In = Iin (s - a) / (s + a),   a = 1 / (Rn C)
 
-and the section gives 90 degrees at a. The transconductor turns the z voltage into a differential current,
-and one cascoded copy bank of each side feeds the output pin (x10), the next section (x0.5 of the
-difference) and the peak detector (x1 of the difference).
+and the section gives 90 degrees at a. The transconductor turns the z voltage into the differential current
+of its pair, and copies of each side feed the output pins (x10), the next section (x0.5 of the difference)
+and the peak detector (x1.2 of the difference).
 
 Input loops
 -----------
@@ -18,151 +18,58 @@ Each input X is a translinear loop of four W = 40 um, L = 1 um NMOS devices: two
 PMOS source of IB1/2, the follower Mf and the sink Ms, so that Rn = 1 / (gm_f + gm_s). The follower's
 drain current is folded at a node near 1.0 V through a grounded-gate PMOS into an NMOS diode. The copy of
 Ms and the copy of the fold diode together carry Ifold + Iin exactly, and every copy into z is an NMOS of
-the same 40 um2 unit. The gain of two is two units.
+the same 40 um2 unit; the gain of two is two units.
 
-The quiescent sources are PMOS of 64 um2 (W = 32 um, L = 2 um) and 128 um2 for the fold. They are not
-cascoded, because the stacked diodes leave 0.14 V across the stack source at ss, 1.62 V, -20 C and
-IB1 = 16 uA.
+Pushing a current into X raises both the sink and the fold current. All-NMOS copies therefore add the p
+and n currents with the same sign, and the subtraction of the allpass is made by feeding n with the
+inverted copy of the previous section.
 
-z node and its balance
-----------------------
+z node, servo and transresistor
+-------------------------------
 
-z sits on VR, near 0.5 V at tt, so the z copies work at nearly the drain voltage of their diodes. A
-cascoded PMOS of 5.94 Iq delivers the DC of the copies. Its cascode gate comes from an Iq replica at a
-sixteenth of the current density, so the balance holds its ratio from IB1 = 2 to 16 uA. The copies sink
-between 4.7 and 5.6 Iq over that range, and the servo's sink takes the rest.
+The z node sits near 0.41 V, set by the flipped follower that holds VR. A PMOS source delivers 3 Ifold
+into z, the DC of the copies, and a second one delivers 6 uA from IB2. A servo sinks that excess: a
+weak-inversion NMOS pair compares the level-shifted z with the level-shifted VR and integrates on 5 pF into
+the gate of a long NMOS sink. The excess does not scale with IB1 because the largest DC that the previous
+section can feed in (half of a fully switched tail) does not either; with an excess that scaled with IB1
+the two sections latched with both pairs switched at IB1 = 2 uA. While HOLD is high (the sequencer's BIAS
+state) the servo runs with a tail about forty times larger, so z has settled when the loop is released. In
+operation its unity gain lies near 30 kHz, which costs about 2 degrees of phase at 0.7 MHz.
+
+The transresistor is one NMOS in triode between z and VR, W = 1.45 um, L = 4 um. Its gate bias is the gate
+of a replica of the transconductor's input device, biased from the untrimmed IB2 with its source on VR, so
+RK tracks the pair's gm to first order. The gate is fed through two long PMOS devices in series (several
+megohms) and coupled to z through 200 fF of MIM capacitance. Against the gate's own capacitance this drives
+the gate at about 0.7 vz, which cancels most of the quadratic term of the triode characteristic, body
+effect included. Without the coupling the section's output HD2 was -27 dBc at a 1 uA drive; with it,
+-40 to -46 dBc (schematic, tt).
 
 Transconductor
 --------------
 
-A PMOS pair (W = 40 um, L = 0.25 um, each well on its own source) takes z and VR directly. Each side has
-its own tail of 1.5 times ITAIL, and an 8 kohm ``res_high_po`` between the two sources degenerates the
-pair. The pair's drains are folded by NMOS sinks of 2 ITAIL and NMOS cascodes on VCN into the two PMOS
-bank diodes, so each bank carries 0.5 ITAIL plus the signal: 3 uA at the nominal tail, 1.8 uA at the low
-trim end. The tail is the bias tree's fixed 3.6 uA plus the amplitude loop's trim, mirrored three times.
-
-Copy bank
----------
-
-Each side's bank is a PMOS diode of two W = 10 um, L = 1 um units with a low-voltage cascode on VCP, and
-copies of the same unit, each with its own cascode. A copy of each side into an NMOS bank of 20 um2 units
-(low-voltage cascode on VCN) gives the sinks. Every output takes its own side from the PMOS bank and the
-other side from the NMOS bank, so that
-
-========== =========================================== ==================
-output     content                                     structure
-========== =========================================== ==================
-OUTA, OUTB 5 I1 - 5 I2, 5 I2 - 5 I1                    ten PMOS units + five NMOS units
-XP         0.5 I1 - 0.5 I2                             PMOS + NMOS unit
-XN         0.5 I2 - 0.5 I1                             PMOS + NMOS unit
-DP         I1 - I2                                     two units each
-DM         I2 - I1                                     two units each
-========== =========================================== ==================
-
-The pins carry no DC and the same 10 uA peak as a single-ended copy of ten times one side. The pair is
-driven from z alone, so its two drain currents share a common-mode part (the source nodes' well and
-junction capacitance, and the even harmonics). A single-ended pin carried it, which turned OUTA against
-OUTB by 2.25 degrees at tt and set the second harmonic at -29.8 dBc (see the note on the pin skew). The
-push-pull pins cancel both.
-
-The servo senses side 1 on a chain of PMOS bank units and side 2 on a chain of NMOS bank units. Each of the
-other two diodes therefore carries a dummy of the same gate area, tied to its own rail (Mdum2, W = 100 um,
-L = 1 um on the side 2 PMOS diode, and Mdum1, W = 90 um, L = 2 um on the side 1 NMOS diode), so the two
-sides of every output see the same delay.
-
-VCP and VCN are narrow diodes fed from IB2, so the mirror devices sit about 0.2 V from their rail and the
-pins comply from 0.6 to 1.2 V at 1.62 V.
-
-z servo
--------
-
-The servo integrates a DC copy of the output difference: nine bank units in series copy about a sixteenth
-of I1 into the integrating node, and eight NMOS units in series sink the same fraction of I2. Two 5 pF MIM
-units integrate the difference into the gate of an NMOS sink on z, degenerated by 160 kohm of
-``res_high_po``, which gives about 3 uA of range. The pair, the fold and the bank are all inside the loop.
-Its unity gain lies near 10 kHz. While HOLD is high, one-unit copies of both sides also feed the
-integrating node, sixteen times the sense current, so z has settled when the loop is released. Their
-cascode gates are switched between VCP or VCN and the rail rather than their outputs, so no node floats
-while HOLD is low.
-
-The series units do not divide exactly. Their ratio error is a few percent and differs between the PMOS and
-the NMOS stacks, and it sets the residual DC listed below. The numbers of units were chosen from the
-section bench at tt.
-
-Transresistor
--------------
-
-The transresistor is two NMOS in triode between z and VR (W = 1.6 and 1.2 um, L = 2.8 um). Gate A sits at
-VR plus the Vgs of an NMOS replica diode whose source is on VR. Gate B sits at z plus the Vgs of a matched
-replica whose source is on z, so the gates differ by exactly the z voltage and the current is
-K (VGA + VGB - 2 VT) v. Both replicas carry 0.7 uA from the untrimmed IB2, and their thresholds include
-the body effect of the triode devices. In moderate inversion the quadratic terms of the two devices cancel
-at a width ratio of 4:3 rather than 1:1. The replica current that enters z is part of the balance that
-the servo trims.
-
-The replicas are NMOS while the transconductor's input devices are PMOS, so gm RK tracks through the
-replica's overdrive only. The section gain at f90 varies from 0.91 (ss) to 1.03 (ff), inside the trim range.
+The pair is W = 4 um, L = 1 um at 3 uA a side (gm near 45 uS), driven through PMOS followers of
+L = 0.15 um that shift z and VR up by about 0.65 V. The follower length sets the balance of margins
+between ss and ff. The tail is the sum of a fixed 3.6 uA from the bias tree and the amplitude loop's trim.
+The loads are W = 4 um, L = 0.25 um PMOS diodes, and every copy uses the same length.
 
 Measured figures
 ----------------
 
-Section bench, schematic, IB1 from the bias tree at 6 uA (margins at 16 uA), nominal trim, next section
-and detector as loads. The pin skew is the angle between OUTA and the inverted OUTB at 1 MHz. With two
-equal sections it is about the quadrature error of the macro, whose four outputs alternate between OUTA
-and OUTB.
+Small-signal, from the section bench on the schematic with IB1/2 = 3 uA and a 6 uA tail:
 
-====== ======= ======== ======== ========== ========= ========= ============ ============== ==========
-corner Rn      C        f90      gain f90   excess    margin    id DC        servo, 0.7 MHz pin skew
-====== ======= ======== ======== ========== ========= ========= ============ ============== ==========
-tt     5.96 k  20.6 pF  0.955 M  1.001      23.6 deg  116.0 mV  -121.4 nA    0.59 deg       0.66 deg
-ss     5.82 k  23.0 pF  0.927 M  0.921      18.3 deg  53.0 mV   33.9 nA      0.47 deg       0.78 deg
-ff     5.55 k  18.3 pF  1.054 M  1.046      32.4 deg  125.5 mV  -95.0 nA     0.71 deg       0.94 deg
-====== ======= ======== ======== ========== ========= ========= ============ ============== ==========
+======== ======= ======= ======= =====================================
+corner   Rn      C       f90     excess phase at 1/(2 pi Rn C)
+======== ======= ======= ======= =====================================
+tt       6.44 k  20.6 pF 1.00 M  12.4 degrees
+ss       5.82 k  23.0 pF 0.99 M  12.4 degrees
+ff       7.34 k  18.3 pF 0.99 M  12.2 degrees
+======== ======= ======= ======= =====================================
 
-Over 20 mismatch samples at ss (section bench, schematic), the phase at 1 MHz spreads from -105.2 to -86.8
-degrees (sigma 4.78 degrees), Rn from 5.08 to 6.61 kohm (sigma 7.4%), 1/(2 pi Rn C) with a sigma of 7.6%,
-the pin skew from 0.47 to 1.14 degrees, the residual DC from -177 to 384 nA, and the worst margin falls to
--175 mV on one sample. An allpass section turns a relative error of its corner frequency into the same
-error of its phase in radians, so 7.6% accounts for 4.4 of the 4.78 degrees. The spread is that of Rn.
-Rn is set by the four 40 um2 NMOS devices of each translinear loop, which work in weak inversion. At the
-kit's mismatch slope the loop's threshold error has a sigma near 1.9 mV, about 5% of current, and the
-64 um2 quiescent sources add about 2% each. This is arithmetic and was not simulated device by device. A
-sigma near 0.7 degree needs the loop devices and their sources several times larger, and was not tried.
+The excess phase is far above the 1.4 to 3 degrees of the plan. Most of it is the z node's pole (RK near
+55 kohm against the drains of seven 40 um copies and the gate coupling), and the rest the poles of the fold
+diodes. It lowers the frequency by about 17% below 1/(2 pi Rn C) and is common to both sections, so it
+moves the tuning curve but not the quadrature.
 
-Transres bench, schematic, 1 uA at 1 MHz:
-
-====== ========= ========= ========= ==========
-corner RK        HD2       HD3       margin
-====== ========= ========= ========= ==========
-tt     27.0 k    -57.7 dBc -69.4 dBc 144.8 mV
-ss     25.9 k    -61.1 dBc -63.7 dBc 110.0 mV
-ff     25.9 k    -53.6 dBc -74.3 dBc 157.4 mV
-====== ========= ========= ========= ==========
-
-cccdta bench, schematic, 1 uA a side, every copy into its real load:
-
-====== ======== ============ ============ ============= =========== =========== ========
-corner gain two copy error   HD3 low trim HD3 high trim section HD2 section HD3 pin skew
-====== ======== ============ ============ ============= =========== =========== ========
-tt     1.9998   1.62% (DP)   -42.7 dBc    -54.0 dBc     -36.2 dBc   -41.3 dBc   0.65 deg
-ss     1.9997   1.18% (DP)   -43.6 dBc    -55.0 dBc     -33.7 dBc   -42.2 dBc   0.78 deg
-ff     1.9998   2.84% (OUTA) -41.1 dBc    -54.2 dBc     -44.1 dBc   -40.5 dBc   0.93 deg
-====== ======== ============ ============ ============= =========== =========== ========
-
-The HD3 columns for the trim ends drive z alone. The section columns drive p and n, so they include the
-translinear input, and they are read on OUTA.
-
-Open points
------------
-
-The excess phase (18 to 32 degrees) is larger than the first cut's 12 degrees. Most of it is the bank
-diode's gate node: the pin, detector, next-section and sense copies hang on a diode of 3 uA, a pole near 6
-to 10 MHz, and the fold node and the NMOS bank add a few degrees each. The same pole makes the low trim
-end's HD3: the bank current is 1.8 +- 1 uA there, and the gate node's capacitive current follows the
-logarithm of it.
-
-Every output copy reads 1.2 to 2.8% below its ratio at 1 MHz (cccdta bench). At DC the gm ratios of the
-pin and detector copies are within 0.2% of their sizes (operating point at ff), so the loss is dynamic and
-common to both halves of each output. The PMOS half of XP and XN is one W = 10 um device against a
-W = 20 um diode, and it reads 3.8% high at DC at ff, which hides the same loss on those two outputs. Both
-are listed as open items with their attempts.
+The cccdta bench gives an n-to-p gain ratio of 1.9997 and a transconductor HD3 of -35.8 dBc at the low
+trim end (3.6 uA tail) and -59.8 dBc at the high end (9.6 uA), each for a 1 uA swing of one side
+(schematic, tt). The low end misses the plan's -46 dBc per block; see the open items.

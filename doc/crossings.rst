@@ -1,0 +1,37 @@
+Range crossings
+===============
+
+The block benches of the first-cut cells were run once, outside CI, at the crossings of the specification's
+supply, temperature and passive ranges that the three sign-off corners do not reach (``make crossings``,
+configuration ``mk/crossings.toml``, schematic netlists). Each column is one crossing:
+
+- A: ss, 1.98 V, -20 C, res and cap high
+- B: ff, 1.62 V, 85 C, res and cap low
+- C: tt, 1.62 V, 85 C
+- D: ff, 1.98 V, 85 C, res and cap high (passives slow, transistors fast)
+- E: ss, 1.62 V, -20 C, res and cap low (passives fast, transistors slow)
+
+=============================================  ======  ======  ======  ======  ======  ===========
+figure (bench)                                 A       B       C       D       E       limit
+=============================================  ======  ======  ======  ======  ======  ===========
+section saturation margin, IB1 = 16 uA (mV)    126     20.6    90.7    21.9    -1.0    50
+section 90-degree frequency, IB1 = 6 uA (MHz)  1.065   1.013   0.908   0.844   1.241
+n-to-p gain ratio (cccdta)                     1.9997  1.9997  1.9996  1.9996  1.9998  1.99..2.01
+HD3 at the low trim end (cccdta, dBc)          -37.2   -37.4   -35.9   -38.2   -32.3   -46
+HD3 at the high trim end (cccdta, dBc)         -57.1   -73.9   -56.8   -51.9   -52.0   -46
+transresistor margin (mV)                      126     159     160     159     126     50
+RK (transres, kohm)                            50.6    61.7    63.4    61.2    51.3
+bias tree margin (mV)                          116     91.0    104     101     103     50
+peak detector margin (mV)                      141     158     175     165     133     50
+detector set-point error (peakdet, %)          -1.27   -2.46   -4.62   2.29    -6.72
+integrator margin (agc, mV)                    240     18.1    -8.7    287     -27.9   50
+comparator margin (wincomp, mV)                292     88.8    60.6    361     19.1    50
+comparator offset low / high (mV)              2.5/2.9 3.7/4.6 2.4/3.2 2.4/3.1 3.7/3.4 2.2
+=============================================  ======  ======  ======  ======  ======  ===========
+
+The crossings add three misses to those of the sign-off corners. The section's transconductor leaves
+saturation at low supply with fast transistors (B) and with fast transistors and slow passives (D), and the
+integrator's tails at low supply and high temperature (B, C) and with slow transistors and fast passives
+(E). The comparator's margin falls to 19 mV at E. These cases are listed among the open items. The
+redesign's section (53 mV at ss) and current-mode integrator (no input pair) address the same causes, but
+were not run at these crossings.

@@ -34,14 +34,19 @@ the untrimmed IB2, so the loop gain gm RK is set by device ratios and the trim o
 
 ## Results
 
-Figures from the sign-off tool's run on the schematic netlists (kind models); each names its corner
-(tt: 1.8 V, 27 C; ss: 1.62 V, -20 C, high R and C; ff: 1.98 V, 85 C, low R and C).
+Every figure below comes from the sign-off tool's runs on the schematic netlists of the first-cut cells
+(configuration niaquad, kind models); none comes from an extracted layout or the model, since neither is
+in the macro yet. Each column is a corner (tt: 1.8 V, 27 C; ss: 1.62 V, -20 C, high R and C; ff: 1.98 V,
+85 C, low R and C). Each output pin carries a DC of about 30 uA out of the macro with the 10 uA peak sine
+on top of it.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | worst output amplitude error at 1 MHz (spectrum) | 10% at tt, 20% | 6.8% | 4.6% | 61% (open) |
 | worst THD at 1 MHz (spectrum) | -30 dBc | -35.3 dBc | -16.4 dBc (open) | -22.6 dBc (open) |
+| worst THD, stretch row (spectrum) | -40 dBc at tt | -35.3 dBc (missed) | | |
 | phase error between adjacent outputs (spectrum) | 1 deg stretch at tt | 0.43 deg | 3.9 deg | 2.0 deg |
+| phase error and settling at IB1 = 6 uA, no mismatch (quadrature) | 1 deg stretch, 1% | 0.43 deg, 0.08% | | |
 | IB1 for 1 MHz (spectrum) | | 5.44 uA | 6.21 uA | 4.23 uA |
 | supply current with bias, 1 MHz (spectrum) | 0.6 mA at tt | 0.335 mA | 0.351 mA | 0.452 mA |
 | wake-up to 10% of final amplitude, 10 MHz clock (wakeup) | 50 us | 12.3 us | not settled (open) | 10.1 us |
@@ -51,6 +56,12 @@ Figures from the sign-off tool's run on the schematic netlists (kind models); ea
 | frequency at IB1 = 2 uA (tuning) | 0.7 MHz or less | amplitude 31 to 47% high, no figure (open) | 24 to 26% high (open) | 64 to 97% high (open) |
 | power-down current, sequencer co-simulated (pdanalog) | 2 uA at ff | | | 0.027 uA |
 | phase and amplitude error, 20 samples (quadrature) | 3 deg, 20% at ss | | up to 146 deg, 99% (open) | |
+
+The two sections with their capacitors (niaquad_core) have a configuration of their own, of kind analog,
+which has no layout yet. On the schematic its core bench gives 0.06 to 8.7 degrees over the 20 samples at
+ss, 11 over the 3 degree limit. A redesign of the section, the amplitude loop and the drawn core was run at
+its block benches and passed DRC, LVS and its 20-sample core row as a drawn core, but the macro with those
+cells does not settle at tt yet; `doc/redesign.rst` gives its state and figures.
 
 The outputs at tt after settling (spectrum run, schematic, tt) are in `doc/plots/outputs_tt.png`.
 The power-down row proper waits for the sequencer's standard-cell netlist and is open.
@@ -64,12 +75,14 @@ Open items are listed in `signoff/pending`, which `make test` prints.
 
 `make sim CORNER=ss` runs another corner, `make bench-NAME CORNER=tt` runs one bench at one corner, and
 `make sweep-tuning` runs the tuning curve (IB1 from 2 to 16 uA) and draws it. The sweep was not run for
-this revision.
+this revision. `make crossings` runs the block benches once at the crossings of the supply, temperature and
+passive ranges (`mk/crossings.toml`, outside CI); its figures are in `doc/crossings.rst`.
 
 ## Tools
 
 The project needs ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, Tcl with tcllib, GNU make,
-gnuplot (for `make sim`) and the sky130A PDK under `PDK_ROOT`. It also needs the sign-off tool `signoff`,
+gnuplot (for `make sim`, which installs it from Debian's packages when it is missing) and the sky130A PDK
+under `PDK_ROOT`. It also needs the sign-off tool `signoff`,
 which judges what the project builds: its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -79,10 +92,11 @@ which judges what the project builds: its last line is the verdict, and only `SI
 |---|---|
 | cells/ | drafts from which the leaf schematics were first drawn (`tools/sch_draft.tcl`) |
 | xschem/ | leaf cells: cccdta, transres, biastree, peakdet, agc, wincomp, pdctl |
-| spice/ | the section and the macro, and the sequencer's co-simulation link |
+| spice/ | the section, the core of two sections, the macro, and the sequencer's co-simulation link |
 | rtl/ | the wake-up sequencer in SystemVerilog |
+| mk/ | make rules of the sequencer, and the configuration of the crossings run |
 | bench/ | ngspice decks, and the Tcl driver of the benches that need several transients |
 | tools/ | the oscillator measurements, the schematic drafter, plot scripts |
 | tests/ | unit tests of the measurements and of the sequencer; their cases |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| signoff/ | the sign-off configurations (the macro, and the core of two sections), the locked limits and the open items |
 | doc/ | design notes, the design review table and the notes of failures met |
