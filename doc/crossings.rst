@@ -35,3 +35,6 @@ integrator's tails at low supply and high temperature (B, C) and with slow trans
 (E). The comparator's margin falls to 19 mV at E. These cases are listed among the open items. The
 redesign's section (53 mV at ss) and current-mode integrator (no input pair) address the same causes, but
 were not run at these crossings.
+
+The pdctl bench ran at every crossing, and its logic levels came out at the rails, but its kick and
+leakage figures lay past the part of the printout that ``make crossings`` keeps and were not read.
