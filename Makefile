@@ -3,6 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/niaquad.toml
 
 include mk/rtl.mk
+include mk/layout.mk
 CORNER ?= tt
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -20,7 +21,7 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem gave no subcircuit for $*"; rm -f $@; exit 1; }
 
-# both sections and their capacitors with the section cells, the core configuration's schematic
+# the drawn core with its section cells, the reference for LVS
 build/netlist/niaquad_core.spice: spice/niaquad_core.spice build/netlist/cccdta.spice build/netlist/transres.spice
 	cat $^ > $@
 
@@ -32,7 +33,7 @@ unit-test:
 # the sign-off tool, whole, on each configuration; only SIGNOFF PASS is signed off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlist rtl
+signoff: netlist rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

@@ -1,89 +1,101 @@
-wincomp bench: amplitude ramp through the window
-.param f0=1meg
+wincomp bench: amplitude ramped up and down through both window edges, thresholds, offsets and margin at the trip points
 
 vdd vdd 0 {vdd}
-vmid mid 0 0.9
 
-* IREF from a pmos cascode mirror standing for the host's bias output
-ibias pg 0 10u
-xpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpo pc pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpc iref cas pc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-vcas cas 0 0
-
+* host bias outputs into the bias tree
+xib1 vdd ib1 host_source iref=6u
+xib2 vdd ib2 host_source iref=10u
 vpd pd 0 0
-vhold hold 0 pwl(0 0 10n 0 12n 1.8 2u 1.8 2.002u 0)
+vhold hold 0 0
+bena ena 0 v = {vdd} - v(pd)
+benb enb 0 v = v(pd)
+xbias vdd 0 ib1 ib2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ikp biastree
+xlp1 ibp1 ibp1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlp2 ibp2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlq1 ibq1 ibq1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlq2 ibq2 ibq2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlr1 ibr1 ibr1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlr2 ibr2 ibr2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlk ikp ikp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* four phased test currents, envelope in uA rising 1.6 to 2.4 from 6 us to 86 us
-venv env 0 pwl(0 1.6 6u 1.6 86u 2.4)
+* detector inputs: 2 uA peak at 1 MHz times an envelope ramped from 0.8 to 1.25 of the target and back
+.param f0=1meg
+* the ramp is scaled by the measured IREF, so both edges are reached at every corner
+.param escale=1
+venv env 0 pwl(0 {0.8*escale} 4u {0.8*escale} 44u {1.25*escale} 48u {1.25*escale} 88u {0.8*escale})
 .func ph(deg) {sin(2*pi*f0*time - deg*pi/180)}
-b0 0 d0 i = 1u*v(env)*ph(0)
-b90 0 d90 i = 1u*v(env)*ph(90)
-b180 0 d180 i = -1u*v(env)*ph(0)
-b270 0 d270 i = -1u*v(env)*ph(90)
-r0 d0 mid 1meg
-r90 d90 mid 1meg
-r180 d180 mid 1meg
-r270 d270 mid 1meg
-c0 d0 0 50f
-c90 d90 0 50f
-c180 d180 0 50f
-c270 d270 0 50f
+b0 0 d0 i = 2u*v(env)*ph(0)
+b90 0 d90 i = 2u*v(env)*ph(90)
+b180 0 d180 i = -2u*v(env)*ph(0)
+b270 0 d270 i = -2u*v(env)*ph(90)
+c0 d0 0 75f
+c90 d90 0 75f
+c180 d180 0 75f
+c270 d270 0 75f
+vmi iref irefb 0
+xdet vdd 0 irefb d0 d90 d180 d270 pd err low high vbp peakdet
 
-xdet vdd 0 iref d0 d90 d180 d270 pd hold h0 h90 h180 h270 href hlo hhi vbp peakdet
-xagc vdd 0 vbp pd hold h0 h90 h180 h270 href t1 t2 agc
-xt1 t1 t1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xt2 t2 t2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ibase1 vdd t1 3.6u
-ibase2 vdd t2 3.6u
+* integrator held inside its range, so the loop stays open
+verr err 0 0.95
+xagc vdd 0 vbp pd hold err trim1 trim2 agc
+xt1 trim1 trim1 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xt2 trim2 trim2 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* comparator under test, its output loaded by a sequencer input
-xdut vdd 0 vbp pd h0 h90 h180 h270 hlo hhi ok wincomp
-cok ok 0 5f
+xdut vdd 0 pd low high amp_ok wincomp
+cok amp_ok 0 1p
 
-.save v(env) v(ok) v(h0) v(h90) v(h180) v(h270) v(hlo) v(hhi)
+.subckt host_source vsup out iref=10u
+iref ref 0 {iref}
+xa ga ga vsup vsup sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xb ref ref ga vsup sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xc mid ga vsup vsup sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xd out ref mid vsup sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+.ends
 
 .control
 op
-let s_tail = abs(@m.xdut.xmptaill.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmptaill.msky130_fd_pr__pfet_01v8[vdsat])
-let s_pair = abs(@m.xdut.xmpbl0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpbl0.msky130_fd_pr__pfet_01v8[vdsat])
-let s_tailh = abs(@m.xdut.xmptailh.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmptailh.msky130_fd_pr__pfet_01v8[vdsat])
-let worst = s_tail
-if s_pair < worst
-  let worst = s_pair
-end
-if s_tailh < worst
-  let worst = s_tailh
-end
-let sat_margin_mv = 1000*worst
-echo "sat_margin_mv = $&sat_margin_mv"
-
-tran 10n 90u 0 10n
-let hm = (v(h0) + v(h90) + v(h180) + v(h270))/4
-let vhalf = 0.9
-meas tran ton when v(ok)=vhalf rise=1 from=6u
-meas tran toff when v(ok)=vhalf fall=last from=6u
-meas tran elo find v(env) at=ton
-meas tran ehi find v(env) at=toff
-meas tran hmlo find hm at=ton
-meas tran hmhi find hm at=toff
-meas tran vlo find v(hlo) at=ton
-meas tran vhi find v(hhi) at=toff
-meas tran hma avg hm from=18u to=19u
-meas tran hmb avg hm from=78u to=79u
-meas tran okend avg v(ok) from=88u to=90u
-let lower_threshold_pct = 50*elo
-let upper_threshold_pct = 50*ehi
-* envelope 1.725 and 2.325 uA in those windows, 30 % apart
-let kd = (hmb - hma)/30
-let offset_lo_mv = 1000*(hmlo - vlo)
-let offset_hi_mv = 1000*(hmhi - vhi)
-let half_window_mv = 1000*10*kd
-let ok_high_v = okend
+let iref_ua = i(vmi)*1e6
+echo "iref_ua = $&iref_ua"
+set iref = $&iref_ua
+let escale = iref_ua/10
+alterparam escale = $&escale
+reset
+save v(env) v(amp_ok) v(low) v(high) v(vdd)
+save @m.xdet.xmcl.msky130_fd_pr__nfet_01v8[vds] @m.xdet.xmcl.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdet.xmch.msky130_fd_pr__nfet_01v8[vds] @m.xdet.xmch.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdet.xmpc2.msky130_fd_pr__pfet_01v8[vds] @m.xdet.xmpc2.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdet.xmpc3.msky130_fd_pr__pfet_01v8[vds] @m.xdet.xmpc3.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdet.xmps2.msky130_fd_pr__pfet_01v8[vds] @m.xdet.xmps2.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdet.xmps3.msky130_fd_pr__pfet_01v8[vds] @m.xdet.xmps3.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdet.xml1.msky130_fd_pr__nfet_01v8[vds] @m.xdet.xml1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdet.xmh1.msky130_fd_pr__nfet_01v8[vds] @m.xdet.xmh1.msky130_fd_pr__nfet_01v8[vdsat]
+tran 5n 88u 0 5n
+let half = v(vdd)/2
+meas tran t_lo when v(amp_ok)=half rise=1
+meas tran t_hi when v(amp_ok)=half fall=1 from=t_lo
+meas tran t_hi2 when v(amp_ok)=half rise=1 from=46u
+meas tran t_lo2 when v(amp_ok)=half fall=1 from=t_hi2
+meas tran env_lo1 find v(env) at=t_lo
+meas tran env_hi1 find v(env) at=t_hi
+meas tran env_lo2 find v(env) at=t_lo2
+meas tran env_hi2 find v(env) at=t_hi2
+let env_lo = (env_lo1 + env_lo2)/2
+let env_hi = (env_hi1 + env_hi2)/2
+let lag_pct = 100*(env_lo1 - env_lo2)/2
+echo "ramp_lag_pct = $&lag_pct"
+let ml = min(min(@m.xdet.xmcl.msky130_fd_pr__nfet_01v8[vds] - @m.xdet.xmcl.msky130_fd_pr__nfet_01v8[vdsat], @m.xdet.xml1.msky130_fd_pr__nfet_01v8[vds] - @m.xdet.xml1.msky130_fd_pr__nfet_01v8[vdsat]), min(abs(@m.xdet.xmpc2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdet.xmpc2.msky130_fd_pr__pfet_01v8[vdsat]), abs(@m.xdet.xmps2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdet.xmps2.msky130_fd_pr__pfet_01v8[vdsat])))
+let mh = min(min(@m.xdet.xmch.msky130_fd_pr__nfet_01v8[vds] - @m.xdet.xmch.msky130_fd_pr__nfet_01v8[vdsat], @m.xdet.xmh1.msky130_fd_pr__nfet_01v8[vds] - @m.xdet.xmh1.msky130_fd_pr__nfet_01v8[vdsat]), min(abs(@m.xdet.xmpc3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdet.xmpc3.msky130_fd_pr__pfet_01v8[vdsat]), abs(@m.xdet.xmps3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdet.xmps3.msky130_fd_pr__pfet_01v8[vdsat])))
+meas tran margin_lo find ml at=t_lo
+meas tran margin_hi find mh at=t_hi
+let lower_threshold_pct = 100*env_lo
+let upper_threshold_pct = 100*env_hi
+let offset_lo_pct = 100*env_lo*10/$iref - 90
+let offset_hi_pct = 100*env_hi*10/$iref - 110
+let sat_margin_mv = 1000*min(margin_lo, margin_hi)
 echo "lower_threshold_pct = $&lower_threshold_pct"
 echo "upper_threshold_pct = $&upper_threshold_pct"
-echo "offset_lo_mv = $&offset_lo_mv"
-echo "offset_hi_mv = $&offset_hi_mv"
-echo "half_window_mv = $&half_window_mv"
+echo "offset_lo_pct = $&offset_lo_pct"
+echo "offset_hi_pct = $&offset_hi_pct"
+echo "sat_margin_mv = $&sat_margin_mv"
 .endc
 .end

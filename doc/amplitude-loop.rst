@@ -1,43 +1,56 @@
 Amplitude loop
 ==============
 
-The amplitude loop holds the peak of each of the four detector inputs, compares the mean of the four held values with a
-reference branch fed from IREF, and integrates the difference on C_agc. The integrator's control voltage sets the two
-trim currents that are added to the transconductor tails. The loop consists of three leaf cells: ``peakdet``,
-``agc`` and ``wincomp``.
+The amplitude loop measures the oscillation's amplitude as the sum of the squares of two quadrature currents,
+compares it with the same sum formed from a DC reference, and integrates the difference on C_agc. The integrator's node
+sets the two trim currents that are added to the transconductor tails. The loop consists of three leaf cells:
+``peakdet`` (the detector and its reference), ``agc`` (the integrator and the trim) and ``wincomp`` (the window
+comparator).
 
-Circuit
--------
+Detector
+--------
 
-Every detector input Dk is the drain node of an NMOS diode (two units of W = 0.5 µm, L = 4 µm) that also receives a
-1 µA pedestal from each of two PMOS units, so the node carries 2 µA plus the bidirectional input current. During the
-negative half-cycle the diode may run out of current and the node falls, which only takes the driving copy out of
-saturation. A source follower (two units of W = 2 µm, L = 0.5 µm) charges the hold capacitor Hk (0.72 pF) at the
-positive peak, and a droop sink of two long NMOS units discharges it between peaks.
+Each detector input Dk receives a DC-free current of 2 µA peak and passes it through five unit poly resistors to a
+common node VC, so the input node swings about 0.13 V around VC. The node drives the gate of one NMOS squarer
+(W = 1 µm, L = 20 µm, source at VSS) biased in strong inversion by VC, which is the gate of a diode ten squarers wide.
+With square-law devices the four squarers of the signal group carry
 
-The follower runs in weak inversion, so the held value sits below the diode's peak voltage by a logarithmic offset that
-depends on how long the follower conducts in each period. The reference branches HREF, HLO and HHI are half-size
-copies of a channel (one unit of each device) carrying the pedestal plus a fixed fraction of the target peak, and they
-use three droop units instead of one so that their constant follower current stands for the channel's peak current.
-The remaining offset is trimmed by the length of each branch's amplitude device (MPAREF, MPALO, MPAHI).
+    I_S = 4·k·Vov² + k·R²·(d0² + d90² + d180² + d270²) = 4·k·Vov² + 2·k·R²·A²
 
-``agc`` is a PMOS differential pair with four input devices, one for each Hk, against four devices on HREF,
-and an NMOS mirror load. Each side has its own 1 µA tail, and two long PMOS devices in triode in series
-between the two tails (MPDEG and MPDEG2, about 3.6 MΩ at tt) degenerate the pair, so its transconductance
-is about 0.55 µS while its linear input range is several volts and the integrator never slews. At ss the
-tails have no saturation margin left (see the open items). Because the four devices of a side share
-their tail, the output current follows the mean of the four held values, so a DC offset that appears with
-opposite signs in a pair of inputs (the offset of a transconductor pair) cancels. The output node VCTRL
-drives C_agc (10 pF) in series with the zero resistor, nine NMOS segments in triode with their gates at VDD,
-placed between the capacitor's lower plate and VSS. VCTRL also drives the trim transconductor MNT, whose
-drain current is mirrored 1:1 by PMOS devices to TRIM1 and TRIM2.
+because d180 = −d0, d270 = −d90 and d0² + d90² = A². The sum has no ripple, its odd terms and the input offsets
+cancel in pairs, and it does not depend on frequency. Three reference groups of four squarers form the same sum at a
+DC amplitude: their gates sit at VC + v, VC − v, VC and VC, where v is tapped from two resistor strings that carry
+IREF/5 = 2 µA up and down from VC. The taps at 4.5, 5 and 5.5 units give the lower window edge, the target and the
+upper window edge (0.9, 1.0 and 1.1 of the target amplitude). Because the strings and the inputs are made of the same
+unit, the balance does not depend on R, k or Vov. It depends on IREF and on the squarers' deviation from the square
+law, which the bench finds to be under 1 %.
 
-``wincomp`` contains two copies of the same four-input pair, one against HLO and one against HHI, with long loads for
-gain. A three-input NOR of the lower comparator, the inverted upper comparator and PD gives AMP_OK through a buffer.
+The signal group's current is mirrored by a cascoded PMOS mirror (W = 80 µm, L = 5 µm) to three outputs. ERR receives
+I_S less the reference group's current, LOW receives I_S less the lower edge's group and HIGH receives I_S less the
+upper edge's group. Every group drain sits under its own NMOS cascode on VCN, so the comparison does not move with the
+output node. The plus and minus reference currents are cascoded too. VPC comes from a PMOS diode fed straight from
+IREF, and VCN from a copy of that branch, so every bias of the detector starts as soon as IREF flows.
 
-Bias currents come from the NMOS diode at IREF (10 µA, W = 10 µm, L = 1 µm). An NMOS copy feeds a PMOS diode of five
-1 µA units (W = 1 µm, L = 1.5 µm), whose gate VBP is exported to ``agc`` and ``wincomp``. Every PMOS current that has to
-track another is made of that unit, or of a W = 1 µm device whose length lies in the same model bin.
+Integrator and trim
+-------------------
+
+ERR is the integrator's node. The error current flows into C_agc (30 pF) in series with the zero resistor R_z (three
+poly units of L = 22 µm, 68.6 kΩ at tt), so the integrator needs no input pair. Each trim output is a fixed 6.5 µA source from VBP
+less the drain current of an NMOS device (W = 2 µm, L = 4 µm) whose gate is ERR. When the amplitude is high, ERR rises,
+the sink takes more current and the trim falls. The trim range of 0 to 6 µA puts the tail between 0.6 and 1.6 times
+its nominal 6 µA.
+
+With HOLD high, ERR is connected to VPRE, the gate of a diode of half the trim device's width fed from one 2 µA unit,
+so the trim starts near 2.5 µA, and the lower plate of C_agc is held at VSS. With PD high, ERR and the lower plate are
+discharged, and the trim sources stop because ``peakdet`` pulls VBP to VDD.
+
+Window comparator
+-----------------
+
+LOW and HIGH are high-impedance current-comparison nodes. LOW rises when the amplitude passes 0.9 of the target and
+HIGH rises when it passes 1.1. AMP_OK is the NOR of the inverted LOW, HIGH and PD, through a two-inverter buffer. Both
+nodes are pulled to VSS in power-down, so that no gate input floats. The comparators have no hysteresis, but the
+detector's ripple is under 0.3 % of ln A, so AMP_OK does not chatter.
 
 Ports
 -----
@@ -51,21 +64,16 @@ port     direction use
 ======== ========= =====================================================
 VDD      supply
 VSS      supply
-IREF     input     10 µA into the NMOS diode from the bias mirror
-D0       input     detector input, DC-free +2·id of section 1
-D90      input     detector input, −2·id of section 2
-D180     input     detector input, −2·id of section 1
-D270     input     detector input, +2·id of section 2
-PD       input     high: bias gates to their rails, all nodes discharged
-HOLD     input     high: inputs and hold capacitors held at VSS
-H0       output    held peak of D0
-H90      output    held peak of D90
-H180     output    held peak of D180
-H270     output    held peak of D270
-HREF     output    reference level for the target amplitude
-HLO      output    lower threshold level of the window
-HHI      output    upper threshold level of the window
-VBP      output    PMOS bias gate, 1 µA per unit
+IREF     input     10 µA from the bias tree into five 2 µA NMOS units
+D0       input     detector input, DP of section 1
+D90      input     detector input, DP of section 2
+D180     input     detector input, DM of section 1
+D270     input     detector input, DM of section 2
+PD       input     high: IREF to VSS, VBP to VDD
+ERR      output    signal current less the reference group's current
+LOW      output    signal current less the lower edge's group
+HIGH     output    signal current less the upper edge's group
+VBP      output    PMOS bias gate, 2 µA per W = 16 µm, L = 2.5 µm unit
 ======== ========= =====================================================
 
 ``agc``
@@ -76,13 +84,9 @@ port     direction use
 VDD      supply
 VSS      supply
 VBP      input     from ``peakdet``
-PD       input     high: C_agc discharged, trim outputs off
-HOLD     input     high: VCTRL held at the preset, zero resistor shorted
-H0       input     from ``peakdet``
-H90      input     from ``peakdet``
-H180     input     from ``peakdet``
-H270     input     from ``peakdet``
-HREF     input     from ``peakdet``
+PD       input     high: ERR and C_agc discharged
+HOLD     input     high: ERR held at the preset, R_z shorted
+ERR      inout     integrator node, from ``peakdet``
 TRIM1    output    trim current into the tail pin of section 1
 TRIM2    output    trim current into the tail pin of section 2
 ======== ========= =====================================================
@@ -94,141 +98,130 @@ port     direction use
 ======== ========= =====================================================
 VDD      supply
 VSS      supply
-VBP      input     from ``peakdet``
-PD       input     high: comparators off, AMP_OK low
-H0       input     from ``peakdet``
-H90      input     from ``peakdet``
-H180     input     from ``peakdet``
-H270     input     from ``peakdet``
-HLO      input     from ``peakdet``
-HHI      input     from ``peakdet``
-AMP_OK   output    high while the mean peak lies inside the window
+PD       input     high: LOW and HIGH pulled low, AMP_OK low
+LOW      input     from ``peakdet``
+HIGH     input     from ``peakdet``
+AMP_OK   output    high while the amplitude lies inside the window
 ======== ========= =====================================================
 
-The nets H0 to H270, HREF, HLO, HHI and VBP connect the three cells by name and nothing else. PD and HOLD go to all
-cells that have them.
+In the macro the three cells are connected by the nets err, low, high and vbp:
 
-Sizes that set the loop
------------------------
+.. code-block:: spice
 
-================================ ============================== ==================================================
-quantity                         device                         effect
-================================ ============================== ==================================================
-set point                        MPAREF length (L = 1.5/0.91)   amplitude at which the integrator current is zero
-window thresholds                MPALO, MPAHI length            lower and upper edge of AMP_OK
-detector pole and ripple         hold capacitors CHk, droop     pole ∝ droop current / C, ripple ∝ droop · period / C
-integrator gm                    MPDEG, MPDEG2 (L = 16 each)    gm ≈ 2 / R_deg
-zero resistor                    number of MNRZ segments        about 66 kΩ a segment at tt
-zero frequency                   CAGC                           f_z = 1/(2π·R_z·C_agc)
-trim gain                        MNT (W = 1, L = 4)             dI/dV at the nominal trim
-preset trim                      MPPRESET3 length               trim held while HOLD is high
-================================ ============================== ==================================================
+   xpk VDD VSS iref d0 d90 d180 d270 enb err low high vbp peakdet
+   xagc VDD VSS vbp enb hold err itl1 itl2 agc
+   xwin VDD VSS enb low high amp_ok_int wincomp
 
 Small-signal model
 ------------------
 
-Figures are from the peakdet and agc benches at tt, on the schematic netlists.
+The plant obeys d(ln A)/dt = ω·(G − 1) with G = (tail / 6 µA)^k, k between 0.5 and 1. The detector gives K_d of
+error current per unit of ln A, the integrator node has the impedance R_z + 1/(s·C_agc), and the trim gives K_t of
+tail current per volt, so above the zero the crossover is
 
-============================================ =====================================
-quantity                                     value at tt
-============================================ =====================================
-detector gain K_d, mean held value           0.674 mV per % of amplitude (67 mV per unit of ln A)
-integrator transconductance gm               about 0.55 µS (degenerated; 1.26 µS before)
-zero resistor R_z                            598 kΩ
-C_agc (with the plate parasitics)            10.2 pF
-trim gain K_t at 2.4 µA, each output         15.3 µS
-detector pole, from the 10 % step settling   about 400 kHz (0.8 to 0.9 µs to 90 %)
-============================================ =====================================
+    f_c / f = K_d · R_z · K_t · k / 6 µA
 
-With the plant d(ln A)/dt = ω·(G − 1) and G = (tail / 6 µA)^k, the loop gain above the zero is flat at the proportional
-gain, so the crossover is
+================================== ========= ========= ========= ====================================
+quantity                           tt        ss        ff        run
+================================== ========= ========= ========= ====================================
+K_d, µA per unit of ln A           0.366     0.475     0.262     peakdet bench
+R_z, kΩ                            68.6      109       92.3      agc bench
+C_agc, pF                          29.9      33.4      26.6      agc bench
+K_t, µS                            31.9      33.1      33.0      agc bench
+f_c / f for k = 1                  0.133     0.286     0.133     computed from the rows above
+zero, kHz                          78        44        65        computed from the rows above
+================================== ========= ========= ========= ====================================
 
-    f_c / f = K_d · gm · R_z · K_t · k / 6 µA = 0.13 · k
+The tt column has R_z of three units at L = 22 µm (agc bench, tt). The ss and ff columns are from the earlier
+units at L = 33 µm and were not rerun.
 
-which is 65 to 130 kHz at 1 MHz for k from 0.5 to 1. The zero is at 1/(2π·R_z·C_agc) = 26 kHz. The crossover scales
-with the number of MNRZ segments or the tail current, and the zero is then moved back with CAGC. The gain ripple at 4f
-is the detector ripple times f_c/f, about 1.5 % · 0.1 = 0.15 % peak to peak. Neither the crossover nor the phase
-margin has been simulated in a closed loop yet.
-
-The integrator's full current is 2 µA, or 0.2 V/µs on C_agc, so it does not slew during the growth from the kick.
-An earlier integrator without degeneration, on a 0.14 µA tail, slewed at 1.5 mV/µs and wound up (see its failure note).
-In the macro at tt the loop settles about 25 µs after release (schematic).
+At 1 MHz the crossover lies between 67 kHz (ff, k = 0.5) and 286 kHz (ss, k = 1), so it spreads around f/10 by the
+spread of K_d, which follows k·R² of the squarers. The zero lies 1 to 6.6 times below the crossover. At ff with
+k = 0.5 it falls near the crossover, which leaves about 45 degrees before other lags. The ripple of the ERR current at 4f is under 0.3 % of ln A, so the gain ripple is
+well under the plan's 0.3 %. No acquisition mode is used.
 
 Measured figures
 ----------------
 
-All figures were printed by ``signoff sim`` on the schematic netlists, one run per bench and corner (tt: tt, 1.8 V,
-27 C; ss: ss, 1.62 V, −20 C; ff: ff, 1.98 V, 85 C). No mismatch samples were run.
+Every figure below was printed by ``signoff sim`` on the schematic netlists, one run per bench and corner (tt: 1.8 V,
+27 C; ss: 1.62 V, −20 C, resistors and capacitors high; ff: 1.98 V, 85 C, low). The bias tree is fed from the host's
+cascode sources, IB1 = 6 µA and IB2 = 10 µA.
 
-peakdet bench (four test currents of 2 µA peak at 1 MHz, steps of +10 % and back, 0.2 µA offsets):
-
-=============================== ======= ======= =======
-figure                          tt      ss      ff
-=============================== ======= ======= =======
-setpoint_error_pct              0.22    −9.97   10.6
-gain_error_pct (mean held)      2.97    12.3    −6.06
-kd_mv_per_pct                   0.674   0.682   0.668
-ripple_pct (peak to peak)       1.52    1.41    1.57
-settle_up_us                    0.90    0.90    0.69
-settle_down_us                  0.80    0.83    0.78
-offset_pair_shift_pct           −0.014  −0.015  −0.011
-offset_common_shift_pct         6.66    6.43    7.08
-offset_single_shift_pct         3.37    3.25    3.57
-sat_margin_mv                   149     133     165
-=============================== ======= ======= =======
-
-The set point error is the amplitude at which the integrator current is zero, with VCTRL held at the nominal trim.
-The offsets are 10 % of the amplitude. An offset of opposite sign in D0 and D180 cancels. The same offset in both
-moves the set point by two thirds of it and an offset in one input by one third, so only the offset of the
-transconductor pair is rejected.
-
-agc bench (control node forced, held values driven from HREF plus an error). These figures were taken with the
-earlier, undegenerated integrator; the trim figures are unchanged by the new pair, the integrator figures are not:
+peakdet bench (four test currents of 2 µA peak behind 75 fF, balance from two amplitudes, 2.0 and 2.2 µA, with ERR
+held at 0.95 V and the comparison nodes at VDD/2). The set point is the amplitude at which the error current is zero,
+in % of the 10 µA target. The detector figure is the same balance against the IREF that the cell receives.
 
 =============================== ======= ======= =======
 figure                          tt      ss      ff
 =============================== ======= ======= =======
-vctrl_trim_zero_v               0.585   0.639   0.524
-vctrl_nom_v (2.4 µA)            0.850   0.888   0.809
-vctrl_trim_6u_v                 1.037   1.069   1.012
-trim_at_1v2_ua                  10.1    8.74    10.4
-trim_gain_us                    15.3    16.3    14.4
-integ_gm_us                     1.26    1.48    1.12
-integ_max_na                    16.4    19.2    14.8
-integ_offset_mv                 −1.12   −1.03   −1.18
-rz_kohm                         598     604     605
-cagc_pf                         10.2    11.4    9.06
-trim_preset_ua                  2.61    2.08    3.11
-pd_current_na                   0.22    0.18    0.58
-sat_margin_mv                   220     17      421
+iref_ua (from the bias tree)    10.64   9.70    13.24
+setpoint_0p7_pct                5.82    −3.77   31.77
+setpoint_1p0_pct                5.95    −3.63   31.90
+setpoint_1p4_pct                6.19    −3.36   32.14
+detector_0p7_pct                −0.49   −0.82   −0.48
+detector_1p0_pct                −0.37   −0.67   −0.38
+detector_1p4_pct                −0.15   −0.40   −0.20
+kd_ua_per_ln                    0.366   0.474   0.262
+ripple_pct (of ln A, p-p)       0.15    0.24    0.06
+input_swing_v (peak)            0.129   0.139   0.117
+window_low_pct                  −4.59   −13.44  19.01
+window_high_pct                 16.26   5.88    44.59
+sat_margin_mv                   129     56      3.4
 =============================== ======= ======= =======
 
-The tt and preset rows were rerun after the preset device was resized. The ss and ff columns come from the same
-schematic. The pd current is that of all three cells with PD high and IREF open. The trim outputs of one cell are
-equal to within the simulator's resolution, because no mismatch was run.
+The window figures are static estimates from the same balance, in % of the 10 µA target, so they carry IREF's error
+as well.
 
-wincomp bench (amplitude ramp from 80 % to 120 % of target over 80 µs):
+agc bench (trim curve with ERR driven, trims into tail diodes beside the bias tree's base tail):
 
 =============================== ======= ======= =======
 figure                          tt      ss      ff
 =============================== ======= ======= =======
-lower_threshold_pct             90.0    82.1    97.9
-upper_threshold_pct             109.8   98.3    none
-offset_lo_mv                    2.85    2.86    3.87
-offset_hi_mv                    3.34    2.47    none
-half_window_mv                  6.69    6.75    6.54
-sat_margin_mv                   185     19      361
+err_trim_zero_v                 0.900   0.906   0.936
+err_nom_v (2.4 µA)              0.834   0.844   0.870
+err_trim_6u_v                   0.685   0.680   0.745
+trim_gain_us                    31.9    33.1    33.0
+rz_kohm                         68.6    109     92.3
+cagc_pf                         29.9    33.4    26.6
+trim_preset_ua                  2.43    1.94    3.48
+sat_margin_mv                   141     134     155
 =============================== ======= ======= =======
 
-The offsets are the mean held value less the threshold level at the switching point. They include the systematic
-error of the four-input pair, which acts on an exponential mean of the held values, and they are cancelled by the
-lengths of MPALO and MPAHI at tt. At ff the upper threshold lies above the end of the ramp.
+The tt column is the run with the L = 22 µm zero resistor units; ss and ff were run with the earlier L = 33 µm
+units and not since. The margin is the worst of the devices on ERR (the reference group, its cascode, the mirror's copy and cascode) and
+of the trim devices, at both ends of the trim range. These runs were made before the detector's VCN was moved to the
+VPC branch, which changed the detector's figures by under 0.02 %.
+
+wincomp bench (amplitude ramped from 0.8 to 1.25 of the target and back over 88 µs, edges averaged over the two
+directions; the ramp is scaled by the measured IREF). The offsets are the edges less 90 % and 110 % of the detector's
+own target IREF/5, in % of the amplitude; a third of the half-window is 3.33 %.
+
+=============================== ======= ======= =======
+figure                          tt      ss      ff
+=============================== ======= ======= =======
+iref_ua (from the bias tree)    10.64   9.70    13.24
+lower_threshold_pct (of 10 µA)  94.92   86.38   118.47
+upper_threshold_pct (of 10 µA)  115.83  105.36  144.60
+offset_lo_pct                   −0.74   −0.97   −0.52
+offset_hi_pct                   −1.08   −1.40   −0.78
+ramp_lag_pct (half the spread)  3.88    3.40    4.59
+sat_margin_mv                   128     110     146
+=============================== ======= ======= =======
+
+The ramp lag is half the difference between the edges found on the rising and the falling ramp. It comes from the
+comparison nodes' capacitance at this ramp rate of about 1 % per µs and cancels in the average.
 
 Known limitations
 -----------------
 
-The set point moves by about ±10 % between the corners, and the window moves with it. The weak-inversion follower's
-offset depends on temperature and process, while the reference branches only match it at tt (see the note on the
-follower offset). The saturation margin of the integrator tail and of the comparator tails is under 50 mV at ss,
-1.62 V, −20 C, because the pair's gates sit near 0.3 V. AMP_OK chatters for a few microseconds when the mean crosses a
-threshold slowly, because the comparators have no hysteresis and see the 4f ripple.
+Over 20 mismatch samples at ss the set point spreads with a sigma of 7.19 %, most of it from IREF (sigma 0.68 µA),
+and the detector's own balance with a sigma of about 3.4 % (peakdet bench, ss, 20 samples). The squarers' offsets and
+the signal mirror's copy error both act against a pedestal that is larger than the signal term.
+
+The amplitude follows IREF exactly, and the bias tree's IREF is 6 % high at tt, 3 % low at ss and 32 % high at ff
+(see the note on the reference current), so the set point rows miss although the detector alone holds 1 %. The
+cascodes of the reference currents have 3.4 mV of margin at ff, 1.98 V, 85 C, because VCN is shared with the squarer
+cascodes, which need a higher gate. The crossover spreads from 0.07·f to 0.29·f with K_d, and C_agc is limited by area. In one closed-loop run of the
+macro at tt (agcstep, schematic, with the macro connected to the new ports and the detector copies at 1.0), the
+amplitude settled at 9.84 µA and moved to 10.21 µA after the 5 % reference step, but it rang on the way with an
+overshoot of 4.3 times the step, so the loop is underdamped at tt and the proportional gain must come down.

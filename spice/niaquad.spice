@@ -1,6 +1,5 @@
 * niaquad: four-phase current-mode sine oscillator macro
 
-.include section.spice
 .include niaquad_seq.spice
 
 .subckt niaquad VDD VSS IB1 IB2 PD CLK OUT0 OUT90 OUT180 OUT270 READY AMP_OK
@@ -9,13 +8,13 @@
 xbias VDD VSS IB1 IB2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ikp biastree
 
 * allpass loop: section 2 feeds section 1 inverted
-xs1 VDD VSS p1 n1 OUT0 OUT180 p2 n2 d0 d180 ibp1 ibq1 ibr1 itl1 hold section
-xs2 VDD VSS p2 n2 OUT90 OUT270 n1 p1 d90 d270 ibp2 ibq2 ibr2 itl2 hold section
+xcore VDD VSS OUT0 OUT90 OUT180 OUT270 d0 d90 d180 d270 p1 n1 n2 n1 p1
++ ibp1 ibq1 ibr1 itl1 ibp2 ibq2 ibr2 itl2 hold niaquad_core
 
 * amplitude loop
-xpk VDD VSS iref d0 d90 d180 d270 enb hold h0 h90 h180 h270 href hlo hhi vbp peakdet
-xagc VDD VSS vbp enb hold h0 h90 h180 h270 href itl1 itl2 agc
-xwin VDD VSS vbp enb h0 h90 h180 h270 hlo hhi amp_ok_int wincomp
+xpk VDD VSS iref d0 d90 d180 d270 enb err low high vbp peakdet
+xagc VDD VSS vbp enb hold err itl1 itl2 agc
+xwin VDD VSS enb low high amp_ok_int wincomp
 
 * power-down control, kick and logic drivers
 xpd VDD VSS PD bias_en run ready_seq amp_ok_int ena enb hold holdb READY AMP_OK n1 n2 ikp pdctl
@@ -25,7 +24,6 @@ xseq VDD VSS CLK PD amp_ok_int bias_en run ready_seq niaquad_seq_link
 
 * estimated wire loads between blocks
 cw_p1 p1 VSS 30f
-cw_p2 p2 VSS 30f
 cw_n1 n1 VSS 30f
 cw_n2 n2 VSS 30f
 cw_d0 d0 VSS 25f

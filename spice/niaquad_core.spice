@@ -20,14 +20,4 @@ xc5 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xc6 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xc7 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xc8 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-
-* estimated wire loads, as in the section, until the core is drawn
-cwz1 z1 VSS 15f
-cwvr1 vr1 VSS 15f
-cwn1 N1 VSS 40f
-cwp1 P1 VSS 20f
-cwz2 z2 VSS 15f
-cwvr2 vr2 VSS 15f
-cwn2 N2 VSS 40f
-cwp2 p2 VSS 20f
 .ends

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -130 -20 130 -20 130 260 -130 260 -130 -20 {}
+P 4 5 -130 -20 130 -20 130 120 -130 120 -130 -20 {}
 B 5 -152.5 -2.5 -147.5 2.5 {name=VDD dir=inout}
 L 4 -150 0 -130 0 {}
 T {VDD} -125 -4 0 0 0.2 0.2 {}
@@ -23,26 +23,14 @@ T {PD} -125 56 0 0 0.2 0.2 {}
 B 5 -152.5 77.5 -147.5 82.5 {name=HOLD dir=in}
 L 4 -150 80 -130 80 {}
 T {HOLD} -125 76 0 0 0.2 0.2 {}
-B 5 -152.5 97.5 -147.5 102.5 {name=H0 dir=in}
+B 5 -152.5 97.5 -147.5 102.5 {name=ERR dir=inout}
 L 4 -150 100 -130 100 {}
-T {H0} -125 96 0 0 0.2 0.2 {}
-B 5 -152.5 117.5 -147.5 122.5 {name=H90 dir=in}
-L 4 -150 120 -130 120 {}
-T {H90} -125 116 0 0 0.2 0.2 {}
-B 5 -152.5 137.5 -147.5 142.5 {name=H180 dir=in}
-L 4 -150 140 -130 140 {}
-T {H180} -125 136 0 0 0.2 0.2 {}
-B 5 -152.5 157.5 -147.5 162.5 {name=H270 dir=in}
-L 4 -150 160 -130 160 {}
-T {H270} -125 156 0 0 0.2 0.2 {}
-B 5 -152.5 177.5 -147.5 182.5 {name=HREF dir=in}
-L 4 -150 180 -130 180 {}
-T {HREF} -125 176 0 0 0.2 0.2 {}
-B 5 147.5 197.5 152.5 202.5 {name=TRIM1 dir=out}
-L 4 130 200 150 200 {}
-T {TRIM1} 125 196 0 1 0.2 0.2 {}
-B 5 147.5 217.5 152.5 222.5 {name=TRIM2 dir=out}
-L 4 130 220 150 220 {}
-T {TRIM2} 125 216 0 1 0.2 0.2 {}
-T {@symname} -40 240 0 0 0.3 0.3 {}
-T {@name} -40 -40 0 0 0.3 0.3 {}
+T {ERR} -125 96 0 0 0.2 0.2 {}
+B 5 147.5 -2.5 152.5 2.5 {name=TRIM1 dir=out}
+L 4 130 0 150 0 {}
+T {TRIM1} 125 -4 0 1 0.2 0.2 {}
+B 5 147.5 17.5 152.5 22.5 {name=TRIM2 dir=out}
+L 4 130 20 150 20 {}
+T {TRIM2} 125 16 0 1 0.2 0.2 {}
+T {@symname} -40 80 0 0 0.3 0.3 {}
+T {@name} 135 -35 0 0 0.2 0.2 {}

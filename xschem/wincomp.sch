@@ -4,238 +4,88 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -320 0 0 {name=p3 lab=VBP}
-C {ipin.sym} -400 -280 0 0 {name=p4 lab=PD}
-C {ipin.sym} -400 -240 0 0 {name=p5 lab=H0}
-C {ipin.sym} -400 -200 0 0 {name=p6 lab=H90}
-C {ipin.sym} -400 -160 0 0 {name=p7 lab=H180}
-C {ipin.sym} -400 -120 0 0 {name=p8 lab=H270}
-C {ipin.sym} -400 -80 0 0 {name=p9 lab=HLO}
-C {ipin.sym} -400 -40 0 0 {name=p10 lab=HHI}
-C {opin.sym} -400 0 0 0 {name=p11 lab=AMP_OK}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPTAILL
-L=2
-W=1
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 30 0 0 {name=l1 lab=TL}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBP}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {0.5 uA tail} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPAL0
-L=4
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 320 30 0 0 {name=l5 lab=OL}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=H0}
-C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=TL}
-C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VDD}
-T {pair unit, one gate per phase, long for gain} 240 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPBL0
-L=4
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 620 30 0 0 {name=l9 lab=NBL}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=HLO}
-C {lab_pin.sym} 620 -30 0 0 {name=l11 lab=TL}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
-T {threshold side, same four units} 540 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MPAL90
-L=4
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 920 30 0 0 {name=l13 lab=OL}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=H90}
-C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=TL}
-C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VDD}
-T {pair unit, one gate per phase, long for gain} 840 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPBL90
-L=4
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 30 0 0 {name=l17 lab=NBL}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=HLO}
-C {lab_pin.sym} 1220 -30 0 0 {name=l19 lab=TL}
-C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
-T {threshold side, same four units} 1140 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MPAL180
-L=4
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 30 0 0 {name=l21 lab=OL}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=H180}
-C {lab_pin.sym} 1520 -30 0 0 {name=l23 lab=TL}
-C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
-T {pair unit, one gate per phase, long for gain} 1440 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MPBL180
-L=4
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1820 30 0 0 {name=l25 lab=NBL}
-C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=HLO}
-C {lab_pin.sym} 1820 -30 0 0 {name=l27 lab=TL}
-C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=VDD}
-T {threshold side, same four units} 1740 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MPAL270
-L=4
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 30 0 0 {name=l29 lab=OL}
-C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=H270}
-C {lab_pin.sym} 2120 -30 0 0 {name=l31 lab=TL}
-C {lab_pin.sym} 2120 0 0 0 {name=l32 lab=VDD}
-T {pair unit, one gate per phase, long for gain} 2040 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPBL270
-L=4
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 230 0 0 {name=l33 lab=NBL}
-C {lab_pin.sym} -20 200 0 0 {name=l34 lab=HLO}
-C {lab_pin.sym} 20 170 0 0 {name=l35 lab=TL}
-C {lab_pin.sym} 20 200 0 0 {name=l36 lab=VDD}
-T {threshold side, same four units} -60 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MNLBL
-L=16
-W=1
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 320 170 0 0 {name=l37 lab=NBL}
-C {lab_pin.sym} 280 200 0 0 {name=l38 lab=NBL}
-C {lab_pin.sym} 320 230 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 320 200 0 0 {name=l40 lab=VSS}
-T {load diode} 240 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MNLAL
-L=16
-W=1
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 620 170 0 0 {name=l41 lab=OL}
-C {lab_pin.sym} 580 200 0 0 {name=l42 lab=NBL}
-C {lab_pin.sym} 620 230 0 0 {name=l43 lab=VSS}
-C {lab_pin.sym} 620 200 0 0 {name=l44 lab=VSS}
-T {load output, long for gain} 540 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MNPDL
+C {iopin.sym} -100 -500 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -100 400 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -100 -200 0 0 {name=p3 lab=PD}
+C {ipin.sym} -100 0 0 0 {name=p4 lab=LOW}
+C {ipin.sym} -100 250 0 0 {name=p5 lab=HIGH}
+C {opin.sym} 1100 0 0 0 {name=p6 lab=AMP_OK}
+N 80 100 80 130 {}
+N 80 130 80 400 {}
+N 160 320 160 350 {}
+N 160 350 160 400 {}
+N -100 0 80 0 {}
+N 80 0 200 0 {}
+N 80 0 80 70 {}
+N -100 250 160 250 {}
+N 160 250 360 250 {}
+N 160 250 160 290 {}
+N 240 -100 240 -130 {}
+N 240 -130 240 -500 {}
+N 240 100 240 130 {}
+N 240 130 240 400 {}
+N 200 -100 200 0 {}
+N 200 0 200 100 {}
+N 240 -70 240 0 {}
+N 240 0 240 70 {}
+N 440 -400 440 -430 {}
+N 440 -430 440 -500 {}
+N 440 200 440 230 {}
+N 440 230 440 400 {}
+N 560 200 560 230 {}
+N 560 230 560 400 {}
+N 680 200 680 230 {}
+N 680 230 680 400 {}
+N 240 0 320 0 {}
+N 320 -400 320 0 {}
+N 320 0 320 200 {}
+N 320 -400 400 -400 {}
+N 320 200 400 200 {}
+N 360 250 360 -340 {}
+N 360 -340 400 -340 {}
+N 360 250 500 250 {}
+N 500 250 500 200 {}
+N 500 200 520 200 {}
+N 440 -250 440 170 {}
+N 440 170 560 170 {}
+N 560 170 680 170 {}
+N 680 170 780 170 {}
+N 840 -100 840 -130 {}
+N 840 -130 840 -500 {}
+N 840 100 840 130 {}
+N 840 130 840 400 {}
+N 780 170 780 100 {}
+N 780 100 780 -100 {}
+N 780 -100 800 -100 {}
+N 780 100 800 100 {}
+N 840 -70 840 0 {}
+N 840 0 840 70 {}
+N 1020 -100 1020 -130 {}
+N 1020 -130 1020 -500 {}
+N 1020 100 1020 130 {}
+N 1020 130 1020 400 {}
+N 840 0 960 0 {}
+N 960 -100 960 0 {}
+N 960 0 960 100 {}
+N 960 -100 980 -100 {}
+N 960 100 980 100 {}
+N 1020 -70 1020 0 {}
+N 1020 0 1020 70 {}
+N 1020 0 1100 0 {}
+N -100 -500 240 -500 {}
+N 240 -500 440 -500 {}
+N 440 -500 840 -500 {}
+N 840 -500 1020 -500 {}
+N -100 400 80 400 {}
+N 80 400 160 400 {}
+N 160 400 240 400 {}
+N 240 400 440 400 {}
+N 440 400 560 400 {}
+N 560 400 680 400 {}
+N 680 400 840 400 {}
+N 840 400 1020 400 {}
+C {lab_pin.sym} -100 -200 0 0 {name=l7 sig_type=std_logic lab=PD}
+C {sky130_fd_pr/nfet_01v8.sym} 60 100 0 0 {name=MNPL
 L=0.5
 W=0.42
 nf=1
@@ -250,232 +100,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 170 0 0 {name=l45 lab=OL}
-C {lab_pin.sym} 880 200 0 0 {name=l46 lab=PD}
-C {lab_pin.sym} 920 230 0 0 {name=l47 lab=VSS}
-C {lab_pin.sym} 920 200 0 0 {name=l48 lab=VSS}
-T {pd: defined low} 840 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MPTAILH
-L=2
-W=1
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 230 0 0 {name=l49 lab=TH}
-C {lab_pin.sym} 1180 200 0 0 {name=l50 lab=VBP}
-C {lab_pin.sym} 1220 170 0 0 {name=l51 lab=VDD}
-C {lab_pin.sym} 1220 200 0 0 {name=l52 lab=VDD}
-T {0.5 uA tail} 1140 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 200 0 0 {name=MPAH0
-L=4
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 230 0 0 {name=l53 lab=OH}
-C {lab_pin.sym} 1480 200 0 0 {name=l54 lab=H0}
-C {lab_pin.sym} 1520 170 0 0 {name=l55 lab=TH}
-C {lab_pin.sym} 1520 200 0 0 {name=l56 lab=VDD}
-T {pair unit, one gate per phase, long for gain} 1440 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MPBH0
-L=4
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1820 230 0 0 {name=l57 lab=NBH}
-C {lab_pin.sym} 1780 200 0 0 {name=l58 lab=HHI}
-C {lab_pin.sym} 1820 170 0 0 {name=l59 lab=TH}
-C {lab_pin.sym} 1820 200 0 0 {name=l60 lab=VDD}
-T {threshold side, same four units} 1740 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 200 0 0 {name=MPAH90
-L=4
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 230 0 0 {name=l61 lab=OH}
-C {lab_pin.sym} 2080 200 0 0 {name=l62 lab=H90}
-C {lab_pin.sym} 2120 170 0 0 {name=l63 lab=TH}
-C {lab_pin.sym} 2120 200 0 0 {name=l64 lab=VDD}
-T {pair unit, one gate per phase, long for gain} 2040 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPBH90
-L=4
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 430 0 0 {name=l65 lab=NBH}
-C {lab_pin.sym} -20 400 0 0 {name=l66 lab=HHI}
-C {lab_pin.sym} 20 370 0 0 {name=l67 lab=TH}
-C {lab_pin.sym} 20 400 0 0 {name=l68 lab=VDD}
-T {threshold side, same four units} -60 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MPAH180
-L=4
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 320 430 0 0 {name=l69 lab=OH}
-C {lab_pin.sym} 280 400 0 0 {name=l70 lab=H180}
-C {lab_pin.sym} 320 370 0 0 {name=l71 lab=TH}
-C {lab_pin.sym} 320 400 0 0 {name=l72 lab=VDD}
-T {pair unit, one gate per phase, long for gain} 240 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MPBH180
-L=4
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 620 430 0 0 {name=l73 lab=NBH}
-C {lab_pin.sym} 580 400 0 0 {name=l74 lab=HHI}
-C {lab_pin.sym} 620 370 0 0 {name=l75 lab=TH}
-C {lab_pin.sym} 620 400 0 0 {name=l76 lab=VDD}
-T {threshold side, same four units} 540 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=MPAH270
-L=4
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 920 430 0 0 {name=l77 lab=OH}
-C {lab_pin.sym} 880 400 0 0 {name=l78 lab=H270}
-C {lab_pin.sym} 920 370 0 0 {name=l79 lab=TH}
-C {lab_pin.sym} 920 400 0 0 {name=l80 lab=VDD}
-T {pair unit, one gate per phase, long for gain} 840 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MPBH270
-L=4
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 430 0 0 {name=l81 lab=NBH}
-C {lab_pin.sym} 1180 400 0 0 {name=l82 lab=HHI}
-C {lab_pin.sym} 1220 370 0 0 {name=l83 lab=TH}
-C {lab_pin.sym} 1220 400 0 0 {name=l84 lab=VDD}
-T {threshold side, same four units} 1140 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MNLBH
-L=16
-W=1
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 370 0 0 {name=l85 lab=NBH}
-C {lab_pin.sym} 1480 400 0 0 {name=l86 lab=NBH}
-C {lab_pin.sym} 1520 430 0 0 {name=l87 lab=VSS}
-C {lab_pin.sym} 1520 400 0 0 {name=l88 lab=VSS}
-T {load diode} 1440 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MNLAH
-L=16
-W=1
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1820 370 0 0 {name=l89 lab=OH}
-C {lab_pin.sym} 1780 400 0 0 {name=l90 lab=NBH}
-C {lab_pin.sym} 1820 430 0 0 {name=l91 lab=VSS}
-C {lab_pin.sym} 1820 400 0 0 {name=l92 lab=VSS}
-T {load output, long for gain} 1740 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MNPDH
+C {lab_pin.sym} 40 100 0 0 {name=l8 sig_type=std_logic lab=PD}
+C {sky130_fd_pr/nfet_01v8.sym} 140 320 0 0 {name=MNPH
 L=0.5
 W=0.42
 nf=1
@@ -490,12 +116,23 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 370 0 0 {name=l93 lab=OH}
-C {lab_pin.sym} 2080 400 0 0 {name=l94 lab=PD}
-C {lab_pin.sym} 2120 430 0 0 {name=l95 lab=VSS}
-C {lab_pin.sym} 2120 400 0 0 {name=l96 lab=VSS}
-T {pd: defined low} 2040 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNIH
+C {lab_pin.sym} 120 320 0 0 {name=l9 sig_type=std_logic lab=PD}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -100 0 0 {name=MPIL
+L=1
+W=0.84
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 220 100 0 0 {name=MNIL
 L=1
 W=0.42
 nf=1
@@ -510,32 +147,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 570 0 0 {name=l97 lab=OHB}
-C {lab_pin.sym} -20 600 0 0 {name=l98 lab=OH}
-C {lab_pin.sym} 20 630 0 0 {name=l99 lab=VSS}
-C {lab_pin.sym} 20 600 0 0 {name=l100 lab=VSS}
-T {long inverter, input swings only to 1.2 V} -60 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MPIH
-L=1
-W=0.42
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 320 630 0 0 {name=l101 lab=OHB}
-C {lab_pin.sym} 280 600 0 0 {name=l102 lab=OH}
-C {lab_pin.sym} 320 570 0 0 {name=l103 lab=VDD}
-C {lab_pin.sym} 320 600 0 0 {name=l104 lab=VDD}
-T {long inverter} 240 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MPN1
+C {sky130_fd_pr/pfet_01v8.sym} 420 -400 0 0 {name=MPN1
 L=0.5
 W=0.84
 nf=1
@@ -550,12 +162,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 630 0 0 {name=l105 lab=NA}
-C {lab_pin.sym} 580 600 0 0 {name=l106 lab=OL}
-C {lab_pin.sym} 620 570 0 0 {name=l107 lab=VDD}
-C {lab_pin.sym} 620 600 0 0 {name=l108 lab=VDD}
-T {nor3} 540 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MPN2
+C {sky130_fd_pr/pfet_01v8.sym} 420 -340 0 0 {name=MPN2
 L=0.5
 W=0.84
 nf=1
@@ -570,12 +177,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 630 0 0 {name=l109 lab=NC}
-C {lab_pin.sym} 880 600 0 0 {name=l110 lab=OHB}
-C {lab_pin.sym} 920 570 0 0 {name=l111 lab=NA}
-C {lab_pin.sym} 920 600 0 0 {name=l112 lab=VDD}
-T {nor3} 840 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MPN3
+C {lab_pin.sym} 440 -340 0 0 {name=l10 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -280 0 0 {name=MPN3
 L=0.5
 W=0.84
 nf=1
@@ -590,12 +193,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 630 0 0 {name=l113 lab=OK}
-C {lab_pin.sym} 1180 600 0 0 {name=l114 lab=PD}
-C {lab_pin.sym} 1220 570 0 0 {name=l115 lab=NC}
-C {lab_pin.sym} 1220 600 0 0 {name=l116 lab=VDD}
-T {nor3} 1140 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MNN1
+C {lab_pin.sym} 440 -280 0 0 {name=l11 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 -280 0 0 {name=l12 sig_type=std_logic lab=PD}
+C {sky130_fd_pr/nfet_01v8.sym} 420 200 0 0 {name=MNN1
 L=0.5
 W=0.42
 nf=1
@@ -610,12 +210,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 570 0 0 {name=l117 lab=OK}
-C {lab_pin.sym} 1480 600 0 0 {name=l118 lab=OL}
-C {lab_pin.sym} 1520 630 0 0 {name=l119 lab=VSS}
-C {lab_pin.sym} 1520 600 0 0 {name=l120 lab=VSS}
-T {nor3} 1440 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MNN2
+C {sky130_fd_pr/nfet_01v8.sym} 540 200 0 0 {name=MNN2
 L=0.5
 W=0.42
 nf=1
@@ -630,12 +225,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 570 0 0 {name=l121 lab=OK}
-C {lab_pin.sym} 1780 600 0 0 {name=l122 lab=OHB}
-C {lab_pin.sym} 1820 630 0 0 {name=l123 lab=VSS}
-C {lab_pin.sym} 1820 600 0 0 {name=l124 lab=VSS}
-T {nor3} 1740 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=MNN3
+C {sky130_fd_pr/nfet_01v8.sym} 660 200 0 0 {name=MNN3
 L=0.5
 W=0.42
 nf=1
@@ -650,32 +240,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 570 0 0 {name=l125 lab=OK}
-C {lab_pin.sym} 2080 600 0 0 {name=l126 lab=PD}
-C {lab_pin.sym} 2120 630 0 0 {name=l127 lab=VSS}
-C {lab_pin.sym} 2120 600 0 0 {name=l128 lab=VSS}
-T {nor3} 2040 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNIB
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 770 0 0 {name=l129 lab=OKB}
-C {lab_pin.sym} -20 800 0 0 {name=l130 lab=OK}
-C {lab_pin.sym} 20 830 0 0 {name=l131 lab=VSS}
-C {lab_pin.sym} 20 800 0 0 {name=l132 lab=VSS}
-T {buffer} -60 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=MPIB
+C {lab_pin.sym} 640 200 0 0 {name=l13 sig_type=std_logic lab=PD}
+C {sky130_fd_pr/pfet_01v8.sym} 820 -100 0 0 {name=MPIB
 L=0.5
 W=0.84
 nf=1
@@ -690,32 +256,22 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 830 0 0 {name=l133 lab=OKB}
-C {lab_pin.sym} 280 800 0 0 {name=l134 lab=OK}
-C {lab_pin.sym} 320 770 0 0 {name=l135 lab=VDD}
-C {lab_pin.sym} 320 800 0 0 {name=l136 lab=VDD}
-T {buffer} 240 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MNIO
+C {sky130_fd_pr/nfet_01v8.sym} 820 100 0 0 {name=MNIB
 L=0.5
-W=0.84
+W=0.42
 nf=1
 mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 770 0 0 {name=l137 lab=AMP_OK}
-C {lab_pin.sym} 580 800 0 0 {name=l138 lab=OKB}
-C {lab_pin.sym} 620 830 0 0 {name=l139 lab=VSS}
-C {lab_pin.sym} 620 800 0 0 {name=l140 lab=VSS}
-T {output driver} 540 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 800 0 0 {name=MPIO
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=MPIO
 L=0.5
 W=1.68
 nf=1
@@ -730,8 +286,22 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 830 0 0 {name=l141 lab=AMP_OK}
-C {lab_pin.sym} 880 800 0 0 {name=l142 lab=OKB}
-C {lab_pin.sym} 920 770 0 0 {name=l143 lab=VDD}
-C {lab_pin.sym} 920 800 0 0 {name=l144 lab=VDD}
-T {output driver} 840 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MNIO
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {PD} 90 105 0 0 0.15 0.15 {}
+T {L = 1: low crowbar} 250 -95 0 0 0.15 0.15 {}
+T {NOR3} 470 -300 0 0 0.2 0.2 {}
+T {drives the logic pin} 1030 -95 0 0 0.15 0.15 {}
