@@ -82,10 +82,10 @@ module seq_tb;
         expect_outputs(3'b000, "OFF through the reset synchroniser");
         edges(1);
         expect_outputs(3'b001, "BIAS on the third edge after release");
-        edges(31);
-        expect_outputs(3'b001, "BIAS holds for 32 clocks");
+        edges(63);
+        expect_outputs(3'b001, "BIAS holds for 64 clocks");
         edges(1);
-        expect_outputs(3'b011, "RUN after 32 clocks of BIAS");
+        expect_outputs(3'b011, "RUN after 64 clocks of BIAS");
 
         // amp_ok for 7 clocks is ignored
         set_amp_ok(1'b1);
@@ -120,8 +120,8 @@ module seq_tb;
         expect_outputs(3'b011, "RUN holds for 1024 clocks");
         edges(1);
         expect_outputs(3'b001, "BIAS after the RUN timeout");
-        edges(31);
-        expect_outputs(3'b001, "BIAS again for 32 clocks");
+        edges(63);
+        expect_outputs(3'b001, "BIAS again for 64 clocks");
         edges(1);
         expect_outputs(3'b011, "RUN again after the new BIAS");
 
@@ -156,8 +156,8 @@ module seq_tb;
         amp_ok = 1'b0;
         @(negedge clk);
         #45 pd = 1'b0;
-        edges(35);
-        expect_outputs(3'b011, "RUN 35 clocks after release");
+        edges(67);
+        expect_outputs(3'b011, "RUN 67 clocks after release");
 
         if (failed != 0)
             $fatal(1, "%0d passed, %0d failed", passed, failed);

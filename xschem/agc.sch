@@ -53,9 +53,6 @@ N 440 120 440 150 {}
 N 440 150 440 400 {}
 N 200 90 320 90 {lab=X}
 N 320 90 440 90 {lab=X}
-N 580 0 580 30 {}
-N 580 60 580 90 {}
-N 580 90 580 400 {}
 N 820 -540 820 -570 {}
 N 820 -570 820 -600 {}
 N 920 -540 920 -570 {}
@@ -93,8 +90,22 @@ N 1420 -510 1420 -100 {}
 N 1420 -100 1420 170 {}
 N 1420 -100 1700 -100 {}
 N -700 -600 -540 -600 {}
-N -540 -600 -280 -600 {}
-N -280 -600 820 -600 {}
+N -540 -600 -400 -600 {}
+N -400 -600 -280 -600 {}
+N -400 -90 -400 -600 {}
+N -400 -60 -400 -90 {}
+N -400 -30 -400 0 {}
+N -400 0 -400 30 {}
+N -400 0 -360 0 {}
+N -400 60 -400 90 {}
+N -400 90 -400 400 {}
+N -440 -60 -440 0 {}
+N -440 0 -440 60 {}
+N -280 -600 580 -600 {}
+N 580 -600 820 -600 {}
+N 580 -90 580 -600 {}
+N 580 -60 580 -90 {}
+N 580 -30 580 0 {}
 N 820 -600 920 -600 {}
 N 920 -600 1020 -600 {}
 N 1020 -600 1120 -600 {}
@@ -103,7 +114,8 @@ N 1420 -600 1520 -600 {}
 N 1520 -600 1620 -600 {}
 N 1620 -600 1720 -600 {}
 N -700 400 -540 400 {}
-N -540 400 -280 400 {}
+N -540 400 -400 400 {}
+N -400 400 -280 400 {}
 N -280 400 180 400 {}
 N 180 400 200 400 {}
 N 200 400 320 400 {}
@@ -144,15 +156,47 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} -480 130 0 0 {name=l11 sig_type=std_logic lab=HOLDB}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -540 0 0 {name=MPPR
-L=2.5
-W=16
+C {sky130_fd_pr/pfet_01v8.sym} -420 -60 0 0 {name=MPIPD
+L=0.5
+W=0.84
 nf=1
 mult=1
-ad=4.64
-pd=32.58
-as=4.64
-ps=32.58
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -420 60 0 0 {name=MNIPD
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -440 0 0 0 {name=l29 sig_type=std_logic lab=PD}
+C {lab_pin.sym} -360 0 0 1 {name=l30 sig_type=std_logic lab=PDB}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -540 0 0 {name=MPPR
+L=2.5
+W=64
+nf=1
+mult=1
+ad=18.56
+pd=128.58
+as=18.56
+ps=128.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -162,13 +206,13 @@ spiceprefix=X
 C {lab_pin.sym} -320 -540 0 0 {name=l12 sig_type=std_logic lab=VBP}
 C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MNPR
 L=4
-W=1
+W=4
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -263,7 +307,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 400 120 0 0 {name=l19 sig_type=std_logic lab=PD}
-C {sky130_fd_pr/nfet_01v8.sym} 560 60 0 0 {name=MNPE
+C {sky130_fd_pr/pfet_01v8.sym} 560 -60 0 0 {name=MPPE
 L=0.5
 W=0.42
 nf=1
@@ -275,10 +319,10 @@ ps=1.42
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 540 60 0 0 {name=l20 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 540 -60 0 0 {name=l20 sig_type=std_logic lab=PDB}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -540 0 0 {name=MPT11
 L=2.5
 W=16
@@ -437,11 +481,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {2 uA unit} -270 -535 0 0 0.15 0.15 {}
-T {MNT x 2/4: 2.5 uA trim preset} -270 205 0 0 0.15 0.15 {}
+T {8 uA: presets C_agc within BIAS} -270 -535 0 0 0.15 0.15 {}
+T {MNT x 2/4 of 8 uA: 2.5 uA trim preset} -270 205 0 0 0.15 0.15 {}
 T {30 pF} 225 55 0 0 0.15 0.15 {}
-T {100 kOhm at tt: zero near 50 kHz} 215 115 0 0 0.15 0.15 {}
+T {68.6 kOhm at tt: zero near 78 kHz} 215 115 0 0 0.15 0.15 {}
 T {short rz in hold} 330 125 0 0 0.15 0.15 {}
-T {discharge in PD} 590 65 0 0 0.15 0.15 {}
+T {trim off in PD} 590 -55 0 0 0.15 0.15 {}
 T {6.5 uA: trim range with margin} 830 -535 0 0 0.15 0.15 {}
 T {W/L 0.5: margin at 6.5 uA} 830 205 0 0 0.15 0.15 {}
