@@ -3,8 +3,10 @@ agcstep: amplitude-loop response to a 5 percent step of the amplitude reference
 .param ib1=6u ib2=10u tclk=100n tpd=200n tpdoff=1
 .include host.spice
 
-* 5% step of the amplitude reference alone, injected at the detector's reference input
-istep 0 xdut.iref pwl(0 0 60u 0 60.1u 0.5u)
+* 5% step of the amplitude reference alone: 0.1 uA more in each of the detector's 2 uA reference strings.
+* IREF itself also biases the trim sources, so a step there would move the loop gain as well.
+istepp 0 xdut.xpk.rp11 pwl(0 0 60u 0 60.1u 0.1u)
+istepm xdut.xpk.rm11 0 pwl(0 0 60u 0 60.1u 0.1u)
 
 .control
 save i(vload0) i(vload90) i(vload180) i(vload270)
