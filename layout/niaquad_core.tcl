@@ -50,8 +50,10 @@ set devices {
     c1     p 20    0.5    1 net15 VCP net14 VDD
     f1     n 20    0.5    1 net15 VCN net16 VSS
     s1     n 55    4      3 net16 ITAIL VSS VSS
-    o1     p 200   1     10 net17 net15 VDD VDD
-    oc1    p 200   0.5   10 OUTA VCP net17 VDD
+    o1     p 100   1      5 net17 net15 VDD VDD
+    oc1    p 100   0.5    5 OUTA VCP net17 VDD
+    onc1   n 100   1      5 OUTA VCN net57 VSS
+    on1    n 100   2      5 net57 net36 VSS VSS
     xp1    p 10    1      1 net18 net15 VDD VDD
     xpc1   p 10    0.5    1 XP VCP net18 VDD
     xpc2   n 10    1      1 XP VCN net19 VSS
@@ -72,8 +74,10 @@ set devices {
     c2     p 20    0.5    1 net28 VCP net27 VDD
     f2     n 20    0.5    1 net28 VCN net29 VSS
     s2     n 55    4      3 net29 ITAIL VSS VSS
-    o2     p 200   1     10 net30 net28 VDD VDD
-    oc2    p 200   0.5   10 OUTB VCP net30 VDD
+    o2     p 100   1      5 net30 net28 VDD VDD
+    oc2    p 100   0.5    5 OUTB VCP net30 VDD
+    onc2   n 100   1      5 OUTB VCN net58 VSS
+    on2    n 100   2      5 net58 net23 VSS VSS
     xn1    p 10    1      1 net31 net28 VDD VDD
     xnc1   p 10    0.5    1 XN VCP net31 VDD
     xnc2   n 10    1      1 XN VCN net32 VSS
@@ -114,6 +118,8 @@ set devices {
     cnp    n 2     0.5    1 GCN HOLD VCN VSS
     cdn    n 2     0.5    1 GCN net55 VSS VSS
     corr   n 4     1      1 Z s net56 VSS
+    dum2   p 100   1     10 VDD net28 VDD VDD
+    dum1   n 90    2      9 VSS net23 VSS VSS
     rs     r 1     8      1 net13 - net12 VSS
     rd1    r 1     20     1 VSS - rd1 VSS
     rd2    r 1     20     1 rd1 - rd2 VSS
@@ -153,19 +159,20 @@ set shared {VDD VSS HOLD}
 set core_ports {VDD VSS OUT0 OUT90 OUT180 OUT270 D0 D90 D180 D270 P1 N1 N2 X2P X2N
     IBP1 IBQ1 IBR1 ITL1 IBP2 IBQ2 IBR2 ITL2 HOLD}
 
-# rows, top to bottom; the units of the two sections alternate in pairs, AB BA AB
+# rows, top to bottom; the units of the two sections alternate in pairs, AB BA AB, and the units of a
+# braced group are spread among each other about the group's middle
 set rows {
     {pb bias mirrors} {pr qr qa qb vcp pzb pbp pfp pbn pfn rpr rpb2 rpb1 rpa rpb}
     {pz z source and its cascode} {pz pzc}
     {pt tails, pair and fold common-gates} {tp tail1 tail2 g1 g2 cgp cgn}
-    {po output copies} {p1 p2 o1 o2}
-    {oc output cascodes} {c1 c2 oc1 oc2}
-    {pk copy bank} {xp1 xn1 xpc1 xnc1 dp1 dm1 dpc1 dmc1 k1 k2 kc1 kc2 sf1 sfc1}
-    {ps servo stack and hold switches} {sv1a sv1b sv1c sv1d sv1e sv1f sv1g sv1h sv1i svc1 hi2 cup ctq cnq}
+    {po pin sources, their diodes and cascodes} {{c1 kc1 oc1 oc2 kc2 c2} {p1 k1 o1 o2 k2 p2}}
+    {pk copy bank} {xp1 xn1 xpc1 xnc1 dp1 dm1 dpc1 dmc1 sf1 sfc1}
+    {ps servo stack, its dummy load and hold switches} {sv1a sv1b sv1c sv1d sv1e sv1f sv1g sv1h sv1i svc1 dum2 hi2 cup ctq cnq}
     {lp translinear loops} {d1p d2p mfp msp nfp d1n d2n mfn msn nfn}
     {zm z mirrors} {zp1 zp2 zn1 zn2 zn3 zn4 pzn}
-    {nk copy sinks} {tr t f1 f2 s1 s2 xpc2 xnc2 xp2 xn2 dpc2 dmc2 dp2 dm2 nc1 nc2 n1 n2 sfc4 sf4}
-    {ns servo sinks and hold switches} {svc4 sv4h sv4g sv4f sv4e sv4d sv4c sv4b sv4a hi1 ctp cnp cdn corr qn qc vcn}
+    {nk folds and tail sinks} {tr t f1 f2 s1 s2 sfc4 sf4}
+    {no pin sinks, their diodes and cascodes} {{xpc2 dpc2 nc2 onc1 onc2 nc1 dmc2 xnc2} {xp2 dp2 n2 on1 on2 n1 dm2 xn2}}
+    {ns servo sinks, their dummy load and hold switches} {svc4 sv4h sv4g sv4f sv4e sv4d sv4c sv4b sv4a dum1 hi1 ctp cnp cdn corr qn qc vcn}
     {nr transresistor} {rmb rmc rm1 rm2 rfa rra rrb rfb}
     {rr resistors} {rs rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8}
 }
@@ -291,19 +298,29 @@ foreach {title members} $rows {
     set title [lindex $title 0]
     set sequence {}
     set pair 0
-    foreach name $members {
-        lassign $device($name) type w l units
-        for {set u 0} {$u < $units} {incr u} {
+    foreach group $members {
+        set spread {}
+        set index 0
+        foreach name $group {
+            set units [lindex $device($name) 3]
+            for {set u 0} {$u < $units} {incr u} {
+                set place [expr {($u + 0.5) / $units}]
+                lappend spread [list $place [expr {$place > 0.5 ? -$index : $index}] $name]
+            }
+            incr index
+            lappend placed_names $name
+        }
+        foreach unit [lsort -real -index 0 [lsort -integer -index 1 $spread]] {
+            set name [lindex $unit 2]
             if {[incr pair] % 2} {
                 lappend sequence [list $name 1] [list $name 2]
             } else {
                 lappend sequence [list $name 2] [list $name 1]
             }
         }
-        lappend placed_names $name
     }
-    lassign $device([lindex $members 0]) type w_first l_first units_first
-    lassign $device([lindex $members end]) - w_last l_last units_last
+    lassign $device([lindex $sequence 0 0]) type w_first l_first units_first
+    lassign $device([lindex $sequence end 0]) - w_last l_last units_last
     set dummy_rail [expr {$type eq "n" ? "VSS" : "VDD"}]
     if {$type ne "r"} {
         set sequence [linsert $sequence 0 [list dummy [expr {$w_first / $units_first}] $l_first]]
