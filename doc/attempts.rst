@@ -159,6 +159,15 @@ These runs are on the extracted core of ``signoff/niaquad_core.toml`` unless the
 6. The cells' next revision (longer HOLD inverter in the servo's fast-mode switch) in the same layout:
    0.13 to 2.50 degrees over the 20 samples at 0.84 to 1.05 MHz, all within 3 (whole configuration run,
    ss, extracted, IB1 = 8 uA). The row is met.
+7. The cells with push-pull pins and dummy gate loads, in the core redrawn for them with the pin units
+   spread among their diodes (an earlier order of the pin groups): 0.085 to 3.41 degrees over the 20
+   samples at 0.79 to 0.98 MHz, one over 3 (sample 14), at IB1 = 8 uA (core bench, ss, 20 samples,
+   extracted). The schematic gives 0.067 to 3.56 degrees at 0.93 to 1.13 MHz, one over 3 (sample 15, core
+   bench, ss, 20 samples, schematic). See the note on the push-pull pins and the core's frequency.
+8. Pin groups in their final order and IB1 = 9.5 uA, which puts the extracted core at 0.991 MHz without
+   mismatch: 0.047 to 2.78 degrees over the 20 samples at 0.88 to 1.07 MHz, all within 3 (whole
+   configuration run, ss, extracted). The row is met. The schematic gives 0.020 to 3.55 degrees at 1.04
+   to 1.26 MHz, one over 3 (sample 15, core bench, ss, 20 samples, schematic).
 
 phase_stretch (quadrature error at most 1 degree at tt) and the section's pin skew
 ----------------------------------------------------------------------------------

@@ -12,9 +12,19 @@ Devices
 
 Every transistor is drawn by the kit's generator as unit devices of at most 20 um width, each in its own
 guard ring: a substrate tap ring around each NMOS, and an n-well with its tap ring around each PMOS. The
-W = 40 um loop and z-mirror devices are two units each, and the 200 um output copies ten. The units of
-section 1 and section 2 alternate along every row in pairs, AB then BA, and each transistor row ends in a
-dummy unit at both sides, with all terminals on its rail. The transconductor pair and the grounded-gate
+W = 40 um loop and z-mirror devices are two units each. Each output pin is push-pull, with five 20 um PMOS
+units of one bank side and five 20 um NMOS units of the other side's sink. The units of section 1 and
+section 2 alternate along every row in pairs, AB then BA, and each transistor row ends in a dummy unit at
+both sides, with all terminals on its rail.
+
+The pin units are spread among the diodes that they copy. In the PMOS row the two bank diodes and the two
+copies into the NMOS bank sit symmetrically about the middle of their group, and the five units of each
+side's pin source lie in turn with the other side's on both sides of them. Every pin source of either
+section then has its centroid within a third of a unit of the group's middle. The NMOS pin sinks lie the
+same way about the two NMOS bank diodes and the detector and next-section sinks, and in both rows the
+cascodes form a group of the same order beside the mirror units. The dummy gate loads that even
+out the two bank diodes (ten 10 um PMOS units on side 2, nine 10 um NMOS units on side 1) sit in the servo
+rows beside the servo sense stacks whose gates they stand for. The transconductor pair and the grounded-gate
 fold devices sit in their own wells, tied to their sources as in the schematic. The poly resistors are the
 generator's straight high-resistance resistors in tap rings; the 160 um one is eight 20 um segments in
 series.
@@ -31,27 +41,32 @@ series.
      - z source and its cascode
    * - pt
      - tail sources, transconductor pair, fold common-gates
-   * - po, oc
-     - output copies and their cascodes
+   * - po
+     - pin sources, the bank diodes, the copies into the NMOS bank, and their cascodes
    * - pk
      - copy bank for the next section, the detector and the servo
    * - ps
-     - servo source stack and hold switches
+     - servo source stack, side 2's dummy gate load, hold switches
    * - lp
      - p and n translinear loops with their fold diodes
    * - zm
      - z mirrors, the gain of one and the gain of two
    * - nk
-     - folds, tail sinks and the sinks of the copy bank
+     - folds, tail sinks and the servo's fast-mode sink
+   * - no
+     - pin sinks, the NMOS bank diodes, the detector and next-section sinks, and their cascodes
    * - ns
-     - servo sink stack, hold switches, z correction, cascode bias
+     - servo sink stack, side 1's dummy gate load, hold switches, z correction, cascode bias
    * - nr
      - transresistor and its reference
    * - rr
      - tail degeneration and z-correction resistors
 
 The device table and the row table are the first tables of the script and keep the schematic's device and
-net names, so a change of the section cells is a change of those lines.
+net names, so a change of the section cells is a change of those lines. In the row table a braced group
+places the units of its devices among each other: each device's units are spread evenly over the group,
+and the devices that meet in the group's middle keep the group's order in its first half and the reverse
+order in its second half.
 
 Wiring
 ------
@@ -105,15 +120,17 @@ The loop closes through the ports, so the core bench can open it at X2P and X2N 
 Checks and figures
 ------------------
 
-The layout has no error in the kit's KLayout deck or in Magic's full rules, LVS matches the netlist, and the
-planted fault fails LVS (``signoff run signoff/niaquad_core.toml``). Its area is 3.69e5 um2, well above the
-plan's 300 x 250 um for the whole macro: the units sit in their own guard rings, and the channels and
-trunks take about half of the device area.
+The layout has no error in the kit's KLayout deck or in Magic's full rules, LVS matches the netlist with
+272 devices and 24 ports, and the planted fault fails LVS (``signoff run signoff/niaquad_core.toml``, which
+also gave the 20 samples below). Its area is 3.69e5 um2, well above the plan's 300 x 250 um for the whole
+macro, because the units sit in their own guard rings and the channels and trunks take about half of the
+device area.
 
 The core bench (``bench/core.spice``) drives P1 and N1 with a test current in opposition, feeds X2P and
 X2N into section 1 of a second core, and reads each section's phase shift from the output pins where the
-two shifts add to 180 degrees. IB1 is 8 uA. The figures below are for the section cells now in the
-project; the attempts record holds those of the first cut.
+two shifts add to 180 degrees. IB1 is 9.5 uA, which puts the extracted core at 0.99 MHz at ss. The
+figures below are for the section cells with push-pull pins; the attempts record holds those of the
+earlier cells.
 
 .. list-table::
    :header-rows: 1
@@ -125,25 +142,29 @@ project; the attempts record holds those of the first cut.
      - phase error (deg)
    * - core, ss, no mismatch
      - extracted
-     - 0.953
-     - 0.24
+     - 0.991
+     - 0.012
    * - core, ss, no mismatch
      - schematic
-     - 1.11
-     - 0.18
+     - 1.169
+     - 0.34
    * - core, ss, 20 samples
      - extracted
-     - 0.84 to 1.05
-     - 0.13 to 2.50
+     - 0.88 to 1.07
+     - 0.047 to 2.78
    * - core, ss, 20 samples
      - schematic
-     - 0.99 to 1.23
-     - 0.25 to 3.11
+     - 1.04 to 1.26
+     - 0.020 to 3.55
 
-The schematic row is from the cells' previous revision, whose HOLD inverter was shorter; that revision
-gave 0.35 to 3.30 degrees on the extracted core.
+The extracted core meets the specification's 3 degrees on all 20 samples. The schematic misses it on one
+sample (3.55 degrees, sample 15). Every unit of the extracted core draws its own mismatch, so its samples
+are other draws than the schematic's. The extracted samples average 1.0 degrees and the schematic's 1.3,
+against 0.012 and 0.34 degrees without mismatch, so the margin of the row is thin and is set by the
+section cells' mismatch rather than by the layout.
 
-The extracted core runs about 15% lower in frequency at ss. Magic gives N1 and N2 1.24 and 1.30 pF of
-wiring, most of it the metal4 top plates over the metal3 bottom plate, and each z node about 0.43 pF
-(extracted netlist of the core bench, ss). The two sections' nets share 0.31 pF, 3 fF of it between z1
-and z2.
+The extracted core runs 15% lower in frequency at ss. Magic gives N1 and N2 1.23 and 1.31 pF of wiring,
+most of it the metal4 top plates over the metal3 bottom plate, and the z nodes 0.42 and 0.41 pF (extracted
+netlist of the whole configuration run). The two sections' nets share 0.54 pF. Of this, 94 fF lies between
+N1 and N2 in the capacitor array and 62 fF between N2 and section 1's fold diode of the n loop, and z1 and
+z2 share 3 fF.
