@@ -64,9 +64,9 @@ series.
 
 The device table and the row table are the first tables of the script and keep the schematic's device and
 net names, so a change of the section cells is a change of those lines. In the row table a braced group
-places the units of its devices among each other: each device's units are spread evenly over the group,
-and the devices that meet in the group's middle keep the group's order in its first half and the reverse
-order in its second half.
+places the units of its devices among each other. Each device's units are spread evenly over the group,
+and units of several devices that fall at the same place follow the group's order in its first half and
+the reverse order in its second half.
 
 Wiring
 ------
