@@ -37,11 +37,14 @@ xt1 itl1 itl1 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=3
 xt2 itl2 itl2 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 .subckt host_source vsup out iref=10u
-iref ref 0 {iref}
-xa ga ga vsup vsup sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xb ref ref ga vsup sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xc mid ga vsup vsup sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xd out ref mid vsup sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* wide-swing cascode: the mirror pair sees the same drain voltage, so the copy holds at every corner
+iref ga 0 {iref}
+icas vc 0 {iref}
+xe vc vc vsup vsup sky130_fd_pr__pfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa ma ga vsup vsup sky130_fd_pr__pfet_01v8 l=2 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xb ga vc ma vsup sky130_fd_pr__pfet_01v8 l=2 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xc mc ga vsup vsup sky130_fd_pr__pfet_01v8 l=2 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xd out vc mc vsup sky130_fd_pr__pfet_01v8 l=2 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends
 
 .control

@@ -30,5 +30,10 @@ saturation margin of -99.9 mV, because it takes the preset source's margin with 
 has cut the source off, and a preset trim of 7.18 uA that was not explained before the change was
 withdrawn.
 
-The cell is unchanged. The preset still needs a branch that charges C_agc within BIAS at 10 MHz, and the
-agc bench must then take the preset source's margin while HOLD is high.
+The cell now holds ERR at VDD in power-down, where the trim is zero, through a PMOS driven from an inverted PD,
+so the loop gain is low while the bias starts. The preset branch is four trim units (8 uA, one W = 64 um,
+L = 2.5 um device on VBP) into a diode of twice the trim device's width, which gives the same 2.5 uA preset
+trim and pulls ERR down from VDD within the BIAS state. In a 100 us transient of the macro at tt (schematic,
+IB1 = 6 uA, 10 MHz clock, BIAS of 64 clocks) ERR was at 0.819 V at release against 0.834 V for the nominal
+trim, the amplitude settled within 25 us, and the wakeup bench gave 16.2 us at 10 MHz, 16.8 us at 5 MHz and
+41.1 us at 20 MHz (wakeup, tt, schematic). The agc bench gave a margin of 141 mV (agc, tt, schematic).

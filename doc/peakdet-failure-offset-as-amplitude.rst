@@ -17,6 +17,10 @@ comparator reports a settled amplitude.
 Fix
 ---
 
-Not made yet. Closing the z offset before release (see the section's note on the z nodes at hold release)
-removes the cause at start-up. Offsets that remain in RUN still enter the sum, so the detector inputs need
-their DC removed, or AMP_OK needs a second condition that shows an oscillation is present.
+The start-up cause is closed by the longer BIAS state and the error node's preset (see the section's note
+on the z nodes at hold release): with both in place the oscillation is present at release and READY rose at
+12.1 us at 10 MHz on the wakeup bench at tt. At 20 MHz, where BIAS is 3.2 us, READY rose at 6.8 us while
+the amplitude was still passing through the window on its way to the target, and the outputs settled at
+41.1 us (wakeup, tt, schematic). Offsets that remain in RUN still enter the sum, by the square of their ratio
+to the amplitude, so a 10% DC offset on a detector input moves the reading by 1%. AMP_OK still has no
+condition of its own that shows an oscillation is present.

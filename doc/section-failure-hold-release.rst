@@ -31,6 +31,10 @@ after release. That change was not kept.
 Fix
 ---
 
-Not made yet. The n nodes need a pre-charge that settles early in BIAS at 10 MHz, so that the fast mode
-works on a quiet loop and z sits on VR at release. Until then the detector also reads the offset as
-amplitude.
+The BIAS state now lasts 64 clocks, 6.4 us at 10 MHz, so the n nodes are charged about 2.5 us after
+BIAS begins and the servo's fast mode then has about 4 us on a loop whose gain starts at the preset, because
+the error node no longer starts from VSS (see the amplitude loop's note on the slow preset). In a 100 us
+transient of the macro at tt (schematic, IB1 = 6 uA, 10 MHz clock) the oscillation started during BIAS, the
+sections left saturation 2.6 us after BIAS began, and the amplitude settled within 25 us of release. At
+20 MHz the BIAS state is again 3.2 us, and the wakeup bench gave 41.1 us there against 16.2 us at 10 MHz
+(wakeup, tt, schematic). A pre-charge of the n nodes would shorten that case and is not built.
