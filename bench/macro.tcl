@@ -128,13 +128,13 @@ proc macro::frequency {table cycles} {
     return [dict get $result freq_mhz]
 }
 
-# ib1 for 1 MHz: two short runs and a secant step
+# ib1 for 1 MHz: two short runs and a secant step; each run outlasts the 50 us wake-up allowed
 proc macro::spectrum {} {
     set target 1.0
     set ib1a 6e-6
-    set fa [frequency [transient search1 [list ib1 $ib1a] 40u] 10]
+    set fa [frequency [transient search1 [list ib1 $ib1a] 60u] 10]
     set ib1b [expr {$ib1a * $target / $fa}]
-    set fb [frequency [transient search2 [list ib1 $ib1b] 40u] 10]
+    set fb [frequency [transient search2 [list ib1 $ib1b] 60u] 10]
     if {abs($fb - $fa) > 1e-9} {
         set ib1 [expr {$ib1b + ($target - $fb) * ($ib1b - $ib1a) / ($fb - $fa)}]
     } else {
