@@ -35,6 +35,11 @@ function_typ and function (amplitude within 10% at tt, 20% at every corner)
    netlist: the servo node swung between 0.4 and 1.5 V during BIAS while z1 stayed 92 mV below VR, and z2
    was still 36 mV below VR 12 µs after release (60 µs debug transient, tt, schematic). Not kept, so the
    servo's fast mode is not what leaves z off VR at release.
+9. Error node held at VDD in power-down, preset from four trim units, BIAS of 64 clocks: 5.41% at tt (spectrum,
+   tt, schematic, host sources of the earlier design); with the wide-swing host sources and R_z units at L = 44 um,
+   2.24% at tt and 2.33% at ff, and no value at ss, where the amplitude died after release and came back near
+   28 us, so the 40 us search run found 8 whole cycles. With 60 us search runs the secant step at ss went to a
+   negative IB1 (spectrum, ss, schematic), so the first search run's frequency was wrong there; not resolved.
 
 thd (at most -30 dBc at every corner)
 -------------------------------------
@@ -223,6 +228,16 @@ not explained yet.
    of i0 - i180 near 95 µs and settled at 10.8 µA by about 105 µs. The start-up failure (function_typ, attempts
    5 to 8) has to be closed before this row can be judged.
 
+7. Start-up closed (error node held at VDD in power-down, preset from four trim units, BIAS of 64 clocks) and the
+   step taken at the detector's reference input as before: 459% at tt (agcstep, tt, schematic). In the redesign
+   IREF also biases the trim sources, so that stimulus moves the loop gain as well as the reference; the bench now
+   adds 0.1 uA to each of the two 2 uA reference strings instead.
+8. Reference strings stepped alone, R_z of three units at L = 22 um: 34.8% at tt (agcstep, tt, schematic). In
+   debug transients of the same step with 3, 4, 5, 6 and 7 units the overshoot was 30.7, 22.1, 16.5, 12.8 and
+   10.7% (tt, schematic, 120 us, PD released at 1 us).
+9. Units at L = 44 um (about 137 kOhm): 25.2%; at L = 66 um: 19.6%; at L = 88 um: 20.5% (agcstep, tt, schematic,
+   host sources of the wide-swing cascode). L = 66 um is kept. ss and ff were not run with it.
+
 wakeup (at most 50 µs)
 ----------------------
 
@@ -234,3 +249,6 @@ wakeup (at most 50 µs)
    The same bench run with the 5 MHz clock, whose BIAS state lasts 6.4 µs, gave 37.4 µs (wakeup, tt,
    tclk = 200 ns), and with the 20 MHz clock it found only 10 whole cycles (wakeup, tt, tclk = 50 ns). The
    start-up transient therefore outlasts BIAS at 10 MHz and 20 MHz.
+2. Error node held at VDD in power-down, preset from four trim units, BIAS of 64 clocks: 16.2 us at 10 MHz,
+   16.8 us at 5 MHz and 41.1 us at 20 MHz (wakeup, tt, schematic, R_z units at L = 22 um, host sources of the
+   earlier design). ss and ff were not run.

@@ -261,17 +261,17 @@ L=122
 MF=1
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 120 0 0 {name=RZ1
-L=44
+L=66
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 180 0 0 {name=RZ2
-L=44
+L=66
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 240 0 0 {name=RZ3
-L=44
+L=66
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -484,7 +484,7 @@ spiceprefix=X
 T {8 uA: presets C_agc within BIAS} -270 -535 0 0 0.15 0.15 {}
 T {MNT x 2/4 of 8 uA: 2.5 uA trim preset} -270 205 0 0 0.15 0.15 {}
 T {30 pF} 225 55 0 0 0.15 0.15 {}
-T {137 kOhm at tt: zero near 39 kHz, damps the loop} 215 115 0 0 0.15 0.15 {}
+T {about 206 kOhm at tt: zero near 26 kHz, damps the loop} 215 115 0 0 0.15 0.15 {}
 T {short rz in hold} 330 125 0 0 0.15 0.15 {}
 T {trim off in PD} 590 -55 0 0 0.15 0.15 {}
 T {6.5 uA: trim range with margin} 830 -535 0 0 0.15 0.15 {}
