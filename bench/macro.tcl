@@ -128,17 +128,23 @@ proc macro::frequency {table cycles} {
     return [dict get $result freq_mhz]
 }
 
-# ib1 for 1 MHz: two short runs and a secant step; each run outlasts the 50 us wake-up allowed
+# ib1 for 1 MHz: two short runs side by side, 6 and 8 uA, and a secant step between them;
+# each run outlasts the 50 us wake-up allowed
 proc macro::spectrum {} {
     set target 1.0
     set ib1a 6e-6
-    set fa [frequency [transient search1 [list ib1 $ib1a] 60u] 10]
-    set ib1b [expr {$ib1a * $target / $fa}]
-    set fb [frequency [transient search2 [list ib1 $ib1b] 60u] 10]
-    if {abs($fb - $fa) > 1e-9} {
-        set ib1 [expr {$ib1b + ($target - $fb) * ($ib1b - $ib1a) / ($fb - $fa)}]
-    } else {
-        set ib1 $ib1b
+    set ib1b 8e-6
+    write_deck search1 [list ib1 $ib1a] 60u
+    write_deck search2 [list ib1 $ib1b] 60u
+    run_decks {search1 search2}
+    set fa [frequency [table search1] 10]
+    set fb [frequency [table search2] 10]
+    if {$fb - $fa < 1e-3} {
+        fail [format "search: %.4g MHz at 6 uA and %.4g MHz at 8 uA, no rising tuning slope" $fa $fb]
+    }
+    set ib1 [expr {$ib1b + ($target - $fb) * ($ib1b - $ib1a) / ($fb - $fa)}]
+    if {$ib1 < 2e-6 || $ib1 > 16e-6} {
+        fail [format "search: %.4g MHz at 6 uA and %.4g MHz at 8 uA put 1 MHz at %.3g A, outside the IB1 range" $fa $fb $ib1]
     }
     puts [format "ib1_search_mhz = %.5g" $fb]
 

@@ -190,13 +190,13 @@ C {lab_pin.sym} -440 0 0 0 {name=l29 sig_type=std_logic lab=PD}
 C {lab_pin.sym} -360 0 0 1 {name=l30 sig_type=std_logic lab=PDB}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -540 0 0 {name=MPPR
 L=2.5
-W=64
+W=32
 nf=1
 mult=1
-ad=18.56
-pd=128.58
-as=18.56
-ps=128.58
+ad=9.28
+pd=64.58
+as=9.28
+ps=64.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -481,8 +481,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {8 uA: presets C_agc within BIAS} -270 -535 0 0 0.15 0.15 {}
-T {MNT x 2/4 of 8 uA: 2.5 uA trim preset} -270 205 0 0 0.15 0.15 {}
+T {4 uA: presets C_agc within BIAS} -270 -535 0 0 0.15 0.15 {}
+T {MNT x 2/4 of 4 uA: 4.5 uA trim preset, above the ss need} -270 205 0 0 0.15 0.15 {}
 T {30 pF} 225 55 0 0 0.15 0.15 {}
 T {about 206 kOhm at tt: zero near 26 kHz, damps the loop} 215 115 0 0 0.15 0.15 {}
 T {short rz in hold} 330 125 0 0 0.15 0.15 {}
