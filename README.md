@@ -7,10 +7,13 @@ a wake-up sequencer. It is built from nfet_01v8, pfet_01v8 and cap_mim_m3_1 of t
 
 Two identical first-order allpass sections form a loop with inverted feedback. Each section is a CCCDTA
 with a grounded 20 pF MIM capacitor and a two-device transresistor, and gives 90 degrees at
-1/(2 pi Rn C). IB1 sets Rn through the translinear input stages. An amplitude loop holds the peaks of the
-four pedestal-free detector currents, compares their mean with a reference from IB2 and trims the
-transconductor tails. The transresistor's gate overdrive is a replica of the transconductor's, biased from
-the untrimmed IB2, so the loop gain gm RK is set by device ratios and the trim only corrects the residue.
+1/(2 pi Rn C). IB1 sets Rn through the translinear input stages. The transconductor is a degenerated PMOS
+pair on z and VR, folded into one cascoded copy bank that feeds the push-pull output pins, the next
+section and the detector. An amplitude loop sums the squares of the four detector currents (a reading with
+no ripple and no frequency term), compares the sum with the same sum formed from a reference built of the
+same units, and integrates the difference into a trim of the transconductor tails. The transresistor's
+gate overdrive is a replica of the transconductor's, biased from the untrimmed IB2, so the loop gain
+gm RK is set by device ratios and the trim only corrects the residue.
 
 ```
           IB1  IB2                      PD  CLK
@@ -90,13 +93,13 @@ which judges what the project builds: its last line is the verdict, and only `SI
 
 | folder | contents |
 |---|---|
-| cells/ | drafts from which the leaf schematics were first drawn (`tools/sch_draft.tcl`) |
 | xschem/ | leaf cells: cccdta, transres, biastree, peakdet, agc, wincomp, pdctl |
 | spice/ | the section, the core of two sections, the macro, and the sequencer's co-simulation link |
 | rtl/ | the wake-up sequencer in SystemVerilog |
 | mk/ | make rules of the sequencer, and the configuration of the crossings run |
+| layout/ | the Magic Tcl script that draws the core of two sections, Magic's DRC script and the layout plot |
 | bench/ | ngspice decks, and the Tcl driver of the benches that need several transients |
-| tools/ | the oscillator measurements, the schematic drafter, plot scripts |
+| tools/ | the oscillator measurements and plot scripts |
 | tests/ | unit tests of the measurements and of the sequencer; their cases |
 | signoff/ | the sign-off configurations (the macro, and the core of two sections), the locked limits and the open items |
 | doc/ | design notes, the design review table and the notes of failures met |
