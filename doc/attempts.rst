@@ -40,6 +40,11 @@ function_typ and function (amplitude within 10% at tt, 20% at every corner)
    2.24% at tt and 2.33% at ff, and no value at ss, where the amplitude died after release and came back near
    28 us, so the 40 us search run found 8 whole cycles. With 60 us search runs the secant step at ss went to a
    negative IB1 (spectrum, ss, schematic), so the first search run's frequency was wrong there; not resolved.
+10. Preset trim raised from 2.5 to about 4.5 uA (two trim units into the preset diode), R_z units at L = 66 um:
+    in 60 us debug transients of the macro at IB1 = 7 uA (schematic) i0 - i180 ended at 37.2, 39.2 and 39.2 uA
+    peak to peak at ss, tt and ff against 40 uA, where the four-unit preset left ss in a burst mode to the end
+    of a 100 us transient (see the amplitude loop's note on the preset below the ss need). Kept; the whole
+    run's figures are in the README.
 
 thd (at most -30 dBc at every corner)
 -------------------------------------
@@ -78,6 +83,11 @@ tune_low and tune_high
    not measured.
 2. Servo excess taken from IB2 (6 uA) and the bench measures each end on its own: the loop starts at
    IB1 = 2 uA (debug run at tt, 80 us); the amplitude was still settling at 72 us.
+3. Redesigned section and amplitude loop with the 4.5 uA preset: at IB1 = 2 uA the outputs run a relaxation
+   mode to the end of 100 us debug transients at tt and at ss (schematic), i0 - i180 at 53.5 and 78.5 uA
+   peak to peak against 40 uA, with the error node thrown between 0.82 and 1.17 V at tt, mostly above the trim's
+   zero at 0.90 V. The mode is the one described in the amplitude loop's note on the preset below the ss need;
+   at IB1 = 16 uA the same runs settled (33.0 uA at ss, 38.4 uA at ff). Not resolved.
 
 Attempt on the ss margin and ss THD
 -----------------------------------

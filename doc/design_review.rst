@@ -124,9 +124,10 @@ Review of the first cut
 -----------------------
 
 The first cut was read again against the corners and mismatch. The fixes of D1 to D7, D9 and D10 were
-designed and run at their block benches and on the drawn core, and stand in the redesign described in the
-redesign notes. They are not in the macro yet, because the macro with the redesigned cells does not settle
-at tt; the last column says where each fix is covered today.
+designed and run at their block benches and on the drawn core, and are now in the macro (see the redesign
+notes). The last column names the rows of the sign-off configuration that cover each fix; their figures at
+each corner are in the README's results table, from the last whole run, and the rows still missed are in
+``signoff/pending`` with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -142,44 +143,45 @@ at tt; the last column says where each fix is covered today.
        0.4 MHz), and its reference uses devices unlike the signal path's, so the set point moves by 10% over
        the corners.
      - blocks function, tune_low
-     - Redesign: a quadrature square-law detector (id1^2 + id2^2 has no ripple and no frequency term), its
+     - A quadrature square-law detector (id1^2 + id2^2 has no ripple and no frequency term), its
        reference taps built from the same unit resistors and squarers.
-     - redesign's peakdet bench: detector within 0.82% of its IREF at 0.7, 1.0 and 1.4 MHz at every corner;
-       setpoint_sigma 7.19% over 20 samples at ss (open). In the macro: tune_low open.
+     - rows detector_0p7, detector_1p0, detector_1p4, setpoint_0p7 to setpoint_1p4 and setpoint_sigma
+       (peakdet bench, 20 samples at ss for the sigma); in the macro function, tune_low and tune_high
    * - D2
      - The integrator's PMOS pair leaves saturation at ss (-28 mV), so the amplitude loop has no gain there.
      - blocks wakeup and agc_stability at ss
-     - Redesign: a current-mode integrator with no input pair.
-     - redesign's agc bench: margin 134 mV at ss over the trim range. In the macro: agc_margin open.
+     - a current-mode integrator with no input pair.
+     - row agc_margin (agc bench, every corner, both trim ends); in the macro wakeup and agc_stability
    * - D3
      - Two PMOS follower drops in one stack leave the transconductor pair 98 mV of Vds at ss, THD -16.4 dBc.
      - blocks thd at ss
-     - Redesign: PMOS pair directly on z and VR, degenerated, folded by NMOS cascodes.
-     - redesign's section bench: margin 53 mV at ss with IB1 = 16 uA. In the macro: section_margin open.
+     - PMOS pair directly on z and VR, degenerated, folded by NMOS cascodes.
+     - rows section_margin (section bench, IB1 = 16 uA, every corner), hd3_trim_low and hd3_trim_high; in
+       the macro thd
    * - D4
      - Single short PMOS copies follow their drain voltage, amplitude 61% high at ff.
      - blocks function at ff
-     - Redesign: one bank of L = 1 um units, each copy cascoded; pins push-pull.
-     - redesign's cccdta bench: copy errors 1.2 to 2.8% at 1 MHz (copy_ratio open). In the macro: function
-       at ff open.
+     - one bank of L = 1 um units, each copy cascoded; pins push-pull.
+     - row copy_ratio (cccdta bench, every corner, each copy into its real next stage); in the macro
+       function
    * - D5
      - XP and XN from 0.5 um2 devices set each section's p-to-n balance with about 12% sigma.
      - blocks phase_mismatch
-     - Redesign: XP and XN from the same cascoded bank, identical in structure; quiescent sources of 64 and
+     - XP and XN from the same cascoded bank, identical in structure; quiescent sources of 64 and
        128 um2.
-     - redesign's drawn core: 0.13 to 2.50 degrees over 20 samples at ss, extracted (core_phase_mismatch
-       met there). In the macro: phase_mismatch open.
+     - row core_phase_mismatch of the core's configuration (20 samples at ss, extracted); in the macro
+       phase_mismatch and amplitude_mismatch (20 samples at ss, core extracted)
    * - D6
      - A voltage servo beside the pair leaves about 0.9 uA of DC in id.
      - blocks amplitude_mismatch
-     - Redesign: the servo integrates a copy of the output difference, the balance is cascoded.
-     - redesign's section bench: -121 to 34 nA of id DC over the corners, servo phase 0.47 to 0.72 degrees at
-       0.7 MHz.
+     - the servo integrates a copy of the output difference, the balance is cascoded.
+     - rows servo_residual and servo_phase (section bench, every corner), and the planted fault
+       servo_sense_cascode, which servo_residual catches
    * - D7
      - One triode device with a gate divider tuned at tt is not the two-MOSFET transresistor.
      - blocks thd at ss and ff
-     - Redesign: two matched triode devices whose gates sit one replica Vgs above VR and above z.
-     - redesign's transres bench: HD2 -53.6 to -61.1 dBc, HD3 -63.7 to -74.3 dBc over the corners.
+     - two matched triode devices whose gates sit one replica Vgs above VR and above z.
+     - rows transres_hd2, transres_hd3 and transres_margin (transres bench, every corner)
    * - D8
      - The quadrature bench scored the last 20 cycles of an 80 us record with no settling test.
      - blocks phase_mismatch, amplitude_mismatch
@@ -189,14 +191,15 @@ at tt; the last column says where each fix is covered today.
    * - D9
      - Block benches fed from ideal sources hide the copy ratios and the detector's node.
      - hides D4
-     - Redesign: block benches take bias from the bias tree on host PMOS sources and load each block with
+     - block benches take bias from the bias tree on host PMOS sources and load each block with
        its next stage.
-     - redesign's block benches
+     - every block bench of the configuration; the host sources themselves were found off their current
+       at the corners and redrawn (see the bench note on the host sources)
    * - D10
      - The leaf schematics were grids of labels.
      - readability
-     - Redesign: cccdta, transres, peakdet, agc and wincomp redrawn with wires.
-     - the redesign's schematics in xschem
+     - cccdta, transres, peakdet, agc and wincomp redrawn with wires.
+     - the schematics in xschem/; the layout's LVS is read against cccdta and transres
    * - D11
      - The command benches wrote the sequencer image's absolute path into d_cosim, which ngspice lowercases,
        so the spectrum bench failed in a clone under a folder with capitals.
@@ -204,3 +207,32 @@ at tt; the last column says where each fix is covered today.
      - bench/macro.tcl links the image into the run folder as niaquad_seq.vvp and fails when the log shows
        that it did not load.
      - spectrum at tt in a clone under a folder with capitals (0.999 MHz, 6.84%); CI in such a folder
+
+Planted faults
+--------------
+
+Each planted fault is a patch under ``tests/faults/`` that the sign-off tool applies to a copy of the project;
+its first lines say that it is a deliberate test bug. The fault check passes only when the named item fails on
+the copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - guard
+     - test or run
+   * - F1
+     - A slip in the layout script: one unit of the lower capacitor row drawn for the other section, so N1
+       carries three units and N2 five, with every rule still met.
+     - blocks every macro row (the sections no longer match)
+     - LVS of the drawn core against the schematic
+     - ``[[fault]]`` cap_unit_swapped of the configuration niaquad_core, which must fail lvs
+   * - F2
+     - A slip in the section's schematic: the cascode of the servo's sink-side sense copy on VCP instead of
+       VCN, so the servo's sense is lost and its residual DC grows.
+     - blocks amplitude_mismatch and the detector's balance
+     - row servo_residual (section bench, every corner)
+     - ``[[fault]]`` servo_sense_cascode of the configuration niaquad, which must fail spec:servo_residual

@@ -168,3 +168,21 @@ most of it the metal4 top plates over the metal3 bottom plate, and the z nodes 0
 netlist of the whole configuration run). The two sections' nets share 0.54 pF. Of this, 94 fF lies between
 N1 and N2 in the capacitor array and 62 fF between N2 and section 1's fold diode of the n loop, and z1 and
 z2 share 3 fF.
+
+With the wide-swing host sources of the benches (see the bench note on the host sources), the whole run of the
+configuration niaquad_core gave 0.094 to 2.60 degrees over the 20 samples at ss on the extracted core
+(mean 0.83, standard deviation 0.68 degrees of the 20 magnitudes; IB1 = 9.5 uA), DRC 0 in both decks and an
+LVS match of 272 devices and 24 ports.
+
+The core in the macro
+---------------------
+
+Every row of the macro's configuration simulates the core from its layout. The sign-off tool's own
+extraction of the core keeps every drawn unit as its own device (490 transistors for the 270 of the
+schematic after merging) and every coupling capacitance (4,616, 22.5 pF in all), and a 10 us transient
+of the macro at ss took 2.5 times the schematic's time. The macro's configuration therefore names the
+project's extraction (``layout/extract.tcl``, built by ``make layout``): the same capacitance-only
+extraction in Magic, with parallel devices of one size merged into one instance of multiplier m and
+coupling capacitances under 1 fF left out (733 capacitances, 21.6 pF). The same transient then took 1.4
+times the schematic's time. The sign-off tool matches this netlist against the schematic before it uses
+it. The core's own configuration keeps the tool's full extraction for its yield row.
