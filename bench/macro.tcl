@@ -128,31 +128,56 @@ proc macro::frequency {table cycles} {
     return [dict get $result freq_mhz]
 }
 
-# ib1 for 1 MHz: two short runs side by side, 6 and 8 uA, and a secant step between them;
-# each run outlasts the 50 us wake-up allowed
+# IB1 for a target frequency from two points (ib1, f), on the power law f = k * ib1^e that the
+# translinear stages follow between them
+proc macro::ib1_for {target ib1a fa ib1b fb} {
+    if {$fa <= 0 || $fb <= 0 || abs(log($fb / $fa)) < 1e-6} {
+        fail [format "search: %.4g MHz at %.3g A and %.4g MHz at %.3g A give no tuning slope" $fa $ib1a $fb $ib1b]
+    }
+    set e [expr {log($fb / $fa) / log($ib1b / $ib1a)}]
+    if {$e <= 0} {
+        fail [format "search: %.4g MHz at %.3g A and %.4g MHz at %.3g A, no rising tuning slope" $fa $ib1a $fb $ib1b]
+    }
+    set ib1 [expr {$ib1b * pow($target / $fb, 1.0 / $e)}]
+    if {$ib1 < 2e-6 || $ib1 > 16e-6} {
+        fail [format "search: %.4g MHz at %.3g A and %.4g MHz at %.3g A put %.3g MHz at %.3g A, outside the IB1 range" \
+            $fa $ib1a $fb $ib1b $target $ib1]
+    }
+    return $ib1
+}
+
+# ib1 for 1 MHz: two short runs side by side at 8 and 12 uA, then the spectrum run at the interpolated
+# IB1; if that run lands outside 1 MHz +-2%, one more spectrum run from it and the nearer search point.
+# Each search run outlasts the 50 us wake-up allowed.
 proc macro::spectrum {} {
     set target 1.0
-    set ib1a 6e-6
-    set ib1b 8e-6
+    set ib1a 8e-6
+    set ib1b 12e-6
     write_deck search1 [list ib1 $ib1a] 60u
     write_deck search2 [list ib1 $ib1b] 60u
     run_decks {search1 search2}
     set fa [frequency [table search1] 10]
     set fb [frequency [table search2] 10]
-    if {$fb - $fa < 1e-3} {
-        fail [format "search: %.4g MHz at 6 uA and %.4g MHz at 8 uA, no rising tuning slope" $fa $fb]
-    }
-    set ib1 [expr {$ib1b + ($target - $fb) * ($ib1b - $ib1a) / ($fb - $fa)}]
-    if {$ib1 < 2e-6 || $ib1 > 16e-6} {
-        fail [format "search: %.4g MHz at 6 uA and %.4g MHz at 8 uA put 1 MHz at %.3g A, outside the IB1 range" $fa $fb $ib1]
-    }
     puts [format "ib1_search_mhz = %.5g" $fb]
+    set ib1 [ib1_for $target $ib1a $fa $ib1b $fb]
 
     set table [transient spectrum [list ib1 $ib1] 100u]
     if {[catch {oscmeas::spectrum $table 20} result]} {
         fail "spectrum: $result"
     }
     set freq [dict get $result freq_mhz]
+    if {abs($freq - $target) > 0.02 * $target} {
+        if {abs($fa - $target) < abs($fb - $target)} {
+            set ib1 [ib1_for $target $ib1a $fa $ib1 $freq]
+        } else {
+            set ib1 [ib1_for $target $ib1 $freq $ib1b $fb]
+        }
+        set table [transient spectrum [list ib1 $ib1] 100u]
+        if {[catch {oscmeas::spectrum $table 20} result]} {
+            fail "spectrum: $result"
+        }
+        set freq [dict get $result freq_mhz]
+    }
     if {abs($freq - $target) > 0.02 * $target} {
         fail [format "ib1 = %.3g A gives %.4g MHz, outside 1 MHz +-2%%" $ib1 $freq]
     }
