@@ -37,37 +37,54 @@ gm RK is set by device ratios and the trim only corrects the residue.
 
 ## Results
 
-Every figure below comes from the sign-off tool's runs on the schematic netlists of the first-cut cells
-(configuration niaquad, kind models); none comes from an extracted layout or the model, since neither is
-in the macro yet. Each column is a corner (tt: 1.8 V, 27 C; ss: 1.62 V, -20 C, high R and C; ff: 1.98 V,
-85 C, low R and C). Each output pin carries a DC of about 30 uA out of the macro with the 10 uA peak sine
-on top of it.
+The figures below are from runs of the sign-off tool on this revision (24 December 2026): `signoff sim` of
+each bench at each corner, with the same netlists, decks and seeds that `make test` gives the whole run.
+Each column is a corner (tt: 1.8 V, 27 C; ss: 1.62 V, -20 C, high R and C; ff: 1.98 V, 85 C, low R and C).
+The source column says which netlist made the figure:
 
-| figure | limit | tt | ss | ff |
-|---|---|---|---|---|
-| worst output amplitude error at 1 MHz (spectrum) | 10% at tt, 20% | 6.8% | 4.6% | 61% (open) |
-| worst THD at 1 MHz (spectrum) | -30 dBc | -35.3 dBc | -16.4 dBc (open) | -22.6 dBc (open) |
-| worst THD, stretch row (spectrum) | -40 dBc at tt | -35.3 dBc (missed) | | |
-| phase error between adjacent outputs (spectrum) | 1 deg stretch at tt | 0.43 deg | 3.9 deg | 2.0 deg |
-| phase error and settling at IB1 = 6 uA, no mismatch (quadrature) | 1 deg stretch, 1% | 0.43 deg, 0.08% | | |
-| IB1 for 1 MHz (spectrum) | | 5.44 uA | 6.21 uA | 4.23 uA |
-| supply current with bias, 1 MHz (spectrum) | 0.6 mA at tt | 0.335 mA | 0.351 mA | 0.452 mA |
-| wake-up to 10% of final amplitude, 10 MHz clock (wakeup) | 50 us | 12.3 us | not settled (open) | 10.1 us |
-| wake-up at 5 and 20 MHz clock (wakeup) | 50 us | 34.5 and 27.8 us | not run | not run |
-| overshoot for a 5% reference step (agcstep) | 20% | 0.99% | not measurable (open) | 0.64% |
-| frequency at IB1 = 16 uA, -20 and 85 C (tuning) | 1.4 MHz or more | 2.39, 2.17 MHz | 2.06, 1.85 MHz | 2.88 MHz, none at 85 C (open) |
-| frequency at IB1 = 2 uA (tuning) | 0.7 MHz or less | amplitude 31 to 47% high, no figure (open) | 24 to 26% high (open) | 64 to 97% high (open) |
-| power-down current, sequencer co-simulated (pdanalog) | 2 uA at ff | | | 0.027 uA |
-| phase and amplitude error, 20 samples (quadrature) | 3 deg, 20% at ss | | up to 146 deg, 99% (open) | |
+- **extracted core**: the macro, with the two sections and their capacitors simulated from the drawn
+  core's layout (Magic's capacitance-only extraction, parallel devices merged, couplings under 1 fF left
+  out), and the other cells from their schematics;
+- **schematic**: a block bench on the schematic netlists;
+- **extracted (tool)**: the core's own configuration, on the sign-off tool's full extraction.
 
-The two sections with their capacitors (niaquad_core) have a configuration of their own, of kind analog,
-which has no layout yet. On the schematic its core bench gives 0.06 to 8.7 degrees over the 20 samples at
-ss, 11 over the 3 degree limit. A redesign of the section, the amplitude loop and the drawn core was run at
-its block benches and passed DRC, LVS and its 20-sample core row as a drawn core, but the macro with those
-cells does not settle at tt yet; `doc/redesign.rst` gives its state and figures.
+Rows marked open are in `signoff/pending` with their reason.
 
-The outputs at tt after settling (spectrum run, schematic, tt) are in `doc/plots/outputs_tt.png`.
-The power-down row proper waits for the sequencer's standard-cell netlist and is open.
+| figure (bench) | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| IB1 for 1 MHz (spectrum) | | 9.40 uA | no value (open) | 11.8 uA | extracted core |
+| worst output amplitude error at 1 MHz (spectrum) | 10% at tt, 20% | 3.98% | no value (open) | 4.30% | extracted core |
+| worst THD at 1 MHz (spectrum) | -30 dBc; stretch -40 dBc at tt | -34.5 dBc | no value (open) | -23.6 dBc (open) | extracted core |
+| phase error between adjacent outputs at 1 MHz (spectrum) | 1 deg stretch at tt | 1.98 deg | | 1.51 deg | extracted core |
+| supply current with bias, 1 MHz (spectrum) | 0.6 mA at tt | 0.458 mA | | 0.442 mA | extracted core |
+| wake-up to 10% of final amplitude, 10 MHz clock (wakeup) | 50 us | 18.8 us | not settled (open) | 21.1 us | extracted core |
+| wake-up at 5 MHz clock (wakeup) | 50 us | 29.3 us | | | extracted core |
+| overshoot for a 5% reference step (agcstep) | 20% | 18.3% | no sine (open) | not finished (open) | extracted core |
+| frequency at IB1 = 16 uA, -20 and 85 C (tuning) | 1.4 MHz or more | 1.62, 1.18 MHz (open) | no value, 1.14 MHz (open) | no value at -20 C (open) | extracted core |
+| frequency at IB1 = 2 uA (tuning) | 0.7 MHz or less | no sine (open) | no sine (open) | no sine (open) | extracted core |
+| phase, amplitude and settling, 20 samples (quadrature) | 3 deg, 20%, 1% at ss | | no sine (open) | | extracted core |
+| phase error, 20 samples at IB1 = 9.5 uA (core, AC) | 3 deg at ss | | 0.094 to 2.60 deg | | extracted (tool) |
+| section saturation margin, IB1 = 16 uA (section) | 50 mV | 113.8 mV | 45.3 mV (open) | 144.9 mV | schematic |
+| servo residual DC and phase at 0.7 MHz (section) | 200 nA, 1.15 deg | -126 nA, 0.58 deg | 41 nA, 0.46 deg | -82 nA, 0.66 deg | schematic |
+| worst copy ratio error (cccdta) | 1% | 1.77% (open) | 1.15% (open) | 4.38% (open) | schematic |
+| transconductor HD3 at the low / high trim end (cccdta) | -46 dBc | -41.6 (open) / -53.2 | -44.1 (open) / -55.4 | -36.4 (open) / -50.3 | schematic |
+| transresistor HD2 / HD3 (transres) | -46 dBc | -57.1 / -64.5 | -61.6 / -65.4 | -48.9 / -65.2 | schematic |
+| detector margin (peakdet) | 50 mV | 131.5 mV | 49.5 mV (open) | 77.5 mV | schematic |
+| detector set point at 0.7 / 1.0 / 1.4 MHz (peakdet) | 3% | -0.56 / -0.44 / -0.14% | -1.07 / -0.93 / -0.59% | -0.19 / -0.06 / 0.16% | schematic |
+| power-down current, sequencer co-simulated (pdanalog) | 2 uA at ff | | | see the whole run | schematic |
+
+Each output pin sinks or sources its 10 uA peak sine around a DC set by its push-pull copies: in the spectrum
+run at tt (extracted core) the mean currents over the last 20 us were -0.08, -2.65, 0.05 and 2.62 uA on OUT0, OUT90, OUT180 and
+OUT270 (positive out of the pin).
+
+At ss the loop on the extracted core does not reach its sine at any IB1 tried: the outputs run a relaxation
+mode near 0.4 MHz (see the amplitude loop's note on the preset below the ss need), so every macro row at ss
+is open. With the schematic core the same deck at IB1 = 7 uA settled to 37.2 uA peak to peak of i0 - i180
+(debug transient, ss, schematic), so the extracted core's extra capacitance on the n nodes, which lowers the
+frequency by about 15%, moves ss into that mode.
+
+The outputs at tt after settling are in `doc/plots/outputs_tt.png` (spectrum run, tt, extracted core, IB1 = 9.40 uA). The power-down row proper waits for the sequencer's
+standard-cell netlist and is open.
 
 Open items are listed in `signoff/pending`, which `make test` prints.
 
@@ -83,7 +100,7 @@ passive ranges (`mk/crossings.toml`, outside CI); its figures are in `doc/crossi
 
 ## Tools
 
-The project needs ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, Tcl with tcllib, GNU make,
+The project needs ngspice with XSPICE and d_cosim, xschem, Magic (the drawn core and its extraction), Icarus Verilog, Tcl with tcllib, GNU make,
 gnuplot (for `make sim`, which installs it from Debian's packages when it is missing) and the sky130A PDK
 under `PDK_ROOT`. It also needs the sign-off tool `signoff`,
 which judges what the project builds: its last line is the verdict, and only `SIGNOFF PASS` is signed off.
