@@ -1,7 +1,8 @@
 core: phase error of the drawn pair of sections, loop opened at section 1's input
 .include ../build/netlist/biastree.spice
-* IB1 of 6 uA puts the core near 1 MHz at ss
-.param ib1=6u ib2=10u
+* IB1 of 9.5 uA puts the extracted core near 1 MHz at ss; with the push-pull pins it ran at 0.89 MHz
+* on the previous 8 uA
+.param ib1=9.5u ib2=10u
 
 * the loop is opened where section 2's copies X2P and X2N enter section 1 (N1 and P1); a test current
 * drives P1 and N1 in opposition, and X2P and X2N feed section 1 of a second core, so the break sees
@@ -69,11 +70,14 @@ rl270 out270 m270 200
 vload270 m270 0 0.9
 
 .subckt host_source vsup out iref=10u
-iref ref 0 {iref}
-xa ga ga vsup vsup sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xb ref ref ga vsup sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xc mid ga vsup vsup sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xd out ref mid vsup sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* wide-swing cascode: the mirror pair sees the same drain voltage, so the copy holds at every corner
+iref ga 0 {iref}
+icas vc 0 {iref}
+xe vc vc vsup vsup sky130_fd_pr__pfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa ma ga vsup vsup sky130_fd_pr__pfet_01v8 l=2 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xb ga vc ma vsup sky130_fd_pr__pfet_01v8 l=2 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xc mc ga vsup vsup sky130_fd_pr__pfet_01v8 l=2 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xd out vc mc vsup sky130_fd_pr__pfet_01v8 l=2 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends
 
 .control

@@ -35,6 +35,16 @@ function_typ and function (amplitude within 10% at tt, 20% at every corner)
    netlist: the servo node swung between 0.4 and 1.5 V during BIAS while z1 stayed 92 mV below VR, and z2
    was still 36 mV below VR 12 µs after release (60 µs debug transient, tt, schematic). Not kept, so the
    servo's fast mode is not what leaves z off VR at release.
+9. Error node held at VDD in power-down, preset from four trim units, BIAS of 64 clocks: 5.41% at tt (spectrum,
+   tt, schematic, host sources of the earlier design); with the wide-swing host sources and R_z units at L = 44 um,
+   2.24% at tt and 2.33% at ff, and no value at ss, where the amplitude died after release and came back near
+   28 us, so the 40 us search run found 8 whole cycles. With 60 us search runs the secant step at ss went to a
+   negative IB1 (spectrum, ss, schematic), so the first search run's frequency was wrong there; not resolved.
+10. Preset trim raised from 2.5 to about 4.5 uA (two trim units into the preset diode), R_z units at L = 66 um:
+    in 60 us debug transients of the macro at IB1 = 7 uA (schematic) i0 - i180 ended at 37.2, 39.2 and 39.2 uA
+    peak to peak at ss, tt and ff against 40 uA, where the four-unit preset left ss in a burst mode to the end
+    of a 100 us transient (see the amplitude loop's note on the preset below the ss need). Kept; the whole
+    run's figures are in the README.
 
 thd (at most -30 dBc at every corner)
 -------------------------------------
@@ -73,6 +83,11 @@ tune_low and tune_high
    not measured.
 2. Servo excess taken from IB2 (6 uA) and the bench measures each end on its own: the loop starts at
    IB1 = 2 uA (debug run at tt, 80 us); the amplitude was still settling at 72 us.
+3. Redesigned section and amplitude loop with the 4.5 uA preset: at IB1 = 2 uA the outputs run a relaxation
+   mode to the end of 100 us debug transients at tt and at ss (schematic), i0 - i180 at 53.5 and 78.5 uA
+   peak to peak against 40 uA, with the error node thrown between 0.82 and 1.17 V at tt, mostly above the trim's
+   zero at 0.90 V. The mode is the one described in the amplitude loop's note on the preset below the ss need;
+   at IB1 = 16 uA the same runs settled (33.0 uA at ss, 38.4 uA at ff). Not resolved.
 
 Attempt on the ss margin and ss THD
 -----------------------------------
@@ -159,6 +174,15 @@ These runs are on the extracted core of ``signoff/niaquad_core.toml`` unless the
 6. The cells' next revision (longer HOLD inverter in the servo's fast-mode switch) in the same layout:
    0.13 to 2.50 degrees over the 20 samples at 0.84 to 1.05 MHz, all within 3 (whole configuration run,
    ss, extracted, IB1 = 8 uA). The row is met.
+7. The cells with push-pull pins and dummy gate loads, in the core redrawn for them with the pin units
+   spread among their diodes (an earlier order of the pin groups): 0.085 to 3.41 degrees over the 20
+   samples at 0.79 to 0.98 MHz, one over 3 (sample 14), at IB1 = 8 uA (core bench, ss, 20 samples,
+   extracted). The schematic gives 0.067 to 3.56 degrees at 0.93 to 1.13 MHz, one over 3 (sample 15, core
+   bench, ss, 20 samples, schematic). See the note on the push-pull pins and the core's frequency.
+8. Pin groups in their final order and IB1 = 9.5 uA, which puts the extracted core at 0.991 MHz without
+   mismatch: 0.047 to 2.78 degrees over the 20 samples at 0.88 to 1.07 MHz, all within 3 (whole
+   configuration run, ss, extracted). The row is met. The schematic gives 0.020 to 3.55 degrees at 1.04
+   to 1.26 MHz, one over 3 (sample 15, core bench, ss, 20 samples, schematic).
 
 phase_stretch (quadrature error at most 1 degree at tt) and the section's pin skew
 ----------------------------------------------------------------------------------
@@ -214,6 +238,16 @@ not explained yet.
    of i0 - i180 near 95 µs and settled at 10.8 µA by about 105 µs. The start-up failure (function_typ, attempts
    5 to 8) has to be closed before this row can be judged.
 
+7. Start-up closed (error node held at VDD in power-down, preset from four trim units, BIAS of 64 clocks) and the
+   step taken at the detector's reference input as before: 459% at tt (agcstep, tt, schematic). In the redesign
+   IREF also biases the trim sources, so that stimulus moves the loop gain as well as the reference; the bench now
+   adds 0.1 uA to each of the two 2 uA reference strings instead.
+8. Reference strings stepped alone, R_z of three units at L = 22 um: 34.8% at tt (agcstep, tt, schematic). In
+   debug transients of the same step with 3, 4, 5, 6 and 7 units the overshoot was 30.7, 22.1, 16.5, 12.8 and
+   10.7% (tt, schematic, 120 us, PD released at 1 us).
+9. Units at L = 44 um (about 137 kOhm): 25.2%; at L = 66 um: 19.6%; at L = 88 um: 20.5% (agcstep, tt, schematic,
+   host sources of the wide-swing cascode). L = 66 um is kept. ss and ff were not run with it.
+
 wakeup (at most 50 µs)
 ----------------------
 
@@ -225,3 +259,6 @@ wakeup (at most 50 µs)
    The same bench run with the 5 MHz clock, whose BIAS state lasts 6.4 µs, gave 37.4 µs (wakeup, tt,
    tclk = 200 ns), and with the 20 MHz clock it found only 10 whole cycles (wakeup, tt, tclk = 50 ns). The
    start-up transient therefore outlasts BIAS at 10 MHz and 20 MHz.
+2. Error node held at VDD in power-down, preset from four trim units, BIAS of 64 clocks: 16.2 us at 10 MHz,
+   16.8 us at 5 MHz and 41.1 us at 20 MHz (wakeup, tt, schematic, R_z units at L = 22 um, host sources of the
+   earlier design). ss and ff were not run.
