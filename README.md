@@ -38,7 +38,8 @@ gm RK is set by device ratios and the trim only corrects the residue.
 ## Results
 
 The figures below are from runs of the sign-off tool on this revision (24 December 2026): `signoff sim` of
-each bench at each corner, with the same netlists, decks and seeds that `make test` gives the whole run.
+each bench at each corner, with the same netlists, decks and seeds that `make test` gives the whole run,
+and, for the tuning rows and the 20 samples at ss, from a whole run that was stopped after those benches.
 Each column is a corner (tt: 1.8 V, 27 C; ss: 1.62 V, -20 C, high R and C; ff: 1.98 V, 85 C, low R and C).
 The source column says which netlist made the figure:
 
@@ -71,7 +72,7 @@ Rows marked open are in `signoff/pending` with their reason.
 | transresistor HD2 / HD3 (transres) | -46 dBc | -57.1 / -64.5 | -61.6 / -65.4 | -48.9 / -65.2 | schematic |
 | detector margin (peakdet) | 50 mV | 131.5 mV | 49.5 mV (open) | 77.5 mV | schematic |
 | detector set point at 0.7 / 1.0 / 1.4 MHz (peakdet) | 3% | -0.56 / -0.44 / -0.14% | -1.07 / -0.93 / -0.59% | -0.19 / -0.06 / 0.16% | schematic |
-| power-down current, sequencer co-simulated (pdanalog) | 2 uA at ff | | | see the whole run | schematic |
+| power-down current, sequencer co-simulated (pdanalog) | 2 uA at ff | | | 0.211 uA | schematic |
 
 Each output pin sinks or sources its 10 uA peak sine around a DC set by its push-pull copies: in the spectrum
 run at tt (extracted core) the mean currents over the last 20 us were -0.08, -2.65, 0.05 and 2.62 uA on OUT0, OUT90, OUT180 and
