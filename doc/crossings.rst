@@ -38,3 +38,28 @@ were not run at these crossings.
 
 The pdctl bench ran at every crossing, and its logic levels came out at the rails, but its kick and
 leakage figures lay past the part of the printout that ``make crossings`` keeps and were not read.
+
+Redesigned cells
+----------------
+
+The section and cccdta benches of the redesigned cells were rerun at the crossings with the wide-swing host
+sources (``make crossings``, schematic, 24 December 2026). The run was stopped after these nine benches to
+free the machine for the whole sign-off run, so transres, biastree, peakdet, agc, wincomp and pdctl were not
+rerun at the crossings with these cells; that part stays open in ``signoff/pending``. Columns as above.
+
+=============================================  ======  ======  ======  ======  ======  ===========
+figure (bench)                                 A       B       C       D       E       limit
+=============================================  ======  ======  ======  ======  ======  ===========
+section saturation margin, IB1 = 16 uA (mV)    89.1    101.6   58.9    70.9    45.3    50
+section 90-degree frequency, IB1 = 6 uA (MHz)  0.935   0.832   0.767   0.688   1.119
+servo residual DC (section, nA)                -2.6    -86.8   -98.5   -81.8   41.0    +-200
+servo phase at 0.7 MHz (section, deg)          0.48    0.68    0.52    0.36    0.83    +-1.15
+pin skew (section, deg)                        0.44    1.04    1.01    1.31    0.74
+worst copy ratio error (cccdta, %)             1.24    3.23    2.84    4.35    not run 1
+HD3 at the low trim end (cccdta, dBc)          -43.8   -38.9   -39.6   -36.2   not run -46
+HD3 at the high trim end (cccdta, dBc)         -54.6   -51.7   -52.4   -49.6   not run -46
+=============================================  ======  ======  ======  ======  ======  ===========
+
+The section's margin misses 50 mV at E (ss transistors with low passives, 45.3 mV), as at the ss corner,
+and the copy ratio and the low-trim HD3 miss their limits at every crossing run, as at the corners; each of
+these rows is listed in ``signoff/pending``.
