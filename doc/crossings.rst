@@ -26,7 +26,8 @@ peak detector margin (mV)                      141     158     175     165     1
 detector set-point error (peakdet, %)          -1.27   -2.46   -4.62   2.29    -6.72
 integrator margin (agc, mV)                    240     18.1    -8.7    287     -27.9   50
 comparator margin (wincomp, mV)                292     88.8    60.6    361     19.1    50
-comparator offset low / high (mV)              2.5/2.9 3.7/4.6 2.4/3.2 2.4/3.1 3.7/3.4 2.2
+comparator offset low (mV)                     2.5     3.7     2.4     2.4     3.7     2.2
+comparator offset high (mV)                    2.9     4.6     3.2     3.1     3.4     2.2
 =============================================  ======  ======  ======  ======  ======  ===========
 
 The crossings add three misses to those of the sign-off corners. The section's transconductor leaves
@@ -45,7 +46,8 @@ Redesigned cells
 The section and cccdta benches of the redesigned cells were rerun at the crossings with the wide-swing host
 sources (``make crossings``, schematic, 24 December 2026). The run was stopped after these nine benches to
 free the machine for the whole sign-off run, so transres, biastree, peakdet, agc, wincomp and pdctl were not
-rerun at the crossings with these cells; that part stays open in ``signoff/pending``. Columns as above.
+rerun at the crossings with these cells, nor cccdta at E (marked --); that part stays open in
+``signoff/pending``. Columns as above.
 
 =============================================  ======  ======  ======  ======  ======  ===========
 figure (bench)                                 A       B       C       D       E       limit
@@ -55,9 +57,9 @@ section 90-degree frequency, IB1 = 6 uA (MHz)  0.935   0.832   0.767   0.688   1
 servo residual DC (section, nA)                -2.6    -86.8   -98.5   -81.8   41.0    +-200
 servo phase at 0.7 MHz (section, deg)          0.48    0.68    0.52    0.36    0.83    +-1.15
 pin skew (section, deg)                        0.44    1.04    1.01    1.31    0.74
-worst copy ratio error (cccdta, %)             1.24    3.23    2.84    4.35    not run 1
-HD3 at the low trim end (cccdta, dBc)          -43.8   -38.9   -39.6   -36.2   not run -46
-HD3 at the high trim end (cccdta, dBc)         -54.6   -51.7   -52.4   -49.6   not run -46
+worst copy ratio error (cccdta, %)             1.24    3.23    2.84    4.35    --      1
+HD3 at the low trim end (cccdta, dBc)          -43.8   -38.9   -39.6   -36.2   --      -46
+HD3 at the high trim end (cccdta, dBc)         -54.6   -51.7   -52.4   -49.6   --      -46
 =============================================  ======  ======  ======  ======  ======  ===========
 
 The section's margin misses 50 mV at E (ss transistors with low passives, 45.3 mV), as at the ss corner,
