@@ -134,7 +134,8 @@ zero, kHz                          78        44        65        computed from t
 ================================== ========= ========= ========= ====================================
 
 The tt column has R_z of three units at L = 22 µm (agc bench, tt). The ss and ff columns are from the earlier
-units at L = 33 µm and were not rerun.
+units at L = 33 µm and were not rerun. The cell now has units of L = 66 µm, about 206 kΩ at tt, chosen by the agcstep bench (see
+agc_stability in the attempts); this table was not rerun with them.
 
 At 1 MHz the crossover lies between 67 kHz (ff, k = 0.5) and 286 kHz (ss, k = 1), so it spreads around f/10 by the
 spread of K_d, which follows k·R² of the squarers. The zero lies 1 to 6.6 times below the crossover. At ff with
