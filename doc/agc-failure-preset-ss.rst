@@ -52,3 +52,17 @@ A preset of about 5 uA (W = 24 um) gave the same ends within 0.3 uA. The bursts 
 ss and at tt (100 us transients, same preset) the outputs run the relaxation mode to the end of the record,
 with 78.5 and 53.5 uA peak to peak, so the low end of the tuning range is still open (see tune_low in the
 attempts).
+
+Still open on the extracted core
+--------------------------------
+
+With the core simulated from its layout (every macro row since), ss falls back into the relaxation mode: the
+spectrum bench's search runs at IB1 = 8 and 12 uA gave 0.39 and 0.38 MHz, the frequency of the bursts, where
+the sine would lie near 0.75 and 1.1 MHz (spectrum, ss, extracted core), and the 20 quadrature samples at ss
+at IB1 = 6 uA gave no settled sine (quadrature, ss, extracted core). tt and ff settle (spectrum, extracted
+core: 3.98% and 4.30% amplitude error). The extracted core adds about 1.3 pF of wiring on each n node and
+lowers the frequency by about 15% at ss, which moves the loop toward the low-IB1 condition where the mode
+appears at every corner. The mode itself is not understood yet: it survives with the trim at zero, so it is
+not held by the amplitude loop's gain, and its common-mode step on all four outputs points at the sections'
+bias or the n-node kick rather than at the sine's loop. The next runs to make are the ss transient with the
+kick of the n nodes removed and with the servo's fast mode held off, each on the extracted core.
