@@ -113,6 +113,9 @@ whose drain sits at the lower end of the reference string while its gate shares 
    ss and ff). Not kept.
 
 The kept circuit gives 129 mV at tt, 56 mV at ss and 3.4 mV at ff (peakdet bench).
+With the wide-swing host sources, which give IREF within 0.3% at every corner, the same circuit gives 131.5 mV at
+tt, 49.5 mV at ss and 77.5 mV at ff (peakdet bench, each corner, schematic, 24 December): ff is now met and ss
+misses by 0.5 mV; not attempted again.
 
 setpoint_0p7, setpoint_1p0 and setpoint_1p4 (within 3 % of the 10 µA target)
 -----------------------------------------------------------------------------
@@ -206,6 +209,9 @@ hd3_trim_low (at most -46 dBc)
 3. Sink bank fed at twice the current (Mk and the NMOS diodes at W = 40 um): -42.0 dBc at tt and -39.0 at
    ff (cccdta bench, tt and ff, schematic). Not kept.
 
+With the wide-swing host sources the kept circuit gives -41.6 dBc at tt, -44.1 at ss and -36.4 at ff (cccdta
+bench, each corner, schematic, 24 December).
+
 copy_ratio (at most 1%)
 -----------------------
 
@@ -216,6 +222,10 @@ copy_ratio (at most 1%)
    W = 10 um unit against a W = 20 um diode, is 3.8% high at DC at ff.
 3. Sink bank fed at twice the current, for a faster NMOS diode node: 1.68% at tt and 2.08% at ff (cccdta
    bench, tt and ff, schematic). Not kept, because hd3_trim_low fell by 2 dB at ff.
+
+With the wide-swing host sources the kept circuit gives 1.77% at tt, 1.15% at ss and 4.38% at ff (cccdta bench,
+each corner, schematic, 24 December); the ff figure grew because the bank now runs at the bias tree's true
+current at ff instead of 31% above it.
 
 Closed-loop check of the push-pull pins
 ---------------------------------------
