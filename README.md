@@ -61,8 +61,8 @@ Rows marked open are in `signoff/pending` with their reason.
 | wake-up to 10% of final amplitude, 10 MHz clock (wakeup) | 50 us | 18.8 us | not settled (open) | 21.1 us | extracted core |
 | wake-up at 5 MHz clock (wakeup) | 50 us | 29.3 us | | | extracted core |
 | overshoot for a 5% reference step (agcstep) | 20% | 18.3% | no sine (open) | not finished (open) | extracted core |
-| frequency at IB1 = 16 uA, -20 and 85 C (tuning) | 1.4 MHz or more | 1.62, 1.18 MHz (open) | no value, 1.14 MHz (open) | no value at -20 C (open) | extracted core |
-| frequency at IB1 = 2 uA (tuning) | 0.7 MHz or less | no sine (open) | no sine (open) | no sine (open) | extracted core |
+| frequency at IB1 = 16 uA, -20 and 85 C (tuning) | 1.4 MHz or more | 1.62, 1.18 MHz (open) | no value, 1.14 MHz (open) | no value, 1.21 MHz (open) | extracted core |
+| frequency at IB1 = 2 uA, -20 and 85 C (tuning) | 0.7 MHz or less | no sine (open) | no sine (open) | no sine, 0.288 MHz (open) | extracted core |
 | phase, amplitude and settling, 20 samples (quadrature) | 3 deg, 20%, 1% at ss | | no sine (open) | | extracted core |
 | phase error, 20 samples at IB1 = 9.5 uA (core, AC) | 3 deg at ss | | 0.094 to 2.60 deg | | extracted (tool) |
 | section saturation margin, IB1 = 16 uA (section) | 50 mV | 113.8 mV | 45.3 mV (open) | 144.9 mV | schematic |
