@@ -11,7 +11,8 @@ build/gds/niaquad_core.gds: layout/niaquad_core.tcl
 	  || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no GDS; see build/layout/magic.log"; exit 1; }
 
-# capacitance-only extraction with parallel devices merged, which the macro's benches simulate
+# capacitance-only extraction with parallel devices merged and couplings under 1 fF left out,
+# which the macro's benches simulate
 build/extracted/niaquad_core.spice: build/gds/niaquad_core.gds layout/extract.tcl
 	@mkdir -p build/extracted
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > extract.log 2>&1 \
