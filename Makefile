@@ -30,11 +30,22 @@ unit-test:
 	tclsh tests/oscmeas_test.tcl
 	$(MAKE) -s test-seq
 
-# the sign-off tool, whole, on each configuration; only SIGNOFF PASS is signed off
+# the sign-off tool, whole, on each configuration; only SIGNOFF PASS is signed off.
+# The configurations run side by side, each into its own log, printed when both are done.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: netlist rtl layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); signoff run $$config > build/logs/$$name.log 2>&1; status=$$?; \
+	    echo "$$name: $$(( $$(date +%s) - start )) s wall" >> build/logs/$$name.log; \
+	    echo $$status > build/logs/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "open items (signoff/pending):"

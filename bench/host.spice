@@ -9,9 +9,12 @@ xib2 vhost ib2_pin host_source iref={ib2}
 vib1 ib1_pin ib1 0
 vib2 ib2_pin ib2 0
 
-* clock and power-down through a source resistance, real edges
-vclk clk_src 0 pulse(0 {vdd} 20n 1n 1n 49n {tclk})
+* The clock is a rail-to-rail sine. The sequencer's input bridge squares it, and a sine sets no
+* breakpoints, so the analog step follows the oscillator rather than the clock edges (half the points).
+vclk clk_src 0 sin({vdd/2} {vdd/2} {1/tclk} 20n)
 rclk clk_src clk 50
+
+* power-down through a source resistance, real edges
 vpd pd_src 0 pwl(0 {vdd} {tpd} {vdd} {tpd+2n} 0 {tpdoff} 0 {tpdoff+2n} {vdd})
 rpd pd_src pd 1k
 

@@ -72,7 +72,7 @@ proc macro::write_deck {name params tstop} {
     puts $channel ".include spice/host.spice"
     puts $channel ".control"
     puts $channel "save i(vload0) i(vload90) i(vload180) i(vload270) i(vdd) i(vib1) i(vib2)"
-    puts $channel "tran 2n $tstop 0 5n"
+    puts $channel "tran 2n $tstop 0 10n"
     puts $channel "let i0 = i(vload0)"
     puts $channel "let i90 = i(vload90)"
     puts $channel "let i180 = i(vload180)"
@@ -192,7 +192,7 @@ proc macro::spectrum {} {
 proc macro::tuning {} {
     set missing 0
     write_deck tune_low [list ib1 2e-6] 100u
-    write_deck tune_high [list ib1 16e-6] 100u
+    write_deck tune_high [list ib1 16e-6] 60u
     run_decks {tune_low tune_high}
     foreach {name ib1 figure} {low 2e-6 f_low_mhz high 16e-6 f_high_mhz} {
         if {[catch {oscmeas::spectrum [table tune_$name] 20} result]} {

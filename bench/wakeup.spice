@@ -1,11 +1,12 @@
 wakeup: power-down release to settled amplitude, sequencer co-simulated
 .include ../spice/niaquad.spice
-.param ib1=6u ib2=10u tclk=100n tpd=1u tpdoff=1
+* IB1 that gives 1 MHz at tt on the extracted core (spectrum bench)
+.param ib1=9.4u ib2=10u tclk=100n tpd=1u tpdoff=1
 .include host.spice
 
 .control
 save i(vload0) i(vload90) i(vload180) i(vload270) v(pd) v(ready) v(vdd)
-tran 2n 100u 0 5n
+tran 2n 80u 0 10n
 let vhalf = 0.5*v(vdd)[0]
 meas tran t_ready_s when v(ready)=$&vhalf rise=1
 let i0 = i(vload0)

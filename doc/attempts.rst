@@ -272,3 +272,7 @@ wakeup (at most 50 µs)
 2. Error node held at VDD in power-down, preset from four trim units, BIAS of 64 clocks: 16.2 us at 10 MHz,
    16.8 us at 5 MHz and 41.1 us at 20 MHz (wakeup, tt, schematic, R_z units at L = 22 um, host sources of the
    earlier design). ss and ff were not run.
+3. BIAS of 128 clocks, so that the 20 MHz clock gives the 6.4 us that 64 clocks gave at 10 MHz. Before the
+   change the 20 MHz run was not settled 20 cycles before the end of an 80 us record, and READY rose at
+   60.7 us (wakeup, tt, extracted core, IB1 = 9.4 uA, with the pulse clock and with the sine clock alike).
+   After it: 26.2 us at 10 MHz, 38.9 us at 5 MHz and 17.7 us at 20 MHz (wakeup, tt, extracted core).

@@ -55,7 +55,7 @@ First review
    * - R6
      - Timing counted in clocks breaks at the ends of the clock range.
      - blocks wakeup at the clock ends
-     - CLK range 5 to 20 MHz, BIAS 32 clocks, RUN timeout 1024 clocks.
+     - CLK range 5 to 20 MHz, BIAS 128 clocks (6.4 us at 20 MHz, long enough to charge the n nodes), RUN timeout 1024 clocks.
      - wakeup at 10 MHz; the project's own rows wakeup_5mhz and wakeup_20mhz
    * - R7
      - A detector reading a 10 uA pedestal turns a 1% copy offset into a 2% amplitude error.

@@ -26,13 +26,13 @@ The state register holds the outputs themselves, so every output is driven strai
 State    {ready, run, bias_en}        Left for
 =======  ===========================  ==========================================================
 OFF      000                          BIAS on the first clock after reset release
-BIAS     001                          RUN after 32 clocks
+BIAS     001                          RUN after 128 clocks
 RUN      011                          READY once amp_ok has been sampled high on 8 clocks in a
                                       row, or BIAS after 1024 clocks without that
 READY    111                          RUN once amp_ok has been sampled low on 8 clocks in a row
 =======  ===========================  ==========================================================
 
-A return from RUN to BIAS holds the capacitors again, so the next RUN starts from a new kick. A single counter serves as the 32-clock and the 1024-clock timer. A second counter of three bits filters amp_ok in both directions and is cleared on every state change and on every sample that agrees with the current state.
+A return from RUN to BIAS holds the capacitors again, so the next RUN starts from a new kick. A single counter serves as the 128-clock and the 1024-clock timer. A second counter of three bits filters amp_ok in both directions and is cleared on every state change and on every sample that agrees with the current state.
 
 Power-down, reset and clock gate
 --------------------------------
@@ -53,8 +53,8 @@ Event                                    Edge    At 10 MHz
 =======================================  ======  =============
 reset released                           2       0.2 µs
 bias_en rises (BIAS)                     3       0.2 to 0.3 µs
-run rises (RUN)                          35      3.4 to 3.5 µs
-RUN timeout back to BIAS                 1059    about 106 µs
+run rises (RUN)                          131     13.0 to 13.1 µs
+RUN timeout back to BIAS                 1155    about 116 µs
 =======================================  ======  =============
 
 ready rises on the 10th rising edge after amp_ok rises, which is two clocks of synchroniser and eight samples of the filter. It falls on the 10th edge after amp_ok falls. Any shorter pulse or dropout of amp_ok is ignored.

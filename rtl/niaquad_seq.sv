@@ -27,7 +27,7 @@ module niaquad_seq (
     output logic ready
 );
 
-    localparam int BIAS_CLOCKS = 64;
+    localparam int BIAS_CLOCKS = 128;
     localparam int RUN_CLOCKS = 1024;
     localparam int FILTER_CLOCKS = 8;
 

@@ -82,10 +82,10 @@ module seq_tb;
         expect_outputs(3'b000, "OFF through the reset synchroniser");
         edges(1);
         expect_outputs(3'b001, "BIAS on the third edge after release");
-        edges(63);
-        expect_outputs(3'b001, "BIAS holds for 64 clocks");
+        edges(127);
+        expect_outputs(3'b001, "BIAS holds for 128 clocks");
         edges(1);
-        expect_outputs(3'b011, "RUN after 64 clocks of BIAS");
+        expect_outputs(3'b011, "RUN after 128 clocks of BIAS");
 
         // amp_ok for 7 clocks is ignored
         set_amp_ok(1'b1);
@@ -120,8 +120,8 @@ module seq_tb;
         expect_outputs(3'b011, "RUN holds for 1024 clocks");
         edges(1);
         expect_outputs(3'b001, "BIAS after the RUN timeout");
-        edges(63);
-        expect_outputs(3'b001, "BIAS again for 64 clocks");
+        edges(127);
+        expect_outputs(3'b001, "BIAS again for 128 clocks");
         edges(1);
         expect_outputs(3'b011, "RUN again after the new BIAS");
 
@@ -144,7 +144,7 @@ module seq_tb;
         for (int trial = 0; trial < 200; trial++) begin
             #($urandom_range(2000, 1)) pd = 1'b0;
             amp_ok = $urandom_range(1, 0);
-            #($urandom_range(8000, 1)) pd = 1'b1;
+            #($urandom_range(16000, 1)) pd = 1'b1;
             #1;
             expect_outputs(3'b000, "outputs low on power-down at a random phase");
             start = gated_edges;
@@ -156,8 +156,8 @@ module seq_tb;
         amp_ok = 1'b0;
         @(negedge clk);
         #45 pd = 1'b0;
-        edges(67);
-        expect_outputs(3'b011, "RUN 67 clocks after release");
+        edges(131);
+        expect_outputs(3'b011, "RUN 131 clocks after release");
 
         if (failed != 0)
             $fatal(1, "%0d passed, %0d failed", passed, failed);
