@@ -6,12 +6,12 @@ agcstep: amplitude-loop response to a 5 percent step of the amplitude reference
 
 * 5% step of the amplitude reference alone: 0.1 uA more in each of the detector's 2 uA reference strings.
 * IREF itself also biases the trim sources, so a step there would move the loop gain as well.
-istepp 0 xdut.xpk.rp11 pwl(0 0 50u 0 50.1u 0.1u)
-istepm xdut.xpk.rm11 0 pwl(0 0 50u 0 50.1u 0.1u)
+istepp 0 xdut.xpk.rp11 pwl(0 0 60u 0 60.1u 0.1u)
+istepm xdut.xpk.rm11 0 pwl(0 0 60u 0 60.1u 0.1u)
 
 .control
 save i(vload0) i(vload90) i(vload180) i(vload270)
-tran 2n 100u 0 10n
+tran 2n 110u 0 10n
 let i0 = i(vload0)
 let i90 = i(vload90)
 let i180 = i(vload180)

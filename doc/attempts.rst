@@ -88,6 +88,9 @@ tune_low and tune_high
    peak to peak against 40 uA, with the error node thrown between 0.82 and 1.17 V at tt, mostly above the trim's
    zero at 0.90 V. The mode is the one described in the amplitude loop's note on the preset below the ss need;
    at IB1 = 16 uA the same runs settled (33.0 uA at ss, 38.4 uA at ff). Not resolved.
+4. BIAS of 128 clocks (see wakeup), extracted core: tune_low is met at every corner and both temperatures,
+   0.245 to 0.388 MHz with amplitude errors of 0.8 to 5.7% (tuning, whole run of 24 December, 22:19).
+   tune_high stays open: 1.14 to 1.21 MHz at 85 C, and no sine at 16 uA at ss and ff at -20 C.
 
 Attempt on the ss margin and ss THD
 -----------------------------------
@@ -276,3 +279,18 @@ wakeup (at most 50 µs)
    change the 20 MHz run was not settled 20 cycles before the end of an 80 us record, and READY rose at
    60.7 us (wakeup, tt, extracted core, IB1 = 9.4 uA, with the pulse clock and with the sine clock alike).
    After it: 26.2 us at 10 MHz, 38.9 us at 5 MHz and 17.7 us at 20 MHz (wakeup, tt, extracted core).
+
+CI wall time (at most 40 minutes on 8 cores)
+---------------------------------------------
+
+1. Macro rows on the extracted core with a 10 MHz pulse clock, a 5 ns step limit and records of 100 to 120 us
+   at IB1 = 6 uA: the whole run did not finish within 7200 s. The spectrum and tuning runs took 33 minutes,
+   the 21 quadrature runs 13 to 21 minutes each.
+2. The clock made a sine, so that its edges set no breakpoints, and the step limit raised to 10 ns. In a
+   20 us transient of the quadrature deck (tt, extracted core) the time points fell from 9,734 to 2,667
+   and the analysis time from 48.8 to 24.4 s, with the outputs' peak-to-peak within 0.5%. The spectrum run
+   at tt then gave 1.0043 MHz, 3.96% and -34.45 dBc, against 1.0043 MHz, 3.98% and -34.46 dBc before.
+   Quadrature, wake-up and step records shortened to 90, 80 and 110 us at the 1 MHz IB1 (9.4 uA), and the
+   16 uA tuning run to 60 us. A whole `.ci/run` then took 3742 s, with both configurations side by side.
+3. A step limit of 20 ns: a 40 us transient took 162 s against 101 s at 10 ns (quadrature deck, tt,
+   extracted core), because the larger steps were rejected more often. Not kept.

@@ -185,8 +185,8 @@ each corner are in the README's results table, from the last whole run, and the 
    * - D8
      - The quadrature bench scored the last 20 cycles of an 80 us record with no settling test.
      - blocks phase_mismatch, amplitude_mismatch
-     - The record is 120 us and the bench prints settling_pct, the amplitude change between the last 20
-       cycles and the 20 before.
+     - The record is 90 us at the 1 MHz IB1 (9.4 uA), and the bench prints settling_pct, the amplitude change
+       between the last 20 cycles and the 20 before.
      - rows quadrature_settled (20 samples at ss) and quadrature_settled_typ; oscmeas tests of settling
    * - D9
      - Block benches fed from ideal sources hide the copy ratios and the detector's node.

@@ -37,9 +37,8 @@ gm RK is set by device ratios and the trim only corrects the residue.
 
 ## Results
 
-The figures below are from runs of the sign-off tool on this revision (24 December 2026): `signoff sim` of
-each bench at each corner, with the same netlists, decks and seeds that `make test` gives the whole run,
-and, for the tuning rows and the 20 samples at ss, from a whole run that was stopped after those benches.
+The figures below are from one whole run of `.ci/run` on this revision's sources (24 December 2026, 22:19,
+in a fresh clone with an empty HOME), except where a row names another run.
 Each column is a corner (tt: 1.8 V, 27 C; ss: 1.62 V, -20 C, high R and C; ff: 1.98 V, 85 C, low R and C).
 The source column says which netlist made the figure:
 
@@ -54,38 +53,50 @@ Rows marked open are in `signoff/pending` with their reason.
 | figure (bench) | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | IB1 for 1 MHz (spectrum) | | 9.40 uA | no value (open) | 11.8 uA | extracted core |
-| worst output amplitude error at 1 MHz (spectrum) | 10% at tt, 20% | 3.98% | no value (open) | 4.30% | extracted core |
-| worst THD at 1 MHz (spectrum) | -30 dBc; stretch -40 dBc at tt | -34.5 dBc | no value (open) | -23.6 dBc (open) | extracted core |
-| phase error between adjacent outputs at 1 MHz (spectrum) | 1 deg stretch at tt | 1.98 deg | | 1.51 deg | extracted core |
+| worst output amplitude error at 1 MHz (spectrum) | 10% at tt, 20% | 3.81% | no value (open) | 4.29% | extracted core |
+| worst THD at 1 MHz (spectrum) | -30 dBc; stretch -40 dBc at tt | -34.4 dBc | no value (open) | -23.6 dBc (open) | extracted core |
+| phase error between adjacent outputs at 1 MHz (spectrum) | 1 deg stretch at tt | 2.02 deg | | 1.52 deg | extracted core |
 | supply current with bias, 1 MHz (spectrum) | 0.6 mA at tt | 0.458 mA | | 0.442 mA | extracted core |
-| wake-up to 10% of final amplitude, 10 MHz clock (wakeup) | 50 us | 18.8 us | not settled (open) | 21.1 us | extracted core |
-| wake-up at 5 MHz clock (wakeup) | 50 us | 29.3 us | | | extracted core |
-| overshoot for a 5% reference step (agcstep) | 20% | 18.3% | no sine (open) | not finished (open) | extracted core |
-| frequency at IB1 = 16 uA, -20 and 85 C (tuning) | 1.4 MHz or more | 1.62, 1.18 MHz (open) | no value, 1.14 MHz (open) | no value, 1.21 MHz (open) | extracted core |
-| frequency at IB1 = 2 uA, -20 and 85 C (tuning) | 0.7 MHz or less | no sine (open) | no sine (open) | no sine, 0.288 MHz (open) | extracted core |
-| phase, amplitude and settling, 20 samples (quadrature) | 3 deg, 20%, 1% at ss | | no sine (open) | | extracted core |
+| wake-up to 10% of final amplitude, 10 MHz clock (wakeup) | 50 us | 26.2 us | not settled (open) | 26.0 us | extracted core |
+| wake-up at 5 and 20 MHz clock (wakeup) | 50 us | 38.9, 17.7 us | | | extracted core |
+| overshoot for a 5% reference step (agcstep) | 20% | 19.3%, see below | 66.1%, no sine (open) | 12.4% (step at 50 us) | extracted core |
+| frequency at IB1 = 16 uA, -20 and 85 C (tuning) | 1.4 MHz or more | 1.61, 1.18 MHz (open) | no value, 1.14 MHz (open) | no value, 1.21 MHz (open) | extracted core |
+| frequency at IB1 = 2 uA, -20 and 85 C (tuning) | 0.7 MHz or less | 0.359, 0.265 MHz | 0.333, 0.245 MHz | 0.388, 0.281 MHz | extracted core |
+| quadrature at IB1 = 9.4 uA: phase, amplitude, settling (quadrature) | 1 deg stretch, 1% at tt | 2.02 deg, 3.80%, 0.07% | | | extracted core |
+| the same over 20 samples (quadrature) | 3 deg, 20%, 1% at ss | | 10 with no value, worst 145 deg, 79.6%, 63% (open) | | extracted core |
 | phase error, 20 samples at IB1 = 9.5 uA (core, AC) | 3 deg at ss | | 0.094 to 2.60 deg | | extracted (tool) |
 | section saturation margin, IB1 = 16 uA (section) | 50 mV | 113.8 mV | 45.3 mV (open) | 144.9 mV | schematic |
 | servo residual DC and phase at 0.7 MHz (section) | 200 nA, 1.15 deg | -126 nA, 0.58 deg | 41 nA, 0.46 deg | -82 nA, 0.66 deg | schematic |
 | worst copy ratio error (cccdta) | 1% | 1.77% (open) | 1.15% (open) | 4.38% (open) | schematic |
 | transconductor HD3 at the low / high trim end (cccdta) | -46 dBc | -41.6 (open) / -53.2 | -44.1 (open) / -55.4 | -36.4 (open) / -50.3 | schematic |
 | transresistor HD2 / HD3 (transres) | -46 dBc | -57.1 / -64.5 | -61.6 / -65.4 | -48.9 / -65.2 | schematic |
+| amplitude integrator margin (agc) | 50 mV | 141.8 mV | | 98.5 mV | schematic |
 | detector margin (peakdet) | 50 mV | 131.5 mV | 49.5 mV (open) | 77.5 mV | schematic |
 | detector set point at 0.7 / 1.0 / 1.4 MHz (peakdet) | 3% | -0.56 / -0.44 / -0.14% | -1.07 / -0.93 / -0.59% | -0.19 / -0.06 / 0.16% | schematic |
+| set point sigma, 20 samples (peakdet) | 2% at ss | | 4.35% (open) | | schematic |
 | power-down current, sequencer co-simulated (pdanalog) | 2 uA at ff | | | 0.211 uA | schematic |
 
+In that run the step of the agcstep bench came at 50 us, where the amplitude at tt was still falling after
+the sequencer's BIAS state had been lengthened to 128 clocks, and tt gave 29.4%. The step now comes at
+60 us, after the amplitude has settled, and tt gives 19.3% there (agcstep, tt, extracted core).
+
 Each output pin sinks or sources its 10 uA peak sine around a DC set by its push-pull copies: in the spectrum
-run at tt (extracted core) the mean currents over the last 20 us were -0.08, -2.65, 0.05 and 2.62 uA on OUT0, OUT90, OUT180 and
-OUT270 (positive out of the pin).
+run at tt (extracted core) the mean currents over the last 20 us were -0.08, -2.65, 0.05 and 2.62 uA on OUT0,
+OUT90, OUT180 and OUT270 (positive out of the pin). Under mismatch that DC reaches 11 uA at tt (20 samples of
+the quadrature bench, extracted core), which is the main cause of the failed samples (see the section's note
+on output DC).
 
-At ss the loop on the extracted core does not reach its sine at any IB1 tried: the outputs run a relaxation
-mode near 0.4 MHz (see the amplitude loop's note on the preset below the ss need), so every macro row at ss
-is open. With the schematic core the same deck at IB1 = 7 uA settled to 37.2 uA peak to peak of i0 - i180
-(debug transient, ss, schematic), so the extracted core's extra capacitance on the n nodes, which lowers the
-frequency by about 15%, moves ss into that mode.
+At ss the loop on the extracted core does not reach its sine at IB1 = 8 or 12 uA: the outputs run a
+relaxation mode near 0.45 MHz (see the amplitude loop's note on the preset below the ss need), so the macro's
+spectrum, wake-up and step rows at ss are open. With the schematic core a debug deck at IB1 = 7 uA settled to
+37.2 uA peak to peak of i0 - i180 (debug transient, ss, schematic). Five of the 20 mismatch samples at ss do
+reach a sine near 1.1 MHz.
 
-The outputs at tt after settling are in `doc/plots/outputs_tt.png` (spectrum run, tt, extracted core, IB1 = 9.40 uA). The power-down row proper waits for the sequencer's
-standard-cell netlist and is open.
+The outputs at tt after settling are in `doc/plots/outputs_tt.png` (spectrum run, tt, extracted core, IB1 = 9.40 uA).
+The power-down row proper waits for the sequencer's standard-cell netlist and is open.
+
+A whole `.ci/run` took 3742 s on 8 cores in that run: 3552 s for the macro's configuration and 1796 s for
+the core's, run side by side. That misses the 40 minutes aimed at and is open.
 
 Open items are listed in `signoff/pending`, which `make test` prints.
 
