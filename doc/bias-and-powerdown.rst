@@ -101,4 +101,4 @@ AMP_OK rise time (ns)            2.42      3.68      1.83
 supply with PD high (nA)         0.10      0.10      0.14
 ===============================  ========  ========  ========
 
-The kick is 10 to 14 mV rather than 8 mV because the stand-in diode has about 12 kohm at 3 uA against the section's 8 kohm. The stand-in also takes 3.2 to 4.7 us to charge its capacitor from VSS after ENA, which is longer than 32 clocks at 10 MHz. The section's own input drives harder when its node is low, so the wakeup bench must confirm that N1 and N2 have settled before RUN.
+The kick is 10 to 14 mV rather than 8 mV because the stand-in diode has about 12 kohm at 3 uA against the section's 8 kohm. The stand-in also takes 3.2 to 4.7 us to charge its capacitor from VSS after ENA, which is longer than the 3.2 us that a BIAS state of 64 clocks lasts at 20 MHz. The section's own input drives harder when its node is low, so the wakeup bench must confirm that N1 and N2 have settled before RUN. BIAS now lasts 128 clocks, 6.4 us at 20 MHz.
