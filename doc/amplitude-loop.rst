@@ -35,14 +35,14 @@ Integrator and trim
 -------------------
 
 ERR is the integrator's node. The error current flows into C_agc (30 pF) in series with the zero resistor R_z (three
-poly units of L = 66 µm, about 206 kΩ at tt), so the integrator needs no input pair. Each trim output is a fixed 6.5 µA source from VBP
-less the drain current of an NMOS device (W = 2 µm, L = 4 µm) whose gate is ERR. When the amplitude is high, ERR rises,
-the sink takes more current and the trim falls. The trim range of 0 to 6 µA puts the tail between 0.6 and 1.6 times
-its nominal 6 µA.
+poly units of L = 55 µm, about 172 kΩ at tt), so the integrator needs no input pair. Each trim output is a fixed 8.5 µA
+source from VBP (three 2 µA units and one of 2.5 µA) less the drain current of an NMOS device (W = 2 µm, L = 4 µm) whose
+gate is ERR. When the amplitude is high, ERR rises, the sink takes more current and the trim falls.
 
-With HOLD high, ERR is connected to VPRE, the gate of a diode of twice the trim device's width fed from two 2 µA
-units, so the trim starts near 4.5 µA, at or above what the sine needs at ss, and the lower plate of C_agc is held at
-VSS (see the note on the preset below the ss need). With PD high, ERR is held at VDD, where the trim is zero, the lower
+With HOLD high, ERR is connected to VPRE, the gate of a diode four times the trim device's width fed from two 2 µA
+units, so the trim starts near 7.5 µA, which is what the sine needs at ss on the extracted core, and the lower plate
+of C_agc is held at VSS. The trim source, the preset and R_z were last changed for the burst mode at ss (see the
+amplitude loop's note on the burst mode at ss, which also holds the earlier values). With PD high, ERR is held at VDD, where the trim is zero, the lower
 plate is discharged, and the trim sources stop because ``peakdet`` pulls VBP to VDD.
 
 Window comparator

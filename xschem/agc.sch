@@ -206,13 +206,13 @@ spiceprefix=X
 C {lab_pin.sym} -320 -540 0 0 {name=l12 sig_type=std_logic lab=VBP}
 C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MNPR
 L=4
-W=4
+W=8
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -261,17 +261,17 @@ L=122
 MF=1
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 120 0 0 {name=RZ1
-L=66
+L=55
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 180 0 0 {name=RZ2
-L=66
+L=55
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 240 0 0 {name=RZ3
-L=66
+L=55
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -373,13 +373,13 @@ spiceprefix=X
 C {lab_pin.sym} 980 -540 0 0 {name=l23 sig_type=std_logic lab=VBP}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -540 0 0 {name=MPT14
 L=2.5
-W=4
+W=20
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=5.8
+pd=40.58
+as=5.8
+ps=40.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -452,13 +452,13 @@ spiceprefix=X
 C {lab_pin.sym} 1580 -540 0 0 {name=l27 sig_type=std_logic lab=VBP}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -540 0 0 {name=MPT24
 L=2.5
-W=4
+W=20
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=5.8
+pd=40.58
+as=5.8
+ps=40.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -482,10 +482,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {4 uA: presets C_agc within BIAS} -270 -535 0 0 0.15 0.15 {}
-T {MNT x 2/4 of 4 uA: 4.5 uA trim preset, above the ss need} -270 205 0 0 0.15 0.15 {}
+T {MNT x 2/8 of 4 uA: 7.5 uA trim preset, at the ss need of the extracted core} -270 205 0 0 0.15 0.15 {}
 T {30 pF} 225 55 0 0 0.15 0.15 {}
-T {about 206 kOhm at tt: zero near 26 kHz, damps the loop} 215 115 0 0 0.15 0.15 {}
+T {about 172 kOhm at tt: zero near 31 kHz, damps the loop without kicking it at ss} 215 115 0 0 0.15 0.15 {}
 T {short rz in hold} 330 125 0 0 0.15 0.15 {}
 T {trim off in PD} 590 -55 0 0 0.15 0.15 {}
-T {6.5 uA: trim range with margin} 830 -535 0 0 0.15 0.15 {}
-T {W/L 0.5: margin at 6.5 uA} 830 205 0 0 0.15 0.15 {}
+T {8.5 uA: trim range with margin at ss} 830 -535 0 0 0.15 0.15 {}
+T {W/L 0.5: margin at 8.5 uA} 830 205 0 0 0.15 0.15 {}
