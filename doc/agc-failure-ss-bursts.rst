@@ -64,8 +64,9 @@ Still open
 ----------
 
 The quadrature bench at ss with the kept circuit (20 samples, extracted core, signoff sim, 25 December) gives a
-value for 14 of the 20 samples, against 10 before; of the six without, one runs the bursts, one latches during
-BIAS, and four have too few cycles because they start late. Several of the samples that give a value are still
-settling at the end of the record (up to 5%), and the phase spreads from 1.8 to 11.1 degrees, because the
-outputs carry DC that the slow servo is still removing. The latch during BIAS at high trim and the servo's
-accuracy (the section's note on output DC) are the causes left.
+value for 14 of the 20 samples, against 10 before; one of the 14 still runs the bursts, and of the six without
+a value five have too few whole cycles (6 to 39) and one none. Several of the samples that give a value are
+still settling at the end of the record (up to 5%), and the phase spreads from 1.8 to 11.1 degrees, with DC on
+the outputs that the slow servo is still removing. In the debug transients the samples without a sine had
+latched during BIAS as the trim rose; that latch and the servo's accuracy (the section's note on output DC)
+are the causes left.

@@ -45,6 +45,11 @@ function_typ and function (amplitude within 10% at tt, 20% at every corner)
     peak to peak at ss, tt and ff against 40 uA, where the four-unit preset left ss in a burst mode to the end
     of a 100 us transient (see the amplitude loop's note on the preset below the ss need). Kept; the whole
     run's figures are in the README.
+11. Trim sources of 8.5 uA, a preset of 7.8 uA (preset diode of four trim widths), R_z units at L = 55 um and
+    the z servos in their slow mode only, after the extracted core had fallen back into the burst mode at ss
+    (no value at ss in the whole run of 24 December, 22:19): 12.94% at ss with IB1 = 7.95 uA for 0.994 MHz
+    (spectrum, ss, extracted core, 25 December), where the row allows 20%. See the amplitude loop's note on
+    the burst mode at ss. Kept; the whole run's figures are in the README.
 
 thd (at most -30 dBc at every corner)
 -------------------------------------
@@ -61,6 +66,9 @@ thd (at most -30 dBc at every corner)
    -42.2 and -40.5 dBc (cccdta bench, each corner, schematic). Kept.
 6. The same section in closed loop with the first cut's amplitude loop: -28.94 dBc at tt on OUT90 (spectrum,
    tt, schematic, a copy outside the project, see the closed-loop check below).
+7. The amplitude loop of function attempt 11: -35.59 dBc at ss on OUT270 (spectrum, ss, extracted core,
+   25 December), where there was no value before. ff is still open at about -23.6 dBc on OUT270 (debug
+   transients of the quadrature deck at ff, extracted core, -23.4 to -24.0 dBc with and without the change).
 
 4. Redesigned section and amplitude loop: no value at tt, because no oscillation was measured (spectrum, tt,
    schematic). The same runs as function_typ attempts 5 to 8 apply, and supply_current has no value for the
@@ -151,6 +159,10 @@ agc_stability (overshoot at most 20 %) with the square-law detector
 5. The same with R_z of two units (about 67 kΩ at tt), so a third less proportional gain: overshoot 62.8 % of the
    step, with 11.06 µA before and 10.21 µA after the step, so the amplitude had not settled by 60 µs (agcstep, tt,
    same setup). Not carried into the cell, because the agc bench was not rerun with it.
+6. The amplitude loop of function attempt 11 (R_z units at L = 55 um, 8.5 uA trims, 7.8 uA preset, servos in
+   their slow mode): 2.65% at tt, 2.91% at ss and 11.17% at ff (agcstep, each corner, extracted core, step at
+   60 us, 25 December). Debug transients of the same deck gave 2.3, 3.1 and 19.97% with R_z units at L = 44 um
+   and 2.4% at tt with L = 66 um, where one ss mismatch sample ran the burst mode.
 
 core_phase_mismatch (drawn core, at most 3 degrees on 20 samples at ss)
 -----------------------------------------------------------------------
@@ -279,6 +291,25 @@ wakeup (at most 50 µs)
    change the 20 MHz run was not settled 20 cycles before the end of an 80 us record, and READY rose at
    60.7 us (wakeup, tt, extracted core, IB1 = 9.4 uA, with the pulse clock and with the sine clock alike).
    After it: 26.2 us at 10 MHz, 38.9 us at 5 MHz and 17.7 us at 20 MHz (wakeup, tt, extracted core).
+4. The amplitude loop of function attempt 11: 27.6 us at tt, 25.6 us at ss (not settled before) and 41.6 and
+   19.6 us at 5 and 20 MHz at tt (wakeup, tt and ss, extracted core, 25 December).
+
+phase_mismatch, amplitude_mismatch and quadrature_settled (20 samples at ss)
+-----------------------------------------------------------------------------
+
+1. Cells of the drawn core with the amplitude loop's 4.5 uA preset: 10 of the 20 samples gave no value, five
+   ran the burst mode near 0.47 MHz (132 to 145 degrees), and five reached a sine near 1.1 MHz at 2.21 to
+   9.22 degrees, 6.6 to 19.1% and 0.13 to 15.9% (quadrature, whole run of 24 December, 22:19, extracted core).
+2. The amplitude loop of function attempt 11: 14 of the 20 gave a value, 13 of them a sine near 1.1 MHz at
+   1.81 to 11.13 degrees with settling of 0.13 to 5.0% (one 99% while still growing), and one the burst mode
+   at 124 degrees; of the six without a value, five had too few whole cycles (6 to 39) and one none
+   (quadrature, ss, 20 samples, extracted core, signoff sim, 25 December).
+3. The same with the servo sensing a tenth of each side through single devices instead of the stacks, and
+   its degeneration nine times longer, so that the loop keeps the slow mode's speed (debug transients on a copy
+   of the extracted netlist): 4.71 to 6.91 degrees in four of six samples, one with too few cycles, and the
+   nominal run settling by 4.0% at ss and 1.26% at tt; the outputs of section 2 kept 3.2 uA of DC at tt.
+   Not kept. The remaining spread comes with the output DC, which neither servo removes within the record,
+   and with the latch during BIAS (see the section's notes on output DC and on the servo's fast mode).
 
 CI wall time (at most 40 minutes on 8 cores)
 ---------------------------------------------
