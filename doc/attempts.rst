@@ -99,6 +99,16 @@ tune_low and tune_high
 4. BIAS of 128 clocks (see wakeup), extracted core: tune_low is met at every corner and both temperatures,
    0.245 to 0.388 MHz with amplitude errors of 0.8 to 5.7% (tuning, whole run of 24 December, 22:19).
    tune_high stays open: 1.14 to 1.21 MHz at 85 C, and no sine at 16 uA at ss and ff at -20 C.
+5. The amplitude loop of function attempt 11 with the z servos in their slow mode only: tune_high is met at
+   ss -20 C (1.566 MHz, 17.6%), but at tt -20 C the 16 uA end is 35.0% off 10 uA, and at ff -20 C both ends
+   run the burst mode (82.5 and 87.3%), so tune_low loses its ff -20 C value (tuning, each corner, extracted
+   core, 25 December). Debug transients of the ff -20 C runs: with the old trim, preset and R_z and the
+   servos' fast mode the low end gives 0.388 MHz; the new amplitude loop with the fast mode restored gives
+   0.393 MHz and 1.4%, while R_z units at L = 44 um or the old preset with the slow mode still burst. The fast
+   mode therefore serves ff -20 C, but with it agcstep gives 22.0% at tt (debug transient), and the ss
+   samples latch into the servo's rail (the section's note on the servo's fast mode). The slow mode is kept,
+   and tune_low is open at ff -20 C. The 85 C figures (1.14 to 1.21 MHz) are set by the core's tuning range
+   and did not move.
 
 Attempt on the ss margin and ss THD
 -----------------------------------
