@@ -208,6 +208,37 @@ each corner are in the README's results table, from the last whole run, and the 
        that it did not load.
      - spectrum at tt in a clone under a folder with capitals (0.999 MHz, 6.84%); CI in such a folder
 
+Findings on the extracted core
+------------------------------
+
+Found in the macro's rows once the core was simulated from its layout; each names the debug runs and the note
+that record it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - E1
+     - At ss the extracted core needs a trim near the top of the old 6.5 uA range; from the 4.5 uA preset the
+       sine grew past the target and the detector's kick through R_z threw the trim to zero, a burst about
+       every 2.2 us instead of the sine.
+     - blocks function, thd, wakeup and agc_stability at ss
+     - trim sources of 8.5 uA, preset of 7.8 uA, R_z units at L = 55 um (amplitude loop's note on the burst
+       mode at ss)
+     - spectrum, wakeup and agcstep at every corner; agc bench (agc_margin)
+   * - E2
+     - The z servos' fast mode integrates the clipped or latched outputs during BIAS and runs the servo nodes
+       into VSS, leaving DC on the outputs that the detector reads as amplitude.
+     - blocks phase_mismatch, amplitude_mismatch and quadrature_settled at ss
+     - the macro ties the core's HOLD low, so the servos run in their slow mode (section's note on the
+       servo's fast mode); the cost at ff -20 C is listed under tune_low in the attempts
+     - quadrature at ss, 20 samples; tuning at ff -20 C
+
 Planted faults
 --------------
 
