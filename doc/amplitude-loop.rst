@@ -189,8 +189,24 @@ trim_preset_ua                  2.43    1.94    3.48
 sat_margin_mv                   141     134     155
 =============================== ======= ======= =======
 
-The tt column is the run with the L = 22 µm zero resistor units; ss and ff were run with the earlier L = 33 µm
-units and not since. The margin is the worst of the devices on ERR (the reference group, its cascode, the mirror's copy and cascode) and
+The table above is of an earlier revision. The cell as it stands (8.5 µA trim sources, preset diode W = 8 µm,
+R_z units at L = 55 µm) gives, in the whole run of 25 December, 01:36 (agc bench, schematic):
+
+=============================== ======= ======= =======
+figure                          tt      ss      ff
+=============================== ======= ======= =======
+err_trim_zero_v                 0.936   0.952   0.922
+err_nom_v (2.4 µA)              0.876   0.899   0.854
+err_trim_6u_v                   0.757   0.790   0.722
+trim_gain_us                    35.7    39.8    31.9
+rz_kohm                         167     180     152
+cagc_pf                         29.9    33.4    26.6
+trim_preset_ua                  7.79    7.81    7.77
+sat_margin_mv                   142.5   121.0   150.7
+=============================== ======= ======= =======
+
+In the earlier table the tt column is the run with the L = 22 µm zero resistor units; ss and ff were run with
+the earlier L = 33 µm units. The margin is the worst of the devices on ERR (the reference group, its cascode, the mirror's copy and cascode) and
 of the trim devices, at both ends of the trim range. These runs were made before the detector's VCN was moved to the
 VPC branch, which changed the detector's figures by under 0.02 %.
 

@@ -335,3 +335,8 @@ CI wall time (at most 40 minutes on 8 cores)
    16 uA tuning run to 60 us. A whole `.ci/run` then took 3742 s, with both configurations side by side.
 3. A step limit of 20 ns: a 40 us transient took 162 s against 101 s at 10 ns (quadrature deck, tt,
    extracted core), because the larger steps were rejected more often. Not kept.
+4. The amplitude loop of function attempt 11, with nothing else running on the machine: a whole `.ci/run` took
+   881 s on 8 cores (25 December, 01:36, fresh clone, empty HOME), with 829 s for the macro's configuration and
+   524 s for the core's, side by side. The row is met. The 3742 s of attempt 2 were taken with up to four debug
+   transients beside the run and with the ss runs in the burst mode; how much each of the two cost was not
+   measured.
