@@ -110,13 +110,22 @@ tune_low and tune_high
    and tune_low is open at ff -20 C. The 85 C figures (1.14 to 1.21 MHz) are set by the core's tuning range
    and did not move.
 
-Attempt on the ss margin and ss THD
------------------------------------
+section_margin (at least 50 mV at every corner), and an attempt on the ss THD
+-----------------------------------------------------------------------------
+
 
 Loads and their copies twice as wide (W = 8 um) and a lower-drop servo mirror: section margin 54 mV at ss,
 spectrum at ss 5.9% amplitude error and -29.4 dBc THD, agcstep at ss 10.6%; but 12.0% amplitude error at tt
 (function_typ missed) and 86.9% at ff (spectrum, each corner). Not kept; the ss THD (-16.4 dBc, whole run)
 stays open.
+
+2. The cells of the drawn core: 45.29 mV at ss with IB1 = 16 uA, set by the sink MPZN of the balance cascode's
+   bias, whose drain sits one Vsg of the W = 4 um, L = 4 um diode MPZB under VDD (section, ss, schematic, whole
+   run of 25 December, 01:36).
+3. MPZB at W = 8 um, so that its Vsg at 16 uA is smaller: 50.83 mV at ss, now set by the tail device TAIL1;
+   113.8 mV at tt and 148.2 mV at ff (section, each corner, schematic, 25 December). W = 12 and 16 um give the
+   same 50.84 mV, since TAIL1 then sets it. Kept, with the layout's MPZB redrawn at W = 8 um. The residual and
+   servo phase moved by under 0.2 nA and 0.01 degree.
 
 peakdet_margin (at least 50 mV at every corner)
 -----------------------------------------------
@@ -211,6 +220,15 @@ These runs are on the extracted core of ``signoff/niaquad_core.toml`` unless the
    mismatch: 0.047 to 2.78 degrees over the 20 samples at 0.88 to 1.07 MHz, all within 3 (whole
    configuration run, ss, extracted). The row is met. The schematic gives 0.020 to 3.55 degrees at 1.04
    to 1.26 MHz, one over 3 (sample 15, core bench, ss, 20 samples, schematic).
+
+9. MPZB at W = 8 um (see section_margin) in the redrawn core: 0.052 to 3.84 degrees over the 20 samples,
+   one over 3 (sample 20), at IB1 = 9.5 uA (core configuration run, ss, extracted, 25 December). The redrawn
+   layout extracts its devices in another order, so each sample draws other mismatch than before. The same
+   20 draws on the core's schematic give 0.02 to 4.11 degrees with MPZB at W = 4 um, one over 3 (sample
+   10), and 0.02 to 4.11 degrees at W = 8 um, two over 3 (sample 10, and sample 17 at 3.08 against 2.94),
+   the new diode adding at most 0.17 degree to a sample (core bench deck on the schematic core, by hand,
+   ss, 20 seeds). The row is open: one or two samples in twenty lie over 3 degrees whichever draw is taken,
+   and the wider diode costs up to 0.17 degree for the 5.5 mV it gives section_margin.
 
 phase_stretch (quadrature error at most 1 degree at tt) and the section's pin skew
 ----------------------------------------------------------------------------------
