@@ -145,7 +145,13 @@ whose drain sits at the lower end of the reference string while its gate shares 
 The kept circuit gives 129 mV at tt, 56 mV at ss and 3.4 mV at ff (peakdet bench).
 With the wide-swing host sources, which give IREF within 0.3% at every corner, the same circuit gives 131.5 mV at
 tt, 49.5 mV at ss and 77.5 mV at ff (peakdet bench, each corner, schematic, 24 December): ff is now met and ss
-misses by 0.5 mV; not attempted again.
+misses by 0.5 mV.
+
+4. At ss the worst device is MNPC, the IREF copy that sinks the VPC diode's current, whose drain is VPC, one Vsg
+   of the narrow diode MPPC (W = 1 um, L = 4 um) under 1.62 V. MPPC at W = 1.25 um: 99.8 mV at tt, 82.6 mV at
+   ss and 113.2 mV at ff, where MNPC and the HIGH comparison device MH1 now share the ss worst (peakdet bench,
+   each corner, schematic, 25 December). W = 1.5 and 2 um gave 62.3 and 32.6 mV at ss, MH1 then setting it.
+   The set points moved by under 0.03 percentage points. Kept; the row is met.
 
 setpoint_0p7, setpoint_1p0 and setpoint_1p4 (within 3 % of the 10 µA target)
 -----------------------------------------------------------------------------

@@ -544,13 +544,13 @@ C {lab_pin.sym} 740 540 0 0 {name=l40 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 780 510 0 0 {name=l41 sig_type=std_logic lab=VPC}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -940 0 0 {name=MPPC
 L=4
-W=1
+W=1.25
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.3625
+pd=3.08
+as=0.3625
+ps=3.08
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -1307,7 +1307,7 @@ T {IREF/5 both ways: the reference amplitude} 420 -1060 0 0 0.2 0.2 {}
 T {ten squarers wide: 0.15 uA each} 910 545 0 0 0.15 0.15 {}
 T {copy of MPPC: VCN does not wait for VBP} 910 -935 0 0 0.15 0.15 {}
 T {long: VCN near 1 V} 1030 545 0 0 0.15 0.15 {}
-T {narrow: VPC one Vsdsat low} 1030 -935 0 0 0.15 0.15 {}
+T {narrow: VPC one Vsdsat low; W = 1.25 leaves 50 mV to MNPC at ss} 1030 -935 0 0 0.15 0.15 {}
 T {PD: bias to rails} 1150 545 0 0 0.15 0.15 {}
 T {12 um unit} 1515 -105 0 0 0.15 0.15 {}
 T {half units: two in parallel} 1570 -420 0 0 0.2 0.2 {}
