@@ -173,6 +173,9 @@ sat_margin_mv                   129     56      3.4
 
 The window figures are static estimates from the same balance, in % of the 10 µA target, so they carry IREF's error
 as well.
+The table is of an earlier revision. With the VPC diode MPPC at W = 1.25 µm the peakdet bench gives a margin of
+99.8, 82.6 and 113.2 mV and set points at 1.0 MHz of -0.46, -0.95 and -0.09 % at tt, ss and ff (peakdet bench,
+each corner, schematic, 25 December).
 
 agc bench (trim curve with ERR driven, trims into tail diodes beside the bias tree's base tail):
 
