@@ -124,8 +124,12 @@ stays open.
    run of 25 December, 01:36).
 3. MPZB at W = 8 um, so that its Vsg at 16 uA is smaller: 50.83 mV at ss, now set by the tail device TAIL1;
    113.8 mV at tt and 148.2 mV at ff (section, each corner, schematic, 25 December). W = 12 and 16 um give the
-   same 50.84 mV, since TAIL1 then sets it. Kept, with the layout's MPZB redrawn at W = 8 um. The residual and
-   servo phase moved by under 0.2 nA and 0.01 degree.
+   same 50.84 mV, since TAIL1 then sets it. The residual and servo phase moved by under 0.2 nA and 0.01 degree
+   in the section bench, whose servo nulls the change. In the macro, whose servo of section 2 sits near its
+   rail, the change moved the z balance: the whole run with the layout's MPZB redrawn at W = 8 um (25 December,
+   02:12) gave 12.59% at tt for function_typ (against 10%), 21.4% at ff for agc_stability, 4.5 uA of DC on OUT90
+   and OUT270 at tt, and 10 of the 20 ss samples without a value. Not kept; MPZB is back at W = 4 um and the
+   row stays open at 45.29 mV.
 
 peakdet_margin (at least 50 mV at every corner)
 -----------------------------------------------
@@ -227,14 +231,15 @@ These runs are on the extracted core of ``signoff/niaquad_core.toml`` unless the
    configuration run, ss, extracted). The row is met. The schematic gives 0.020 to 3.55 degrees at 1.04
    to 1.26 MHz, one over 3 (sample 15, core bench, ss, 20 samples, schematic).
 
-9. MPZB at W = 8 um (see section_margin) in the redrawn core: 0.052 to 3.84 degrees over the 20 samples,
+9. MPZB at W = 8 um (see section_margin, not kept) in the redrawn core: 0.052 to 3.84 degrees over the 20 samples,
    one over 3 (sample 20), at IB1 = 9.5 uA (core configuration run, ss, extracted, 25 December). The redrawn
    layout extracts its devices in another order, so each sample draws other mismatch than before. The same
    20 draws on the core's schematic give 0.02 to 4.11 degrees with MPZB at W = 4 um, one over 3 (sample
    10), and 0.02 to 4.11 degrees at W = 8 um, two over 3 (sample 10, and sample 17 at 3.08 against 2.94),
    the new diode adding at most 0.17 degree to a sample (core bench deck on the schematic core, by hand,
-   ss, 20 seeds). The row is open: one or two samples in twenty lie over 3 degrees whichever draw is taken,
-   and the wider diode costs up to 0.17 degree for the 5.5 mV it gives section_margin.
+   ss, 20 seeds). One or two samples in twenty lie over 3 degrees whichever draw is taken, so the row's pass
+   with the kept layout (0.094 to 2.60 degrees) rests on its draw; the schematic's 4.11 degrees in sample 10
+   says as much.
 
 phase_stretch (quadrature error at most 1 degree at tt) and the section's pin skew
 ----------------------------------------------------------------------------------

@@ -66,8 +66,6 @@ The section's margin missed 50 mV at E (ss transistors with low passives, 45.3 m
 and the copy ratio and the low-trim HD3 miss their limits at every crossing run, as at the corners; each of
 these rows is listed in ``signoff/pending``.
 
-With the VCPZ diode MPZB widened to W = 8 um (see section_margin in the attempts) the section bench was rerun
-at the five crossings (``signoff sim mk/crossings.toml section``, schematic, 25 December 2026): margin 89.1,
-132.9, 95.1, 112.0 and 50.9 mV at A to E, every one now at or above 50 mV; servo residual -2.6, -86.8,
--98.5, -81.8 and 41.0 nA, servo phase 0.48, 0.68, 0.52, 0.36 and 0.83 degrees. The cccdta bench and the
-other cells' benches were not rerun for this change.
+A trial with the VCPZ diode MPZB widened to W = 8 um (see section_margin in the attempts, not kept because it
+moved the macro's z balance) gave margins of 89.1, 132.9, 95.1, 112.0 and 50.9 mV at A to E (``signoff sim
+mk/crossings.toml section``, schematic, 25 December 2026). The cells as kept are those of the table above.

@@ -13,7 +13,7 @@ set devices {
     vcn    n 1     4      1 VCN VCN VSS VSS
     vcp    p 1     1      1 VCP VCP VDD VDD
     qc     n 4     2      1 VCP net1 VSS VSS
-    pzb    p 8     4      1 VCPZ VCPZ VDD VDD
+    pzb    p 4     4      1 VCPZ VCPZ VDD VDD
     pzn    n 40    1      2 VCPZ net4 VSS VSS
     pz     p 190   2     10 net2 IBP VDD VDD
     pzc    p 190   0.5   10 Z VCPZ net2 VDD
