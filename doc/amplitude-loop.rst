@@ -208,6 +208,10 @@ trim_preset_ua                  7.79    7.81    7.77
 sat_margin_mv                   142.5   121.0   150.7
 =============================== ======= ======= =======
 
+With the detector's VPC diode at W = 1.25 µm (the agc bench loads the integrator with the detector, whose ERR and
+VBP feed it) the whole run of 25 December, 02:42 gives a margin of 110.8, 95.1 and 125.7 mV at tt, ss and ff (agc bench,
+schematic); the other figures of the table move by under 0.3 %.
+
 In the earlier table the tt column is the run with the L = 22 µm zero resistor units; ss and ff were run with
 the earlier L = 33 µm units. The margin is the worst of the devices on ERR (the reference group, its cascode, the mirror's copy and cascode) and
 of the trim devices, at both ends of the trim range. These runs were made before the detector's VCN was moved to the

@@ -37,7 +37,7 @@ gm RK is set by device ratios and the trim only corrects the residue.
 
 ## Results
 
-The figures below are from one whole run of `.ci/run` on this revision's sources (25 December 2026, 01:36,
+The figures below are from one whole run of `.ci/run` on this revision's sources (25 December 2026, 02:42,
 in a fresh clone with an empty HOME), except where a row names another run.
 Each column is a corner (tt: 1.8 V, 27 C; ss: 1.62 V, -20 C, high R and C; ff: 1.98 V, 85 C, low R and C).
 The source column says which netlist made the figure:
@@ -53,27 +53,27 @@ Rows marked open are in `signoff/pending` with their reason.
 
 | figure (bench) | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| IB1 for 1 MHz (spectrum) | | 9.19 uA | 7.95 uA | 11.81 uA | extracted core |
-| worst output amplitude error at 1 MHz (spectrum) | 10% at tt, 20% | 7.47% | 12.94% | 4.26% | extracted core |
-| worst THD at 1 MHz (spectrum) | -30 dBc; stretch -40 dBc at tt | -34.3 dBc (stretch missed) | -35.6 dBc | -23.6 dBc on OUT270 (open) | extracted core |
-| phase error between adjacent outputs at 1 MHz (spectrum) | 1 deg stretch at tt | 1.73 deg (stretch missed) | 1.96 deg | 1.51 deg | extracted core |
-| supply current with bias, 1 MHz (spectrum) | 0.6 mA at tt | 0.461 mA | 0.537 mA | 0.446 mA | extracted core |
-| wake-up to 10% of final amplitude, 10 MHz clock (wakeup) | 50 us | 27.6 us | 25.6 us | 29.1 us | extracted core |
-| wake-up at 5 and 20 MHz clock (wakeup) | 50 us | 41.6, 19.6 us | | | extracted core |
-| overshoot for a 5% reference step (agcstep) | 20% | 2.65% | 2.92% | 11.17% | extracted core |
-| frequency at IB1 = 16 uA, -20 and 85 C (tuning) | 1.4 MHz or more | no value (35.1% off), 1.177 MHz (open) | 1.566, 1.138 MHz (open) | no value (87.3% off), 1.209 MHz (open) | extracted core |
-| frequency at IB1 = 2 uA, -20 and 85 C (tuning) | 0.7 MHz or less | 0.369, 0.263 MHz | 0.339, 0.241 MHz | no value (82.5% off, open), 0.281 MHz | extracted core |
-| quadrature at IB1 = 9.4 uA: phase, amplitude, settling (quadrature) | 1 deg stretch, 1% at tt | 1.78 deg, 8.12%, 0.94% | | | extracted core |
-| the same over 20 samples (quadrature) | 3 deg, 20%, 1% at ss | | 6 with no value, 1 burst mode; 13 sine at 1.81 to 11.13 deg (sigma 2.95), 4.6 to 60.2% (sigma 15.6), 0.13 to 99.5% (open) | | extracted core |
+| IB1 for 1 MHz (spectrum) | | 9.19 uA | 7.96 uA | 11.81 uA | extracted core |
+| worst output amplitude error at 1 MHz (spectrum) | 10% at tt, 20% | 7.48% | 12.87% | 4.29% | extracted core |
+| worst THD at 1 MHz (spectrum) | -30 dBc; stretch -40 dBc at tt | -34.3 dBc (stretch missed) | -35.7 dBc | -23.6 dBc on OUT270 (open) | extracted core |
+| phase error between adjacent outputs at 1 MHz (spectrum) | 1 deg stretch at tt | 1.74 deg (stretch missed) | 1.97 deg | 1.51 deg | extracted core |
+| supply current with bias, 1 MHz (spectrum) | 0.6 mA at tt | 0.460 mA | 0.536 mA | 0.446 mA | extracted core |
+| wake-up to 10% of final amplitude, 10 MHz clock (wakeup) | 50 us | 27.7 us | 26.0 us | 29.1 us | extracted core |
+| wake-up at 5 and 20 MHz clock (wakeup) | 50 us | 41.8, 20.1 us | | | extracted core |
+| overshoot for a 5% reference step (agcstep) | 20% | 2.58% | 2.92% | 11.22% | extracted core |
+| frequency at IB1 = 16 uA, -20 and 85 C (tuning) | 1.4 MHz or more | no value (34.6% off), 1.177 MHz (open) | 1.565, 1.138 MHz (open) | no value (85.6% off), 1.209 MHz (open) | extracted core |
+| frequency at IB1 = 2 uA, -20 and 85 C (tuning) | 0.7 MHz or less | 0.369, 0.263 MHz | 0.339, 0.241 MHz | no value (81.3% off, open), 0.281 MHz | extracted core |
+| quadrature at IB1 = 9.4 uA: phase, amplitude, settling (quadrature) | 1 deg stretch, 1% at tt | 1.78 deg, 8.10%, 0.94% | | | extracted core |
+| the same over 20 samples (quadrature) | 3 deg, 20%, 1% at ss | | 6 with no value, 1 burst mode; 13 sine at 1.82 to 11.14 deg (sigma 2.95), 4.5 to 60.3% (sigma 15.6), 0.14 to 99.6% (open) | | extracted core |
 | phase error, 20 samples at IB1 = 9.5 uA (core, AC) | 3 deg at ss | | 0.094 to 2.60 deg (mean 0.83, sigma 0.70) | | extracted (tool) |
 | section saturation margin, IB1 = 16 uA (section) | 50 mV | 113.8 mV | 45.3 mV (open) | 144.9 mV | schematic |
 | servo residual DC and phase at 0.7 MHz (section) | 200 nA, 1.15 deg | -126 nA, 0.58 deg | 41 nA, 0.46 deg | -82 nA, 0.66 deg | schematic |
 | worst copy ratio error (cccdta) | 1% | 1.77% (open) | 1.15% (open) | 4.38% (open) | schematic |
 | transconductor HD3 at the low / high trim end (cccdta) | -46 dBc | -41.6 (open) / -53.2 | -44.1 (open) / -55.4 | -36.4 (open) / -50.3 | schematic |
 | transresistor HD2 / HD3 (transres) | -46 dBc | -57.1 / -64.5 | -61.6 / -65.4 | -48.9 / -65.2 | schematic |
-| amplitude integrator margin (agc) | 50 mV | 142.5 mV | 121.0 mV | 150.7 mV | schematic |
-| detector margin (peakdet) | 50 mV | 131.5 mV | 49.5 mV (open) | 77.5 mV | schematic |
-| detector set point at 0.7 / 1.0 / 1.4 MHz (peakdet) | 3% | -0.56 / -0.44 / -0.14% | -1.07 / -0.93 / -0.59% | -0.19 / -0.06 / 0.16% | schematic |
+| amplitude integrator margin (agc) | 50 mV | 110.8 mV | 95.1 mV | 125.7 mV | schematic |
+| detector margin (peakdet) | 50 mV | 99.8 mV | 82.6 mV | 113.2 mV | schematic |
+| detector set point at 0.7 / 1.0 / 1.4 MHz (peakdet) | 3% | -0.58 / -0.46 / -0.15% | -1.09 / -0.95 / -0.61% | -0.21 / -0.09 / 0.14% | schematic |
 | set point sigma, 20 samples (peakdet) | 2% at ss | | 4.35% (open) | | schematic |
 | power-down current, sequencer co-simulated (pdanalog) | 2 uA at ff | | | 0.211 uA | schematic |
 
@@ -84,7 +84,7 @@ tt and ff, which the fast mode had held (see tune_low and tune_high in the attem
 
 Each output pin sinks or sources its 10 uA peak sine around a DC set by its push-pull copies. In the spectrum
 runs (extracted core, mean current over the last 20 us, positive out of the pin) OUT0, OUT90, OUT180 and
-OUT270 carry -0.96, -3.52, 0.93 and 3.49 uA at tt, -0.55, -4.61, 0.48 and 4.54 uA at ss and 0.08, -2.09,
+OUT270 carry -0.96, -3.53, 0.93 and 3.50 uA at tt, -0.55, -4.62, 0.48 and 4.55 uA at ss and 0.08, -2.09,
 -0.10 and 2.07 uA at ff. Section 2's outputs carry the larger part, its z servo sitting near its rail in the
 macro; under mismatch that DC is the main cause of the failed samples (see the section's note on output DC).
 
@@ -92,7 +92,7 @@ The outputs at tt after settling are in `doc/plots/outputs_tt.png`, drawn by `to
 spectrum run at tt of that whole run (extracted core, IB1 = 9.19 uA).
 The power-down row proper waits for the sequencer's standard-cell netlist and is open.
 
-A whole `.ci/run` took 881 s on 8 cores in that run: 829 s for the macro's configuration and 524 s for
+A whole `.ci/run` took 1084 s on 8 cores in that run: 999 s for the macro's configuration and 487 s for
 the core's, run side by side.
 
 Open items are listed in `signoff/pending`, which `make test` prints.
