@@ -93,7 +93,9 @@ spectrum run at tt of that whole run (extracted core, IB1 = 9.19 uA).
 The power-down row proper waits for the sequencer's standard-cell netlist and is open.
 
 A whole `.ci/run` took 1084 s on 8 cores in that run: 999 s for the macro's configuration and 487 s for
-the core's, run side by side.
+the core's, run side by side. A second whole run on the same sources (25 December, 03:08, 986 s: 904 s and
+476 s) gave the same figures except in the last digits of the IB1 search (9.1936 against 9.1935 uA at tt),
+which moved the amplitude error to 7.49, 12.86 and 4.29% and the overshoot to 2.58 and 2.91% at tt and ss.
 
 Open items are listed in `signoff/pending`, which `make test` prints.
 
