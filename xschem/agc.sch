@@ -482,9 +482,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {4 uA: presets C_agc within BIAS} -270 -535 0 0 0.15 0.15 {}
-T {MNT x 2/8 of 4 uA: 7.5 uA trim preset, at the ss need of the extracted core} -270 205 0 0 0.15 0.15 {}
+T {MNT x 2/8 of 4 uA: trim preset about 7.8 uA (agc bench, each corner), at the ss need of the extracted core} -270 205 0 0 0.15 0.15 {}
 T {30 pF} 225 55 0 0 0.15 0.15 {}
-T {about 172 kOhm at tt: zero near 31 kHz, damps the loop without kicking it at ss} 215 115 0 0 0.15 0.15 {}
+T {about 167 kOhm at tt (agc bench): zero near 32 kHz, damps the loop without kicking it at ss} 215 115 0 0 0.15 0.15 {}
 T {short rz in hold} 330 125 0 0 0.15 0.15 {}
 T {trim off in PD} 590 -55 0 0 0.15 0.15 {}
 T {8.5 uA: trim range with margin at ss} 830 -535 0 0 0.15 0.15 {}

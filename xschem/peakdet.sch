@@ -1307,7 +1307,7 @@ T {IREF/5 both ways: the reference amplitude} 420 -1060 0 0 0.2 0.2 {}
 T {ten squarers wide: 0.15 uA each} 910 545 0 0 0.15 0.15 {}
 T {copy of MPPC: VCN does not wait for VBP} 910 -935 0 0 0.15 0.15 {}
 T {long: VCN near 1 V} 1030 545 0 0 0.15 0.15 {}
-T {narrow: VPC one Vsdsat low; W = 1.25 leaves 50 mV to MNPC at ss} 1030 -935 0 0 0.15 0.15 {}
+T {narrow: VPC one Vsdsat low; W = 1.25 for 82.6 mV worst margin at ss (peakdet bench)} 1030 -935 0 0 0.15 0.15 {}
 T {PD: bias to rails} 1150 545 0 0 0.15 0.15 {}
 T {12 um unit} 1515 -105 0 0 0.15 0.15 {}
 T {half units: two in parallel} 1570 -420 0 0 0.2 0.2 {}
