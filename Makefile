@@ -9,7 +9,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/niaquad_core.spice
 
-.PHONY: all deps netlist rtl sim test unit-test signoff pending sweep-tuning crossings clean
+.PHONY: all deps netlist rtl sim test unit-test signoff pending sweep-tuning plot-wakeup crossings clean
 
 all: netlist rtl
 
@@ -61,7 +61,7 @@ deps:
 # the macro at tt: figures and a picture of the four outputs
 SPECTRUM_RUN := build/signoff/niaquad.sim.spectrum/spec/spectrum/$(CORNER)
 
-sim: deps netlist rtl
+sim: deps netlist rtl layout
 	signoff sim $(CONFIG) spectrum --corner $(CORNER)
 	@mkdir -p build/plots
 	gnuplot -e "data='$(SPECTRUM_RUN)/spectrum.txt'; out='build/plots/outputs_$(CORNER).png'" tools/outputs.gp
@@ -70,14 +70,23 @@ sim: deps netlist rtl
 # sweeps
 SWEEP_RUN := build/signoff/niaquad.sim.sweep/spec/sweep/$(CORNER)
 
-sweep-tuning: deps netlist rtl
+sweep-tuning: deps netlist rtl layout
 	signoff sim $(CONFIG) sweep --corner $(CORNER)
 	@mkdir -p build/plots
 	gnuplot -e "data='$(SWEEP_RUN)/sweep.csv'; out='build/plots/tuning_$(CORNER).png'" tools/tuning.gp
 	@echo "tuning curve: $(SWEEP_RUN)/sweep.csv, build/plots/tuning_$(CORNER).png"
 
+# the wake-up from power-down at one corner, drawn
+WAKEUP_RUN := build/signoff/niaquad.sim.wakeup/spec/wakeup/$(CORNER)
+
+plot-wakeup: deps netlist rtl layout
+	signoff sim $(CONFIG) wakeup --corner $(CORNER)
+	@mkdir -p build/plots
+	gnuplot -e "data='$(WAKEUP_RUN)/wakeup.txt'; out='build/plots/wakeup_$(CORNER).png'" tools/wakeup.gp
+	@echo "picture: build/plots/wakeup_$(CORNER).png"
+
 # one bench at one corner while designing: make bench-cccdta CORNER=ss
-bench-%: netlist rtl
+bench-%: netlist rtl layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 clean:
