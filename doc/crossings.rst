@@ -46,8 +46,7 @@ Redesigned cells
 The section and cccdta benches of the redesigned cells were rerun at the crossings with the wide-swing host
 sources (``make crossings``, schematic, 24 December 2026). The run was stopped after these nine benches to
 free the machine for the whole sign-off run, so transres, biastree, peakdet, agc, wincomp and pdctl were not
-rerun at the crossings with these cells, nor cccdta at E (marked --); that part stays open in
-``signoff/pending``. Columns as above.
+rerun at the crossings with these cells in that run, nor cccdta at E (marked --). Columns as above.
 
 =============================================  ======  ======  ======  ======  ======  ===========
 figure (bench)                                 A       B       C       D       E       limit
@@ -69,3 +68,40 @@ these rows is listed in ``signoff/pending``.
 A trial with the VCPZ diode MPZB widened to W = 8 um (see section_margin in the attempts, not kept because it
 moved the macro's z balance) gave margins of 89.1, 132.9, 95.1, 112.0 and 50.9 mV at A to E (``signoff sim
 mk/crossings.toml section``, schematic, 25 December 2026). The cells as kept are those of the table above.
+
+The cccdta bench at all five crossings and the benches of the other six cells were run on 25 December 2026
+(``make crossings`` with those benches, schematic; the pdctl figures were read from the run logs of
+``signoff sim mk/crossings.toml pdctl`` at each crossing, because the make target's printout cuts them off).
+The cccdta figures at A to D repeat those above to the last digit.
+
+=============================================  ======  ======  ======  ======  ======  ===========
+figure (bench)                                 A       B       C       D       E       limit
+=============================================  ======  ======  ======  ======  ======  ===========
+worst copy ratio error (cccdta, %)             1.24    3.23    2.84    4.35    1.10    1
+HD3 at the low trim end (cccdta, dBc)          -43.8   -38.9   -39.6   -36.2   -44.1   -46
+HD3 at the high trim end (cccdta, dBc)         -54.6   -51.7   -52.4   -49.6   -55.0   -46
+n-to-p gain ratio (cccdta)                     1.9997  1.9997  1.9996  1.9996  1.9998  1.99..2.01
+transresistor margin (mV)                      140.9   149.5   154.6   149.2   105.6   50
+RK (transres, kohm)                            25.3    31.2    30.7    31.1    25.5
+transresistor HD2 (dBc)                        -65.0   -49.0   -51.2   -48.9   -61.6   -46
+transresistor HD3 (dBc)                        -65.4   -64.9   -67.6   -65.2   -65.4   -46
+bias tree margin (mV)                          116.1   91.0    104.3   101.4   102.6   50
+detector margin (peakdet, mV)                  92.4    107.9   108.1   70.2    82.6    50
+set point at 0.7 MHz (peakdet, %)              -0.87   -0.38   -0.62   -0.54   -0.77   +-3
+set point at 1.0 MHz (peakdet, %)              -0.72   -0.29   -0.50   -0.37   -0.70   +-3
+set point at 1.4 MHz (peakdet, %)              -0.36   -0.02   -0.17   0.08    -0.48   +-3
+detector against its IREF, 0.7 MHz (%)         -0.76   -0.39   -0.58   -0.72   -0.48   +-1
+integrator margin (agc, mV)                    103.9   118.4   121.2   88.6    126.3   50
+integrator C_agc (agc, pF)                     33.4    26.6    29.9    33.4    26.6
+integrator R_z (agc, kohm)                     180     152     172     203     135
+comparator margin (wincomp, mV)                91.5    107.0   108.3   74.4    116.4   50
+comparator offset low (wincomp, %)             -0.90   -0.83   -0.92   -0.84   -0.92   +-3.33
+comparator offset high (wincomp, %)            -1.37   -1.05   -1.25   -1.37   -1.11   +-3.33
+kick (pdctl, mV)                               10.2    13.8    13.8    13.8    10.1    5..20
+power-down leakage (pdctl, nA)                 0.112   0.124   0.119   0.136   0.100   100
+=============================================  ======  ======  ======  ======  ======  ===========
+
+Every row of transres, biastree, peakdet, agc, wincomp and pdctl holds its limit at every crossing. The
+detector's least margin is 70.2 mV and the comparator's 74.4 mV, both at D, where fast transistors meet
+slow passives. The copy ratio and the low-trim HD3 of cccdta miss at every crossing as at the corners, and
+are listed in ``signoff/pending``.
