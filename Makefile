@@ -3,6 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/niaquad.toml
 
 include mk/rtl.mk
+include mk/flow.mk
 include mk/layout.mk
 CORNER ?= tt
 
@@ -11,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/niaquad_core.spice
 
 .PHONY: all deps netlist rtl sim test unit-test signoff pending sweep-tuning crossings clean
 
-all: netlist rtl
+all: netlist rtl synth flow
 
 netlist: $(NETLISTS)
 
@@ -28,13 +29,14 @@ build/netlist/niaquad_core.spice: spice/niaquad_core.spice build/netlist/cccdta.
 # unit tests of the project's own measurements and logic
 unit-test:
 	tclsh tests/oscmeas_test.tcl
+	tclsh tests/seqcheck_test.tcl
 	$(MAKE) -s test-seq
 
 # the sign-off tool, whole, on each configuration; only SIGNOFF PASS is signed off.
 # The configurations run side by side, each into its own log, printed when both are done.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlist rtl layout
+signoff: netlist rtl layout synth flow
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
