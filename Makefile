@@ -30,6 +30,7 @@ build/netlist/niaquad_core.spice: spice/niaquad_core.spice build/netlist/cccdta.
 unit-test:
 	tclsh tests/oscmeas_test.tcl
 	tclsh tests/seqcheck_test.tcl
+	tclsh tests/seq_spice_test.tcl
 	$(MAKE) -s test-seq
 
 # the sign-off tool, whole, on each configuration; only SIGNOFF PASS is signed off.

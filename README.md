@@ -108,10 +108,15 @@ Open items are listed in `signoff/pending`, which `make test` prints.
 `make sweep-tuning` runs the tuning curve (IB1 from 2 to 16 uA) and draws it. The sweep was not run for
 this revision. `make crossings` runs the block benches once at the crossings of the supply, temperature and
 passive ranges (`mk/crossings.toml`, outside CI); its figures are in `doc/crossings.rst`.
+`make synth` writes the sequencer's gate-level netlist and its SPICE view (`build/synth/niaquad_seq.spice`)
+for the powerdown bench, and `make flow` places and routes the sequencer with the stock OpenROAD flow in
+`build/flow`; `make all` and `make test` run both.
 
 ## Tools
 
-The project needs ngspice with XSPICE and d_cosim, xschem, Magic (the drawn core and its extraction), Icarus Verilog, Tcl with tcllib, GNU make,
+The project needs ngspice with XSPICE and d_cosim, xschem, Magic (the drawn core and its extraction), Icarus Verilog,
+Yosys with its slang frontend, the OpenROAD flow scripts under `FLOW_HOME` with OpenROAD, OpenSTA and KLayout (the
+sequencer's synthesis, place and route, timing and DRC), Tcl with tcllib, GNU make,
 gnuplot (for `make sim`, which installs it from Debian's packages when it is missing) and the sky130A PDK
 under `PDK_ROOT`. It also needs the sign-off tool `signoff`,
 which judges what the project builds: its last line is the verdict, and only `SIGNOFF PASS` is signed off.
@@ -122,9 +127,10 @@ which judges what the project builds: its last line is the verdict, and only `SI
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells: cccdta, transres, biastree, peakdet, agc, wincomp, pdctl |
-| spice/ | the section, the core of two sections, the macro, and the sequencer's co-simulation link |
+| spice/ | the section, the core of two sections, the macro's blocks and its two views (sequencer co-simulated or as standard cells), and the sequencer's co-simulation link |
 | rtl/ | the wake-up sequencer in SystemVerilog |
-| mk/ | make rules of the sequencer, and the configuration of the crossings run |
+| flow/ | the sequencer's flow settings, constraints, clock-gate mapping and timing script |
+| mk/ | make rules of the sequencer, its flow and the layout, and the configuration of the crossings run |
 | layout/ | the Magic Tcl script that draws the core of two sections, Magic's DRC script and the layout plot |
 | bench/ | ngspice decks, and the Tcl driver of the benches that need several transients |
 | tools/ | the oscillator measurements and plot scripts |
