@@ -44,9 +44,10 @@ First review
      - A running clock in power-down costs about 5 uA at ff, and a co-simulated sequencer draws nothing in
        ngspice, so pd_current would pass falsely.
      - blocks pd_current
-     - The sequencer gates its clock with a latch-based gate while PD is high.
-     - Icarus test of the sequencer checks that no gated edge reaches the registers; pd_current stays open
-       until the powerdown bench simulates the synthesised netlist on the standard-cell SPICE models
+     - The sequencer gates its clock with a latch-based gate (the kit's dlclkp after synthesis) while PD is
+       high, and the host must drive CLK with logic edges.
+     - Icarus test of the sequencer checks that no gated edge reaches the registers; pd_current at ff, where
+       the powerdown bench simulates the synthesised netlist on the standard-cell SPICE models
    * - R5
      - A pair modulated to 0.5 gives HD3 of -33 to -41 dBc, and -25 dBc at the low trim end.
      - costs thd margin

@@ -156,16 +156,16 @@ floorplan                   70 × 70 µm die, 50 × 50 µm core, placement densi
 
 The sign-off bench ``seqflow`` (``bench/seqflow.tcl``) remakes the flow where it is older than its inputs, then times the routed netlist (``6_final.v``) with the flow's extracted parasitics (``6_final.spef``) in OpenSTA, one Liberty corner a run, with the same SDC and propagated clocks (``flow/sta.tcl``). It fails when a corner reports a register without a clock or no finite slack. ``route_violations`` is the sum of the detailed router's DRC errors and antenna nets (``5_2_route.json``) and the markers in KLayout's DRC report (``6_drc.lyrdb``). Results from ``signoff sim signoff/niaquad.toml seqflow`` on the routed block of this revision:
 
-==========================  ===========  ===========  ========
+==========================  ===========  ===========  ==========
 Figure                      slow         fast         Row
-==========================  ===========  ===========  ========
+==========================  ===========  ===========  ==========
 setup slack                 37.187 ns    38.837 ns    0 or more
 hold slack                  0.813 ns     0.117 ns     0 or more
 detailed route DRC errors   0                         
 antenna nets                0                         
 KLayout DRC markers         0                         
-route_violations            0                         0
-==========================  ===========  ===========  ========
+route_violations            0                         at most 0
+==========================  ===========  ===========  ==========
 
 Two endpoints are unconstrained on purpose (the first amp_ok synchroniser flop and the clock gate's GATE), both behind the false paths. Without the derate the worst slacks are 37.309 ns and 0.135 ns.
 
@@ -176,6 +176,17 @@ Power-down current
 
 The co-simulated sequencer draws no current in ngspice, so the powerdown bench (``bench/powerdown.spice``) simulates the synthesised netlist on the kit's standard-cell SPICE models. ``tools/seq_spice.tcl`` writes ``build/synth/niaquad_seq.spice``, with the subcircuit ``niaquad_seq_cells`` on the pins of the co-simulation link and copies of the used cells from ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice``. Every cell's VPWR and VPB go to VDD through a zero-volt source ``vcells``, and VGND and VNB to VSS. The cells take CLK, PD and amp_ok directly and drive the power-down control's inputs directly.
 
-The macro's blocks and wire loads are in ``spice/niaquad_blocks.spice``, which both views of ``niaquad`` include. ``spice/niaquad.spice`` adds the co-simulation link and serves every other bench, and ``spice/niaquad_cells.spice`` adds the cells and serves the powerdown bench alone. The bench is pdanalog's transient: IB1 = 16 µA, a 10 MHz sine clock through 50 Ω, a run from 0.2 to 30 µs, PD high again from 30 µs, and the average supply and bias-pin current from 45 to 60 µs.
+The macro's blocks and wire loads are in ``spice/niaquad_blocks.spice``, which both views of ``niaquad`` include. ``spice/niaquad.spice`` adds the co-simulation link and serves every other bench, and ``spice/niaquad_cells.spice`` adds the cells and serves the powerdown bench alone. The bench is pdanalog's transient with the sequencer as cells: IB1 = 16 µA, a run from 0.2 to 30 µs, PD high again from 30 µs, and the average supply and bias-pin current from 45 to 60 µs. Its host is that of the other macro benches except for the clock, which is a 10 MHz pulse with 1 ns edges through 50 Ω. CLK must be driven with logic edges. A rail-to-rail sine holds the clock gate's input inverter near its threshold at every edge and costs microamperes at ff, although no register is clocked (see the note on the sine clock).
 
-POWERDOWN_RESULTS
+Results from ``signoff sim signoff/niaquad.toml powerdown --corner ff`` (extracted core, other blocks schematic, ff, 1.98 V, 85 C, low R and C, 879 s):
+
+===================================================  ==========
+Figure                                               Value
+===================================================  ==========
+supply and bias-pin current (``idd_ua``)             0.321 µA
+of which the sequencer's cells (``cells_idd_ua``)    0.110 µA
+the rest of the macro (difference)                   0.211 µA
+RUN reached during the run (``run_v``)               1.980 V
+===================================================  ==========
+
+The limit is the specification's 2 µA. The cells' share is the clock gate's front end, which still sees every clock edge, and the leakage of the 84 cells. The figure is taken on the synthesis netlist, so the flow's hold buffers, clock buffers and tap cells are not in it. The three clock buffers and the clock inverter sit behind the gate and are quiet in power-down. A hand-run deck of the cells alone at the same corner, with PD high, drew 0.119 µA with this clock and 10 nA with the clock stopped.

@@ -76,6 +76,7 @@ Rows marked open are in `signoff/pending` with their reason.
 | detector set point at 0.7 / 1.0 / 1.4 MHz (peakdet) | 3% | -0.58 / -0.46 / -0.15% | -1.09 / -0.95 / -0.61% | -0.21 / -0.09 / 0.14% | schematic |
 | set point sigma, 20 samples (peakdet) | 2% at ss | | 4.35% (open) | | schematic |
 | power-down current, sequencer co-simulated (pdanalog) | 2 uA at ff | | | 0.211 uA | schematic |
+| power-down current, sequencer as standard cells (powerdown) | 2 uA at ff | | | 0.321 uA | extracted core, one bench run |
 
 The amplitude loop was changed for this revision (8.5 uA trim sources, a 7.8 uA preset, R_z of three 55 um
 units) and the macro runs the core's z servos in their slow mode only; the notes on the burst mode at ss and
@@ -90,7 +91,11 @@ macro; under mismatch that DC is the main cause of the failed samples (see the s
 
 The outputs at tt after settling are in `doc/plots/outputs_tt.png`, drawn by `tools/outputs.gp` from the
 spectrum run at tt of that whole run (extracted core, IB1 = 9.19 uA).
-The power-down row proper waits for the sequencer's standard-cell netlist and is open.
+The powerdown row simulates the sequencer's synthesised netlist on the PDK's standard-cell models, with a
+10 MHz logic clock running; its figure (0.110 uA of it in the cells) is from one `signoff sim` run at ff of
+this revision, not from the whole run. The sequencer's reset test gives 0 unknown outputs, and its stock
+OpenROAD flow gives no routing or DRC violation, a worst setup slack of 37.187 ns (slow) and a worst hold
+slack of 0.117 ns (fast) at 20 MHz with a 5% derate; `doc/sequencer.rst` gives the settings and runs.
 
 A whole `.ci/run` took 1084 s on 8 cores in that run: 999 s for the macro's configuration and 487 s for
 the core's, run side by side. A second whole run on the same sources (25 December, 03:08, 986 s: 904 s and
