@@ -190,3 +190,5 @@ RUN reached during the run (``run_v``)               1.980 V
 ===================================================  ==========
 
 The limit is the specification's 2 µA. The cells' share is the clock gate's front end, which still sees every clock edge, and the leakage of the 84 cells. The figure is taken on the synthesis netlist, so the flow's hold buffers, clock buffers and tap cells are not in it. The three clock buffers and the clock inverter sit behind the gate and are quiet in power-down. A hand-run deck of the cells alone at the same corner, with PD high, drew 0.119 µA with this clock and 10 nA with the clock stopped.
+
+The planted fault ``tests/faults/clock_gate_open.patch`` ties the clock gate's enable high, so the registers take the clock in power-down. Its build remakes the synthesis and the cell netlist (``make synth``), and the fault is aimed at pd_current. On a patched copy of this revision the powerdown bench at ff gave 4.919 µA, of which 4.708 µA in the cells (1426 s).
