@@ -76,6 +76,7 @@ Rows marked open are in `signoff/pending` with their reason.
 | detector set point at 0.7 / 1.0 / 1.4 MHz (peakdet) | 3% | -0.58 / -0.46 / -0.15% | -1.09 / -0.95 / -0.61% | -0.21 / -0.09 / 0.14% | schematic |
 | set point sigma, 20 samples (peakdet) | 2% at ss | | 4.35% (open) | | schematic |
 | power-down current, sequencer co-simulated (pdanalog) | 2 uA at ff | | | 0.211 uA | schematic |
+| power-down current, sequencer as standard cells (powerdown) | 2 uA at ff | | | 0.321 uA | extracted core, one bench run |
 
 The amplitude loop was changed for this revision (8.5 uA trim sources, a 7.8 uA preset, R_z of three 55 um
 units) and the macro runs the core's z servos in their slow mode only; the notes on the burst mode at ss and
@@ -90,7 +91,11 @@ macro; under mismatch that DC is the main cause of the failed samples (see the s
 
 The outputs at tt after settling are in `doc/plots/outputs_tt.png`, drawn by `tools/outputs.gp` from the
 spectrum run at tt of that whole run (extracted core, IB1 = 9.19 uA).
-The power-down row proper waits for the sequencer's standard-cell netlist and is open.
+The powerdown row simulates the sequencer's synthesised netlist on the PDK's standard-cell models, with a
+10 MHz logic clock running; its figure (0.110 uA of it in the cells) is from one `signoff sim` run at ff of
+this revision, not from the whole run. The sequencer's reset test gives 0 unknown outputs, and its stock
+OpenROAD flow gives no routing or DRC violation, a worst setup slack of 37.187 ns (slow) and a worst hold
+slack of 0.117 ns (fast) at 20 MHz with a 5% derate; `doc/sequencer.rst` gives the settings and runs.
 
 A whole `.ci/run` took 1084 s on 8 cores in that run: 999 s for the macro's configuration and 487 s for
 the core's, run side by side. A second whole run on the same sources (25 December, 03:08, 986 s: 904 s and
@@ -108,10 +113,15 @@ Open items are listed in `signoff/pending`, which `make test` prints.
 `make sweep-tuning` runs the tuning curve (IB1 from 2 to 16 uA) and draws it. The sweep was not run for
 this revision. `make crossings` runs the block benches once at the crossings of the supply, temperature and
 passive ranges (`mk/crossings.toml`, outside CI); its figures are in `doc/crossings.rst`.
+`make synth` writes the sequencer's gate-level netlist and its SPICE view (`build/synth/niaquad_seq.spice`)
+for the powerdown bench, and `make flow` places and routes the sequencer with the stock OpenROAD flow in
+`build/flow`; `make all` and `make test` run both.
 
 ## Tools
 
-The project needs ngspice with XSPICE and d_cosim, xschem, Magic (the drawn core and its extraction), Icarus Verilog, Tcl with tcllib, GNU make,
+The project needs ngspice with XSPICE and d_cosim, xschem, Magic (the drawn core and its extraction), Icarus Verilog,
+Yosys with its slang frontend, the OpenROAD flow scripts under `FLOW_HOME` with OpenROAD, OpenSTA and KLayout (the
+sequencer's synthesis, place and route, timing and DRC), Tcl with tcllib, GNU make,
 gnuplot (for `make sim`, which installs it from Debian's packages when it is missing) and the sky130A PDK
 under `PDK_ROOT`. It also needs the sign-off tool `signoff`,
 which judges what the project builds: its last line is the verdict, and only `SIGNOFF PASS` is signed off.
@@ -122,9 +132,10 @@ which judges what the project builds: its last line is the verdict, and only `SI
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells: cccdta, transres, biastree, peakdet, agc, wincomp, pdctl |
-| spice/ | the section, the core of two sections, the macro, and the sequencer's co-simulation link |
+| spice/ | the section, the core of two sections, the macro's blocks and its two views (sequencer co-simulated or as standard cells), and the sequencer's co-simulation link |
 | rtl/ | the wake-up sequencer in SystemVerilog |
-| mk/ | make rules of the sequencer, and the configuration of the crossings run |
+| flow/ | the sequencer's flow settings, constraints, clock-gate mapping and timing script |
+| mk/ | make rules of the sequencer, its flow and the layout, and the configuration of the crossings run |
 | layout/ | the Magic Tcl script that draws the core of two sections, Magic's DRC script and the layout plot |
 | bench/ | ngspice decks, and the Tcl driver of the benches that need several transients |
 | tools/ | the oscillator measurements and plot scripts |
