@@ -29,7 +29,7 @@ build/netlist/niaquad_core.spice: spice/niaquad_core.spice build/netlist/cccdta.
 # unit tests of the project's own measurements and logic
 unit-test:
 	tclsh tests/oscmeas_test.tcl
-	tclsh tests/seqcheck_test.tcl
+	tclsh tests/seqreports_test.tcl
 	tclsh tests/seq_spice_test.tcl
 	$(MAKE) -s test-seq
 

@@ -1,6 +1,6 @@
 # Sequencer after the stock flow: route and DRC violations, and the worst setup and hold slack with
 # a 5% derate, timed one Liberty corner a run on the routed netlist and its extracted parasitics
-source [file join [file dirname [info script]] .. tools seqcheck.tcl]
+source [file join [file dirname [info script]] .. tools seqreports.tcl]
 
 proc fail {message} {
     puts stderr "seqflow: $message"
@@ -35,7 +35,7 @@ foreach {corner liberty} {slow sky130_fd_sc_hd__ss_100C_1v60.lib fast sky130_fd_
     if {[catch {exec sta -no_init -exit [file join $root flow sta.tcl] > $log 2>@1}]} {
         fail "OpenSTA failed at the $corner corner, see $log"
     }
-    if {[catch {seqcheck::slacks [seqcheck::read_file $log]} slacks]} {
+    if {[catch {seqreports::slacks [seqreports::read_file $log]} slacks]} {
         fail "$corner: $slacks"
     }
     puts [format "# %s: setup slack %.4f ns, hold slack %.4f ns" $corner [dict get $slacks setup] [dict get $slacks hold]]
@@ -44,15 +44,15 @@ foreach {corner liberty} {slow sky130_fd_sc_hd__ss_100C_1v60.lib fast sky130_fd_
 }
 
 # violations
-if {[catch {seqcheck::route_violations [seqcheck::read_file [file join $logs 5_2_route.json]] \
-        [seqcheck::read_file [file join $reports 6_drc.lyrdb]]} violations]} {
+if {[catch {seqreports::route_violations [seqreports::read_file [file join $logs 5_2_route.json]] \
+        [seqreports::read_file [file join $reports 6_drc.lyrdb]]} violations]} {
     fail $violations
 }
 puts [format "# detailed route DRC %d, antenna nets %d, KLayout DRC markers %d" \
     [dict get $violations route] [dict get $violations antenna] [dict get $violations drc]]
 
-lassign [seqcheck::worst $setup] setup_corner setup_slack
-lassign [seqcheck::worst $hold] hold_corner hold_slack
+lassign [seqreports::worst $setup] setup_corner setup_slack
+lassign [seqreports::worst $hold] hold_corner hold_slack
 puts "# worst setup at $setup_corner, worst hold at $hold_corner"
 puts "route_violations = [dict get $violations total]"
 puts [format "setup_slack_ns = %.4f" $setup_slack]

@@ -1,5 +1,5 @@
 # Icarus reset test of the sequencer: every output must be known after pd is first asserted
-source [file join [file dirname [info script]] .. tools seqcheck.tcl]
+source [file join [file dirname [info script]] .. tools seqreports.tcl]
 
 proc fail {message} {
     puts stderr "seqreset: $message"
@@ -27,7 +27,7 @@ close $channel
 if {$status} {
     fail "vvp: $log"
 }
-if {[catch {seqcheck::unknown_outputs $log} count]} {
+if {[catch {seqreports::unknown_outputs $log} count]} {
     fail $count
 }
 foreach line [split $log \n] {

@@ -1,8 +1,8 @@
 # readers of the sequencer's reset test and of its flow's reports; each fails on a missing or garbled input
 
-namespace eval seqcheck {}
+namespace eval seqreports {}
 
-proc seqcheck::read_file {path} {
+proc seqreports::read_file {path} {
     if {![file isfile $path]} {
         error "missing file $path"
     }
@@ -13,7 +13,7 @@ proc seqcheck::read_file {path} {
 }
 
 # the count that tests/seq_reset_tb.sv prints as its last figure
-proc seqcheck::unknown_outputs {log} {
+proc seqreports::unknown_outputs {log} {
     set counts [regexp -all -inline -line {^unknown_outputs = (\S+)$} $log]
     if {[llength $counts] != 2} {
         error "the reset test printed [expr {[llength $counts] / 2}] unknown_outputs lines, not one"
@@ -26,7 +26,7 @@ proc seqcheck::unknown_outputs {log} {
 }
 
 # an integer metric of the flow's JSON record
-proc seqcheck::metric {json name} {
+proc seqreports::metric {json name} {
     if {![regexp "\"[string map {: \\:} $name]\"\\s*:\\s*(\[^,\}\\s\]+)" $json -> value]} {
         error "metric $name missing"
     }
@@ -37,7 +37,7 @@ proc seqcheck::metric {json name} {
 }
 
 # detailed-route DRC errors and antenna nets after repair, and the markers of KLayout's DRC
-proc seqcheck::route_violations {route_json drc_database} {
+proc seqreports::route_violations {route_json drc_database} {
     set route [metric $route_json detailedroute__route__drc_errors]
     set antenna [metric $route_json detailedroute__antenna__violating__nets]
     if {![regexp {<report-database>} $drc_database] || ![regexp {</report-database>\s*$} $drc_database]} {
@@ -48,7 +48,7 @@ proc seqcheck::route_violations {route_json drc_database} {
 }
 
 # worst setup and hold slack of one corner's timing log from flow/sta.tcl
-proc seqcheck::slacks {log} {
+proc seqreports::slacks {log} {
     if {[regexp -line {unclocked|no clock} $log line]} {
         error "registers without a clock: $line"
     }
@@ -69,7 +69,7 @@ proc seqcheck::slacks {log} {
 }
 
 # the smallest value of {corner value ...}, with its corner
-proc seqcheck::worst {pairs} {
+proc seqreports::worst {pairs} {
     if {[llength $pairs] == 0 || [llength $pairs] % 2} {
         error "no corner values to compare"
     }
