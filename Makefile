@@ -28,6 +28,7 @@ build/netlist/niaquad_core.spice: spice/niaquad_core.spice build/netlist/cccdta.
 # unit tests of the project's own measurements and logic
 unit-test:
 	tclsh tests/oscmeas_test.tcl
+	tclsh tests/seqcheck_test.tcl
 	$(MAKE) -s test-seq
 
 # the sign-off tool, whole, on each configuration; only SIGNOFF PASS is signed off.
