@@ -103,10 +103,89 @@ The deck ``bench/seqlink.spice`` runs the link alone. CLK is a 10 MHz pulse with
 Figure              Meaning                                              Value
 ==================  ===================================================  ==========
 t_bias_us           PD release to bias_en rising                         0.221
-t_run_us            PD release to run rising                             3.421
+t_run_us            PD release to run rising                             13.021
 t_ready_us          PD release to ready rising                           14.921
 t_ready_low_us      amp_ok falling to ready falling                      0.921
 pd_outputs_low      1 if every output stays below vdd/10 in power-down   1
 ==================  ===================================================  ==========
 
-The values were the same within 1 ns through ``signoff sim`` at tt, ss and ff and in a hand run at 1.8 V. The 36 µs transient takes under a second. Note that ``d_cosim`` starts every output at 0 and reports only changes, so an output that Icarus holds unknown from time zero would still read 0 in the deck. The Icarus testbench is the check for unknown outputs.
+The value of t_run_us is from ``signoff sim`` at tt with the 128-clock BIAS, which gave the other values again within 1 ns. The other values were also the same within 1 ns in earlier runs through ``signoff sim`` at ss and ff and in a hand run at 1.8 V, made with a shorter BIAS, on which they do not depend. The 36 µs transient takes under a second. Note that ``d_cosim`` starts every output at 0 and reports only changes, so an output that Icarus holds unknown from time zero would still read 0 in the deck. The Icarus testbench is the check for unknown outputs.
+
+Testbench around the oscillator model
+-------------------------------------
+
+The bench ``seqbench`` runs the sequencer in its place beside the oscillator, with the oscillator as its Verilog-A model. It is a command bench, ``bench/seqbench.tcl``, with ``no_corners`` and the row seq_bench of the specification (no failed check). It writes one ngspice deck for each clock, at 5, 10 and 20 MHz, runs them one after the other, and checks each waveform with ``tools/seqcheck.tcl``. It prints the failures of each clock and their sum as ``failures``.
+
+The circuit is in ``bench/seqbench.spice``. The model (``build/model/niaquad.osdi``, built by ``make model``) is loaded with ``pre_osdi``, and the sequencer comes through ``niaquad_seq_link`` as in the macro. The image and the model are linked into the run folder under relative lower-case names, because ngspice lowercases the path that ``d_cosim`` opens. CLK is a pulse with 2 ns edges through 50 Ω. PD comes through 1 kΩ with 2 ns edges. IB1 (9.4 µA) and IB2 (10 µA) come from cascoded pfet sources as in the macro benches, and each output goes into a 0.9 V load through 200 Ω with 2 pF. The model's AMP_OK drives the sequencer's input directly. For the timeout, an nfet of the bench (W = 10 µm, its gate driven through 1 kΩ) holds that node low against the model's 1 kΩ output resistance.
+
+The bench stops with a non-zero exit, and so gives no figure, when the image or the model is missing, when ngspice fails or prints an error, when its log shows that the co-simulator did not load (``Unable to open input file``, ``mismatched XSPICE/co-simulator``) or that a timestep failed, when no waveform was written, and when the checker cannot read the waveform.
+
+Scenarios
+~~~~~~~~~
+
+Each clock runs the same sequence in one transient, because the co-simulated sequencer starts only once in a run. PD is released in the low phase of the clock and asserted in its high phase, so every count is exact and every assertion lies at least a quarter period from a clock edge.
+
+=====================================  ===================================================================
+Scenario                               Stimulus
+=====================================  ===================================================================
+PD release                             PD falls about 2 µs after the start
+PD in OFF                              PD rises after the first clock edge following the release and is
+                                       released 1 µs later
+BIAS, RUN, READY                       the model runs from its kick, and AMP_OK comes from the model
+AMP_OK lost and regained               50 µs into RUN, IB2 steps to 12 µA (the set point moves 20 %); 50 µs
+                                       later it steps back to 10 µA, so AMP_OK is lost and regained twice
+PD in READY                            50 µs after the second step, PD for 2 µs
+PD in RUN                              5 clocks into RUN, before the filter can pass, PD for 2 µs
+PD in BIAS                             64 clocks into BIAS, PD for 2 µs
+RUN timeout and a new BIAS             the bench holds AMP_OK low from that power-down on, so RUN times out;
+                                       the hold is lifted 64 clocks into the new BIAS, and the run ends
+                                       50 µs after the following RUN starts
+=====================================  ===================================================================
+
+The transients are 533, 371 and 290 µs long at 5, 10 and 20 MHz.
+
+Checks
+~~~~~~
+
+The checker is written from this description and shares no code with the RTL. It reads the clock, PD, AMP_OK at the sequencer's input, the three outputs and the amplitude, taken as the half difference of opposite outputs, ((i0 - i180)² + (i90 - i270)²)^½ / 2. Each signal is made logic at half the supply, and an output is read 0.5 ns before each rising clock edge and a fifth of a period after it. The checker follows the observed state from edge to edge and, at each edge, predicts the states allowed after it:
+
+=============  ==================================================================================
+State          Allowed after a rising edge
+=============  ==================================================================================
+OFF            BIAS on the third edge after the release, OFF before it
+BIAS           RUN on the 128th edge of BIAS, BIAS before it
+RUN            READY on the first edge, 8 or more into RUN, at which AMP_OK was sampled high on the
+               8 edges that lie 9 to 2 edges back; otherwise BIAS on the 1024th edge of RUN, RUN
+               before it
+READY          RUN on the first edge, 8 or more into READY, with AMP_OK sampled low on those 8 edges
+=============  ==================================================================================
+
+AMP_OK counts as sampled at neither level when it crosses within 2 ns of an edge, and so does a release within 2 ns of one. Either outcome that such a sample allows is accepted. A state that differs from the prediction is one failure, and the checker then follows the observed state, so a transition one edge late counts twice (missed, then unexpected). The checks are:
+
+====================  =====================================================  ===========================
+Check                 Passes when                                            Scenarios
+====================  =====================================================  ===========================
+release               OFF gives BIAS on the third edge after PD falls        PD release, restart after
+                                                                             each PD
+bias_count            RUN follows 128 clocks of BIAS                         BIAS, the BIAS after a
+                                                                             timeout
+ready_rise            READY rises after 8 samples of AMP_OK high             READY, regain
+ready_fall            READY falls after 8 samples of AMP_OK low              AMP_OK lost
+timeout               BIAS follows 1024 clocks of RUN without READY          RUN timeout
+kick_hold             the amplitude is under 1 µA when that BIAS ends        RUN timeout (new kick)
+pd_async              every high output falls within 5 ns of PD; PD more     PD in each state
+                      than 5 ns before the next clock edge
+pd_hold               no output moves while PD is high (after the 50 ns of   PD in each state
+                      pd_async), every output low at release
+pd_discharge          the amplitude is under 1 µA at release                 PD in each state
+clock_to_output       every output change lands 0 to 5 ns after an edge      all
+stable                no output moves between edges                          all
+levels                every output is below a tenth or above nine tenths     all
+                      of the supply at each reading
+====================  =====================================================  ===========================
+
+A prediction that an edge does not change the state is also checked at every edge, so any change of state that the description does not allow is a failure. Every scenario must also have been reached: the release, a counted BIAS, a READY, a lost and a regained READY, a timeout, the BIAS after it with its kick, a READY after it, PD in OFF, BIAS, RUN and READY, and a restart after each. Each scenario that was not reached is one failure.
+
+The checker's tests, ``tests/seqcheck_test.tcl`` (run by ``make unit-test``), write waveforms from the sequences in ``tests/cases/seq_*.case`` and compare the checker's figures with the answers that each case states. The complete sequence at 20 MHz must give 28 passed checks, no failure and every scenario. Each other case moves one event of it: BIAS, release, READY, its fall and the timeout one edge early or late, PD answered on the next clock edge, 6 ns late, or 1 ns before an edge, a slow clock-to-output delay, a glitch between edges, an output at half the supply, a direct step from BIAS to READY, an AMP_OK dropout of 7 clocks that must be ignored and one that a faulty filter takes, AMP_OK crossing 1 ns before an edge, an amplitude left high in power-down or in the BIAS after the timeout, the columns in another order, and a short record that misses 13 scenarios. The worst PD and clock-to-output delays are tested with the worst event first and last. Records that are empty, have a header only, lack a column, hold nan or a word, are truncated, go back in time, start with PD low or have no clock must fail with their message. The last run gave 44 passed, 0 failed.
+
+The planted fault ``tests/faults/seq_filter_short.patch`` ends the amp_ok filter one sample early, and the configuration expects seq_bench to fail under it.
