@@ -250,7 +250,6 @@ proc seqcheck::pd_released {start time} {
     # the first edge after release, and whether the sequencer may have taken the edge before or
     # after it on the other side of the release
     variable edge_times
-    variable trace
     variable guard
     variable release_edge
     set release_index [lsearch -sorted -real -bisect $edge_times $time]
@@ -275,7 +274,6 @@ proc seqcheck::clock_edge {k time settle previous samples} {
     variable bias_clocks
     variable run_clocks
     variable filter_clocks
-    variable guard
     variable before
     variable clock_to_output
     variable worst_clock_delay
@@ -473,9 +471,6 @@ proc seqcheck::check {path vdd_value required} {
     variable release_counts {}
     variable undefined 0
     variable edges
-    variable clock_to_output
-    variable before
-    variable guard
     variable scenarios
     variable edge_times
     variable trace
