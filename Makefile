@@ -9,9 +9,9 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/niaquad_core.spice
 
-.PHONY: all deps netlist rtl sim test unit-test signoff pending sweep-tuning crossings clean
+.PHONY: all deps netlist rtl model sim test unit-test signoff pending sweep-tuning spectrum-model crossings clean
 
-all: netlist rtl
+all: netlist rtl model
 
 netlist: $(NETLISTS)
 
@@ -25,16 +25,24 @@ build/netlist/%.spice: xschem/%.sch
 build/netlist/niaquad_core.spice: spice/niaquad_core.spice build/netlist/cccdta.spice build/netlist/transres.spice
 	cat $^ > $@
 
+# the oscillator's Verilog-A model
+model: build/model/niaquad.osdi
+
+build/model/niaquad.osdi: model/niaquad.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # unit tests of the project's own measurements and logic
 unit-test:
 	tclsh tests/oscmeas_test.tcl
+	tclsh tests/modelfit_test.tcl
 	$(MAKE) -s test-seq
 
 # the sign-off tool, whole, on each configuration; only SIGNOFF PASS is signed off.
 # The configurations run side by side, each into its own log, printed when both are done.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlist rtl layout
+signoff: netlist rtl layout model
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

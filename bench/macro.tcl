@@ -240,10 +240,13 @@ proc macro::sweep {} {
     close $csv
 }
 
-macro::prepare
-switch -- [lindex $argv 0] {
-    spectrum {macro::spectrum}
-    tuning {macro::tuning}
-    sweep {macro::sweep}
-    default {macro::fail "usage: tclsh bench/macro.tcl spectrum|tuning|sweep"}
+# the model bench sources this file for its procedures
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    macro::prepare
+    switch -- [lindex $argv 0] {
+        spectrum {macro::spectrum}
+        tuning {macro::tuning}
+        sweep {macro::sweep}
+        default {macro::fail "usage: tclsh bench/macro.tcl spectrum|tuning|sweep"}
+    }
 }
