@@ -182,9 +182,10 @@ proc seqbench::write_deck {name mhz} {
     foreach node {clk pd amp_ok bias_en run ready} {
         append deck "let $node = v($node)\n"
     }
-    append deck "let amplitude = sqrt((i(vload0) - i(vload180))^2 + (i(vload90) - i(vload270))^2) / 2\n"
+    append deck "let d0 = (i(vload0) - i(vload180)) / 2\n"
+    append deck "let d90 = (i(vload90) - i(vload270)) / 2\n"
     append deck "set wr_singlescale\nset wr_vecnames\n"
-    append deck "wrdata $name.txt clk pd amp_ok bias_en run ready amplitude\n"
+    append deck "wrdata $name.txt clk pd amp_ok bias_en run ready d0 d90\n"
     append deck "rusage time\n"
     append deck ".endc\n.end\n"
     write_file [file join $dir $name.spice] $deck

@@ -10,7 +10,7 @@
 #   amp_ok      {time level ...}
 #   outputs     {{time state} ...} with state as {ready run bias_en}, x for half the supply; a third
 #               element gives the delay in ns after that time (1.5 ns when left out)
-#   amplitude   {time value ...}, linear between the points
+#   d0, d90     {time value ...}, the outputs' differential currents, linear between the points
 #   columns     column order of the record (the default is the bench's)
 #   require     scenarios passed to --require
 #   expect      {figure low high ...}, or {fails PATTERN}
@@ -108,13 +108,15 @@ proc synthesize {case path} {
         set signals($name) [logic_points $moves($name) 0]
     }
 
-    set points {0.0 0.0}
-    if {[dict exists $case amplitude]} {
-        foreach {time value} [dict get $case amplitude] {
-            lappend points [seconds $period $time] $value
+    foreach name {d0 d90} {
+        set points {0.0 0.0}
+        if {[dict exists $case $name]} {
+            foreach {time value} [dict get $case $name] {
+                lappend points [seconds $period $time] $value
+            }
         }
+        set signals($name) $points
     }
-    set signals(amplitude) $points
 
     # the union of every breakpoint
     set times [list 0.0 $stop]
@@ -127,7 +129,7 @@ proc synthesize {case path} {
     }
     set times [lsort -real -unique [lmap time $times {format %.12e $time}]]
 
-    set columns {clk pd amp_ok bias_en run ready amplitude}
+    set columns {clk pd amp_ok bias_en run ready d0 d90}
     if {[dict exists $case columns]} {
         set columns [dict get $case columns]
     }
@@ -226,7 +228,7 @@ foreach path [lsort [glob -directory $cases seq_*.case]] {
 foreach {name pattern} {
     seq_garbled_nan "not a number: 'nan'"
     seq_garbled_word "not a number: 'high'"
-    seq_garbled_truncated "7 fields"
+    seq_garbled_truncated "8 fields"
     seq_garbled_missing_column "no column 'ready'"
     seq_garbled_time "time does not increase"
     seq_garbled_empty "empty file"

@@ -7,7 +7,7 @@ package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] oscmeas.tcl]
 
 namespace eval seqcheck {
-    variable signals {clk pd amp_ok bias_en run ready amplitude}
+    variable signals {clk pd amp_ok bias_en run ready d0 d90}
     variable outputs {bias_en run ready}
 
     # clock counts of the sequencer
@@ -23,7 +23,8 @@ namespace eval seqcheck {
     variable guard 2e-9
     variable before 0.5e-9
 
-    # amplitude held in power-down and at the kick, as a share of the nominal 10 uA
+    # output currents left in power-down, and the kick's error and swing at the end of BIAS, as a
+    # share of the nominal 10 uA
     variable nominal 10e-6
     variable held_share 0.1
 
@@ -75,6 +76,26 @@ proc seqcheck::level {name time} {
         return 1
     }
     return x
+}
+
+# the outputs' differential currents, (i0 - i180) / 2 and (i90 - i270) / 2, as one amplitude
+proc seqcheck::amplitude_at {time} {
+    expr {hypot([value_at d0 $time], [value_at d90 $time])}
+}
+
+# largest less smallest value of a signal inside [start, stop]
+proc seqcheck::swing {name start stop} {
+    variable trace
+    set times [dict get $trace time]
+    set values [dict get $trace $name]
+    set low [value_at $name $start]
+    set high $low
+    foreach value [concat [value_at $name $stop] [lrange $values \
+            [expr {[lsearch -sorted -real -bisect $times $start] + 1}] [lsearch -sorted -real -bisect $times $stop]]] {
+        set low [expr {min($low, $value)}]
+        set high [expr {max($high, $value)}]
+    }
+    expr {$high - $low}
 }
 
 proc seqcheck::outputs_at {time} {
@@ -162,7 +183,7 @@ proc seqcheck::load {path} {
     set times [dict get $trace time]
     set edges [dict create]
     foreach name $signals {
-        if {$name ne "amplitude"} {
+        if {$name ni {d0 d90}} {
             dict set edges $name [crossings $times [dict get $trace $name] [expr {0.5 * $vdd}]]
         }
     }
@@ -236,7 +257,7 @@ proc seqcheck::pd_released {start time} {
         note_pass pd_hold
     }
 
-    set amplitude [value_at amplitude $time]
+    set amplitude [amplitude_at $time]
     if {$amplitude > $held_share * $nominal} {
         note_fail $time [format "pd_discharge: amplitude %.3g uA at release" [expr {$amplitude * 1e6}]]
     } else {
@@ -265,6 +286,40 @@ proc seqcheck::pd_released {start time} {
     }
 }
 
+# The BIAS after a timeout must hold the outputs still, at the same currents as the BIAS after
+# the last release from power-down, so that the next RUN starts from the same kick.
+proc seqcheck::kick_check {k time held} {
+    variable kick_reference
+    variable edge_times
+    variable bias_clocks
+    variable held_share
+    variable nominal
+    set limit [expr {$held_share * $nominal}]
+    set bad {}
+    if {$kick_reference eq ""} {
+        lappend bad "no BIAS after a release to compare with"
+    } else {
+        foreach name {d0 d90} now $held then $kick_reference {
+            if {abs($now - $then) > $limit} {
+                lappend bad [format "%s at %.3g uA against %.3g uA after release" $name [expr {$now * 1e6}] [expr {$then * 1e6}]]
+            }
+        }
+    }
+    set start [lindex $edge_times [expr {$k - $bias_clocks / 4}]]
+    foreach name {d0 d90} {
+        set moved [swing $name $start $time]
+        if {$moved > $limit} {
+            lappend bad [format "%s swings %.3g uA in the last quarter of BIAS" $name [expr {$moved * 1e6}]]
+        }
+    }
+    if {[llength $bad] > 0} {
+        note_fail $time "kick_hold: [join $bad {, }]"
+    } else {
+        note_pass kick_hold
+        cover kick_hold
+    }
+}
+
 # one rising clock edge with power-down released
 proc seqcheck::clock_edge {k time settle previous samples} {
     variable tracked
@@ -284,6 +339,7 @@ proc seqcheck::clock_edge {k time settle previous samples} {
     variable nominal
     variable held_share
     variable undefined
+    variable kick_reference
 
     # an output at no logic level counts once for each stretch, and its edges are not judged
     set observed [outputs_at [expr {$time - $before}]]
@@ -414,15 +470,12 @@ proc seqcheck::clock_edge {k time settle previous samples} {
             }
             bias_count {
                 cover bias_count
+                set held [list [value_at d0 $time] [value_at d90 $time]]
                 if {$after_timeout} {
                     cover bias_after_timeout
-                    set amplitude [value_at amplitude $time]
-                    if {$amplitude > $held_share * $nominal} {
-                        note_fail $time [format "kick_hold: amplitude %.3g uA at the end of BIAS" [expr {$amplitude * 1e6}]]
-                    } else {
-                        note_pass kick_hold
-                        cover kick_hold
-                    }
+                    kick_check $k $time $held
+                } else {
+                    set kick_reference $held
                 }
             }
             ready_rise {
@@ -470,6 +523,7 @@ proc seqcheck::check {path vdd_value required} {
     variable release_index {}
     variable release_counts {}
     variable undefined 0
+    variable kick_reference {}
     variable edges
     variable scenarios
     variable edge_times
