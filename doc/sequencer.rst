@@ -147,7 +147,7 @@ The transients are 533, 371 and 290 µs long at 5, 10 and 20 MHz.
 Checks
 ~~~~~~
 
-The checker is written from this description and shares no code with the RTL. It reads the clock, PD, AMP_OK at the sequencer's input, the three outputs and the amplitude, taken as the half difference of opposite outputs, ((i0 - i180)² + (i90 - i270)²)^½ / 2. Each signal is made logic at half the supply, and an output is read 0.5 ns before each rising clock edge and a fifth of a period after it. The checker follows the observed state from edge to edge and, at each edge, predicts the states allowed after it:
+The checker is written from this description and shares no code with the RTL. It reads the clock, PD, AMP_OK at the sequencer's input, the three outputs, and the oscillator's differential output currents d0 = (i0 - i180) / 2 and d90 = (i90 - i270) / 2, whose root sum of squares is the amplitude. Each signal is made logic at half the supply, and an output is read 0.5 ns before each rising clock edge and a fifth of a period after it. The checker follows the observed state from edge to edge and, at each edge, predicts the states allowed after it:
 
 =============  ==================================================================================
 State          Allowed after a rising edge
@@ -172,7 +172,10 @@ bias_count            RUN follows 128 clocks of BIAS                         BIA
 ready_rise            READY rises after 8 samples of AMP_OK high             READY, regain
 ready_fall            READY falls after 8 samples of AMP_OK low              AMP_OK lost
 timeout               BIAS follows 1024 clocks of RUN without READY          RUN timeout
-kick_hold             the amplitude is under 1 µA when that BIAS ends        RUN timeout (new kick)
+kick_hold             d0 and d90 at the end of that BIAS are within 1 µA of  RUN timeout (new kick)
+                      their values at the end of the last BIAS after a
+                      release, and swing by less than 1 µA over its last
+                      32 clocks
 pd_async              every high output falls within 5 ns of PD; PD more     PD in each state
                       than 5 ns before the next clock edge
 pd_hold               no output moves while PD is high (after the 50 ns of   PD in each state
@@ -186,6 +189,27 @@ levels                every output is below a tenth or above nine tenths     all
 
 A prediction that an edge does not change the state is also checked at every edge, so any change of state that the description does not allow is a failure. Every scenario must also have been reached: the release, a counted BIAS, a READY, a lost and a regained READY, a timeout, the BIAS after it with its kick, a READY after it, PD in OFF, BIAS, RUN and READY, and a restart after each. Each scenario that was not reached is one failure.
 
-The checker's tests, ``tests/seqcheck_test.tcl`` (run by ``make unit-test``), write waveforms from the sequences in ``tests/cases/seq_*.case`` and compare the checker's figures with the answers that each case states. The complete sequence at 20 MHz must give 28 passed checks, no failure and every scenario. Each other case moves one event of it: BIAS, release, READY, its fall and the timeout one edge early or late, PD answered on the next clock edge, 6 ns late, or 1 ns before an edge, a slow clock-to-output delay, a glitch between edges, an output at half the supply, a direct step from BIAS to READY, an AMP_OK dropout of 7 clocks that must be ignored and one that a faulty filter takes, AMP_OK crossing 1 ns before an edge, an amplitude left high in power-down or in the BIAS after the timeout, the columns in another order, and a short record that misses 13 scenarios. The worst PD and clock-to-output delays are tested with the worst event first and last. Records that are empty, have a header only, lack a column, hold nan or a word, are truncated, go back in time, start with PD low or have no clock must fail with their message. The last run gave 44 passed, 0 failed.
+The checker's tests, ``tests/seqcheck_test.tcl`` (run by ``make unit-test``), write waveforms from the sequences in ``tests/cases/seq_*.case`` and compare the checker's figures with the answers that each case states. The complete sequence at 20 MHz must give 28 passed checks, no failure and every scenario. Each other case moves one event of it: BIAS, release, READY, its fall and the timeout one edge early or late, PD answered on the next clock edge, 6 ns late, or 1 ns before an edge, a slow clock-to-output delay, a glitch between edges, an output at half the supply, a direct step from BIAS to READY, an AMP_OK dropout of 7 clocks that must be ignored and one that a faulty filter takes, AMP_OK crossing 1 ns before an edge, an amplitude left high in power-down, a BIAS after the timeout that holds another current, moves in its last quarter or keeps the oscillation, the columns in another order, and a short record that misses 13 scenarios. The worst PD and clock-to-output delays are tested with the worst event first and last. Records that are empty, have a header only, lack a column, hold nan or a word, are truncated, go back in time, start with PD low or have no clock must fail with their message. The last run gave 46 passed, 0 failed.
 
 The planted fault ``tests/faults/seq_filter_short.patch`` ends the amp_ok filter one sample early, and the configuration expects seq_bench to fail under it.
+
+Result
+~~~~~~
+
+The figures below are from ``signoff sim signoff/niaquad.toml seqbench --corner tt`` on the project's model (``model/niaquad.va`` with its default parameters) and the RTL of this revision:
+
+==============================  ==========  ==========  ==========
+Figure                          5 MHz       10 MHz      20 MHz
+==============================  ==========  ==========  ==========
+failures                        0           0           0
+checks passed                   30          30          30
+worst PD to output (ns)         2.40        2.11        2.18
+worst clock to output (ns)      2.55        2.78        2.59
+analysis time (s)               13.0        15.9        19.9
+==============================  ==========  ==========  ==========
+
+Each clock reached every scenario: four releases with their counted BIAS, four READY rises of which two regained READY after a loss, one timeout with its new BIAS and kick, and PD in OFF, BIAS, RUN and READY, each followed by a clean restart. The bench took 64 s of CPU time in all, 49 s of it in the three transients.
+
+At 20 MHz the model's AMP_OK settled 17.2 µs after RUN rose, and READY rose 0.48 µs later, against a timeout of 51.2 µs. Each IB2 step cleared AMP_OK for 8.7 to 8.8 µs. The model's AMP_OK toggles several times within 0.6 to 1.0 µs each time that the amplitude crosses an edge of the window, and gives a pulse of about 2 ns as the bias is enabled. The filter ignored both. In BIAS the model holds d0 at -18.8 µA (24.7 µA with d90), which is the kick turned into an output current by the loop, and it holds the same currents in the BIAS after a timeout.
+
+With the planted fault (filter one sample short) the same bench gave 10 failures at each clock, 30 in all: READY rose and fell early, and the scenarios of a READY were then no longer reached.
