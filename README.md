@@ -127,7 +127,7 @@ which judges what the project builds: its last line is the verdict, and only `SI
 | mk/ | make rules of the sequencer, and the configuration of the crossings run |
 | layout/ | the Magic Tcl script that draws the core of two sections, Magic's DRC script and the layout plot |
 | bench/ | ngspice decks, and the Tcl driver of the benches that need several transients |
-| tools/ | the oscillator measurements and plot scripts |
+| tools/ | the oscillator measurements, the sequencer's waveform checker and plot scripts |
 | tests/ | unit tests of the measurements and of the sequencer; their cases |
 | signoff/ | the sign-off configurations (the macro, and the core of two sections), the locked limits and the open items |
 | doc/ | design notes, the design review table and the notes of failures met |
