@@ -102,7 +102,7 @@ proc seqbench::steps {start changes} {
 }
 
 # The schedule in clock edges. Power-down is released in the low phase of the clock and asserted in
-# the high phase, away from every edge, so each count is exact; the model's own times are in us.
+# the high phase, away from every edge, so each count is exact. The model's own times are in us.
 proc seqbench::schedule {mhz} {
     variable period [expr {1e-6 / $mhz}]
     variable tdelay 20e-9
@@ -120,7 +120,7 @@ proc seqbench::schedule {mhz} {
     set m [expr {$m + 1 + [edges_in 1]}]
     lappend pd [at $m 0.75] 0
 
-    # BIAS, RUN and READY; amp_ok lost and regained by IB2 up and down
+    # BIAS, RUN and READY, then amp_ok lost and regained by IB2 up and down
     set run [expr {$m + 131}]
     set t [expr {[at $run 0] + $settle_us * 1e-6}]
     lappend ib2 $t $ib2_step_ua

@@ -132,14 +132,14 @@ PD release                             PD falls about 2 µs after the start
 PD in OFF                              PD rises after the first clock edge following the release and is
                                        released 1 µs later
 BIAS, RUN, READY                       the model runs from its kick, and AMP_OK comes from the model
-AMP_OK lost and regained               50 µs into RUN, IB2 steps to 12 µA (the set point moves 20 %); 50 µs
-                                       later it steps back to 10 µA, so AMP_OK is lost and regained twice
+AMP_OK lost and regained               50 µs into RUN, IB2 steps to 12 µA (the set point moves 20 %), and
+                                       50 µs later back to 10 µA, so AMP_OK is lost and regained twice
 PD in READY                            50 µs after the second step, PD for 2 µs
 PD in RUN                              5 clocks into RUN, before the filter can pass, PD for 2 µs
 PD in BIAS                             64 clocks into BIAS, PD for 2 µs
-RUN timeout and a new BIAS             the bench holds AMP_OK low from that power-down on, so RUN times out;
-                                       the hold is lifted 64 clocks into the new BIAS, and the run ends
-                                       50 µs after the following RUN starts
+RUN timeout and a new BIAS             the bench holds AMP_OK low from that power-down on, so RUN times out,
+                                       lifts the hold 64 clocks into the new BIAS, and ends the run 50 µs
+                                       after the following RUN starts
 =====================================  ===================================================================
 
 The transients are 533, 371 and 290 µs long at 5, 10 and 20 MHz.
@@ -176,8 +176,8 @@ kick_hold             d0 and d90 at the end of that BIAS are within 1 µA of  RU
                       their values at the end of the last BIAS after a
                       release, and swing by less than 1 µA over its last
                       32 clocks
-pd_async              every high output falls within 5 ns of PD; PD more     PD in each state
-                      than 5 ns before the next clock edge
+pd_async              every high output falls within 5 ns of PD, which       PD in each state
+                      comes more than 5 ns before the next clock edge
 pd_hold               no output moves while PD is high (after the 50 ns of   PD in each state
                       pd_async), every output low at release
 pd_discharge          the amplitude is under 1 µA at release                 PD in each state
