@@ -75,14 +75,25 @@ sim: deps netlist rtl
 	gnuplot -e "data='$(SPECTRUM_RUN)/spectrum.txt'; out='build/plots/outputs_$(CORNER).png'" tools/outputs.gp
 	@echo "picture: build/plots/outputs_$(CORNER).png"
 
-# sweeps
+# sweeps: the model's tuning curve with the transistors' points, and the model's 200-cycle spectrum
 SWEEP_RUN := build/signoff/niaquad.sim.sweep/spec/sweep/$(CORNER)
+MODEL_SWEEP_RUN := build/signoff/niaquad.sim.model_sweep/spec/model_sweep/$(CORNER)
+MODEL_SPECTRUM_RUN := build/signoff/niaquad.sim.model_spectrum/spec/model_spectrum/$(CORNER)
 
-sweep-tuning: deps netlist rtl
+sweep-tuning: deps netlist rtl layout model
+	signoff sim $(CONFIG) model_sweep --corner $(CORNER)
 	signoff sim $(CONFIG) sweep --corner $(CORNER)
 	@mkdir -p build/plots
-	gnuplot -e "data='$(SWEEP_RUN)/sweep.csv'; out='build/plots/tuning_$(CORNER).png'" tools/tuning.gp
-	@echo "tuning curve: $(SWEEP_RUN)/sweep.csv, build/plots/tuning_$(CORNER).png"
+	gnuplot -e "model='$(MODEL_SWEEP_RUN)/model_sweep.csv'; data='$(SWEEP_RUN)/sweep.csv'; \
+	  out='build/plots/tuning_$(CORNER).png'" tools/tuning.gp
+	@echo "tuning curve: $(MODEL_SWEEP_RUN)/model_sweep.csv, $(SWEEP_RUN)/sweep.csv, build/plots/tuning_$(CORNER).png"
+
+spectrum-model: deps netlist rtl layout model
+	signoff sim $(CONFIG) model_spectrum --corner $(CORNER)
+	@mkdir -p build/plots
+	gnuplot -e "data='$(MODEL_SPECTRUM_RUN)/model_spectrum.csv'; out='build/plots/spectrum_model_$(CORNER).png'" \
+	  tools/spectrum.gp
+	@echo "spectrum: $(MODEL_SPECTRUM_RUN)/model_spectrum.csv, build/plots/spectrum_model_$(CORNER).png"
 
 # one bench at one corner while designing: make bench-cccdta CORNER=ss
 bench-%: netlist rtl

@@ -224,17 +224,23 @@ proc macro::sweep {} {
         write_deck $name [list ib1 $ib1] 100u
         lappend names $name
     }
-    run_decks $names
+
+    # two transients at a time, to keep the machine's load of this make target to two threads
+    foreach {first second} $names {
+        run_decks [concat $first $second]
+    }
     set csv [open [file join $dir sweep.csv] w]
-    puts $csv "ib1_ua,freq_mhz,amplitude_error_pct,thd_dbc"
+    puts $csv "ib1_ua,freq_mhz,amplitude_error_pct,thd_dbc,amplitude_ua"
     foreach ib1 $points name $names {
         set tag [format %.0f [expr {$ib1 * 1e6}]]
         if {[catch {oscmeas::spectrum [table $name] 20} result]} {
             puts stderr "sweep at ib1 = $ib1: $result"
             continue
         }
-        puts $csv [format "%g,%.5g,%.4g,%.4g" [expr {$ib1 * 1e6}] [dict get $result freq_mhz] \
-            [dict get $result amplitude_error_pct] [dict get $result thd_dbc]]
+        set amplitude [expr {([dict get $result amp0_ua] + [dict get $result amp90_ua] \
+            + [dict get $result amp180_ua] + [dict get $result amp270_ua]) / 4}]
+        puts $csv [format "%g,%.5g,%.4g,%.4g,%.4g" [expr {$ib1 * 1e6}] [dict get $result freq_mhz] \
+            [dict get $result amplitude_error_pct] [dict get $result thd_dbc] $amplitude]
         puts [format "f_ib1_%su_mhz = %.5g" $tag [dict get $result freq_mhz]]
     }
     close $csv
