@@ -152,6 +152,20 @@ op
 let tail_base_ua = 1e6*i(vtb1)
 set tail = $&tail_base_ua
 
+* each section's output DC as a fraction of id, read on the pins
+let dc1_ua = 1e6*(i(vload0) - i(vload180))/20
+let dc2_ua = 1e6*(i(vload270) - i(vload90))/20
+set dc1 = $&dc1_ua
+set dc2 = $&dc2_ua
+let a0 = 1e6*i(vd0)
+let a90 = 1e6*i(vd90)
+let a180 = 1e6*i(vd180)
+let a270 = 1e6*i(vd270)
+set a0 = $&a0
+set a90 = $&a90
+set a180 = $&a180
+set a270 = $&a270
+
 * rn and c of each section from its n node's admittance at 20 kHz
 alter itp ac=0
 ac lin 1 20k 20k
@@ -211,6 +225,22 @@ let c2_pf = {$y2plot}.c2_pf
 let tail_base_ua = $tail
 print rn1_kohm c1_pf rn2_kohm c2_pf excess1_deg excess2_deg section_gain1 section_gain2
 print excess1_osc_deg excess2_osc_deg gain1_osc gain2_osc f180_mhz loop_gain tail_base_ua
+let dc1_ua = $dc1
+let dc2_ua = $dc2
+print dc1_ua dc2_ua
+
+ac lin 1 $fosc $fosc
+let out1_drive = (i(vload0) - i(vload180))/20
+
+* the detector copies' DC in units of id: DC over each copy's gain from id, averaged over the pair,
+* so that it is the offset that the detector's sum of squares sees
+let k0 = real(i(vd0)/out1_drive)
+let k180 = real(i(vd180)/out1_drive)
+let k90 = real(i(vd90)/((i(vload270) - i(vload90))/20))
+let k270 = real(i(vd270)/((i(vload270) - i(vload90))/20))
+let det_dc1_ua = 0.5*($a0/k0 + $a180/k180)
+let det_dc2_ua = 0.5*($a90/k90 + $a270/k270)
+print k0 k180 k90 k270 det_dc1_ua det_dc2_ua
 .endc
 } $ib1 $trim [host_source]]
 }
@@ -263,7 +293,7 @@ print gain_ratio_np
 }
 
 # the circuit of a block bench with the model bench's own, shorter control section
-proc model::block_deck {name bench control} {
+proc model::block_deck {name bench control {extra {}}} {
     set channel [open [file join $macro::root bench $bench.spice]]
     set lines [split [read $channel] \n]
     close $channel
@@ -271,7 +301,7 @@ proc model::block_deck {name bench control} {
     if {[llength $circuit] == [llength $lines] - 1} {
         macro::fail "bench/$bench.spice has no control section"
     }
-    write $name "[join $circuit \n]\n$control"
+    write $name "[join $circuit \n]\n$extra\n$control"
 }
 
 # trim gain at the nominal trim, the trim at the low end of the error node, C_agc, R_z and the preset
@@ -296,7 +326,8 @@ let cagc_pf = -imag(i(verr))/(2*pi*1e3)*1e12
 print cagc_pf
 ac lin 1 10meg 10meg
 let rz_kohm = -1/real(i(verr))/1e3
-print rz_kohm
+let cerr_pf = -imag(i(verr))/(2*pi*10e6)*1e12
+print rz_kohm cerr_pf
 alter vhold dc = {vdd}
 op
 let vpre = v(xdut.vpre)
@@ -335,6 +366,21 @@ let setpoint_1p0_pct = 100*(sqrt(1 - 0.21*$ie1/(ie2 - $ie1)) - 1)
 let window_low_pct = 100*(sqrt(1 - 0.21*$il1/(il2 - $il1)) - 1)
 let window_high_pct = 100*(sqrt(1 - 0.21*$ih1/(ih2 - $ih1)) - 1)
 print kd_ua_per_ln setpoint_1p0_pct window_low_pct window_high_pct
+
+* the detector's pole: the error current's response to a small current at D0 that sits on a DC offset
+* of 0.5 uA, where the square law turns it into a linear term, against its value at 10 kHz
+alterparam amp=0
+reset
+op
+alter idet dc=0.5u
+alter idet ac=1
+ac dec 50 10k 100meg
+let h = mag(i(verr))
+let h0 = h[0]
+let hn = h/h0
+meas ac fdet when hn=0.7071
+let det_pole_mhz = fdet/1e6
+print det_pole_mhz
 .endc
 }
 }
@@ -357,7 +403,7 @@ proc model::blocks {} {
     }
     gain_deck gain
     block_deck agc agc [agc_control]
-    block_deck peakdet peakdet [peakdet_control]
+    block_deck peakdet peakdet [peakdet_control] {idet 0 d0 dc 0 ac 0}
     lappend names gain agc peakdet
     return [run $names]
 }
@@ -380,12 +426,16 @@ proc model::fit {figures} {
         set section [section [dict get $figures $name] $g $name]
         set tag [format %.0f [expr {$ib1 * 1e6}]]
         foreach {figure key} {rn1_%su_kohm rn1 rn2_%su_kohm rn2 excess1_%su_deg e1 excess2_%su_deg e2
-                excess1_osc_%su_deg o1 excess2_osc_%su_deg o2 gmrk1_%su g1 gmrk2_%su g2 f180_%su_mhz f180} {
+                excess1_osc_%su_deg o1 excess2_osc_%su_deg o2 gmrk1_%su g1 gmrk2_%su g2 f180_%su_mhz f180
+                dc1_%su_ua dc1 dc2_%su_ua dc2 det_dc1_%su_ua det1 det_dc2_%su_ua det2} {
             puts [format "[format $figure $tag] = %.5g" [dict get $section $key]]
         }
         lappend rn_mean [expr {sqrt([dict get $section rn1] * [dict get $section rn2])}]
         lappend pole_mean [expr {sqrt([dict get $section x1] * [dict get $section x2])}]
         lappend gain_mean [expr {sqrt([dict get $section g1] * [dict get $section g2])}]
+        foreach key {dc1 dc2 det1 det2} {
+            lappend over($key) [dict get $section $key]
+        }
         if {$ib1 == $ib1_ref} {
             set reference $section
         }
@@ -393,6 +443,9 @@ proc model::fit {figures} {
     lassign [modelfit::log_quadratic $ib1_points $rn_mean $ib1_ref] - rn_slope rn_curv
     lassign [modelfit::log_quadratic $ib1_points $pole_mean $ib1_ref] - pole_slope pole_curv
     lassign [modelfit::log_quadratic $ib1_points $gain_mean $ib1_ref] - gain_slope gain_curv
+    foreach key {dc1 dc2 det1 det2} {
+        set shape($key) [modelfit::quadratic $ib1_points $over($key) $ib1_ref]
+    }
     set base [dict get $reference base]
 
     # over the tail at the reference IB1
@@ -400,21 +453,33 @@ proc model::fit {figures} {
     set tails [list [expr {$base * 1e-6 + $trim_nominal}]]
     set pole_tail [list [lindex $pole_mean $index]]
     set gain_tail [list [lindex $gain_mean $index]]
+    foreach key {dc1 dc2 det1 det2} {
+        set over_tail($key) [list [dict get $reference $key]]
+    }
     foreach trim $trim_points {
         set name core_trim_[format %.0f [expr {$trim * 1e7}]]
         set section [section [dict get $figures $name] $g $name]
         lappend tails [expr {$base * 1e-6 + $trim}]
         lappend pole_tail [expr {sqrt([dict get $section x1] * [dict get $section x2])}]
         lappend gain_tail [expr {sqrt([dict get $section g1] * [dict get $section g2])}]
+        foreach key {dc1 dc2 det1 det2} {
+            lappend over_tail($key) [dict get $section $key]
+        }
     }
     set pole_tail_exp [modelfit::log_slope $tails $pole_tail]
     set gain_tail_exp [modelfit::log_slope $tails $gain_tail]
+    set ratios [lmap tail $tails {expr {$tail / [lindex $tails 0]}}]
+    foreach key {dc1 dc2 det1 det2} {
+        set tail_slope($key) [modelfit::line $ratios $over_tail($key)]
+    }
 
     # amplitude loop
     lassign [modelfit::require [dict get $figures agc] \
-        {err_nom_v trim_gain_us trim_max_ua rz_kohm cagc_pf trim_preset_ua} agc] err_nom trim_gain trim_max rz cagc preset
+        {err_nom_v trim_gain_us trim_max_ua rz_kohm cagc_pf cerr_pf trim_preset_ua} agc] \
+        err_nom trim_gain trim_max rz cagc cerr preset
     lassign [modelfit::require [dict get $figures peakdet] \
-        {setpoint_1p0_pct kd_ua_per_ln window_low_pct window_high_pct} peakdet] setpoint kd low high
+        {setpoint_1p0_pct kd_ua_per_ln window_low_pct window_high_pct det_pole_mhz} peakdet] \
+        setpoint kd low high det_pole
 
     dict with reference {
         set parameters [dict create \
@@ -425,15 +490,24 @@ proc model::fit {figures} {
             tail_base [expr {$base * 1e-6}] trim_nom $trim_nominal trim_gain [expr {$trim_gain * 1e-6}] \
             err_nom $err_nom trim_max [expr {$trim_max * 1e-6}] \
             trim_preset [expr {$preset * 1e-6}] amp_ratio [expr {1 + $setpoint / 100}] kd [expr {$kd * 1e-6}] \
-            rz [expr {$rz * 1e3}] cagc [expr {$cagc * 1e-12}] \
+            det_pole [expr {$det_pole * 1e6}] rz [expr {$rz * 1e3}] cagc [expr {$cagc * 1e-12}] cerr [expr {$cerr * 1e-12}] \
+            dc1 [expr {[lindex $shape(dc1) 0] * 1e-6}] dc1_slope [expr {[lindex $shape(dc1) 1] * 1e-6}] \
+            dc1_curv [expr {[lindex $shape(dc1) 2] * 1e-6}] dc2 [expr {[lindex $shape(dc2) 0] * 1e-6}] \
+            dc2_slope [expr {[lindex $shape(dc2) 1] * 1e-6}] dc2_curv [expr {[lindex $shape(dc2) 2] * 1e-6}] \
+            det1 [expr {[lindex $shape(det1) 0] * 1e-6}] det1_slope [expr {[lindex $shape(det1) 1] * 1e-6}] \
+            det1_curv [expr {[lindex $shape(det1) 2] * 1e-6}] det2 [expr {[lindex $shape(det2) 0] * 1e-6}] \
+            det2_slope [expr {[lindex $shape(det2) 1] * 1e-6}] det2_curv [expr {[lindex $shape(det2) 2] * 1e-6}] \
+            dc1_tail [expr {$tail_slope(dc1) * 1e-6}] dc2_tail [expr {$tail_slope(dc2) * 1e-6}] \
+            det1_tail [expr {$tail_slope(det1) * 1e-6}] det2_tail [expr {$tail_slope(det2) * 1e-6}] \
             win_low [expr {(1 + $low / 100) / (1 + $setpoint / 100)}] \
             win_high [expr {(1 + $high / 100) / (1 + $setpoint / 100)}]]
         set printed [list rn1_kohm $rn1 rn2_kohm $rn2 c1_pf $c1 c2_pf $c2 gain_np $g gmrk1 $g1 gmrk2 $g2 \
-            excess1_deg $e1 excess2_deg $e2 excess1_osc_deg $o1 excess2_osc_deg $o2 xpole1 $x1 xpole2 $x2]
+            excess1_deg $e1 excess2_deg $e2 excess1_osc_deg $o1 excess2_osc_deg $o2 xpole1 $x1 xpole2 $x2 \
+            dc1_ua $dc1 dc2_ua $dc2 det_dc1_ua $det1 det_dc2_ua $det2]
     }
     foreach {figure value} [concat $printed [list rn_ib1_exp [expr {-$rn_slope}] gain_tail_exp $gain_tail_exp \
-            xpole_tail_exp $pole_tail_exp tail_base_ua $base trim_gain_us $trim_gain trim_max_ua $trim_max rz_kohm $rz cagc_pf $cagc \
-            kd_ua_per_ln $kd setpoint_pct $setpoint]] {
+            xpole_tail_exp $pole_tail_exp tail_base_ua $base trim_gain_us $trim_gain trim_max_ua $trim_max rz_kohm $rz cagc_pf $cagc cerr_pf $cerr \
+            kd_ua_per_ln $kd det_pole_mhz $det_pole setpoint_pct $setpoint]] {
         puts [format "%s = %.5g" $figure $value]
     }
     write_parameters
@@ -444,9 +518,11 @@ proc model::fit {figures} {
 proc model::section {figures g context} {
     set pi [expr {acos(-1)}]
     lassign [modelfit::require $figures {rn1_kohm c1_pf rn2_kohm c2_pf excess1_deg excess2_deg
-        excess1_osc_deg excess2_osc_deg gain1_osc gain2_osc f180_mhz tail_base_ua} $context] \
-        rn1 c1 rn2 c2 e1 e2 o1 o2 t1 t2 f180 base
-    set result [dict create rn1 $rn1 c1 $c1 rn2 $rn2 c2 $c2 e1 $e1 e2 $e2 o1 $o1 o2 $o2 f180 $f180 base $base]
+        excess1_osc_deg excess2_osc_deg gain1_osc gain2_osc f180_mhz tail_base_ua dc1_ua dc2_ua
+        det_dc1_ua det_dc2_ua} $context] \
+        rn1 c1 rn2 c2 e1 e2 o1 o2 t1 t2 f180 base dc1 dc2 det1 det2
+    set result [dict create rn1 $rn1 c1 $c1 rn2 $rn2 c2 $c2 e1 $e1 e2 $e2 o1 $o1 o2 $o2 f180 $f180 base $base \
+        dc1 $dc1 dc2 $dc2 det1 $det1 det2 $det2]
     foreach k {1 2} rn [list $rn1 $rn2] c [list $c1 $c2] excess [list $o1 $o2] gain [list $t1 $t2] {
         if {$excess <= 0 || $excess >= 89} {
             macro::fail [format "%s: excess phase of %.3g degrees in section %d, outside what one pole gives" \

@@ -7,7 +7,7 @@ electrical ib1, ib2, bias_en, run, amp_ok, out0, out90, out180, out270;
 
 // State nodes carry currents in uA and the integrator's node in volts. Each state equation
 // is written as a current of gs times its residual, so the nodes stay well scaled.
-electrical x1, x2, w1, w2, vc, ve;
+electrical x1, x2, w1, w2, vc, ve, dq;
 
 // pins
 parameter real rin = 50e3 from (0:inf);
@@ -40,6 +40,24 @@ parameter real xpole_slope = 0;
 parameter real xpole_curv = 0;
 parameter real xpole_tail_exp = 0;
 
+// each section's output DC at the pins and at the detector
+parameter real dc1 = 0;
+parameter real dc1_slope = 0;
+parameter real dc1_curv = 0;
+parameter real dc2 = 0;
+parameter real dc2_slope = 0;
+parameter real dc2_curv = 0;
+parameter real det1 = 0;
+parameter real det1_slope = 0;
+parameter real det1_curv = 0;
+parameter real det2 = 0;
+parameter real det2_slope = 0;
+parameter real det2_curv = 0;
+parameter real dc1_tail = 0;
+parameter real dc2_tail = 0;
+parameter real det1_tail = 0;
+parameter real det2_tail = 0;
+
 // tails: base plus trim, both scaled by IB2
 parameter real tail_base = 3.6e-6 from (0:inf);
 parameter real trim_nom = 2.4e-6 from [0:inf);
@@ -52,8 +70,10 @@ parameter real trim_preset = 7.8e-6 from [0:inf);
 // detector, integrator and window
 parameter real amp_ratio = 1 from (0:inf);
 parameter real kd = 0.37e-6 from (0:inf);
-parameter real rz = 170e3 from [0:inf);
+parameter real det_pole = 1e6 from (0:inf);
+parameter real rz = 170e3 from (0:inf);
 parameter real cagc = 30e-12 from (0:inf);
+parameter real cerr = 1e-12 from (0:inf);
 parameter real win_low = 0.9 from (0:inf);
 parameter real win_high = 1.1 from (0:inf);
 
@@ -64,6 +84,7 @@ real gs, tn, soft, hold;
 real en, released, iref1, iref2, lnib, rn_shape;
 real a1, a2, ax1, ax2, tail, tail_ratio, trim, vtrim, ilim, g1, g2, pole;
 real iz1, iz2, id1, id2, in1, in2, sum, sset, ierr, verr, amp, ok;
+real offset1, offset2, det_offset1, det_offset2, dtail;
 
 analog function real sigmoid;
     input z;
@@ -116,8 +137,16 @@ analog begin
     // section 1 takes section 2's inverted output, section 2 takes section 1's
     id1 = en * ilim * tanh(g1 * V(w1) / ilim);
     id2 = en * ilim * tanh(g2 * V(w2) / ilim);
+
     in1 = -id2;
     in2 = id1;
+
+    // output DC of each section, on the pins and on the detector's inputs
+    dtail = tail_ratio - 1;
+    offset1 = en * 1e6 * (dc1 + dc1_slope * lnib + dc1_curv * lnib * lnib + dc1_tail * dtail);
+    offset2 = en * 1e6 * (dc2 + dc2_slope * lnib + dc2_curv * lnib * lnib + dc2_tail * dtail);
+    det_offset1 = en * 1e6 * (det1 + det1_slope * lnib + det1_curv * lnib * lnib + det1_tail * dtail);
+    det_offset2 = en * 1e6 * (det2 + det2_slope * lnib + det2_curv * lnib * lnib + det2_tail * dtail);
 
     // n nodes: x follows the input through Rn C; z takes p less gnp times n
     I(x1) <+ gs * (ddt(tn * V(x1)) + a1 * tn * (V(x1) - in1));
@@ -136,15 +165,19 @@ analog begin
     I(w2) <+ gs * 1e3 * (1 - en) * V(w2);
 
     // detector: quadrature sum of squares against the set point from IB2
-    sum = id1 * id1 + id2 * id2;
+    sum = (id1 + det_offset1) * (id1 + det_offset1) + (id2 + det_offset2) * (id2 + det_offset2);
     sset = pow(amp_ratio * 1e6 * iref2, 2) / (copy * copy) + 1e-9;
-    ierr = 0.5 * kd * (sum / sset - 1);
+    I(dq) <+ gs * (ddt(tn * V(dq)) + 2 * `M_PI * det_pole * tn * (V(dq) - 0.5e6 * kd * (sum / sset - 1)));
+    I(dq) <+ gs * 1e3 * (1 - en) * V(dq);
+    ierr = 1e-6 * V(dq);
 
-    // integrator: C_agc behind R_z on the error node, preset in BIAS, discharged in power-down
-    I(vc) <+ ddt(cagc * V(vc)) - en * ierr;
-    I(vc) <+ 1e-4 * (softplus(V(vc) - vdd, soft) - softplus(-V(vc), soft));
-    I(vc) <+ gs * hold * (V(vc) - en * (err_nom - (trim_preset - trim_nom) / trim_gain));
-    I(ve) <+ gs * (V(ve) - V(vc) - rz * ierr);
+    // integrator: the error node's own capacitance, and C_agc behind R_z; preset in BIAS, discharged in
+    // power-down
+    I(ve) <+ ddt(cerr * V(ve)) + (V(ve) - V(vc)) / rz - en * ierr;
+    I(vc) <+ ddt(cagc * V(vc)) - (V(ve) - V(vc)) / rz;
+    I(ve) <+ 1e-4 * (softplus(V(ve) - vdd, soft) - softplus(-V(ve), soft));
+    I(ve) <+ 1e-3 * (1 - released) * (V(ve) - en * (err_nom - (trim_preset - trim_nom) / trim_gain));
+    I(vc) <+ 1e-3 * (1 - released) * (V(vc) - en * (err_nom - (trim_preset - trim_nom) / trim_gain));
 
     // window on the detected amplitude
     amp = sqrt(sum + 1e-12);
@@ -153,9 +186,9 @@ analog begin
     I(amp_ok) <+ (V(amp_ok) - vdd * ok) / rout;
 
     // output pins: OUT0 = +10 id1, OUT90 = -10 id2, OUT180 = -10 id1, OUT270 = +10 id2
-    I(out0) <+ -1e-6 * copy * id1;
-    I(out90) <+ 1e-6 * copy * id2;
-    I(out180) <+ 1e-6 * copy * id1;
-    I(out270) <+ -1e-6 * copy * id2;
+    I(out0) <+ -1e-6 * copy * (id1 + offset1);
+    I(out90) <+ 1e-6 * copy * (id2 + offset2);
+    I(out180) <+ 1e-6 * copy * (id1 + offset1);
+    I(out270) <+ -1e-6 * copy * (id2 + offset2);
 end
 endmodule

@@ -54,6 +54,37 @@ proc modelfit::log_quadratic {xs ys ref} {
     return [least_squares $rows 3]
 }
 
+# y = c0 + c1 L + c2 L^2 with L = ln(x / ref), least squares, for values of either sign
+proc modelfit::quadratic {xs ys ref} {
+    if {[llength $xs] != [llength $ys]} {
+        fail "[llength $xs] abscissae against [llength $ys] values"
+    }
+    if {[llength [lsort -unique -real $xs]] < 3} {
+        fail "a quadratic needs three distinct points, got [llength $xs]"
+    }
+    set rows {}
+    foreach x $xs y $ys {
+        if {$x <= 0} {
+            fail "log abscissa that is not positive ($x)"
+        }
+        set l [expr {log($x / $ref)}]
+        lappend rows [list 1.0 $l [expr {$l * $l}] $y]
+    }
+    return [least_squares $rows 3]
+}
+
+# slope of y against x, least squares
+proc modelfit::line {xs ys} {
+    if {[llength $xs] != [llength $ys] || [llength [lsort -unique -real $xs]] < 2} {
+        fail "a slope needs two distinct points of equal count"
+    }
+    set rows {}
+    foreach x $xs y $ys {
+        lappend rows [list 1.0 $x $y]
+    }
+    return [lindex [least_squares $rows 2] 1]
+}
+
 # slope of ln y against ln x, least squares
 proc modelfit::log_slope {xs ys} {
     if {[llength $xs] != [llength $ys] || [llength [lsort -unique -real $xs]] < 2} {
