@@ -369,3 +369,35 @@ CI wall time (at most 40 minutes on 8 cores)
    524 s for the core's, side by side. The row is met. The 3742 s of attempt 2 were taken with up to four debug
    transients beside the run and with the ss runs in the burst mode; how much each of the two cost was not
    measured.
+
+model_agreement (model frequency within 3% of the transistors' at the same IB1)
+-------------------------------------------------------------------------------
+
+Every run below is the model bench through ``signoff sim`` (block runs on the extracted core and the
+schematic cells, then the model, then one 100 us macro transient on the extracted core at the model's IB1
+for 1 MHz), unless it is named a debug transient or a hand run of the model deck.
+
+1. One excess pole per section placed, as the section bench reads it, by the phase at 1/(2 pi Rn C): with
+   the extracted core's 51.8 and 44.5 degrees at IB1 = 8 uA, the model gives 0.946 MHz at IB1 = 9.60 uA
+   where the transistors give 1.031 MHz, 8.2% (hand run of the model deck from the tt run of attempt 2,
+   the other parameters unchanged). On the extracted core 1/(2 pi Rn C) lies 40 to 55% above the loop's
+   180 degree frequency, and a single pole fitted so far away is wrong at the frequency where the loop runs.
+   Not kept.
+2. The pole placed by each section's phase at the opened loop's 180 degree frequency, and gm RK as the gain
+   there less the pole's and the allpass's magnitude: 2.99% at tt (model 1.0000 MHz at IB1 = 9.60 uA,
+   transistors 1.0308 MHz) and 5.11% at ss (1.0002 MHz at 8.64 uA against 1.0541 MHz). An AC run of the
+   opened core at the model's IB1 and the trim that the model settles at (3.53 uA) puts the loop's 180
+   degrees at 1.003 MHz, so the fit holds to 0.3%. The macro's trim in a debug transient is 3.43 uA, and a
+   closed core alone with a fixed trim of 3.53 uA runs at 1.008 MHz (40 us debug transient, tt). The
+   difference lies in the running macro (see the model's note on the trim ripple).
+3. Each section's output DC added to the detector's inputs and the pins, and a measured coupling from each
+   tail to the next section's input (0.010 and 0.059 A/A at IB1 = 8 uA) driven by the trim's ripple: 4.25%
+   at tt (model IB1 9.79 uA, transistors 1.0443 MHz). With the detector's measured pole (3.22 MHz) added,
+   4.61% at tt. The coupling moves the model's frequency down where the trim ripple moves the transistors'
+   up, so it does not describe the mechanism. Not kept.
+4. Attempt 3 without the tail coupling, keeping the DC offsets, the detector's pole and the error node's
+   capacitance, with the loop at the break opened at DC as well: 4.50% at tt. The break's 100 H inductors
+   read C 3 to 9% low at 20 kHz. Not kept.
+5. Attempt 4 with the plain break of the core bench: 3.04% at tt (model 0.9999 MHz at IB1 = 9.61 uA,
+   transistors 1.0313 MHz). The model's amplitude is 6.99% under 10 uA against the transistors' 7.96%,
+   where attempt 2 gave 0.45%. Kept; the corners' figures are in the model's page.

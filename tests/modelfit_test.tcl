@@ -66,6 +66,26 @@ fails "quadratic: a repeated point is not a third" {modelfit::log_quadratic {2e-
 fails "quadratic: a negative value fails" {modelfit::log_quadratic {2e-6 4e-6 8e-6} {1 -2 3} 8e-6} {not positive}
 fails "quadratic: unequal counts fail" {modelfit::log_quadratic {2e-6 4e-6 8e-6} {1 2} 8e-6} {abscissae}
 
+# an output DC of 0.2 - 0.05 L + 0.01 L^2 uA, of either sign, in either order
+set ds {}
+foreach x $xs {
+    set l [expr {log($x / 8e-6)}]
+    lappend ds [expr {0.2 - 0.05 * $l + 0.01 * $l * $l}]
+}
+lassign [modelfit::quadratic $xs $ds 8e-6] c0 c1 c2
+near "linear quadratic: value at the reference" $c0 0.19999 0.20001
+near "linear quadratic: slope" $c1 -0.05001 -0.04999
+near "linear quadratic: curvature" $c2 0.00999 0.01001
+lassign [modelfit::quadratic [lreverse $xs] [lmap d [lreverse $ds] {expr {-$d}}] 8e-6] c0 c1 c2
+near "linear quadratic: negated values in reverse order" $c0 -0.20001 -0.19999
+fails "linear quadratic: two points fail" {modelfit::quadratic {2e-6 4e-6} {1 2} 8e-6} {three distinct}
+fails "linear quadratic: a zero abscissa fails" {modelfit::quadratic {0 4e-6 8e-6} {1 2 3} 8e-6} {not positive}
+
+# a straight line of slope -0.3 against the tail ratio, either order
+near "line: slope" [modelfit::line {1.0 1.43 1.85} {0.5 0.371 0.245}] -0.3001 -0.2999
+near "line: reverse order" [modelfit::line {1.85 1.0} {0.245 0.5}] -0.3001 -0.2999
+fails "line: one distinct point fails" {modelfit::line {1.0 1.0} {0.5 0.6}} {two distinct}
+
 # a tail exponent of -0.7, rising and falling
 near "slope: falling law" [modelfit::log_slope {6e-6 8.6e-6 11.1e-6} \
     [list [expr {0.4 * 6 ** -0.7}] [expr {0.4 * 8.6 ** -0.7}] [expr {0.4 * 11.1 ** -0.7}]]] -0.7001 -0.6999

@@ -5,11 +5,11 @@ set datafile separator ","
 set xlabel "harmonic"
 set ylabel "level (dBc)"
 set yrange [-120:0]
+set xrange [1.5:9.5]
 set xtics 1
 set grid
-set key bottom right
-set style data histogram
-set style histogram clustered gap 1
-set style fill solid 0.8
-plot data skip 1 using 2:xtic(1) title "OUT0", '' skip 1 using 3 title "OUT90", \
-     '' skip 1 using 4 title "OUT180", '' skip 1 using 5 title "OUT270"
+set key top right
+plot data skip 1 using 1:2 with linespoints pt 7 title "OUT0", \
+     '' skip 1 using 1:3 with linespoints pt 5 title "OUT90", \
+     '' skip 1 using 1:4 with linespoints pt 6 dt 2 title "OUT180", \
+     '' skip 1 using 1:5 with linespoints pt 4 dt 2 title "OUT270"

@@ -76,6 +76,7 @@ Rows marked open are in `signoff/pending` with their reason.
 | detector set point at 0.7 / 1.0 / 1.4 MHz (peakdet) | 3% | -0.58 / -0.46 / -0.15% | -1.09 / -0.95 / -0.61% | -0.21 / -0.09 / 0.14% | schematic |
 | set point sigma, 20 samples (peakdet) | 2% at ss | | 4.35% (open) | | schematic |
 | power-down current, sequencer co-simulated (pdanalog) | 2 uA at ff | | | 0.211 uA | schematic |
+| model's frequency against the transistors' at the model's IB1 for 1 MHz (model, one run a corner, 25 December) | 3% | 3.04% (open) | 5.17% (open) | 1.42% | model against extracted core |
 
 The amplitude loop was changed for this revision (8.5 uA trim sources, a 7.8 uA preset, R_z of three 55 um
 units) and the macro runs the core's z servos in their slow mode only; the notes on the burst mode at ss and
@@ -104,14 +105,16 @@ Open items are listed in `signoff/pending`, which `make test` prints.
     make sim     # the macro at tt: frequency, amplitude, THD, phase error, and build/plots/outputs_tt.png
     make test    # unit tests, then the sign-off tool on each configuration, then the open items
 
-`make sim CORNER=ss` runs another corner, `make bench-NAME CORNER=tt` runs one bench at one corner, and
-`make sweep-tuning` runs the tuning curve (IB1 from 2 to 16 uA) and draws it. The sweep was not run for
-this revision. `make crossings` runs the block benches once at the crossings of the supply, temperature and
+`make sim CORNER=ss` runs another corner, `make bench-NAME CORNER=tt` runs one bench at one corner,
+`make sweep-tuning` runs the tuning curve (IB1 from 2 to 16 uA) from the Verilog-A model with the
+transistors' points beside it and draws it, and `make spectrum-model` runs a 200-cycle spectrum of the
+model at 1 MHz. `make model` compiles the model (`model/niaquad.va`) with OpenVAF; its design, parameters
+and the runs of both sweeps are in `doc/model.rst`. `make crossings` runs the block benches once at the crossings of the supply, temperature and
 passive ranges (`mk/crossings.toml`, outside CI); its figures are in `doc/crossings.rst`.
 
 ## Tools
 
-The project needs ngspice with XSPICE and d_cosim, xschem, Magic (the drawn core and its extraction), Icarus Verilog, Tcl with tcllib, GNU make,
+The project needs ngspice with XSPICE, d_cosim and OSDI, OpenVAF, xschem, Magic (the drawn core and its extraction), Icarus Verilog, Tcl with tcllib, GNU make,
 gnuplot (for `make sim`, which installs it from Debian's packages when it is missing) and the sky130A PDK
 under `PDK_ROOT`. It also needs the sign-off tool `signoff`,
 which judges what the project builds: its last line is the verdict, and only `SIGNOFF PASS` is signed off.
@@ -124,6 +127,7 @@ which judges what the project builds: its last line is the verdict, and only `SI
 | xschem/ | leaf cells: cccdta, transres, biastree, peakdet, agc, wincomp, pdctl |
 | spice/ | the section, the core of two sections, the macro, and the sequencer's co-simulation link |
 | rtl/ | the wake-up sequencer in SystemVerilog |
+| model/ | the oscillator's Verilog-A model for OpenVAF |
 | mk/ | make rules of the sequencer, and the configuration of the crossings run |
 | layout/ | the Magic Tcl script that draws the core of two sections, Magic's DRC script and the layout plot |
 | bench/ | ngspice decks, and the Tcl driver of the benches that need several transients |
