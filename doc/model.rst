@@ -48,8 +48,9 @@ smoothly to trim_min and trim_max:
     C_err dv_err/dt = Ierr - (v_err - v_c) / R_z,   C_agc dv_c/dt = (v_err - v_c) / R_z
     trim = trim_nom + trim_gain (err_nom - v_err)
 
-AMP_OK is high while sqrt(S) lies between win_low and win_high of the set point, with tanh edges of 0.5 %
-of the set point, and is driven through rout.
+AMP_OK is high while sqrt(S), over the set point and through a lag of win_tau, lies between win_low and
+win_high, with tanh edges of 0.5 % of the set point, and is driven through rout. The lag stands for the
+comparators' own. Without it, the ripple that the output DC puts on S makes AMP_OK follow the oscillation.
 
 Bias, BIAS state and power-down
 -------------------------------
@@ -57,7 +58,10 @@ Bias, BIAS state and power-down
 BIAS_EN and RUN are read against VDD/2 through a tanh of 2 % of VDD. With BIAS_EN low, both bias currents,
 the outputs and AMP_OK are zero and every state is pulled to zero. With BIAS_EN high and RUN low, x_1 is held
 at the kick (the kick voltage over Rn_1), x_2 at zero and both nodes of the integrator at the voltage that
-gives trim_preset. When RUN rises, the states are released and the loop starts from the kick.
+gives trim_preset. When RUN rises, the states are released and the loop starts from the kick. The held kick drives the
+sections to a static output, and the window's input sweeps up through the window once as it settles, so
+AMP_OK pulses for about 0.3 us early in BIAS (hand run at the tt parameters, bias from 2 us, run from 10 us).
+It then rises 21 us after RUN and falls with BIAS_EN.
 
 Ports
 -----
@@ -106,6 +110,8 @@ kd, amp_ratio       balance of the detector at 2.0 and 2.2 uA, 1 MHz (peakdet be
 det_pole            where the error current's response to a current at D0 on 0.5 uA of DC falls by 3 dB
 win_low, win_high   the window's balance points from the same runs, over the set point
 lim_ratio           0.5, the class-A bank current over the tail (a structural constant, not measured)
+win_tau             4 us, from the wincomp bench's ramp lag (3.88 % at about 1 % per us, tt), not
+                    measured by the model bench
 kick                10 mV (the kick row's middle), not measured by the model bench
 =================== ================================================================================
 

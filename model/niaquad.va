@@ -7,7 +7,7 @@ electrical ib1, ib2, bias_en, run, amp_ok, out0, out90, out180, out270;
 
 // State nodes carry currents in uA and the integrator's node in volts. Each state equation
 // is written as a current of gs times its residual, so the nodes stay well scaled.
-electrical x1, x2, w1, w2, vc, ve, dq;
+electrical x1, x2, w1, w2, vc, ve, dq, wf;
 
 // pins
 parameter real rin = 50e3 from (0:inf);
@@ -76,6 +76,7 @@ parameter real cagc = 30e-12 from (0:inf);
 parameter real cerr = 1e-12 from (0:inf);
 parameter real win_low = 0.9 from (0:inf);
 parameter real win_high = 1.1 from (0:inf);
+parameter real win_tau = 4e-6 from (0:inf);
 
 // start-up kick on the first section's n node, in volts
 parameter real kick = 10e-3;
@@ -179,10 +180,11 @@ analog begin
     I(ve) <+ 1e-3 * (1 - released) * (V(ve) - en * (err_nom - (trim_preset - trim_nom) / trim_gain));
     I(vc) <+ 1e-3 * (1 - released) * (V(vc) - en * (err_nom - (trim_preset - trim_nom) / trim_gain));
 
-    // window on the detected amplitude
-    amp = sqrt(sum + 1e-12);
-    ok = en * sigmoid((amp - win_low * sqrt(sset)) / (0.005 * sqrt(sset)))
-            * sigmoid((win_high * sqrt(sset) - amp) / (0.005 * sqrt(sset)));
+    // window on the detected amplitude, over the set point, through the comparators' own lag
+    amp = sqrt(sum + 1e-12) / sqrt(sset);
+    I(wf) <+ gs * (ddt(tn * V(wf)) + tn / win_tau * (V(wf) - amp));
+    I(wf) <+ gs * 1e3 * (1 - en) * V(wf);
+    ok = en * sigmoid((V(wf) - win_low) / 0.005) * sigmoid((win_high - V(wf)) / 0.005);
     I(amp_ok) <+ (V(amp_ok) - vdd * ok) / rout;
 
     // output pins: OUT0 = +10 id1, OUT90 = -10 id2, OUT180 = -10 id1, OUT270 = +10 id2
