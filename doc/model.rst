@@ -176,6 +176,9 @@ bench wall time, CPU time                       3 m 46 s, 5 m   4 m 3 s, 5 m    
                                                 19 s            44 s            57 s
 =============================================== =============== =============== ===============
 
+The ss and ff runs were made before AMP_OK's window got its lag. A tt run with the lag gave 3.0428 %
+against 3.0430 % without it (model bench, tt), so the lag does not bear on the frequency.
+
 The bench runs two ngspice processes at a time in its block part. The macro transient takes about one
 minute of the run time.
 
