@@ -268,3 +268,15 @@ the copy.
      - blocks amplitude_mismatch and the detector's balance
      - row servo_residual (section bench, every corner)
      - ``[[fault]]`` servo_sense_cascode of the configuration niaquad, which must fail spec:servo_residual
+   * - F3
+     - A slip in the section's schematic: the second unit of each n-branch copy into z drawn at W = 32 um in
+       place of the 40 um unit, so the gain of two becomes 1.8 and each section is no longer an allpass.
+     - blocks every macro row (the frequency and the amplitude move); moves the model's n-to-p gain
+     - row gain_two (cccdta bench, every corner); the model bench reads the same gain from the same cells
+     - ``[[fault]]`` n_gain_short of the configuration niaquad, which must fail spec:gain_two
+   * - F4
+     - A slip in the sequencer's RTL: the amp_ok filter ends one sample early, so READY rises after 7
+       samples of AMP_OK and falls after 7 samples without it.
+     - blocks the READY timing of the sequencer's description
+     - row seq_bench (the testbench around the oscillator model at 5, 10 and 20 MHz)
+     - ``[[fault]]`` seq_filter_short of the configuration niaquad, which must fail spec:seq_bench
