@@ -37,8 +37,9 @@ gm RK is set by device ratios and the trim only corrects the residue.
 
 ## Results
 
-The figures below are from one whole run of `.ci/run` on this revision's sources (25 December 2026, 02:42,
-in a fresh clone with an empty HOME), except where a row names another run.
+The figures below are from one whole run of `.ci/run` on this revision's sources (25 December 2026, 06:00,
+in a fresh clone with an empty HOME), except where a row names another run. The datasheet
+(`doc/datasheet.md`) gives the same figures with the pins, the operating conditions and the plots.
 Each column is a corner (tt: 1.8 V, 27 C; ss: 1.62 V, -20 C, high R and C; ff: 1.98 V, 85 C, low R and C).
 The source column says which netlist made the figure:
 
@@ -47,20 +48,22 @@ The source column says which netlist made the figure:
   out), and the other cells from their schematics; the sign-off tool's table labels these rows "schematic",
   since the other cells are;
 - **schematic**: a block bench on the schematic netlists;
-- **extracted (tool)**: the core's own configuration, on the sign-off tool's full extraction.
+- **extracted (tool)**: the core's own configuration, on the sign-off tool's full extraction;
+- **model**: the Verilog-A model, with parameters measured by its bench at the same corner;
+- **RTL** and **gates**: the sequencer in Icarus, and after the stock OpenROAD flow.
 
 Rows marked open are in `signoff/pending` with their reason.
 
 | figure (bench) | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | IB1 for 1 MHz (spectrum) | | 9.19 uA | 7.96 uA | 11.81 uA | extracted core |
-| worst output amplitude error at 1 MHz (spectrum) | 10% at tt, 20% | 7.48% | 12.87% | 4.29% | extracted core |
+| worst output amplitude error at 1 MHz (spectrum) | 10% at tt, 20% | 7.48% | 12.86% | 4.29% | extracted core |
 | worst THD at 1 MHz (spectrum) | -30 dBc; stretch -40 dBc at tt | -34.3 dBc (stretch missed) | -35.7 dBc | -23.6 dBc on OUT270 (open) | extracted core |
 | phase error between adjacent outputs at 1 MHz (spectrum) | 1 deg stretch at tt | 1.74 deg (stretch missed) | 1.97 deg | 1.51 deg | extracted core |
 | supply current with bias, 1 MHz (spectrum) | 0.6 mA at tt | 0.460 mA | 0.536 mA | 0.446 mA | extracted core |
 | wake-up to 10% of final amplitude, 10 MHz clock (wakeup) | 50 us | 27.7 us | 26.0 us | 29.1 us | extracted core |
 | wake-up at 5 and 20 MHz clock (wakeup) | 50 us | 41.8, 20.1 us | | | extracted core |
-| overshoot for a 5% reference step (agcstep) | 20% | 2.58% | 2.92% | 11.22% | extracted core |
+| overshoot for a 5% reference step (agcstep) | 20% | 2.58% | 2.91% | 11.22% | extracted core |
 | frequency at IB1 = 16 uA, -20 and 85 C (tuning) | 1.4 MHz or more | no value (34.6% off), 1.177 MHz (open) | 1.565, 1.138 MHz (open) | no value (85.6% off), 1.209 MHz (open) | extracted core |
 | frequency at IB1 = 2 uA, -20 and 85 C (tuning) | 0.7 MHz or less | 0.369, 0.263 MHz | 0.339, 0.241 MHz | no value (81.3% off, open), 0.281 MHz | extracted core |
 | quadrature at IB1 = 9.4 uA: phase, amplitude, settling (quadrature) | 1 deg stretch, 1% at tt | 1.78 deg, 8.10%, 0.94% | | | extracted core |
@@ -76,8 +79,13 @@ Rows marked open are in `signoff/pending` with their reason.
 | detector set point at 0.7 / 1.0 / 1.4 MHz (peakdet) | 3% | -0.58 / -0.46 / -0.15% | -1.09 / -0.95 / -0.61% | -0.21 / -0.09 / 0.14% | schematic |
 | set point sigma, 20 samples (peakdet) | 2% at ss | | 4.35% (open) | | schematic |
 | power-down current, sequencer co-simulated (pdanalog) | 2 uA at ff | | | 0.211 uA | schematic |
-| power-down current, sequencer as standard cells (powerdown) | 2 uA at ff | | | 0.321 uA | extracted core, one bench run |
-| model's frequency against the transistors' at the model's IB1 for 1 MHz (model, one run a corner, 25 December) | 3% | 3.04% (open) | 5.17% (open) | 1.42% | model against extracted core |
+| power-down current, sequencer as standard cells, 10 MHz clock running (powerdown) | 2 uA at ff | | | 0.321 uA (0.110 uA in the cells) | extracted core, gates |
+| model's frequency against the transistors' at the model's IB1 for 1 MHz (model) | 3% | 3.04% (open) | 5.18% (open) | 1.42% | model against extracted core |
+| model's IB1 for 1 MHz, and the transistors' frequency there (model) | | 9.61 uA, 1.0313 MHz | 8.65 uA, 1.0548 MHz | 12.08 uA, 1.0142 MHz | model, extracted core |
+| failed checks of the sequencer's testbench around the model, 5, 10 and 20 MHz (seqbench) | 0 | 0 | | | model, RTL |
+| unknown sequencer outputs after reset (seqreset) | 0 | 0 | | | RTL |
+| routing and DRC violations after the stock flow (seqflow) | 0 | 0 | | | gates |
+| worst setup / hold slack at 20 MHz, slow and fast Liberty, 5% derate (seqflow) | 0 ns | 37.187 ns (slow) / 0.117 ns (fast) | | | gates |
 
 The amplitude loop was changed for this revision (8.5 uA trim sources, a 7.8 uA preset, R_z of three 55 um
 units) and the macro runs the core's z servos in their slow mode only; the notes on the burst mode at ss and
@@ -90,18 +98,23 @@ OUT270 carry -0.96, -3.53, 0.93 and 3.50 uA at tt, -0.55, -4.62, 0.48 and 4.55 u
 -0.10 and 2.07 uA at ff. Section 2's outputs carry the larger part, its z servo sitting near its rail in the
 macro; under mismatch that DC is the main cause of the failed samples (see the section's note on output DC).
 
-The outputs at tt after settling are in `doc/plots/outputs_tt.png`, drawn by `tools/outputs.gp` from the
-spectrum run at tt of that whole run (extracted core, IB1 = 9.19 uA).
-The powerdown row simulates the sequencer's synthesised netlist on the PDK's standard-cell models, with a
-10 MHz logic clock running; its figure (0.110 uA of it in the cells) is from one `signoff sim` run at ff of
-this revision, not from the whole run. The sequencer's reset test gives 0 unknown outputs, and its stock
-OpenROAD flow gives no routing or DRC violation, a worst setup slack of 37.187 ns (slow) and a worst hold
-slack of 0.117 ns (fast) at 20 MHz with a 5% derate; `doc/sequencer.rst` gives the settings and runs.
+The outputs at tt after settling are in `doc/plots/outputs_tt.png`, drawn by `tools/outputs.gp` from a
+spectrum run at tt of an earlier whole run on the same circuits (25 December, 02:42, extracted core,
+IB1 = 9.19 uA, the same figures as above).
+The powerdown row simulates the sequencer's synthesised netlist on the PDK's standard-cell models, with
+CLK a 10 MHz logic clock of 1 ns edges. CLK must be driven with logic edges: with a rail-to-rail 10 MHz
+sine, as the other macro benches use to save simulation time, the macro drew 5.7 uA at ff, 5.5 uA of it in the cells, because the clock
+gate's input stage conducts near its threshold at every edge (see the sequencer notes, Power-down current).
 
-A whole `.ci/run` took 1084 s on 8 cores in that run: 999 s for the macro's configuration and 487 s for
-the core's, run side by side. A second whole run on the same sources (25 December, 03:08, 986 s: 904 s and
-476 s) gave the same figures except in the last digits of the IB1 search (9.1936 against 9.1935 uA at tt),
-which moved the amplitude error to 7.49, 12.86 and 4.29% and the overshoot to 2.58 and 2.91% at tt and ss.
+The model misses its 3% at tt and ss, because the running macro is faster than the opened loop that the
+model reproduces (see the model notes). The sequencer's figures, its flow settings and its testbench are in
+the sequencer notes. The flow's own LVS fails as installed, so the routed sequencer has no LVS result.
+
+A whole `.ci/run` took 2045 s on 8 cores in that run: 1876 s for the macro's configuration and 516 s for
+the core's, run side by side; the powerdown bench (about 15 minutes, started late in the run) sets the
+macro's time. The transistor figures repeat those of the whole runs of 25 December, 02:42 and 03:08, on the
+same circuits, except in the last digit of some transient rows (amplitude error 12.86% at ss against 12.87%
+at 02:42, overshoot 2.91% at ss against 2.92%).
 
 Open items are listed in `signoff/pending`, which `make test` prints.
 
@@ -114,8 +127,9 @@ Open items are listed in `signoff/pending`, which `make test` prints.
 `make sweep-tuning` runs the tuning curve (IB1 from 2 to 16 uA) from the Verilog-A model with the
 transistors' points beside it and draws it, and `make spectrum-model` runs a 200-cycle spectrum of the
 model at 1 MHz. `make model` compiles the model (`model/niaquad.va`) with OpenVAF; its design, parameters
-and the runs of both sweeps are in `doc/model.rst`. `make crossings` runs the block benches once at the crossings of the supply, temperature and
-passive ranges (`mk/crossings.toml`, outside CI); its figures are in `doc/crossings.rst`.
+and the runs of both sweeps are in the model notes. `make plot-wakeup` draws the wake-up from power-down
+at one corner. `make crossings` runs the block benches once at the crossings of the supply, temperature and
+passive ranges (`mk/crossings.toml`, outside CI); its figures are in the range crossings notes.
 `make synth` writes the sequencer's gate-level netlist and its SPICE view (`build/synth/niaquad_seq.spice`)
 for the powerdown bench, and `make flow` places and routes the sequencer with the stock OpenROAD flow in
 `build/flow`; `make all` and `make test` run both.
