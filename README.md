@@ -38,8 +38,8 @@ gm RK is set by device ratios and the trim only corrects the residue.
 ## Results
 
 The figures below are from one whole run of `.ci/run` on this revision's sources (25 December 2026, 06:00,
-in a fresh clone with an empty HOME), except where a row names another run. The datasheet
-(`doc/datasheet.md`) gives the same figures with the pins, the operating conditions and the plots.
+in a fresh clone with an empty HOME), except where a row names another run. The datasheet (niaquad
+datasheet, under doc/) gives the same figures with the pins, the operating conditions and the plots.
 Each column is a corner (tt: 1.8 V, 27 C; ss: 1.62 V, -20 C, high R and C; ff: 1.98 V, 85 C, low R and C).
 The source column says which netlist made the figure:
 
