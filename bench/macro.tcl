@@ -87,12 +87,11 @@ proc macro::write_deck {name params tstop} {
     close $channel
 }
 
-# runs decks side by side, one ngspice thread each
-proc macro::run_decks {names} {
+# starts decks side by side, one ngspice thread each, each into its own log
+proc macro::launch {names} {
     variable dir
     set script "cd '$dir' || exit 1\n"
     foreach name $names {
-        file delete -force [file join $dir $name.txt]
         append script "ngspice -b '$name.spice' > '$name.log' 2>&1 || echo '$name' >> failed.list &\n"
     }
     append script "wait\n"
@@ -106,6 +105,15 @@ proc macro::run_decks {names} {
         close $channel
         fail "ngspice failed in $failed"
     }
+}
+
+# transients side by side; each must load the sequencer image and write its waveform
+proc macro::run_decks {names} {
+    variable dir
+    foreach name $names {
+        file delete -force [file join $dir $name.txt]
+    }
+    launch $names
     foreach name $names {
         set channel [open [file join $dir $name.log]]
         set log [read $channel]

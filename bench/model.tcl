@@ -30,18 +30,7 @@ proc model::run {names} {
     while {[llength $pending]} {
         set batch [lrange $pending 0 1]
         set pending [lrange $pending 2 end]
-        set script "cd '$macro::dir' || exit 1\n"
-        foreach name $batch {
-            append script "ngspice -b '$name.spice' > '$name.log' 2>&1 || echo '$name' >> failed.list &\n"
-        }
-        append script "wait\n"
-        file delete -force [file join $macro::dir failed.list]
-        if {[catch {exec -ignorestderr sh -c $script} message]} {
-            macro::fail "ngspice could not be started: $message"
-        }
-        if {[file exists [file join $macro::dir failed.list]]} {
-            macro::fail "ngspice failed in [string trim [read_file failed.list]]"
-        }
+        macro::launch $batch
         foreach name $batch {
             set log [read_file $name.log]
             if {[regexp -line -nocase {^\s*(error|fatal)\b.*$|timestep too small|simulation\(s\) aborted|failed!} $log line]} {
