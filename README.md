@@ -37,7 +37,7 @@ gm RK is set by device ratios and the trim only corrects the residue.
 
 ## Results
 
-The figures below are from one whole run of `.ci/run` on this revision's sources (25 December 2026, 06:00,
+The figures below are from one whole run of `.ci/run` on this revision's sources (25 December 2026, 06:46,
 in a fresh clone with an empty HOME), except where a row names another run. The datasheet (niaquad
 datasheet, under doc/) gives the same figures with the pins, the operating conditions and the plots.
 Each column is a corner (tt: 1.8 V, 27 C; ss: 1.62 V, -20 C, high R and C; ff: 1.98 V, 85 C, low R and C).
@@ -57,17 +57,17 @@ Rows marked open are in `signoff/pending` with their reason.
 | figure (bench) | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | IB1 for 1 MHz (spectrum) | | 9.19 uA | 7.96 uA | 11.81 uA | extracted core |
-| worst output amplitude error at 1 MHz (spectrum) | 10% at tt, 20% | 7.48% | 12.86% | 4.29% | extracted core |
+| worst output amplitude error at 1 MHz (spectrum) | 10% at tt, 20% | 7.49% | 12.84% | 4.29% | extracted core |
 | worst THD at 1 MHz (spectrum) | -30 dBc; stretch -40 dBc at tt | -34.3 dBc (stretch missed) | -35.7 dBc | -23.6 dBc on OUT270 (open) | extracted core |
 | phase error between adjacent outputs at 1 MHz (spectrum) | 1 deg stretch at tt | 1.74 deg (stretch missed) | 1.97 deg | 1.51 deg | extracted core |
 | supply current with bias, 1 MHz (spectrum) | 0.6 mA at tt | 0.460 mA | 0.536 mA | 0.446 mA | extracted core |
 | wake-up to 10% of final amplitude, 10 MHz clock (wakeup) | 50 us | 27.7 us | 26.0 us | 29.1 us | extracted core |
 | wake-up at 5 and 20 MHz clock (wakeup) | 50 us | 41.8, 20.1 us | | | extracted core |
-| overshoot for a 5% reference step (agcstep) | 20% | 2.58% | 2.91% | 11.22% | extracted core |
-| frequency at IB1 = 16 uA, -20 and 85 C (tuning) | 1.4 MHz or more | no value (34.6% off), 1.177 MHz (open) | 1.565, 1.138 MHz (open) | no value (85.6% off), 1.209 MHz (open) | extracted core |
+| overshoot for a 5% reference step (agcstep) | 20% | 2.58% | 2.92% | 11.22% | extracted core |
+| frequency at IB1 = 16 uA, -20 and 85 C (tuning) | 1.4 MHz or more | no value (34.5% off), 1.177 MHz (open) | 1.565, 1.138 MHz (open) | no value (85.6% off), 1.209 MHz (open) | extracted core |
 | frequency at IB1 = 2 uA, -20 and 85 C (tuning) | 0.7 MHz or less | 0.369, 0.263 MHz | 0.339, 0.241 MHz | no value (81.3% off, open), 0.281 MHz | extracted core |
 | quadrature at IB1 = 9.4 uA: phase, amplitude, settling (quadrature) | 1 deg stretch, 1% at tt | 1.78 deg, 8.10%, 0.94% | | | extracted core |
-| the same over 20 samples (quadrature) | 3 deg, 20%, 1% at ss | | 6 with no value, 1 burst mode; 13 sine at 1.82 to 11.14 deg (sigma 2.95), 4.5 to 60.3% (sigma 15.6), 0.14 to 99.6% (open) | | extracted core |
+| the same over 20 samples (quadrature) | 3 deg, 20%, 1% at ss | | 6 with no value, 1 burst mode; 13 sine at 1.82 to 11.14 deg (sigma 2.94), 4.5 to 60.3% (sigma 15.6), 0.14 to 99.6% (open) | | extracted core |
 | phase error, 20 samples at IB1 = 9.5 uA (core, AC) | 3 deg at ss | | 0.094 to 2.60 deg (mean 0.83, sigma 0.70) | | extracted (tool) |
 | section saturation margin, IB1 = 16 uA (section) | 50 mV | 113.8 mV | 45.3 mV (open) | 144.9 mV | schematic |
 | servo residual DC and phase at 0.7 MHz (section) | 200 nA, 1.15 deg | -126 nA, 0.58 deg | 41 nA, 0.46 deg | -82 nA, 0.66 deg | schematic |
@@ -110,11 +110,12 @@ The model misses its 3% at tt and ss, because the running macro is faster than t
 model reproduces (see the model notes). The sequencer's figures, its flow settings and its testbench are in
 the sequencer notes. The flow's own LVS fails as installed, so the routed sequencer has no LVS result.
 
-A whole `.ci/run` took 2045 s on 8 cores in that run: 1876 s for the macro's configuration and 516 s for
-the core's, run side by side; the powerdown bench (about 15 minutes, started late in the run) sets the
-macro's time. The transistor figures repeat those of the whole runs of 25 December, 02:42 and 03:08, on the
-same circuits, except in the last digit of some transient rows (amplitude error 12.86% at ss against 12.87%
-at 02:42, overshoot 2.91% at ss against 2.92%).
+A whole `.ci/run` took 1608 s on 8 cores in that run: 1455 s for the macro's configuration and 419 s for
+the core's, run side by side. An earlier whole run on the same circuits (25 December, 06:00) took 2045 s,
+with the powerdown bench (about 15 minutes) started late in the macro's run. The transistor figures repeat
+those of the whole runs of 25 December, 02:42, 03:08 and 06:00, on the same circuits, except in the last
+digits of some transient rows (amplitude error 7.49% at tt and 12.84% at ss against 7.48% and 12.86% at
+06:00, overshoot 2.92% at ss against 2.91%). The cause of that spread was not looked for.
 
 Open items are listed in `signoff/pending`, which `make test` prints.
 

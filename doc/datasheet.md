@@ -83,7 +83,7 @@ one run at ff), because the clock gate's input stage conducts near its threshold
 
 ## Electrical characteristics
 
-Figures are from one whole sign-off run of this revision (25 December 2026, 06:00, `.ci/run` in a fresh
+Figures are from one whole sign-off run of this revision (25 December 2026, 06:46, `.ci/run` in a fresh
 clone), unless a row names another run. The source says which netlist made each figure: "extracted core" is
 the macro with both sections and their capacitors simulated from the drawn core's capacitance-only
 extraction and the other blocks from their schematics, "schematic" a block bench on the schematic netlists,
@@ -93,8 +93,8 @@ extraction and the other blocks from their schematics, "schematic" a block bench
 | row | condition | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
 | IB1 for 1 MHz | | | 9.19 uA | 7.96 uA | 11.81 uA | extracted core |
-| amplitude error, worst output (function, function_typ) | 1 MHz | 10% at tt, 20% | 7.48% | 12.86% | 4.29% | extracted core |
-| THD, worst output (thd) | 1 MHz | -30 dBc | -34.33 dBc | -35.68 dBc | -23.56 dBc (open) | extracted core |
+| amplitude error, worst output (function, function_typ) | 1 MHz | 10% at tt, 20% | 7.49% | 12.84% | 4.29% | extracted core |
+| THD, worst output (thd) | 1 MHz | -30 dBc | -34.33 dBc | -35.67 dBc | -23.56 dBc (open) | extracted core |
 | THD, stretch (thd_stretch) | 1 MHz | -40 dBc at tt | -34.33 dBc (missed) | | | extracted core |
 | phase error between adjacent outputs | 1 MHz | | 1.74 deg | 1.97 deg | 1.51 deg | extracted core |
 | phase error, stretch (phase_stretch) | IB1 = 9.4 uA | 1 deg at tt | 1.78 deg (missed) | | | extracted core |
@@ -102,7 +102,7 @@ extraction and the other blocks from their schematics, "schematic" a block bench
 | frequency at IB1 = 16 uA (tune_high) | -20 C, 85 C | 1.4 MHz or more | no value at -20 C, 1.177 MHz (open) | 1.565, 1.138 MHz (open) | no value at -20 C, 1.209 MHz (open) | extracted core |
 | wake-up to 10% of final amplitude (wakeup) | 10 MHz clock | 50 us | 27.7 us | 26.0 us | 29.1 us | extracted core |
 | wake-up, 5 and 20 MHz clock | | 50 us | 41.8, 20.1 us | | | extracted core |
-| amplitude-loop overshoot, 5% step (agc_stability) | | 20% | 2.58% | 2.91% | 11.22% | extracted core |
+| amplitude-loop overshoot, 5% step (agc_stability) | | 20% | 2.58% | 2.92% | 11.22% | extracted core |
 | supply current (supply_current) | 1 MHz, both bias currents | 0.6 mA at tt | 0.460 mA | 0.536 mA | 0.446 mA | extracted core |
 | power-down current (pd_current) | PD high, 10 MHz clock | 2 uA at ff | | | 0.321 uA | extracted core, gates |
 | model frequency against the transistors (model_agreement) | model's IB1 for 1 MHz | 3% | 3.04% (open) | 5.18% (open) | 1.42% | model, extracted core |
@@ -113,7 +113,7 @@ extraction and the other blocks from their schematics, "schematic" a block bench
 | worst hold slack (seq_hold) | 20 MHz, slow and fast, 5% derate | 0 ns | 0.117 ns | | | gates |
 
 The tuning rows show two figures, at -20 C and 85 C. "No value" means that the outputs at that end of IB1
-were not a regulated 10 uA sine: at IB1 = 16 uA and -20 C they are 34.7% (tt) and 85.6% (ff) off 10 uA, and
+were not a regulated 10 uA sine: at IB1 = 16 uA and -20 C they are 34.5% (tt) and 85.7% (ff) off 10 uA, and
 at IB1 = 2 uA, ff, -20 C the loop runs a burst mode 81.3% off.
 
 Each output sinks or sources its sine around a DC set by its push-pull copies. Out of the pin, OUT0, OUT90,
@@ -125,7 +125,7 @@ same circuits).
 
 | row | limit | result | source |
 |---|---|---|---|
-| phase error (phase_mismatch) | 3 deg | 13 sine samples 1.82 to 11.14 deg (mean 5.52, sigma 2.95); 1 burst mode at 123 deg; 6 no value (open) | extracted core, IB1 = 9.4 uA |
+| phase error (phase_mismatch) | 3 deg | 13 sine samples 1.82 to 11.14 deg (mean 5.52, sigma 2.94); 1 burst mode at 123 deg; 6 no value (open) | extracted core, IB1 = 9.4 uA |
 | amplitude error (amplitude_mismatch) | 20% | 13 sine samples 4.5 to 60.3% (mean 24.2, sigma 15.6) (open) | extracted core |
 | settling between the last 20 cycles and the 20 before (quadrature_settled) | 1% | 0.13 to 4.97%, one sample still growing at 99.6% (open) | extracted core |
 | phase error of the opened core (core_phase_mismatch) | 3 deg | 0.094 to 2.597 deg (mean 0.83, sigma 0.70) | extracted by the sign-off tool, AC |
@@ -213,7 +213,7 @@ Its parameters are measured by the model bench at the corner it runs at, from th
 block schematics, and the bench compares the model's frequency with the transistor macro's at the model's
 IB1 for 1 MHz (row model_agreement, 3%).
 
-Model bench, extracted core and block schematics, whole run of 25 December, 06:00:
+Model bench, extracted core and block schematics, whole run of 25 December, 06:46:
 
 | figure (model bench) | tt | ss | ff |
 |---|---|---|---|
@@ -237,7 +237,7 @@ with the PDK's integrated clock gate (dlclkp) in place of the RTL's latch and ga
 synthesis (20 flops with asynchronous reset, one clock gate, 1003 um2) and 99 after routing, 11 of them hold
 buffers.
 
-Whole run of 25 December, 06:00; the per-corner slacks are from the flow's timing in that run's seqflow bench.
+Whole run of 25 December, 06:46; the per-corner slacks are from the flow's timing in that run's seqflow bench.
 
 | figure (bench) | limit | result |
 |---|---|---|
@@ -256,7 +256,7 @@ cell's resistors in the flow's netlist, so the sequencer has no LVS result.
 The drawn core holds both sections and their eight 5 pF capacitor units in a common-centroid ABBA over
 BAAB array, the translinear loops, z mirrors, pairs and copy banks interleaved A/B with dummies at the row
 ends. It is DRC-clean in KLayout and Magic and matches its schematic in LVS (272 devices, 24 ports; core
-configuration, whole run of 25 December, 06:00). Its area is 3.69e5 um2, about
+configuration, whole run of 25 December, 06:46). Its area is 3.69e5 um2, about
 five times the plan's 300 x 250 um for the whole macro.
 
 ![layout of the core](plots/niaquad_core.png)
