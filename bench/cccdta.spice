@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vhost vhost 0 {vdd}
 vena ena 0 {vdd}
 venb enb 0 0
-vhold hold 0 0
+vrun run 0 {vdd}
 
 * host bias outputs and the bias tree
 xib1 vhost ib1 host_source iref={ib1}
@@ -17,21 +17,16 @@ xbias vdd 0 ib1 ib2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ikp bia
 xtrim1 vhost itl1 host_source iref={trim}
 xtrim2 vhost itl2 host_source iref={trim}
 
-* kick current, received as in the power-down control
-xlk ikp ikp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
 * section under test; drive at p and n as the previous section's xp and xn
-xs vdd 0 p n oa ob xp xn dp dm ibp1 ibq1 ibr1 itl1 hold section
+xs vdd 0 p n oa ob xp xn dp dm ibp1 ibq1 ibr1 itl1 run s section
 iinp 0 p dc 0 ac 1 sin(0 {amp} 1meg)
 iinn 0 n dc 0 ac 1 180 sin(0 {-amp} 1meg)
-rsp p 0 1meg
-rsn n 0 1meg
 itest 0 n dc 0 ac 0
 
 * next section, fed through ammeters
 vmxp xp xpn 0
 vmxn xn xnn 0
-xnext vdd 0 xpn xnn ob2 oa2 xp2 xn2 dp2 dm2 ibp2 ibq2 ibr2 itl2 hold section
+xnext vdd 0 xpn xnn ob2 oa2 xp2 xn2 dp2 dm2 ibp2 ibq2 ibr2 itl2 run snext section
 vlxp2 xp2 0 0.55
 vlxn2 xn2 0 0.55
 
@@ -57,8 +52,8 @@ rlob2 ob2 mob2 200
 clob2 ob2 0 2p
 vlob2 mob2 0 0.9
 
-* holds the servo integrator at its operating point
-cservo xs.xcd.s 0 1f
+* holds the correction integrator at its operating point
+cservo s 0 1f
 
 * drives z alone, to read the transconductor without the translinear input
 iz 0 xs.z dc 0 ac 0 sin(0 {zamp} 1meg)

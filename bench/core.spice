@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 vhost vhost 0 {vdd}
 vena ena 0 {vdd}
 venb enb 0 0
-vhold hold 0 0
+vrun run 0 {vdd}
 
 * host bias outputs into one bias tree for each core
 xib1 vhost ib1 host_source iref={ib1}
@@ -29,7 +29,7 @@ vlref liref 0 0.9
 vlkp likp 0 0.9
 
 xdut vdd 0 out0 out90 out180 out270 d0 d90 d180 d270 p1 n1 n2 x2p x2n
-+ ibp1 ibq1 ibr1 itl1 ibp2 ibq2 ibr2 itl2 hold niaquad_core
++ ibp1 ibq1 ibr1 itl1 ibp2 ibq2 ibr2 itl2 run s1 s2 niaquad_core
 
 * test current at the break
 itp 0 p1 dc 0 ac 1
@@ -39,7 +39,7 @@ itn n1 0 dc 0 ac 1
 vsp x2n lp1 0
 vsn x2p ln1 0
 xload vdd 0 lo0 lo90 lo180 lo270 ld0 ld90 ld180 ld270 lp1 ln1 ln2 lx2p lx2n
-+ libp1 libq1 libr1 litl1 libp2 libq2 libr2 litl2 hold niaquad_core
++ libp1 libq1 libr1 litl1 libp2 libq2 libr2 litl2 run ls1 ls2 niaquad_core
 vlo0 lo0 0 0.9
 vlo90 lo90 0 0.9
 vlo180 lo180 0 0.9

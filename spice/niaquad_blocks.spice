@@ -3,12 +3,9 @@
 * bias tree
 xbias VDD VSS IB1 IB2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ikp biastree
 
-* allpass loop: section 2 feeds section 1 inverted.
-* The core's HOLD input is tied low: the z servos run in their slow mode only. Their fast mode ran the
-* servo nodes into the rail during BIAS whenever the sections were driven into saturation, and the slow
-* mode then could not bring them back within a record (see the section's note on the servo's fast mode).
+* allpass loop: section 2 feeds section 1 inverted; the z corrections s1 and s2 are preset until RUN
 xcore VDD VSS OUT0 OUT90 OUT180 OUT270 d0 d90 d180 d270 p1 n1 n2 n1 p1
-+ ibp1 ibq1 ibr1 itl1 ibp2 ibq2 ibr2 itl2 VSS niaquad_core
++ ibp1 ibq1 ibr1 itl1 ibp2 ibq2 ibr2 itl2 run s1 s2 niaquad_core
 
 * amplitude loop
 xpk VDD VSS iref d0 d90 d180 d270 enb err low high vbp peakdet

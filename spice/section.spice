@@ -1,7 +1,7 @@
 * allpass section: cccdta, transresistor and the n-node capacitor
 
-.subckt section VDD VSS P N OUTA OUTB XP XN DP DM IBP IBQ IBR ITAIL HOLD
-xcd VDD VSS P N z vr OUTA OUTB XP XN DP DM IBP IBQ ITAIL HOLD cccdta
+.subckt section VDD VSS P N OUTA OUTB XP XN DP DM IBP IBQ IBR ITAIL RUN S
+xcd VDD VSS P N z vr OUTA OUTB XP XN DP DM IBP IBQ ITAIL RUN S cccdta
 xrk VDD VSS z vr IBR transres
 
 * C, four 50 x 50 um units

@@ -131,70 +131,38 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {sinks the VCP diode current} 730 314 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 850 300 0 0 {name=Mpzb
-L=4
-W=4
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {1/16 of the balance density sets its cascode gate} 900 314 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 850 500 0 0 {name=Mpzn
-L=1
-W=40
-nf=1
-mult=1
-ad=11.6
-pd=80.58
-as=11.6
-ps=80.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {Iq replica for the balance cascode} 900 514 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 100 0 0 {name=Mpz
 L=2
-W=190
+W=192
 nf=1
 mult=1
-ad=55.1
-pd=380.6
-as=55.1
-ps=380.6
+ad=55.68
+pd=384.58
+as=55.68
+ps=384.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {5.94 Iq: z copies sink less than 6 Iq, the servo sinks the rest} 1070 114 0 0 0.16 0.16 {}
+T {6 Iq: the loops' three 2 Iq fold sources again} 1070 114 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 300 0 0 {name=Mpzc
 L=0.5
-W=190
+W=24
 nf=1
 mult=1
-ad=55.1
-pd=380.6
-as=55.1
-ps=380.6
+ad=6.96
+pd=48.58
+as=6.96
+ps=48.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {holds the balance off VDD} 1070 314 0 0 0.16 0.16 {}
+T {grounded gate, well on source: Mpz sees the fold sources' Vsd} 1070 314 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 100 0 0 {name=Mpbp
 L=2
 W=32
@@ -666,7 +634,7 @@ T {tail reference, as the bias tree receiver} 4260 714 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4530 100 0 0 {name=Mp1
 L=1
 W=20
-nf=1
+nf=2
 mult=1
 ad=5.8
 pd=40.58
@@ -682,7 +650,7 @@ T {bank diode, two 10 um2 units} 4580 114 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4530 300 0 0 {name=Mc1
 L=0.5
 W=20
-nf=1
+nf=2
 mult=1
 ad=5.8
 pd=40.58
@@ -730,7 +698,7 @@ T {2 tails; L = 4 um for output resistance, W trimmed for the ratio} 4580 714 0 
 C {sky130_fd_pr/pfet_01v8.sym} 4700 100 0 0 {name=Mo1
 L=1
 W=100
-nf=5
+nf=10
 mult=1
 ad=29
 pd=200.58
@@ -746,7 +714,7 @@ T {x5: ten units} 4750 114 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4700 300 0 0 {name=Moc1
 L=0.5
 W=100
-nf=5
+nf=10
 mult=1
 ad=29
 pd=200.58
@@ -824,7 +792,7 @@ T {x0.5: one unit} 4920 714 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5040 100 0 0 {name=Mdp1
 L=1
 W=20
-nf=1
+nf=2
 mult=1
 ad=5.8
 pd=40.58
@@ -840,7 +808,7 @@ T {x1: two units} 5090 114 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5040 300 0 0 {name=Mdpc1
 L=0.5
 W=20
-nf=1
+nf=2
 mult=1
 ad=5.8
 pd=40.58
@@ -855,7 +823,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} 5040 500 0 0 {name=Mdpc2
 L=1
 W=20
-nf=1
+nf=2
 mult=1
 ad=5.8
 pd=40.58
@@ -870,7 +838,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} 5040 700 0 0 {name=Mdp2
 L=2
 W=20
-nf=1
+nf=2
 mult=1
 ad=5.8
 pd=40.58
@@ -886,7 +854,7 @@ T {x1} 5090 714 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5210 100 0 0 {name=Mk1
 L=1
 W=20
-nf=1
+nf=2
 mult=1
 ad=5.8
 pd=40.58
@@ -902,7 +870,7 @@ T {x1 into the sink bank} 5260 114 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5210 300 0 0 {name=Mkc1
 L=0.5
 W=20
-nf=1
+nf=2
 mult=1
 ad=5.8
 pd=40.58
@@ -917,7 +885,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} 5210 500 0 0 {name=Mnc1
 L=1
 W=20
-nf=1
+nf=2
 mult=1
 ad=5.8
 pd=40.58
@@ -933,7 +901,7 @@ T {low-voltage cascode} 5260 514 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5210 700 0 0 {name=Mn1
 L=2
 W=20
-nf=1
+nf=2
 mult=1
 ad=5.8
 pd=40.58
@@ -946,7 +914,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {sink bank diode, two 20 um2 units} 5260 714 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5380 100 0 0 {name=Msf1
+C {sky130_fd_pr/pfet_01v8.sym} 5380 100 0 0 {name=Msp
 L=1
 W=10
 nf=1
@@ -961,8 +929,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {x0.5, fast servo sense} 5430 114 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5380 300 0 0 {name=Msfc1
+T {x0.5: the xp unit, so its dc is xp's} 5430 114 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5380 300 0 0 {name=Mspc
 L=0.5
 W=10
 nf=1
@@ -977,8 +945,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {cascode gate switched: off while HOLD is low} 5430 314 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5380 500 0 0 {name=Msfc4
+T {as xp} 5430 314 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5380 500 0 0 {name=Msnc
 L=1
 W=10
 nf=1
@@ -993,8 +961,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {cascode gate switched} 5430 514 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5380 700 0 0 {name=Msf4
+T {as xp} 5430 514 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5380 700 0 0 {name=Msn
 L=2
 W=10
 nf=1
@@ -1009,11 +977,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {x0.5, fast servo sense} 5430 714 0 0 0.16 0.16 {}
+T {x0.5: the xp unit} 5430 714 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5700 100 0 0 {name=Mp2
 L=1
 W=20
-nf=1
+nf=2
 mult=1
 ad=5.8
 pd=40.58
@@ -1029,7 +997,7 @@ T {bank diode, two units} 5750 114 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5700 300 0 0 {name=Mc2
 L=0.5
 W=20
-nf=1
+nf=2
 mult=1
 ad=5.8
 pd=40.58
@@ -1077,7 +1045,7 @@ T {2 tails} 5750 714 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5870 100 0 0 {name=Mo2
 L=1
 W=100
-nf=5
+nf=10
 mult=1
 ad=29
 pd=200.58
@@ -1093,7 +1061,7 @@ T {x5: ten units} 5920 114 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5870 300 0 0 {name=Moc2
 L=0.5
 W=100
-nf=5
+nf=10
 mult=1
 ad=29
 pd=200.58
@@ -1171,7 +1139,7 @@ T {x0.5: one unit} 6090 714 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6210 100 0 0 {name=Mdm1
 L=1
 W=20
-nf=1
+nf=2
 mult=1
 ad=5.8
 pd=40.58
@@ -1187,7 +1155,7 @@ T {x1: two units} 6260 114 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6210 300 0 0 {name=Mdmc1
 L=0.5
 W=20
-nf=1
+nf=2
 mult=1
 ad=5.8
 pd=40.58
@@ -1202,7 +1170,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} 6210 500 0 0 {name=Mdmc2
 L=1
 W=20
-nf=1
+nf=2
 mult=1
 ad=5.8
 pd=40.58
@@ -1217,7 +1185,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} 6210 700 0 0 {name=Mdm2
 L=2
 W=20
-nf=1
+nf=2
 mult=1
 ad=5.8
 pd=40.58
@@ -1233,7 +1201,7 @@ T {x1} 6260 714 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6380 100 0 0 {name=Mk2
 L=1
 W=20
-nf=1
+nf=2
 mult=1
 ad=5.8
 pd=40.58
@@ -1249,7 +1217,7 @@ T {x1 into the sink bank} 6430 114 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6380 300 0 0 {name=Mkc2
 L=0.5
 W=20
-nf=1
+nf=2
 mult=1
 ad=5.8
 pd=40.58
@@ -1264,7 +1232,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} 6380 500 0 0 {name=Mnc2
 L=1
 W=20
-nf=1
+nf=2
 mult=1
 ad=5.8
 pd=40.58
@@ -1279,7 +1247,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} 6380 700 0 0 {name=Mn2
 L=2
 W=20
-nf=1
+nf=2
 mult=1
 ad=5.8
 pd=40.58
@@ -1292,440 +1260,30 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {sink bank diode} 6430 714 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6700 100 0 0 {name=Msv1a
-L=1
-W=10
-nf=1
-mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {nine units in series: 1/16 of I1 into the integrator} 6750 114 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6700 300 0 0 {name=Msv1b
-L=1
-W=10
-nf=1
-mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 6700 500 0 0 {name=Msv1c
-L=1
-W=10
-nf=1
-mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 6700 700 0 0 {name=Msv1d
-L=1
-W=10
-nf=1
-mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 6700 900 0 0 {name=Msv1e
-L=1
-W=10
-nf=1
-mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 6700 1100 0 0 {name=Msv1f
-L=1
-W=10
-nf=1
-mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 6700 1300 0 0 {name=Msv1g
-L=1
-W=10
-nf=1
-mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 6700 1500 0 0 {name=Msv1h
-L=1
-W=10
-nf=1
-mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 6700 1700 0 0 {name=Msv1i
-L=1
-W=10
-nf=1
-mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 6700 1900 0 0 {name=Msvc1
-L=0.5
-W=10
-nf=1
-mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 6700 2100 0 0 {name=Msvc4
-L=1
-W=10
-nf=1
-mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 6700 2300 0 0 {name=Msv4h
-L=2
-W=10
-nf=1
-mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {eight units in series: 1/16 of I2} 6750 2314 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6700 2500 0 0 {name=Msv4g
-L=2
-W=10
-nf=1
-mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 6700 2700 0 0 {name=Msv4f
-L=2
-W=10
-nf=1
-mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 6700 2900 0 0 {name=Msv4e
-L=2
-W=10
-nf=1
-mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 6700 3100 0 0 {name=Msv4d
-L=2
-W=10
-nf=1
-mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 6700 3300 0 0 {name=Msv4c
-L=2
-W=10
-nf=1
-mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 6700 3500 0 0 {name=Msv4b
-L=2
-W=10
-nf=1
-mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 6700 3700 0 0 {name=Msv4a
-L=2
-W=10
-nf=1
-mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 6870 1100 0 0 {name=Mhi2
-L=2
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {HOLD inverter, long: a sharp edge here stalled the macro transient at release} 6920 1114 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6870 1300 0 0 {name=Mhi1
-L=2
-W=1
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 7040 1700 0 0 {name=Mcup
-L=0.5
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {and off at the rail otherwise, so no node floats} 7090 1714 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 7040 1900 0 0 {name=Mctp
-L=0.5
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {fast sense on while HOLD is high} 7090 1914 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 7210 1700 0 0 {name=Mctq
-L=0.5
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 7380 1700 0 0 {name=Mcnq
-L=0.5
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 7550 1700 0 0 {name=Mcnp
-L=0.5
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 7720 1700 0 0 {name=Mcdn
-L=0.5
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
 C {sky130_fd_pr/nfet_01v8.sym} 7890 2300 0 0 {name=Mcorr
-L=1
-W=4
+L=2
+W=20
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=5.8
+pd=40.58
+as=5.8
+ps=40.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {z correction, about 1.5 uA} 7940 2314 0 0 0.16 0.16 {}
+T {weak inversion; mid-range sinks the transresistor's 0.7 uA shift current} 7940 2314 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 7910 2500 0 0 {name=Rrd
-L=160
+L=440
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {160 kohm: servo range of about 3 uA} 7960 2514 0 0 0.16 0.16 {}
+T {440 kohm: correction gain, unity gain near 6 kHz} 7960 2514 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 8080 2500 0 0 {name=Ccs1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-T {10 pF with cs2: unity gain near 10 kHz} 8130 2514 0 0 0.16 0.16 {}
+T {25 pF in five units} 8130 2514 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 8250 2500 0 0 {name=Ccs2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 T {bias from ib1 and ib2} -60 -40 0 0 0.3 0.3 {}
 N 20 20 20 70 {}
@@ -1746,12 +1304,6 @@ N 700 200 700 270 {}
 N 700 200 730 200 {}
 C {lab_pin.sym} 730 200 0 0 {name=l2 sel=true lab=VCP}
 N 700 330 700 3780 {}
-N 870 20 870 270 {}
-N 870 330 870 400 {}
-N 870 400 870 470 {}
-N 870 400 900 400 {}
-C {lab_pin.sym} 900 400 0 0 {name=l3 sel=true lab=VCPZ}
-N 870 530 870 3780 {}
 N 1040 20 1040 70 {}
 N 1040 130 1040 200 {}
 N 1040 200 1040 270 {}
@@ -1854,7 +1406,7 @@ N 5400 200 5400 270 {}
 N 5400 330 5400 400 {}
 N 5400 400 5400 470 {}
 N 5400 400 5430 400 {}
-C {lab_pin.sym} 5430 400 0 0 {name=l8 sel=true lab=s}
+C {lab_pin.sym} 5430 400 0 0 {name=l8 sel=true lab=S}
 N 5400 530 5400 600 {}
 N 5400 600 5400 670 {}
 N 5400 730 5400 3780 {}
@@ -1898,57 +1450,6 @@ N 6400 400 6400 470 {}
 N 6400 530 6400 600 {}
 N 6400 600 6400 670 {}
 N 6400 730 6400 3780 {}
-T {z servo} 6640 -40 0 0 0.3 0.3 {}
-N 6720 20 6720 70 {}
-N 6720 130 6720 200 {}
-N 6720 200 6720 270 {}
-N 6720 330 6720 400 {}
-N 6720 400 6720 470 {}
-N 6720 530 6720 600 {}
-N 6720 600 6720 670 {}
-N 6720 730 6720 800 {}
-N 6720 800 6720 870 {}
-N 6720 930 6720 1000 {}
-N 6720 1000 6720 1070 {}
-N 6720 1130 6720 1200 {}
-N 6720 1200 6720 1270 {}
-N 6720 1330 6720 1400 {}
-N 6720 1400 6720 1470 {}
-N 6720 1530 6720 1600 {}
-N 6720 1600 6720 1670 {}
-N 6720 1730 6720 1800 {}
-N 6720 1800 6720 1870 {}
-N 6720 1930 6720 2000 {}
-N 6720 2000 6720 2070 {}
-N 6720 2000 6750 2000 {}
-C {lab_pin.sym} 6750 2000 0 0 {name=l11 sel=true lab=s}
-N 6720 2130 6720 2200 {}
-N 6720 2200 6720 2270 {}
-N 6720 2330 6720 2400 {}
-N 6720 2400 6720 2470 {}
-N 6720 2530 6720 2600 {}
-N 6720 2600 6720 2670 {}
-N 6720 2730 6720 2800 {}
-N 6720 2800 6720 2870 {}
-N 6720 2930 6720 3000 {}
-N 6720 3000 6720 3070 {}
-N 6720 3130 6720 3200 {}
-N 6720 3200 6720 3270 {}
-N 6720 3330 6720 3400 {}
-N 6720 3400 6720 3470 {}
-N 6720 3530 6720 3600 {}
-N 6720 3600 6720 3670 {}
-N 6720 3730 6720 3780 {}
-N 6890 20 6890 1070 {}
-N 6890 1130 6890 1200 {}
-N 6890 1200 6890 1270 {}
-N 6890 1330 6890 3780 {}
-N 7060 20 7060 1670 {}
-N 7060 1730 7060 1800 {}
-N 7060 1800 7060 1870 {}
-N 7060 1800 7090 1800 {}
-C {lab_pin.sym} 7090 1800 0 0 {name=l12 sel=true lab=GCP}
-N 7740 1730 7740 3780 {}
 N 7910 2330 7910 2400 {}
 N 7910 2400 7910 2470 {}
 N 7910 2530 7910 3780 {}
@@ -1972,7 +1473,8 @@ C {lab_pin.sym} 2890 470 0 0 {name=l19 sel=true lab=Z}
 C {lab_pin.sym} 3060 470 0 0 {name=l20 sel=true lab=Z}
 C {lab_pin.sym} 3230 470 0 0 {name=l21 sel=true lab=Z}
 N 4550 600 4550 617 {}
-N 4550 617 3756 617 {}
+N 4550 617 4400 617 {}
+N 4400 617 3756 617 {}
 N 3756 617 3756 530 {}
 N 3756 530 3720 530 {}
 N 3720 400 3720 421 {}
@@ -1984,29 +1486,21 @@ N 4060 425 3920 425 {}
 N 3920 425 3920 330 {}
 N 3920 330 3890 330 {}
 N 5720 600 5720 629 {}
-N 5720 629 4092 629 {}
+N 5720 629 5570 629 {}
+N 5570 629 4092 629 {}
 N 4092 629 4092 530 {}
 N 4092 530 4060 530 {}
 C {lab_pin.sym} 4230 670 0 0 {name=l22 sel=true lab=ITAIL}
 C {lab_pin.sym} 4720 330 0 0 {name=l23 sel=true lab=OUTA}
 C {lab_pin.sym} 5890 330 0 0 {name=l24 sel=true lab=OUTB}
-C {lab_pin.sym} 7060 1930 0 0 {name=l25 sel=true lab=VCP}
-C {lab_pin.sym} 7230 1670 0 0 {name=l26 sel=true lab=VCP}
-C {lab_pin.sym} 7230 1730 0 0 {name=l27 sel=true lab=GCP}
-C {lab_pin.sym} 7400 1670 0 0 {name=l28 sel=true lab=VCN}
-C {lab_pin.sym} 7400 1730 0 0 {name=l29 sel=true lab=GCN}
-C {lab_pin.sym} 7570 1670 0 0 {name=l30 sel=true lab=GCN}
-C {lab_pin.sym} 7570 1730 0 0 {name=l31 sel=true lab=VCN}
-C {lab_pin.sym} 7740 1670 0 0 {name=l32 sel=true lab=GCN}
 C {lab_pin.sym} 7910 2270 0 0 {name=l33 sel=true lab=Z}
-C {lab_pin.sym} 8080 2470 0 0 {name=l34 sel=true lab=s}
-C {lab_pin.sym} 8250 2470 0 0 {name=l35 sel=true lab=s}
+C {lab_pin.sym} 8080 2470 0 0 {name=l34 sel=true lab=S}
+C {lab_pin.sym} 8250 2470 0 0 {name=l35 sel=true lab=S}
 N 20 20 190 20 {}
 N 190 20 360 20 {}
 N 360 20 530 20 {}
 N 530 20 700 20 {}
 N 700 20 870 20 {}
-N 870 20 1040 20 {}
 N 1040 20 1360 20 {}
 N 1360 20 1530 20 {}
 N 1530 20 1870 20 {}
@@ -2033,7 +1527,6 @@ N -20 20 20 20 {}
 N 360 3780 530 3780 {}
 N 530 3780 700 3780 {}
 N 700 3780 870 3780 {}
-N 870 3780 1360 3780 {}
 N 1360 3780 1530 3780 {}
 N 1530 3780 1700 3780 {}
 N 1700 3780 1870 3780 {}
@@ -2047,13 +1540,15 @@ N 2890 3780 3060 3780 {}
 N 3060 3780 3230 3780 {}
 N 3230 3780 3550 3780 {}
 N 3550 3780 4230 3780 {}
-N 4230 3780 4550 3780 {}
+N 4230 3780 4400 3780 {}
+N 4400 3780 4550 3780 {}
 N 4550 3780 4720 3780 {}
 N 4720 3780 4890 3780 {}
 N 4890 3780 5060 3780 {}
 N 5060 3780 5230 3780 {}
 N 5230 3780 5400 3780 {}
-N 5400 3780 5720 3780 {}
+N 5400 3780 5570 3780 {}
+N 5570 3780 5720 3780 {}
 N 5720 3780 5890 3780 {}
 N 5890 3780 6060 3780 {}
 N 6060 3780 6230 3780 {}
@@ -2066,43 +1561,6 @@ N 7910 3780 8080 3780 {}
 N 8080 3780 8250 3780 {}
 C {lab_pin.sym} 320 3780 0 1 {name=l37 sel=true lab=VSS}
 N 320 3780 360 3780 {}
-N 6660 100 6660 300 {}
-N 6680 300 6660 300 {}
-N 6660 300 6660 500 {}
-N 6680 500 6660 500 {}
-N 6660 500 6660 700 {}
-N 6680 700 6660 700 {}
-N 6660 700 6660 900 {}
-N 6680 900 6660 900 {}
-N 6660 900 6660 1100 {}
-N 6680 1100 6660 1100 {}
-N 6660 1100 6660 1300 {}
-N 6680 1300 6660 1300 {}
-N 6660 1300 6660 1500 {}
-N 6680 1500 6660 1500 {}
-N 6660 1500 6660 1700 {}
-N 6680 1700 6660 1700 {}
-N 6640 2300 6640 2500 {}
-N 6680 2500 6640 2500 {}
-N 6680 2300 6640 2300 {}
-N 6640 2500 6640 2700 {}
-N 6680 2700 6640 2700 {}
-N 6680 2500 6640 2500 {}
-N 6640 2700 6640 2900 {}
-N 6680 2900 6640 2900 {}
-N 6680 2700 6640 2700 {}
-N 6640 2900 6640 3100 {}
-N 6680 3100 6640 3100 {}
-N 6680 2900 6640 2900 {}
-N 6640 3100 6640 3300 {}
-N 6680 3300 6640 3300 {}
-N 6680 3100 6640 3100 {}
-N 6640 3300 6640 3500 {}
-N 6680 3500 6640 3500 {}
-N 6680 3300 6640 3300 {}
-N 6640 3500 6640 3700 {}
-N 6680 3700 6640 3700 {}
-N 6680 3500 6640 3500 {}
 N 20 100 45 100 {}
 C {lab_pin.sym} 45 100 0 0 {name=l38 sel=true lab=VDD}
 N 190 100 215 100 {}
@@ -2119,14 +1577,8 @@ N 700 100 725 100 {}
 C {lab_pin.sym} 725 100 0 0 {name=l44 sel=true lab=VDD}
 N 700 300 725 300 {}
 C {lab_pin.sym} 725 300 0 0 {name=l45 sel=true lab=VSS}
-N 870 300 895 300 {}
-C {lab_pin.sym} 895 300 0 0 {name=l46 sel=true lab=VDD}
-N 870 500 895 500 {}
-C {lab_pin.sym} 895 500 0 0 {name=l47 sel=true lab=VSS}
 N 1040 100 1065 100 {}
 C {lab_pin.sym} 1065 100 0 0 {name=l48 sel=true lab=VDD}
-N 1040 300 1065 300 {}
-C {lab_pin.sym} 1065 300 0 0 {name=l49 sel=true lab=VDD}
 N 1360 100 1385 100 {}
 C {lab_pin.sym} 1385 100 0 0 {name=l50 sel=true lab=VDD}
 N 1360 300 1385 300 {}
@@ -2271,60 +1723,6 @@ N 6400 500 6425 500 {}
 C {lab_pin.sym} 6425 500 0 0 {name=l114 sel=true lab=VSS}
 N 6400 700 6425 700 {}
 C {lab_pin.sym} 6425 700 0 0 {name=l115 sel=true lab=VSS}
-N 6720 100 6745 100 {}
-C {lab_pin.sym} 6745 100 0 0 {name=l116 sel=true lab=VDD}
-N 6720 300 6745 300 {}
-C {lab_pin.sym} 6745 300 0 0 {name=l117 sel=true lab=VDD}
-N 6720 500 6745 500 {}
-C {lab_pin.sym} 6745 500 0 0 {name=l118 sel=true lab=VDD}
-N 6720 700 6745 700 {}
-C {lab_pin.sym} 6745 700 0 0 {name=l119 sel=true lab=VDD}
-N 6720 900 6745 900 {}
-C {lab_pin.sym} 6745 900 0 0 {name=l120 sel=true lab=VDD}
-N 6720 1100 6745 1100 {}
-C {lab_pin.sym} 6745 1100 0 0 {name=l121 sel=true lab=VDD}
-N 6720 1300 6745 1300 {}
-C {lab_pin.sym} 6745 1300 0 0 {name=l122 sel=true lab=VDD}
-N 6720 1500 6745 1500 {}
-C {lab_pin.sym} 6745 1500 0 0 {name=l123 sel=true lab=VDD}
-N 6720 1700 6745 1700 {}
-C {lab_pin.sym} 6745 1700 0 0 {name=l124 sel=true lab=VDD}
-N 6720 1900 6745 1900 {}
-C {lab_pin.sym} 6745 1900 0 0 {name=l125 sel=true lab=VDD}
-N 6720 2100 6745 2100 {}
-C {lab_pin.sym} 6745 2100 0 0 {name=l126 sel=true lab=VSS}
-N 6720 2300 6745 2300 {}
-C {lab_pin.sym} 6745 2300 0 0 {name=l127 sel=true lab=VSS}
-N 6720 2500 6745 2500 {}
-C {lab_pin.sym} 6745 2500 0 0 {name=l128 sel=true lab=VSS}
-N 6720 2700 6745 2700 {}
-C {lab_pin.sym} 6745 2700 0 0 {name=l129 sel=true lab=VSS}
-N 6720 2900 6745 2900 {}
-C {lab_pin.sym} 6745 2900 0 0 {name=l130 sel=true lab=VSS}
-N 6720 3100 6745 3100 {}
-C {lab_pin.sym} 6745 3100 0 0 {name=l131 sel=true lab=VSS}
-N 6720 3300 6745 3300 {}
-C {lab_pin.sym} 6745 3300 0 0 {name=l132 sel=true lab=VSS}
-N 6720 3500 6745 3500 {}
-C {lab_pin.sym} 6745 3500 0 0 {name=l133 sel=true lab=VSS}
-N 6720 3700 6745 3700 {}
-C {lab_pin.sym} 6745 3700 0 0 {name=l134 sel=true lab=VSS}
-N 6890 1100 6915 1100 {}
-C {lab_pin.sym} 6915 1100 0 0 {name=l135 sel=true lab=VDD}
-N 6890 1300 6915 1300 {}
-C {lab_pin.sym} 6915 1300 0 0 {name=l136 sel=true lab=VSS}
-N 7060 1700 7085 1700 {}
-C {lab_pin.sym} 7085 1700 0 0 {name=l137 sel=true lab=VDD}
-N 7060 1900 7085 1900 {}
-C {lab_pin.sym} 7085 1900 0 0 {name=l138 sel=true lab=VSS}
-N 7230 1700 7255 1700 {}
-C {lab_pin.sym} 7255 1700 0 0 {name=l139 sel=true lab=VDD}
-N 7400 1700 7425 1700 {}
-C {lab_pin.sym} 7425 1700 0 0 {name=l140 sel=true lab=VDD}
-N 7570 1700 7595 1700 {}
-C {lab_pin.sym} 7595 1700 0 0 {name=l141 sel=true lab=VSS}
-N 7740 1700 7765 1700 {}
-C {lab_pin.sym} 7765 1700 0 0 {name=l142 sel=true lab=VSS}
 N 7910 2300 7935 2300 {}
 C {lab_pin.sym} 7935 2300 0 0 {name=l143 sel=true lab=VSS}
 N 7890 2500 7870 2500 {}
@@ -2371,20 +1769,17 @@ N 4850 100 4830 100 {}
 N 5020 100 5000 100 {}
 N 5190 100 5170 100 {}
 N 5360 100 5340 100 {}
-N 6680 100 6660 100 {}
 N 4490 100 4490 160 {}
 N 4660 100 4660 160 {}
 N 4830 100 4830 160 {}
 N 5000 100 5000 160 {}
 N 5170 100 5170 160 {}
 N 5340 100 5340 160 {}
-N 6660 100 6660 160 {}
 N 4490 160 4660 160 {}
 N 4660 160 4830 160 {}
 N 4830 160 5000 160 {}
 N 5000 160 5170 160 {}
 N 5170 160 5340 160 {}
-N 5340 160 6660 160 {}
 N 4550 400 4550 433 {}
 N 4550 433 4465 433 {}
 N 4465 433 4465 160 {}
@@ -2420,14 +1815,8 @@ N 470 300 470 344 {}
 N 470 344 515 344 {}
 N 515 344 515 270 {}
 N 515 270 530 270 {}
-N 830 300 810 300 {}
 N 1000 300 980 300 {}
-N 810 300 810 352 {}
 N 980 300 980 352 {}
-N 810 352 980 352 {}
-N 810 352 855 352 {}
-N 855 352 855 330 {}
-N 855 330 870 330 {}
 N 1320 300 1300 300 {}
 N 1490 300 1470 300 {}
 N 1300 300 1300 360 {}
@@ -2494,8 +1883,7 @@ N 6170 392 6340 392 {}
 C {lab_pin.sym} 4458 392 0 1 {name=l146 sel=true lab=VCP}
 N 4458 392 4490 392 {}
 N 5360 300 5340 300 {}
-C {lab_pin.sym} 5340 300 0 1 {name=l147 sel=true lab=GCP}
-N 830 500 810 500 {}
+C {lab_pin.sym} 5340 300 0 1 {name=l147 sel=true lab=VCP}
 N 1320 500 1300 500 {}
 N 810 500 810 536 {}
 N 1300 500 1300 536 {}
@@ -2580,7 +1968,7 @@ N 6170 584 6340 584 {}
 C {lab_pin.sym} 4458 584 0 1 {name=l151 sel=true lab=VCN}
 N 4458 584 4490 584 {}
 N 5360 500 5340 500 {}
-C {lab_pin.sym} 5340 500 0 1 {name=l152 sel=true lab=GCN}
+C {lab_pin.sym} 5340 500 0 1 {name=l152 sel=true lab=VCN}
 N 4190 700 4170 700 {}
 N 4510 700 4490 700 {}
 N 5680 700 5660 700 {}
@@ -2620,42 +2008,9 @@ N 5230 400 5230 445 {}
 N 5230 445 5145 445 {}
 N 5145 445 5145 752 {}
 N 5145 752 5170 752 {}
-N 6680 1900 6660 1900 {}
-C {lab_pin.sym} 6660 1900 0 1 {name=l153 sel=true lab=VCP}
-N 7020 1900 7000 1900 {}
-C {lab_pin.sym} 7000 1900 0 1 {name=l154 sel=true lab=HOLD}
-N 6680 2100 6660 2100 {}
-C {lab_pin.sym} 6660 2100 0 1 {name=l155 sel=true lab=VCN}
-N 6680 2300 6660 2300 {}
 N 6400 400 6400 449 {}
-N 6400 449 6640 449 {}
-N 6640 449 6640 2300 {}
-N 6640 2300 6660 2300 {}
 N 7870 2300 7850 2300 {}
-C {lab_pin.sym} 7850 2300 0 1 {name=l156 sel=true lab=s}
-N 6850 1100 6830 1100 {}
-C {lab_pin.sym} 6830 1100 0 1 {name=l157 sel=true lab=HOLD}
-N 6850 1300 6830 1300 {}
-C {lab_pin.sym} 6830 1300 0 1 {name=l158 sel=true lab=HOLD}
-N 7020 1700 7000 1700 {}
-N 7530 1700 7510 1700 {}
-N 7000 1700 7000 1736 {}
-N 7510 1700 7510 1736 {}
-N 7000 1736 7510 1736 {}
-C {lab_pin.sym} 6968 1736 0 1 {name=l159 sel=true lab=HOLD}
-N 6968 1736 7000 1736 {}
-N 7190 1700 7170 1700 {}
-N 7360 1700 7340 1700 {}
-N 7700 1700 7680 1700 {}
-N 7170 1700 7170 1744 {}
-N 7340 1700 7340 1744 {}
-N 7680 1700 7680 1744 {}
-N 7170 1744 7340 1744 {}
-N 7340 1744 7680 1744 {}
-N 6890 1200 6890 1205 {}
-N 6890 1205 7145 1205 {}
-N 7145 1205 7145 1744 {}
-N 7145 1744 7170 1744 {}
+C {lab_pin.sym} 7850 2300 0 1 {name=l156 sel=true lab=S}
 C {iopin.sym} -400 -180 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -155 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -130 0 0 {name=p3 lab=P}
@@ -2671,11 +2026,12 @@ C {opin.sym} -400 95 0 0 {name=p12 lab=DM}
 C {ipin.sym} -400 120 0 0 {name=p13 lab=IBP}
 C {ipin.sym} -400 145 0 0 {name=p14 lab=IBQ}
 C {ipin.sym} -400 170 0 0 {name=p15 lab=ITAIL}
-C {ipin.sym} -400 195 0 0 {name=p16 lab=HOLD}
+C {ipin.sym} -400 195 0 0 {name=p16 lab=RUN}
+C {iopin.sym} -400 220 0 0 {name=p17 lab=S}
 C {sky130_fd_pr/nfet_01v8.sym} 4700 500 0 0 {name=Monc1
 L=1
 W=100
-nf=5
+nf=10
 mult=1
 ad=29
 pd=200.58
@@ -2690,7 +2046,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} 4700 700 0 0 {name=Mon1
 L=2
 W=100
-nf=5
+nf=10
 mult=1
 ad=29
 pd=200.58
@@ -2706,7 +2062,7 @@ T {x5 of the other side, so even harmonics and common mode cancel at the pin} 47
 C {sky130_fd_pr/nfet_01v8.sym} 5870 500 0 0 {name=Monc2
 L=1
 W=100
-nf=5
+nf=10
 mult=1
 ad=29
 pd=200.58
@@ -2721,7 +2077,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} 5870 700 0 0 {name=Mon2
 L=2
 W=100
-nf=5
+nf=10
 mult=1
 ad=29
 pd=200.58
@@ -2757,53 +2113,222 @@ C {lab_pin.sym} 4745 500 0 0 {name=l300 sel=true lab=VSS}
 C {lab_pin.sym} 4745 700 0 0 {name=l301 sel=true lab=VSS}
 C {lab_pin.sym} 5915 500 0 0 {name=l302 sel=true lab=VSS}
 C {lab_pin.sym} 5915 700 0 0 {name=l303 sel=true lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 6550 100 0 0 {name=Mdum2
+N 6340 168 6510 168 {}
+N 6530 100 6510 100 {}
+N 6510 100 6510 168 {}
+N 6170 752 6510 752 {}
+N 6530 700 6510 700 {}
+N 6510 700 6510 752 {}
+C {lab_pin.sym} 980 352 0 0 {name=l400 sel=true lab=VSS}
+N 1040 270 1040 300 {}
+C {lab_pin.sym} 810 500 0 1 {name=l401 sel=true lab=IQ}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 8420 2500 0 0 {name=Ccs3 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {lab_pin.sym} 8420 2470 0 0 {name=l501 sel=true lab=S}
+N 8420 2530 8420 3780 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 8590 2500 0 0 {name=Ccs4 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {lab_pin.sym} 8590 2470 0 0 {name=l502 sel=true lab=S}
+N 8590 2530 8590 3780 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 8760 2500 0 0 {name=Ccs5 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {lab_pin.sym} 8760 2470 0 0 {name=l503 sel=true lab=S}
+N 8760 2530 8760 3780 {}
+N 8250 3780 8420 3780 {}
+N 8420 3780 8590 3780 {}
+N 8590 3780 8760 3780 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4380 900 0 0 {name=Mst1
 L=1
-W=100
-nf=10
+W=20
+nf=1
 mult=1
-ad=29
-pd=200.58
-as=29
-ps=200.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {dummy: the side-1 servo sense gates, so both bank diodes see the same load} 6600 114 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6550 700 0 0 {name=Mdum1
-L=2
-W=90
-nf=9
-mult=1
-ad=26.1
-pd=180.58
-as=26.1
-ps=180.58
+ad=5.8
+pd=40.58
+as=5.8
+ps=40.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {dummy: the side-2 servo sense gates} 6600 714 0 0 0.16 0.16 {}
-N 6340 168 6510 168 {}
-N 6530 100 6510 100 {}
-N 6510 100 6510 168 {}
-N 6570 70 6570 50 {}
-N 6570 130 6570 140 {}
-N 6570 100 6595 100 {}
-C {lab_pin.sym} 6570 50 0 0 {name=l304 sel=true lab=VDD}
-C {lab_pin.sym} 6570 140 0 0 {name=l305 sel=true lab=VDD}
-C {lab_pin.sym} 6595 100 0 0 {name=l306 sel=true lab=VDD}
-N 6170 752 6510 752 {}
-N 6530 700 6510 700 {}
-N 6510 700 6510 752 {}
-N 6570 670 6570 660 {}
-N 6570 730 6570 740 {}
-N 6570 700 6595 700 {}
-C {lab_pin.sym} 6570 660 0 0 {name=l307 sel=true lab=VSS}
-C {lab_pin.sym} 6570 740 0 0 {name=l308 sel=true lab=VSS}
-C {lab_pin.sym} 6595 700 0 0 {name=l309 sel=true lab=VSS}
+T {Iq/2 standing: the bank pole follows IB1} 4430 914 0 0 0.16 0.16 {}
+N 4400 617 4400 870 {}
+N 4400 930 4400 3780 {}
+N 4360 900 4340 900 {}
+C {lab_pin.sym} 4340 900 0 1 {name=l504 sel=true lab=IQ}
+N 4400 900 4425 900 {}
+C {lab_pin.sym} 4425 900 0 0 {name=l505 sel=true lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5550 900 0 0 {name=Mst2
+L=1
+W=20
+nf=1
+mult=1
+ad=5.8
+pd=40.58
+as=5.8
+ps=40.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {as mst1} 5600 914 0 0 0.16 0.16 {}
+N 5570 629 5570 870 {}
+N 5570 930 5570 3780 {}
+N 5530 900 5510 900 {}
+C {lab_pin.sym} 5510 900 0 1 {name=l506 sel=true lab=IQ}
+N 5570 900 5595 900 {}
+C {lab_pin.sym} 5595 900 0 0 {name=l507 sel=true lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 8930 100 0 0 {name=Mrs
+L=1
+W=8
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {IBQ copy, four times the shift current} 8980 114 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8930 300 0 0 {name=Mrc
+L=2
+W=80
+nf=1
+mult=1
+ad=23.2
+pd=160.58
+as=23.2
+ps=160.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {4x mcorr} 8980 314 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 8950 500 0 0 {name=Rrr
+L=110
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+T {rrd/4} 9000 514 0 0 0.16 0.16 {}
+N 8950 20 8950 70 {}
+N 8760 20 8950 20 {}
+N 8950 130 8950 200 {}
+N 8950 200 8950 270 {}
+N 8910 300 8910 200 {}
+N 8910 200 8950 200 {}
+N 8950 330 8950 470 {}
+N 8950 530 8950 3780 {}
+N 8760 3780 8950 3780 {}
+N 8950 100 8975 100 {}
+C {lab_pin.sym} 8975 100 0 0 {name=l508 sel=true lab=VDD}
+N 8910 100 8890 100 {}
+C {lab_pin.sym} 8890 100 0 1 {name=l509 sel=true lab=IBQ}
+N 8950 300 8975 300 {}
+C {lab_pin.sym} 8975 300 0 0 {name=l510 sel=true lab=VSS}
+N 8930 500 8910 500 {}
+C {lab_pin.sym} 8910 500 0 1 {name=l511 sel=true lab=VSS}
+N 7060 20 8760 20 {}
+C {sky130_fd_pr/pfet_01v8.sym} 9100 200 0 0 {name=Mswp
+L=0.5
+W=1
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {transmission gate: s held at the replica while RUN is low} 9150 214 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9100 400 0 0 {name=Mswn
+L=0.5
+W=1
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 8950 200 9040 200 {}
+N 9040 170 9040 200 {}
+N 9040 200 9040 430 {}
+N 9040 170 9120 170 {}
+N 9040 430 9120 430 {}
+N 9120 230 9120 300 {}
+N 9120 300 9120 370 {}
+N 9120 300 9160 300 {}
+C {lab_pin.sym} 9160 300 0 0 {name=l512 sel=true lab=S}
+N 9080 200 9065 200 {}
+C {lab_pin.sym} 9065 200 0 1 {name=l513 sel=true lab=RUN}
+N 9120 200 9145 200 {}
+C {lab_pin.sym} 9145 200 0 0 {name=l514 sel=true lab=VDD}
+N 9120 400 9145 400 {}
+C {lab_pin.sym} 9145 400 0 0 {name=l515 sel=true lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 9270 500 0 0 {name=Mip
+L=0.35
+W=1
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {L = 0.35: low leakage at ff} 9320 514 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9270 600 0 0 {name=Min
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 9290 470 9315 470 {}
+C {lab_pin.sym} 9315 470 0 0 {name=l516 sel=true lab=VDD}
+N 9290 500 9315 500 {}
+C {lab_pin.sym} 9315 500 0 0 {name=l517 sel=true lab=VDD}
+N 9290 630 9315 630 {}
+C {lab_pin.sym} 9315 630 0 0 {name=l518 sel=true lab=VSS}
+N 9290 600 9315 600 {}
+C {lab_pin.sym} 9315 600 0 0 {name=l519 sel=true lab=VSS}
+N 9290 530 9290 550 {}
+N 9290 550 9290 570 {}
+N 9290 550 9350 550 {}
+N 9350 550 9350 680 {}
+N 9350 680 9060 680 {}
+N 9060 680 9060 400 {}
+N 9060 400 9080 400 {}
+N 9250 500 9250 550 {}
+N 9250 550 9250 600 {}
+N 9250 550 9230 550 {}
+C {lab_pin.sym} 9230 550 0 1 {name=l520 sel=true lab=RUN}
+N 870 20 1040 20 {}
+N 870 3780 1360 3780 {}

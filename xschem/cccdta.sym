@@ -43,5 +43,7 @@ B 5 -82.5 97.5 -77.5 102.5 {name=IBQ dir=in}
 T {IBQ} -74 94 0 0 0.15 0.15 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=ITAIL dir=in}
 T {ITAIL} -74 114 0 0 0.15 0.15 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=HOLD dir=in}
-T {HOLD} -74 134 0 0 0.15 0.15 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=RUN dir=in}
+T {RUN} -74 134 0 0 0.15 0.15 {}
+B 5 77.5 197.5 82.5 202.5 {name=S dir=inout}
+T {S} 74 194 0 1 0.15 0.15 {}
