@@ -187,6 +187,40 @@ check "step down" [list overshoot [case step_down.txt] --step 5e-6 --cycles 10] 
     amp_final_ua 9.99 10.01
 }
 
+# pin DC: 3, 2, 1 and 0.5 uA with alternating signs at 1.03 MHz, where a mean
+# over the whole record instead of whole cycles is 0.06 to 0.08 uA off
+check "pin DC, largest positive first, with nodes" [list pindc [case pindc_positive_first.txt] --nodes s1,s2] {
+    dc0_ua 2.995 3.005
+    dc90_ua -2.005 -1.995
+    dc180_ua 0.995 1.005
+    dc270_ua -0.505 -0.495
+    pin_dc_ua 2.995 3.005
+    s1_v 0.61999 0.62001
+    s2_v 0.07999 0.08001
+}
+check "pin DC, largest positive last" [list pindc [case pindc_positive_last.txt]] {
+    dc0_ua -0.505 -0.495
+    dc270_ua 2.995 3.005
+    pin_dc_ua 2.995 3.005
+    absent s1_v {}
+}
+check "pin DC, largest negative first" [list pindc [case pindc_negative_first.txt]] {
+    dc0_ua -3.005 -2.995
+    dc90_ua 1.995 2.005
+    pin_dc_ua -3.005 -2.995
+}
+check "pin DC, largest negative last" [list pindc [case pindc_negative_last.txt]] {
+    dc180_ua 1.995 2.005
+    dc270_ua -3.005 -2.995
+    pin_dc_ua -3.005 -2.995
+}
+check "pin DC, node missing" [list pindc [case pindc_positive_last.txt] --nodes s1,s2] {fails "no column 's1'"}
+check "pin DC, output missing" [list pindc [case missing_column.txt]] {fails "no column 'i180'"}
+check "pin DC, nan field" [list pindc [case garbled_nan.txt]] {fails "not a number: 'nan'"}
+check "pin DC, too short for 20 cycles" [list pindc [case short.txt]] {fails "whole cycles"}
+check "pin DC, no oscillation" [list pindc [case flat.txt]] {fails "0 whole cycles"}
+check "nodes only with pin DC" [list spectrum [case pure.txt] --nodes s1] {fails "usage"}
+
 # inputs that must fail
 check "missing file" [list spectrum [case no_such_record.txt]] {fails "no such file"}
 check "empty file" [list spectrum [case empty.txt]] {fails "empty file"}

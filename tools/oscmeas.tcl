@@ -320,6 +320,52 @@ proc oscmeas::spectrum {table {cycles 20}} {
     return [dict merge $figures $outputFigures]
 }
 
+# pin DC
+
+# the value of largest magnitude, with its sign; the first one wins a tie
+proc oscmeas::worst_signed {values} {
+    if {[llength $values] == 0} {
+        fail "no values to pick the worst from"
+    }
+    set worst [lindex $values 0]
+    foreach value [lrange $values 1 end] {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# each output's mean over the last whole cycles, positive out of the pin
+proc oscmeas::pin_dc {table {cycles 20} {nodes {}}} {
+    variable outputs
+    set times [column $table time]
+    foreach name [concat $outputs $nodes] {
+        column $table $name
+    }
+    lassign [last_cycles $table $cycles] - start stop
+
+    set figures [dict create]
+    set pins {}
+    foreach name $outputs {
+        set dc [expr {[mean $times [column $table $name] $start $stop] * 1e6}]
+        dict set figures dc[string range $name 1 end]_ua $dc
+        lappend pins $dc
+    }
+    dict set figures pin_dc_ua [worst_signed $pins]
+    return [dict merge $figures [node_means $table $nodes $start $stop]]
+}
+
+# node voltages averaged over a window taken from another record
+proc oscmeas::node_means {table nodes start stop} {
+    set times [column $table time]
+    set figures [dict create]
+    foreach name $nodes {
+        dict set figures ${name}_v [mean $times [column $table $name] $start $stop]
+    }
+    return $figures
+}
+
 # settling: each output's amplitude over the last N cycles against the N before
 
 proc oscmeas::quadrature {table {cycles 20}} {
@@ -539,7 +585,7 @@ proc oscmeas::overshoot {table step {cycles 20}} {
 # command line
 
 proc oscmeas::usage {} {
-    fail "usage: oscmeas.tcl spectrum|quadrature FILE \[--cycles N\] | wakeup FILE \[--release T\] \[--cycles N\] | overshoot FILE --step T \[--cycles N\]"
+    fail "usage: oscmeas.tcl spectrum|quadrature FILE \[--cycles N\] | pindc FILE \[--cycles N\] \[--nodes A,B\] | wakeup FILE \[--release T\] \[--cycles N\] | overshoot FILE --step T \[--cycles N\]"
 }
 
 proc oscmeas::number_option {options name kind} {
@@ -569,7 +615,7 @@ proc oscmeas::main {arguments} {
     lassign $arguments command path
     set options [dict create]
     foreach {name value} [lrange $arguments 2 end] {
-        if {$name ni {--cycles --release --step} || $value eq ""} {
+        if {$name ni {--cycles --release --step --nodes} || $value eq ""} {
             usage
         }
         dict set options $name $value
@@ -586,6 +632,13 @@ proc oscmeas::main {arguments} {
     }
     set release [number_option $options --release time]
     set step [number_option $options --step time]
+    set nodes {}
+    if {[dict exists $options --nodes]} {
+        if {$command ne "pindc"} {
+            usage
+        }
+        set nodes [split [dict get $options --nodes] ,]
+    }
     switch -- $command {
         spectrum {
             if {$release ne "" || $step ne ""} {
@@ -598,6 +651,12 @@ proc oscmeas::main {arguments} {
                 usage
             }
             set figures [quadrature [read_table $path] $cycles]
+        }
+        pindc {
+            if {$release ne "" || $step ne ""} {
+                usage
+            }
+            set figures [pin_dc [read_table $path] $cycles $nodes]
         }
         wakeup {
             if {$step ne ""} {

@@ -18,12 +18,12 @@ proc write_case {name names rows} {
     close $channel
 }
 
-# One output: 30 uA bias, fundamental of the given amplitude and phase
-# (degrees, cosine reference) and harmonics given as {order dbc phase}.
-proc output {time frequency amplitude phase {harmonics {}}} {
+# One output: a bias (30 uA unless given), fundamental of the given amplitude and
+# phase (degrees, cosine reference) and harmonics given as {order dbc phase}.
+proc output {time frequency amplitude phase {harmonics {}} {bias 30e-6}} {
     global pi
     set omega [expr {2.0 * $pi * $frequency}]
-    set value [expr {30e-6 + $amplitude * cos($omega * $time + $phase * $pi / 180.0)}]
+    set value [expr {$bias + $amplitude * cos($omega * $time + $phase * $pi / 180.0)}]
     foreach harmonic $harmonics {
         lassign $harmonic order dbc harmonicPhase
         set value [expr {$value + $amplitude * 10.0 ** ($dbc / 20.0) \
@@ -33,7 +33,7 @@ proc output {time frequency amplitude phase {harmonics {}}} {
 }
 
 # A quadrature set. Each output is a dict with optional keys amplitude,
-# shift (degrees of extra lag) and harmonics.
+# shift (degrees of extra lag), harmonics and bias.
 proc quadrature {frequency duration step outputs {supply {}}} {
     global pi
     set rows {}
@@ -47,9 +47,10 @@ proc quadrature {frequency duration step outputs {supply {}}} {
             set growth 0.0
             set shift 0.0
             set harmonics {}
+            set bias 30e-6
             dict with spec {}
             set amplitude [expr {$amplitude * (1.0 + $growth * $time)}]
-            lappend row [output $time $frequency $amplitude [expr {$nominalPhase - $shift}] $harmonics]
+            lappend row [output $time $frequency $amplitude [expr {$nominalPhase - $shift}] $harmonics $bias]
             set nominalPhase [expr {$nominalPhase - 90.0}]
         }
         if {$supply ne ""} {
@@ -93,6 +94,26 @@ write_case settle_last.txt [list time {*}$outputs] \
 write_case settled.txt [list time {*}$outputs] [quadrature 1e6 44e-6 20e-9 $plain]
 write_case order_swapped.txt [list time {*}$outputs] \
     [quadrature 1e6 24e-6 20e-9 {{} {shift -180} {} {shift -180}}]
+
+# Pin DC: a few uA on each output beside a 10 uA sine with some second and third
+# harmonic, at 1.03 MHz so that the record does not hold whole cycles; the worst
+# pin positive or negative, first or last. The first case also carries two node
+# voltages with a ripple at the oscillation frequency and its double.
+proc pin_dc_set {currents} {
+    set outputs {}
+    foreach current $currents {
+        lappend outputs [list bias $current harmonics {{2 -30 20} {3 -40 0}}]
+    }
+    quadrature 1.03e6 24e-6 20e-9 $outputs
+}
+write_case pindc_positive_first.txt [list time {*}$outputs s1 s2] [lmap row [pin_dc_set {3e-6 -2e-6 1e-6 -0.5e-6}] {
+    set time [lindex $row 0]
+    set theta [expr {2.0 * $pi * 1.03e6 * $time}]
+    concat $row [expr {0.62 + 0.01 * sin($theta)}] [expr {0.08 - 0.004 * cos(2.0 * $theta)}]
+}]
+write_case pindc_positive_last.txt [list time {*}$outputs] [pin_dc_set {-0.5e-6 1e-6 -2e-6 3e-6}]
+write_case pindc_negative_first.txt [list time {*}$outputs] [pin_dc_set {-3e-6 2e-6 -1e-6 0.5e-6}]
+write_case pindc_negative_last.txt [list time {*}$outputs] [pin_dc_set {0.5e-6 -1e-6 2e-6 -3e-6}]
 
 # Wake-up: outputs at rest until the release at 4 us, bias settling with
 # 0.3 us, amplitude ramping linearly to 10 uA over a per-output time.
