@@ -1,6 +1,6 @@
 # Runs the macro benches that need more than one transient: each transient is
 # its own ngspice run, because the co-simulated sequencer starts only once in a run.
-#   tclsh bench/macro.tcl spectrum|tuning|sweep
+#   tclsh bench/macro.tcl spectrum|tuning|sweep|pindc
 
 source [file join [file dirname [info script]] .. tools oscmeas.tcl]
 
@@ -58,7 +58,9 @@ proc macro::table {name} {
     return [oscmeas::read_table [file join $dir $name.txt]]
 }
 
-proc macro::write_deck {name params tstop} {
+# nodes: vector names and the expressions they are taken from, written to NAME.nodes.txt
+# on the transient's own time points
+proc macro::write_deck {name params tstop {nodes {}}} {
     variable dir
     set channel [open [file join $dir $name.spice] w]
     puts $channel "niaquad $name"
@@ -71,16 +73,24 @@ proc macro::write_deck {name params tstop} {
     }
     puts $channel ".include spice/host.spice"
     puts $channel ".control"
-    puts $channel "save i(vload0) i(vload90) i(vload180) i(vload270) i(vdd) i(vib1) i(vib2)"
+    puts $channel "save i(vload0) i(vload90) i(vload180) i(vload270) i(vdd) i(vib1) i(vib2) [join [dict values $nodes]]"
     puts $channel "tran 2n $tstop 0 10n"
+    puts $channel "set wr_singlescale"
+    puts $channel "set wr_vecnames"
+
+    # the nodes get their own record, so that a node missing from the netlist costs only that record
+    if {[dict size $nodes] > 0} {
+        dict for {vector expression} $nodes {
+            puts $channel "let $vector = $expression"
+        }
+        puts $channel "wrdata $name.nodes.txt [dict keys $nodes]"
+    }
     puts $channel "let i0 = i(vload0)"
     puts $channel "let i90 = i(vload90)"
     puts $channel "let i180 = i(vload180)"
     puts $channel "let i270 = i(vload270)"
     puts $channel "let idd = -i(vdd) + i(vib1) + i(vib2)"
     puts $channel "linearize i0 i90 i180 i270 idd"
-    puts $channel "set wr_singlescale"
-    puts $channel "set wr_vecnames"
     puts $channel "wrdata $name.txt i0 i90 i180 i270 idd"
     puts $channel ".endc"
     puts $channel ".end"
@@ -254,6 +264,80 @@ proc macro::sweep {} {
     close $csv
 }
 
+# DC of each output pin at both ends and the middle of the IB1 range, with each section's
+# correction node, over the last 20 cycles. An IB1 value without 20 cycles prints no figures,
+# and then pin_dc_ua is not printed either.
+proc macro::pindc {} {
+    variable dir
+    set nodes {s1 v(xdut.s1) s2 v(xdut.s2)}
+    set points {2u 2e-6 9u4 9.4e-6 16u 16e-6}
+    set names {}
+    foreach {tag ib1} $points {
+        write_deck pindc_$tag [list ib1 $ib1] 100u $nodes
+        lappend names pindc_$tag
+    }
+    run_decks $names
+
+    # correction nodes first: without them no run can be judged
+    set problems {}
+    foreach name $names {
+        set log [file join $dir $name.log]
+        set channel [open $log]
+        set text [read $channel]
+        close $channel
+        dict for {vector expression} $nodes {
+            if {[string first "RHS \"$expression\" invalid" $text] >= 0} {
+                lappend problems "$name: the netlist has no $expression (the core's [string toupper $vector] port wired to net $vector), see $log"
+            }
+        }
+        if {![llength $problems] && ![file exists [file join $dir $name.nodes.txt]]} {
+            lappend problems "$name: no record of [join [dict keys $nodes] { and }] written, see $log"
+        }
+    }
+
+    set pins {}
+    set measured 0
+    foreach {tag ib1} $points name $names {
+        set table [table $name]
+        if {[catch {oscmeas::pin_dc $table 20} result]} {
+            puts stderr "pin DC at ib1 = $ib1: $result"
+            continue
+        }
+        incr measured
+        dict for {figure value} $result {
+            if {$figure eq "pin_dc_ua"} {
+                lappend pins $value
+            } else {
+                puts [oscmeas::format_figure [regsub {_ua$} $figure _${tag}_ua] $value]
+            }
+        }
+        if {[llength $problems]} {
+            continue
+        }
+        lassign [oscmeas::last_cycles $table 20] - start stop
+        if {[catch {oscmeas::node_means [oscmeas::read_table [file join $dir $name.nodes.txt]] \
+                [dict keys $nodes] $start $stop} means]} {
+            lappend problems "$name: $means"
+            continue
+        }
+        dict for {figure value} $means {
+            puts [oscmeas::format_figure [regsub {_v$} $figure _${tag}_v] $value]
+        }
+    }
+
+    if {$measured == [llength $names]} {
+        puts [oscmeas::format_figure pin_dc_ua [oscmeas::worst_signed $pins]]
+    } else {
+        puts stderr "pindc: [expr {[llength $names] - $measured}] of [llength $names] IB1 values without 20 whole cycles, no pin_dc_ua"
+    }
+    if {[llength $problems]} {
+        fail [join $problems "\n"]
+    }
+    if {$measured == 0} {
+        fail "no IB1 value oscillated for 20 whole cycles"
+    }
+}
+
 # the model bench sources this file for its procedures
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     macro::prepare
@@ -261,6 +345,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         spectrum {macro::spectrum}
         tuning {macro::tuning}
         sweep {macro::sweep}
-        default {macro::fail "usage: tclsh bench/macro.tcl spectrum|tuning|sweep"}
+        pindc {macro::pindc}
+        default {macro::fail "usage: tclsh bench/macro.tcl spectrum|tuning|sweep|pindc"}
     }
 }
