@@ -279,6 +279,7 @@ proc macro::pindc {} {
     run_decks $names
 
     # correction nodes first: without them no run can be judged
+    set absent {}
     set problems {}
     foreach name $names {
         set log [file join $dir $name.log]
@@ -286,13 +287,16 @@ proc macro::pindc {} {
         set text [read $channel]
         close $channel
         dict for {vector expression} $nodes {
-            if {[string first "RHS \"$expression\" invalid" $text] >= 0} {
-                lappend problems "$name: the netlist has no $expression (the core's [string toupper $vector] port wired to net $vector), see $log"
+            if {[string first "RHS \"$expression\" invalid" $text] >= 0 && $expression ni $absent} {
+                lappend absent $expression
             }
         }
-        if {![llength $problems] && ![file exists [file join $dir $name.nodes.txt]]} {
-            lappend problems "$name: no record of [join [dict keys $nodes] { and }] written, see $log"
+        if {![file exists [file join $dir $name.nodes.txt]]} {
+            lappend problems "$name: no record of [join [dict keys $nodes] { and }], see $log"
         }
+    }
+    if {[llength $absent]} {
+        set problems [list "no [join $absent { or }] in the netlist: the core's S1 and S2 ports must be wired to nets s1 and s2"]
     }
 
     set pins {}
@@ -311,11 +315,12 @@ proc macro::pindc {} {
                 puts [oscmeas::format_figure [regsub {_ua$} $figure _${tag}_ua] $value]
             }
         }
-        if {[llength $problems]} {
+        set record [file join $dir $name.nodes.txt]
+        if {[llength $absent] || ![file exists $record]} {
             continue
         }
         lassign [oscmeas::last_cycles $table 20] - start stop
-        if {[catch {oscmeas::node_means [oscmeas::read_table [file join $dir $name.nodes.txt]] \
+        if {[catch {oscmeas::node_means [oscmeas::read_table $record] \
                 [dict keys $nodes] $start $stop} means]} {
             lappend problems "$name: $means"
             continue
@@ -331,7 +336,10 @@ proc macro::pindc {} {
         puts stderr "pindc: [expr {[llength $names] - $measured}] of [llength $names] IB1 values without 20 whole cycles, no pin_dc_ua"
     }
     if {[llength $problems]} {
-        fail [join $problems "\n"]
+        foreach problem [lrange $problems 0 end-1] {
+            puts stderr $problem
+        }
+        fail [lindex $problems end]
     }
     if {$measured == 0} {
         fail "no IB1 value oscillated for 20 whole cycles"
