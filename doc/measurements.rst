@@ -1,7 +1,7 @@
 Oscillator measurements
 =======================
 
-The figures of the macro benches (spectrum, quadrature, wakeup and agcstep) are
+The figures of the macro benches (spectrum, quadrature, wakeup, agcstep and pindc) are
 computed by ``tools/oscmeas.tcl`` from the waveforms that each deck writes. The
 script runs as a post script after the deck, in the project root, and prints
 every figure as ``name = number``. It can also be loaded with ``source`` and its
@@ -41,6 +41,7 @@ time       s       time, strictly increasing
 i0..i270   A       output currents, 30 uA bias plus about 10 uA peak
 idd        A       supply current, positive, optional
 pd         V       power-down pin, wakeup only, optional with ``--release``
+s1, s2     V       correction nodes, pindc with ``--nodes`` only
 =========  ======  ========================================================
 
 Columns are found by name and may come in any order. Lines starting with
@@ -54,6 +55,7 @@ Commands
 
     tclsh tools/oscmeas.tcl spectrum FILE [--cycles N]
     tclsh tools/oscmeas.tcl quadrature FILE [--cycles N]
+    tclsh tools/oscmeas.tcl pindc FILE [--cycles N] [--nodes A,B]
     tclsh tools/oscmeas.tcl wakeup FILE [--release T] [--cycles N]
     tclsh tools/oscmeas.tcl overshoot FILE --step T [--cycles N]
 
@@ -68,6 +70,9 @@ idd_ma                    spectrum   mean supply current, mA (with idd only)
 amp0_ua .. amp270_ua      spectrum   fundamental peak amplitude per output, uA
 thd0_dbc .. thd270_dbc    spectrum   THD per output, dBc
 settling_pct              quadrature worst amplitude change over N cycles, %
+dc0_ua .. dc270_ua        pindc      mean current out of each output pin, uA
+pin_dc_ua                 pindc      the pin DC of largest magnitude, signed, uA
+A_v, B_v                  pindc      mean of each node given with ``--nodes``, V
 t_wake_us                 wakeup     release to settled amplitude, us
 overshoot_pct             overshoot  envelope overshoot after a step, %
 amp_initial_ua            overshoot  mean amplitude before the step, uA
@@ -113,6 +118,12 @@ Supply current
     ``idd_ma`` is the time average of ``idd`` over the window. A negative
     average is rejected, because it shows that the current was written with
     the wrong sign.
+
+Pin DC
+    ``pindc`` averages each output over the window by the trapezoidal rule,
+    positive out of the pin, and ``pin_dc_ua`` is the one of largest
+    magnitude with its sign. The nodes named with ``--nodes`` are averaged
+    over the same window.
 
 Settling
     ``quadrature`` prints every spectrum figure over the last N cycles and
@@ -167,8 +178,9 @@ The command fails, with no figure printed, for a missing or empty file, a
 header that does not start with ``time``, no data rows, a row with the wrong
 number of fields, a field that is not a finite number, time that does not
 increase, a missing or repeated output column, fewer than N whole cycles,
-fewer than 20 samples per cycle, a negative mean supply current, and an
-unknown command or option. Wake-up also fails without a release time, when the
+fewer than 20 samples per cycle, a negative mean supply current, a node
+named with ``--nodes`` that is not in the record, and an unknown command or
+option. Wake-up also fails without a release time, when the
 release is outside the record, or when the outputs settle too late. Overshoot
 also fails without ``--step``, for a step inside the last N cycles, with fewer
 than 2 cycles before the step, or without a change of amplitude.
@@ -194,6 +206,10 @@ the simulator's own format. The cases are:
   output first and then last, and a settled set;
 - a second-order amplitude step of 5% with 16.3% overshoot, rising and
   falling;
+- pin DCs of 3, 2, 1 and 0.5 uA with alternating signs at 1.03 MHz, with the
+  largest positive and then the largest negative one first and last, and two
+  node voltages with a ripple, where a mean over the whole record rather than
+  whole cycles is 0.06 to 0.08 uA off;
 - each rejected input listed above that a record can show.
 
-All 43 cases pass (tclsh tests/oscmeas_test.tcl). The macro benches run the same commands through signoff.
+All 53 cases pass (tclsh tests/oscmeas_test.tcl). The macro benches run the same commands through signoff.
