@@ -73,7 +73,7 @@ proc macro::write_deck {name params tstop {nodes {}}} {
     }
     puts $channel ".include spice/host.spice"
     puts $channel ".control"
-    puts $channel "save i(vload0) i(vload90) i(vload180) i(vload270) i(vdd) i(vib1) i(vib2) [join [dict values $nodes]]"
+    puts $channel [join [concat save i(vload0) i(vload90) i(vload180) i(vload270) i(vdd) i(vib1) i(vib2) [dict values $nodes]]]
     puts $channel "tran 2n $tstop 0 10n"
     puts $channel "set wr_singlescale"
     puts $channel "set wr_vecnames"
@@ -278,7 +278,7 @@ proc macro::pindc {} {
     }
     run_decks $names
 
-    # correction nodes first: without them no run can be judged
+    # a correction node missing from the netlist fails the bench once the pins are printed
     set absent {}
     set problems {}
     foreach name $names {
