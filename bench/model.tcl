@@ -75,7 +75,7 @@ vdd vdd 0 {vdd}
 vhost vhost 0 {vdd}
 vena ena 0 {vdd}
 venb enb 0 0
-vhold hold 0 0
+vrun run 0 {vdd}
 
 * bias trees of the core and of the load core
 xib1 vhost ib1 host_source iref={ib1}
@@ -97,7 +97,7 @@ xlt1 vhost litl1 host_source iref={trim}
 xlt2 vhost litl2 host_source iref={trim}
 
 xdut vdd 0 out0 out90 out180 out270 d0 d90 d180 d270 p1 n1 n2 x2p x2n
-+ ibp1 ibq1 ibr1 itl1 ibp2 ibq2 ibr2 itl2 hold niaquad_core
++ ibp1 ibq1 ibr1 itl1 ibp2 ibq2 ibr2 itl2 run s1 s2 niaquad_core
 itp 0 p1 dc 0 ac 1
 itn n1 0 dc 0 ac 1
 itn2 0 n2 dc 0 ac 0
@@ -106,7 +106,7 @@ itn2 0 n2 dc 0 ac 0
 vsp x2n lp1 0
 vsn x2p ln1 0
 xload vdd 0 lo0 lo90 lo180 lo270 ld0 ld90 ld180 ld270 lp1 ln1 ln2 lx2p lx2n
-+ libp1 libq1 libr1 litl1 libp2 libq2 libr2 litl2 hold niaquad_core
++ libp1 libq1 libr1 litl1 libp2 libq2 libr2 litl2 run ls1 ls2 niaquad_core
 vlo0 lo0 0 0.9
 vlo90 lo90 0 0.9
 vlo180 lo180 0 0.9
@@ -242,19 +242,17 @@ vdd vdd 0 {vdd}
 vhost vhost 0 {vdd}
 vena ena 0 {vdd}
 venb enb 0 0
-vhold hold 0 0
+vrun run 0 {vdd}
 xib1 vhost ib1 host_source iref={ib1}
 xib2 vhost ib2 host_source iref=10u
 xbias vdd 0 ib1 ib2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ikp biastree
 xtrim1 vhost itl1 host_source iref={trim}
 xtrim2 vhost itl2 host_source iref={trim}
 xlk ikp ikp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs vdd 0 p n oa ob xp xn dp dm ibp1 ibq1 ibr1 itl1 hold section
+xs vdd 0 p n oa ob xp xn dp dm ibp1 ibq1 ibr1 itl1 run s section
 iinp 0 p dc 0 ac 1
 iinn 0 n dc 0 ac 0
-rsp p 0 1meg
-rsn n 0 1meg
-xnext vdd 0 xp xn ob2 oa2 xp2 xn2 dp2 dm2 ibp2 ibq2 ibr2 itl2 hold section
+xnext vdd 0 xp xn ob2 oa2 xp2 xn2 dp2 dm2 ibp2 ibq2 ibr2 itl2 run snext section
 vlxp2 xp2 0 0.55
 vlxn2 xn2 0 0.55
 xpk vdd 0 iref dp dp2 dm dm2 enb err low high vbp peakdet
@@ -265,7 +263,7 @@ vloa oa 0 0.9
 vlob ob 0 0.9
 vloa2 oa2 0 0.9
 vlob2 ob2 0 0.9
-cservo xs.xcd.s 0 1
+cservo s 0 1
 %s
 .control
 op
