@@ -166,13 +166,50 @@ check "settling missing column" [list quadrature [case missing_column.txt]] {fai
 # one-cycle envelope reaches 9 uA half a cycle after the ramp does
 check "wake-up, slower output first" [list wakeup [case wake_first.txt] --release 4e-6 --cycles 10] {
     t_wake_us 13.95 14.05
+    t_ready_us 17.95 18.01
+    wake_peak_ua 39.99 40.01
+    ready_outside_us 0 0
 }
 check "wake-up, slower output last" [list wakeup [case wake_last.txt] --release 4e-6 --cycles 10] {
     t_wake_us 13.95 14.05
+    wake_peak_ua 39.99 40.01
+    ready_outside_us 0 0
 }
 check "wake-up, release taken from pd" [list wakeup [case wake_first.txt] --cycles 10] {
     t_wake_us 13.96 14.01
 }
+
+# READY while one output overshoots to 14 uA: its envelope leaves 11 uA
+# 13 us after the release (first output) or 13.25 us (last output), and
+# READY rises at 12 us
+check "READY outside the window, first output" [list wakeup [case ready_first.txt] --cycles 10] {
+    t_ready_us 11.95 12.0
+    wake_peak_ua 13.99 14.01
+    ready_outside_us 0.97 1.05
+    t_wake_us 12.95 13.05
+}
+check "READY outside the window, last output" [list wakeup [case ready_last.txt] --cycles 10] {
+    wake_peak_ua 13.99 14.01
+    ready_outside_us 1.22 1.30
+    t_wake_us 13.20 13.30
+}
+check "wake-up without a ready column" [list wakeup [case wake_no_ready.txt] --cycles 10] {fails "no ready column"}
+check "READY never rises" [list wakeup [case wake_ready_never.txt] --cycles 10] {fails "never rises"}
+check "READY high at the release" [list wakeup [case wake_ready_early.txt] --cycles 10] {fails "already high"}
+
+# a second wake-up scaled per output against the first, 6 us after each
+# release; the worst output is 3% off, first or last and up or down
+check "second wake-up, worse output first" [list rewake [case rewake_first.txt] --delay 6e-6 --cycles 10] {
+    rewake_diff_pct 2.99 3.01
+    pd_gap_us 29.99 30.01
+}
+check "second wake-up, worse output last" [list rewake [case rewake_last.txt] --delay 6e-6 --cycles 10] {
+    rewake_diff_pct 2.99 3.01
+}
+check "one wake-up only" [list rewake [case rewake_single.txt] --delay 6e-6 --cycles 10] {fails "2 needed"}
+check "delay past the record" [list rewake [case rewake_first.txt] --delay 25e-6 --cycles 10] {fails "record ends"}
+check "rewake without a delay" [list rewake [case rewake_first.txt]] {fails "usage"}
+check "rewake missing column" [list rewake [case missing_column.txt] --delay 6e-6] {fails "no column 'i180'"}
 
 # step: the underlying envelope overshoots by 16.3%, and the one-cycle
 # window lowers the peak by about 1.5% of that

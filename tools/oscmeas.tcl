@@ -438,6 +438,23 @@ proc oscmeas::release_from_pd {table} {
     return $release
 }
 
+proc oscmeas::pd_falls {table} {
+    set times [column $table time]
+    set pd [column $table pd]
+    set middle [logic_threshold $table]
+    set falls {}
+    set lastTime [lindex $times 0]
+    set lastValue [lindex $pd 0]
+    foreach time [lrange $times 1 end] value [lrange $pd 1 end] {
+        if {$lastValue >= $middle && $value < $middle} {
+            lappend falls [expr {$lastTime + ($lastValue - $middle) * ($time - $lastTime) / ($lastValue - $value)}]
+        }
+        set lastTime $time
+        set lastValue $value
+    }
+    return $falls
+}
+
 proc oscmeas::wakeup {table {release {}} {cycles 20}} {
     variable outputs
     variable band
@@ -480,7 +497,149 @@ proc oscmeas::wakeup {table {release {}} {cycles 20}} {
         }
         set settled [expr {max($settled, $entered)}]
     }
-    return [dict create t_wake_us [expr {($settled - $release) * 1e6}]]
+    set figures [dict create t_wake_us [expr {($settled - $release) * 1e6}]]
+    return [dict merge $figures [ready_figures $table $release $frequency]]
+}
+
+# The logic level comes from pd, which starts high in every wake-up record.
+proc oscmeas::logic_threshold {table} {
+    if {![has_column $table pd]} {
+        fail "[dict get $table path]: no pd column to take the logic level from"
+    }
+    set high [tcl::mathfunc::max {*}[column $table pd]]
+    if {$high < 0.5} {
+        fail "[dict get $table path]: pd never rises above 0.5 V"
+    }
+    expr {0.5 * $high}
+}
+
+proc oscmeas::first_rise {times values threshold after} {
+    set lastTime [lindex $times 0]
+    set lastValue [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$time > $after && $lastValue < $threshold && $value >= $threshold} {
+            return [expr {$lastTime + ($threshold - $lastValue) * ($time - $lastTime) / ($value - $lastValue)}]
+        }
+        set lastTime $time
+        set lastValue $value
+    }
+    return {}
+}
+
+# READY against the outputs: the largest output current between the release and
+# READY's rise, and the time READY is high while any envelope is out of the window
+proc oscmeas::ready_figures {table release frequency} {
+    variable outputs
+    variable nominal
+    variable band
+    set path [dict get $table path]
+    if {![has_column $table ready]} {
+        fail "$path: no ready column"
+    }
+    set threshold [logic_threshold $table]
+    set times [column $table time]
+    set ready [column $table ready]
+
+    set index [lsearch -sorted -real -bisect $times $release]
+    if {[interpolate $times $ready [expr {max($index, 0)}] $release] >= $threshold} {
+        fail "$path: READY is already high at the release"
+    }
+    set rise [first_rise $times $ready $threshold $release]
+    if {$rise eq ""} {
+        fail "$path: READY never rises after the release"
+    }
+
+    set peak 0.0
+    foreach name $outputs {
+        foreach time $times value [column $table $name] {
+            if {$time >= $release && $time <= $rise} {
+                set peak [expr {max($peak, abs($value))}]
+            }
+        }
+    }
+
+    # every envelope shares the record's time steps after the first cycle
+    set low [expr {(1.0 - $band) * $nominal}]
+    set high [expr {(1.0 + $band) * $nominal}]
+    set inside {}
+    foreach name $outputs {
+        lassign [envelope $times [column $table $name] $frequency] envelopeTimes envelope
+        set flags [lmap amplitude $envelope {expr {$amplitude >= $low && $amplitude <= $high}}]
+        if {$inside eq ""} {
+            set inside $flags
+        } else {
+            set inside [lmap a $inside b $flags {expr {$a && $b}}]
+        }
+    }
+    set first [lindex $envelopeTimes 0]
+    if {$rise < $first} {
+        fail "$path: READY rises before the first whole cycle of the record"
+    }
+    set offset [expr {[llength $times] - [llength $envelopeTimes]}]
+    set outside 0.0
+    foreach t0 [lrange $envelopeTimes 0 end-1] t1 [lrange $envelopeTimes 1 end] \
+            ok0 [lrange $inside 0 end-1] ok1 [lrange $inside 1 end] \
+            r0 [lrange $ready $offset end-1] r1 [lrange $ready $offset+1 end] {
+        set high0 [expr {$r0 >= $threshold && !$ok0}]
+        set high1 [expr {$r1 >= $threshold && !$ok1}]
+        set outside [expr {$outside + 0.5 * ($high0 + $high1) * ($t1 - $t0)}]
+    }
+    dict create \
+        t_ready_us [expr {($rise - $release) * 1e6}] \
+        wake_peak_ua [expr {$peak * 1e6}] \
+        ready_outside_us [expr {$outside * 1e6}]
+}
+
+# a second wake-up against the first, at the same delay after each release
+
+proc oscmeas::rewake {table delay {cycles 20}} {
+    variable outputs
+    set path [dict get $table path]
+    set times [column $table time]
+    foreach name $outputs {
+        column $table $name
+    }
+    set falls [pd_falls $table]
+    if {[llength $falls] != 2} {
+        fail "$path: pd falls [llength $falls] times, 2 needed"
+    }
+    lassign $falls cold warm
+    if {$warm + $delay > [lindex $times end]} {
+        fail "$path: the record ends before [expr {$delay * 1e6}] us after the second release"
+    }
+    if {$cold + $delay > $warm} {
+        fail "$path: the second release comes before [expr {$delay * 1e6}] us after the first"
+    }
+    lassign [last_cycles $table $cycles] frequency
+
+    set worst -1.0
+    foreach name $outputs {
+        lassign [envelope $times [column $table $name] $frequency] envelopeTimes envelope
+        set amplitudes {}
+        foreach release [list $cold $warm] {
+            set time [expr {$release + $delay}]
+            set index [lsearch -sorted -real -bisect $envelopeTimes $time]
+            if {$index < 0} {
+                fail "$path: no envelope [expr {$delay * 1e6}] us after the release at $release s"
+            }
+            lappend amplitudes [interpolate $envelopeTimes $envelope $index $time]
+        }
+        lassign $amplitudes coldAmplitude warmAmplitude
+        if {$coldAmplitude <= 0.0} {
+            fail "$path: $name has no amplitude after the first release"
+        }
+        set difference [expr {abs($warmAmplitude / $coldAmplitude - 1.0) * 100.0}]
+        if {$difference > $worst} {
+            set worst $difference
+            set worstCold $coldAmplitude
+            set worstWarm $warmAmplitude
+        }
+    }
+    dict create \
+        rewake_diff_pct $worst \
+        cold_amp_ua [expr {$worstCold * 1e6}] \
+        warm_amp_ua [expr {$worstWarm * 1e6}] \
+        pd_gap_us [expr {($warm - $cold) * 1e6}]
 }
 
 proc oscmeas::overshoot {table step {cycles 20}} {
@@ -539,7 +698,7 @@ proc oscmeas::overshoot {table step {cycles 20}} {
 # command line
 
 proc oscmeas::usage {} {
-    fail "usage: oscmeas.tcl spectrum|quadrature FILE \[--cycles N\] | wakeup FILE \[--release T\] \[--cycles N\] | overshoot FILE --step T \[--cycles N\]"
+    fail "usage: oscmeas.tcl spectrum|quadrature FILE \[--cycles N\] | wakeup FILE \[--release T\] \[--cycles N\] | overshoot FILE --step T \[--cycles N\] | rewake FILE --delay T \[--cycles N\]"
 }
 
 proc oscmeas::number_option {options name kind} {
@@ -569,7 +728,7 @@ proc oscmeas::main {arguments} {
     lassign $arguments command path
     set options [dict create]
     foreach {name value} [lrange $arguments 2 end] {
-        if {$name ni {--cycles --release --step} || $value eq ""} {
+        if {$name ni {--cycles --release --step --delay} || $value eq ""} {
             usage
         }
         dict set options $name $value
@@ -586,6 +745,10 @@ proc oscmeas::main {arguments} {
     }
     set release [number_option $options --release time]
     set step [number_option $options --step time]
+    set delay [number_option $options --delay time]
+    if {$delay ne "" && $command ne "rewake"} {
+        usage
+    }
     switch -- $command {
         spectrum {
             if {$release ne "" || $step ne ""} {
@@ -610,6 +773,12 @@ proc oscmeas::main {arguments} {
                 usage
             }
             set figures [overshoot [read_table $path] $step $cycles]
+        }
+        rewake {
+            if {$delay eq "" || $release ne "" || $step ne ""} {
+                usage
+            }
+            set figures [rewake [read_table $path] $delay $cycles]
         }
         default {
             usage

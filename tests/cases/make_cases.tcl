@@ -95,8 +95,9 @@ write_case order_swapped.txt [list time {*}$outputs] \
     [quadrature 1e6 24e-6 20e-9 {{} {shift -180} {} {shift -180}}]
 
 # Wake-up: outputs at rest until the release at 4 us, bias settling with
-# 0.3 us, amplitude ramping linearly to 10 uA over a per-output time.
-proc wake {ramps} {
+# 0.3 us, amplitude ramping linearly to 10 uA over a per-output time, READY
+# rising 18 us after the release when the ready column is asked for.
+proc wake {ramps {ready {}}} {
     global pi
     set release 4e-6
     set omega [expr {2.0 * $pi * 1e6}]
@@ -118,12 +119,96 @@ proc wake {ramps} {
             set phase [expr {$phase - 90.0}]
         }
         lappend row $pd
+        if {$ready ne ""} {
+            lappend row [expr {$after >= $ready ? 1.8 : 0.0}]
+        }
         lappend rows $row
     }
     return $rows
 }
-write_case wake_first.txt [list time {*}$outputs pd] [wake {15e-6 8e-6 8e-6 8e-6}]
-write_case wake_last.txt [list time {*}$outputs pd] [wake {8e-6 8e-6 8e-6 15e-6}]
+write_case wake_first.txt [list time {*}$outputs pd ready] [wake {15e-6 8e-6 8e-6 8e-6} 18e-6]
+write_case wake_last.txt [list time {*}$outputs pd ready] [wake {8e-6 8e-6 8e-6 15e-6} 18e-6]
+write_case wake_no_ready.txt [list time {*}$outputs pd] [wake {15e-6 8e-6 8e-6 8e-6}]
+write_case wake_ready_never.txt [list time {*}$outputs pd ready] [wake {15e-6 8e-6 8e-6 8e-6} 1]
+write_case wake_ready_early.txt [list time {*}$outputs pd ready] [wake {15e-6 8e-6 8e-6 8e-6} -1]
+
+# READY against the window: no bias, released at 4 us, READY high 12 us after
+# the release. One output overshoots to 14 uA at its peak time and falls back
+# to 10 uA 6 us later; the others ramp to 10 uA over 8 us. The one-cycle
+# envelope lags the amplitude by half a cycle, so it leaves the 11 uA edge
+# 13 us (peak 8 us) or 13.25 us (peak 8.25 us) after the release.
+proc overshooting {which peak} {
+    global pi
+    set release 4e-6
+    set omega [expr {2.0 * $pi * 1e6}]
+    set rows {}
+    for {set index 0} {$index <= 1600} {incr index} {
+        set time [expr {$index * 25e-9}]
+        set after [expr {$time - $release}]
+        set pd [expr {$after < 0 ? 1.8 : max(0.0, 1.8 - 1.8 * $after / 20e-9)}]
+        set row [list $time]
+        set phase 0.0
+        for {set output 0} {$output < 4} {incr output} {
+            if {$after <= 0} {
+                set amplitude 0.0
+            } elseif {$output != $which} {
+                set amplitude [expr {10e-6 * min(1.0, $after / 8e-6)}]
+            } elseif {$after <= $peak} {
+                set amplitude [expr {14e-6 * $after / $peak}]
+            } else {
+                set amplitude [expr {max(10e-6, 14e-6 - 4e-6 * ($after - $peak) / 6e-6)}]
+            }
+            lappend row [expr {$amplitude * cos($omega * $time + $phase * $pi / 180.0)}]
+            set phase [expr {$phase - 90.0}]
+        }
+        lappend row $pd [expr {$after >= 12e-6 ? 1.8 : 0.0}]
+        lappend rows $row
+    }
+    return $rows
+}
+write_case ready_first.txt [list time {*}$outputs pd ready] [overshooting 0 8e-6]
+write_case ready_last.txt [list time {*}$outputs pd ready] [overshooting 3 8.25e-6]
+
+# Two wake-ups: released at 2 us and again at 32 us after a 2 us power-down,
+# each output ramping to 10 uA over 8 us, the second scaled per output.
+proc rewake {scales {pulses 2}} {
+    global pi
+    set omega [expr {2.0 * $pi * 1e6}]
+    set rows {}
+    for {set index 0} {$index <= 2080} {incr index} {
+        set time [expr {$index * 25e-9}]
+        if {$time < 2e-6 || ($pulses == 2 && $time >= 30e-6 && $time < 32e-6)} {
+            set pd 1.8
+            set after -1
+        } elseif {$pulses == 2 && $time >= 32e-6} {
+            set pd 0.0
+            set after [expr {$time - 32e-6}]
+        } else {
+            set pd 0.0
+            set after [expr {$time - 2e-6}]
+        }
+        set row [list $time]
+        set phase 0.0
+        foreach scale $scales {
+            if {$after < 0} {
+                lappend row 0.0
+            } else {
+                set amplitude [expr {10e-6 * min(1.0, $after / 8e-6)}]
+                if {$time >= 32e-6 && $pulses == 2} {
+                    set amplitude [expr {$amplitude * $scale}]
+                }
+                lappend row [expr {$amplitude * cos($omega * $time + $phase * $pi / 180.0)}]
+            }
+            set phase [expr {$phase - 90.0}]
+        }
+        lappend row $pd
+        lappend rows $row
+    }
+    return $rows
+}
+write_case rewake_first.txt [list time {*}$outputs pd] [rewake {1.03 1.0 1.0 0.98}]
+write_case rewake_last.txt [list time {*}$outputs pd] [rewake {0.98 1.0 1.0 0.97}]
+write_case rewake_single.txt [list time {*}$outputs pd] [rewake {1.0 1.0 1.0 1.0} 1]
 
 # Amplitude step at 5 us, second-order response with damping 0.5 and a
 # 12 us ringing period, so the envelope overshoots by 16.3%.
