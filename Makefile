@@ -10,7 +10,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/niaquad_core.spice
 
-.PHONY: all deps netlist rtl model sim test unit-test signoff pending sweep-tuning spectrum-model plot-wakeup crossings clean
+.PHONY: all deps netlist rtl model sim test unit-test signoff pending sweep-tuning spectrum-model plot-wakeup crossings rewake clean
 
 all: netlist rtl model synth flow
 
@@ -128,3 +128,7 @@ crossings: netlist rtl
 	  printf '%b\n' "$$out" | grep -v '^Not a sign-off' >> build/crossings.txt; \
 	done; done
 	@cat build/crossings.txt
+
+# a wake-up that follows a 2 us power-down against the cold one before it, at tt, outside CI
+rewake: netlist rtl layout
+	signoff sim mk/rewake.toml rewake --corner tt

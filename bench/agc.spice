@@ -10,14 +10,14 @@ vpd pd 0 0
 vhold hold 0 0
 bena ena 0 v = {vdd} - v(pd)
 benb enb 0 v = v(pd)
-xbias vdd 0 ib1 ib2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ikp biastree
+xbias vdd 0 ib1 ib2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ibn biastree
 xlp1 ibp1 ibp1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlp2 ibp2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlq1 ibq1 ibq1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlq2 ibq2 ibq2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlr1 ibr1 ibr1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlr2 ibr2 ibr2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlk ikp ikp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xln ibn ibn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * detector at rest, inputs behind the copies' capacitance
 cd0 d0 0 75f
@@ -79,7 +79,7 @@ foreach e $elo $ehi
   let worst = min(worst, abs(@m.xdet.xmps1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdet.xmps1.msky130_fd_pr__pfet_01v8[vdsat]))
   let worst = min(worst, @m.xdut.xmnt1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmnt1.msky130_fd_pr__nfet_01v8[vdsat])
   let worst = min(worst, abs(@m.xdut.xmpt11.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpt11.msky130_fd_pr__pfet_01v8[vdsat]))
-  let worst = min(worst, abs(@m.xdut.xmppr.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmppr.msky130_fd_pr__pfet_01v8[vdsat]))
+  let worst = min(worst, abs(@m.xdut.xmppr0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmppr0.msky130_fd_pr__pfet_01v8[vdsat]))
   set wmin = $&worst
 end
 let sat_margin_mv = 1000*$wmin

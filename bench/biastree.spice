@@ -23,7 +23,7 @@ venb enbs 0 pwl(0 0 2u 0 2.001u {vdd} 14u {vdd} 14.001u 0)
 rena enas ena 1k
 renb enbs enb 1k
 
-xdut vdut 0 ib1 ib2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ikp biastree
+xdut vdut 0 ib1 ib2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ibn biastree
 
 * receiving diodes: pfet for the sinks, nfet for the sources
 vmp1 lp1 ibp1 0
@@ -32,14 +32,14 @@ vmq1 lq1 ibq1 0
 vmq2 lq2 ibq2 0
 vmr1 lr1 ibr1 0
 vmr2 lr2 ibr2 0
-vmk lk ikp 0
+vmn ln ibn 0
 xlp1 lp1 lp1 vload vload sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlp2 lp2 lp2 vload vload sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlq1 lq1 lq1 vload vload sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlq2 lq2 lq2 vload vload sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlr1 lr1 lr1 vload vload sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlr2 lr2 lr2 vload vload sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlk lk lk vload vload sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xln ln ln vload vload sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vmt1 itl1 lt1 0
 vmt2 itl2 lt2 0
 vmref iref lref 0
@@ -47,7 +47,7 @@ xlt1 lt1 lt1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlt2 lt2 lt2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlref lref lref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-.save i(vdut) i(vload) i(vm1) i(vm2) i(vmp1) i(vmp2) i(vmq1) i(vmq2) i(vmr1) i(vmr2) i(vmk) i(vmt1) i(vmt2) i(vmref)
+.save i(vdut) i(vload) i(vm1) i(vm2) i(vmp1) i(vmp2) i(vmq1) i(vmq2) i(vmr1) i(vmr2) i(vmn) i(vmt1) i(vmt2) i(vmref)
 .save v(ibp1) v(ib1) v(ib2) v(vdut) v(xdut.vcn) v(xdut.pa) v(xdut.vcp) v(lp1) v(lt1) v(lref)
 
 .control
@@ -77,7 +77,7 @@ let ibq1_ratio = i(vmq1)/(0.3*i2)
 let ibq2_ratio = i(vmq2)/(0.3*i2)
 let ibr1_ratio = i(vmr1)/(0.3*i2)
 let ibr2_ratio = i(vmr2)/(0.3*i2)
-let ikp_ratio = i(vmk)/(0.1*i2)
+let ibn_ratio = i(vmn)/(0.5*i1)
 let itl1_ratio = i(vmt1)/(0.36*i2)
 let itl2_ratio = i(vmt2)/(0.36*i2)
 let iref_ratio = i(vmref)/(1.0*i2)
@@ -178,15 +178,15 @@ if margin < worst
   let worst = margin
   set worst_dev = xmcr2
 end
-let margin = abs(@m.xdut.xmnka.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnka.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = abs(@m.xdut.xmp3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmp3.msky130_fd_pr__nfet_01v8[vdsat])
 if margin < worst
   let worst = margin
-  set worst_dev = xmnka
+  set worst_dev = xmp3
 end
-let margin = abs(@m.xdut.xmck.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmck.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = abs(@m.xdut.xmcp3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmcp3.msky130_fd_pr__nfet_01v8[vdsat])
 if margin < worst
   let worst = margin
-  set worst_dev = xmck
+  set worst_dev = xmcp3
 end
 let margin = abs(@m.xdut.xmnaa.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnaa.msky130_fd_pr__nfet_01v8[vdsat])
 if margin < worst
@@ -278,7 +278,7 @@ echo "ibq1_ratio = $&ibq1_ratio"
 echo "ibq2_ratio = $&ibq2_ratio"
 echo "ibr1_ratio = $&ibr1_ratio"
 echo "ibr2_ratio = $&ibr2_ratio"
-echo "ikp_ratio = $&ikp_ratio"
+echo "ibn_ratio = $&ibn_ratio"
 echo "itl1_ratio = $&itl1_ratio"
 echo "itl2_ratio = $&itl2_ratio"
 echo "iref_ratio = $&iref_ratio"

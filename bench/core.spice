@@ -17,16 +17,16 @@ vhold hold 0 0
 * host bias outputs into one bias tree for each core
 xib1 vhost ib1 host_source iref={ib1}
 xib2 vhost ib2 host_source iref={ib2}
-xbias vdd 0 ib1 ib2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ikp biastree
+xbias vdd 0 ib1 ib2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ibn biastree
 xlib1 vhost lib1 host_source iref={ib1}
 xlib2 vhost lib2 host_source iref={ib2}
-xlbias vdd 0 lib1 lib2 ena enb libp1 libp2 libq1 libq2 libr1 libr2 litl1 litl2 liref likp biastree
+xlbias vdd 0 lib1 lib2 ena enb libp1 libp2 libq1 libq2 libr1 libr2 litl1 litl2 liref libn biastree
 
 * bias-tree outputs that the core does not take
 vref iref 0 0.9
-vkp ikp 0 0.9
+vkp ibn 0 0.9
 vlref liref 0 0.9
-vlkp likp 0 0.9
+vlkp libn 0 0.9
 
 xdut vdd 0 out0 out90 out180 out270 d0 d90 d180 d270 p1 n1 n2 x2p x2n
 + ibp1 ibq1 ibr1 itl1 ibp2 ibq2 ibr2 itl2 hold niaquad_core

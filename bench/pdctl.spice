@@ -1,4 +1,4 @@
-pdctl bench: enable logic, capacitor discharge, start-up kick and pin drivers
+pdctl bench: enable logic, capacitor discharge, preset of C1 and C2 and pin drivers
 
 vdd vdd 0 {vdd}
 vctl vctl 0 {vdd}
@@ -16,7 +16,7 @@ rrun runs run 1k
 rrdy rdys rdyin 1k
 raok aoks aokin 1k
 
-xdut vctl 0 pd be run rdyin aokin ena enb hold holdb ready ampok n1 n2 ikp pdctl
+xdut vctl 0 pd be run rdyin aokin ena enb hold holdb ready ampok n1 n2 ibn pdctl
 
 * pin loads and the presets in the amplitude loop
 cready ready 0 1p
@@ -25,11 +25,9 @@ cenb enb 0 50f
 chold hold 0 50f
 choldb holdb 0 50f
 
-* section inputs: 20 pF of mim and a diode fed with 3 uA
-iqs qg 0 3u
-xqd qg qg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xq1 n1 qg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xq2 n2 qg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* section inputs: 20 pF of mim and the section's sink Ms, fed IB1/2 through a copy of the section's Mpr
+xq1 n1 ibp1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xq2 n2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xs1 n1 n1 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xs2 n2 n2 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xc1a n1 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -41,7 +39,7 @@ xc2b n2 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xc2c n2 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xc2d n2 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* bias tree as the ENA, ENB load and the IKP sink, fed by host cascode sources
+* bias tree as the ENA, ENB load and the IBN sink, fed by host cascode sources
 vbt vbt 0 {vdd}
 vhc hc 0 {vdd-1.4}
 ih1 h1g 0 6u
@@ -52,9 +50,9 @@ ih2 h2g 0 10u
 xh2d h2g h2g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xh2o h2s h2g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xh2c ib2 hc h2s vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbias vbt 0 ib1 ib2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ikp biastree
-xlp1 ibp1 ibp1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlp2 ibp2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbias vbt 0 ib1 ib2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ibn biastree
+xlp1 ibp1 ibp1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xlp2 ibp2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xlq1 ibq1 ibq1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlq2 ibq2 ibq2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlr1 ibr1 ibr1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -99,7 +97,7 @@ let hold_ok = (hold1 lt low) and (hold3 gt high) and (holdb3 lt low) and (hold4 
 let ready_ok = (ready4 lt low) and (ready5 gt high) and (ready6 lt low)
 let amp_ok_ok = (ampok4 lt low) and (ampok5 gt high) and (ampok6 lt low)
 
-* kick and quiescent level during hold
+* kick: the step N1 - N2 that the release leaves on the capacitors, and the level held in BIAS
 meas tran n1_hold avg v(n1) from=22u to=24u
 meas tran n2_hold avg v(n2) from=22u to=24u
 let kick_mv = 1000*(n1_hold - n2_hold)

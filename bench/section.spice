@@ -11,14 +11,14 @@ vhold hold 0 0
 * host bias outputs and the bias tree
 xib1 vhost ib1 host_source iref={ib1}
 xib2 vhost ib2 host_source iref=10u
-xbias vdd 0 ib1 ib2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ikp biastree
+xbias vdd 0 ib1 ib2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ibn biastree
 
 * nominal tail trim on both tails, as the amplitude loop sets it
 xtrim1 vhost itl1 host_source iref={trim}
 xtrim2 vhost itl2 host_source iref={trim}
 
 * kick current, received as in the power-down control
-xlk ikp ikp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xln ibn ibn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * section under test; drive at p and n as the previous section's xp and xn
 xs vdd 0 p n oa ob xp xn dp dm ibp1 ibq1 ibr1 itl1 hold section

@@ -14,9 +14,10 @@ let i90 = i(vload90)
 let i180 = i(vload180)
 let i270 = i(vload270)
 let pd = v(pd)
-linearize i0 i90 i180 i270 pd
+let ready = v(ready)
+linearize i0 i90 i180 i270 pd ready
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.txt i0 i90 i180 i270 pd
+wrdata wakeup.txt i0 i90 i180 i270 pd ready
 .endc
 .end

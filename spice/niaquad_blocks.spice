@@ -1,7 +1,7 @@
 * blocks and wire loads of the niaquad macro, included inside each view of its subcircuit
 
 * bias tree
-xbias VDD VSS IB1 IB2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ikp biastree
+xbias VDD VSS IB1 IB2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ibn biastree
 
 * allpass loop: section 2 feeds section 1 inverted.
 * The core's HOLD input is tied low: the z servos run in their slow mode only. Their fast mode ran the
@@ -16,7 +16,7 @@ xagc VDD VSS vbp enb hold err itl1 itl2 agc
 xwin VDD VSS enb low high amp_ok_int wincomp
 
 * power-down control, kick and logic drivers
-xpd VDD VSS PD bias_en run ready_seq amp_ok_int ena enb hold holdb READY AMP_OK n1 n2 ikp pdctl
+xpd VDD VSS PD bias_en run ready_seq amp_ok_int ena enb hold holdb READY AMP_OK n1 n2 ibn pdctl
 
 * estimated wire loads between blocks
 cw_p1 p1 VSS 30f

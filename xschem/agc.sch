@@ -188,15 +188,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} -440 0 0 0 {name=l29 sig_type=std_logic lab=PD}
 C {lab_pin.sym} -360 0 0 1 {name=l30 sig_type=std_logic lab=PDB}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -540 0 0 {name=MPPR
+C {sky130_fd_pr/pfet_01v8.sym} -300 -540 0 0 {name=MPPR0
 L=2.5
-W=32
+W=16
 nf=1
 mult=1
-ad=9.28
-pd=64.58
-as=9.28
-ps=64.58
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -204,15 +204,15 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} -320 -540 0 0 {name=l12 sig_type=std_logic lab=VBP}
-C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MNPR
+C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MNPR0
 L=4
-W=8
+W=2
 nf=1
 mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -481,11 +481,110 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {4 uA: presets C_agc within BIAS} -270 -535 0 0 0.15 0.15 {}
-T {MNT x 2/8 of 4 uA: trim preset about 7.8 uA (agc bench, each corner), at the ss need of the extracted core} -270 205 0 0 0.15 0.15 {}
+T {five 2 uA units into two trim-device units: 5 uA each} -270 -535 0 0 0.15 0.15 {}
+T {MNPR: two units of MNT at 5 uA each, so the trim preset is 8.5 - 5 uA, near the need at tt plus a little} -270 205 0 0 0.15 0.15 {}
 T {30 pF} 225 55 0 0 0.15 0.15 {}
 T {about 167 kOhm at tt (agc bench): zero near 32 kHz, damps the loop without kicking it at ss} 215 115 0 0 0.15 0.15 {}
 T {short rz in hold} 330 125 0 0 0.15 0.15 {}
 T {trim off in PD} 590 -55 0 0 0.15 0.15 {}
 T {8.5 uA: trim range with margin at ss} 830 -535 0 0 0.15 0.15 {}
 T {W/L 0.5: margin at 8.5 uA} 830 205 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 -540 0 0 {name=MPPR1
+L=2.5
+W=16
+nf=1
+mult=1
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1320 -540 0 0 {name=l901 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} -1280 -570 0 1 {name=l902 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -1280 -540 0 1 {name=l903 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -1180 -540 0 0 {name=MPPR2
+L=2.5
+W=16
+nf=1
+mult=1
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1200 -540 0 0 {name=l904 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} -1160 -570 0 1 {name=l905 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -1160 -540 0 1 {name=l906 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -1060 -540 0 0 {name=MPPR3
+L=2.5
+W=16
+nf=1
+mult=1
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1080 -540 0 0 {name=l907 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} -1040 -570 0 1 {name=l908 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -1040 -540 0 1 {name=l909 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -940 -540 0 0 {name=MPPR4
+L=2.5
+W=16
+nf=1
+mult=1
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -960 -540 0 0 {name=l910 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} -920 -570 0 1 {name=l911 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -920 -540 0 1 {name=l912 sig_type=std_logic lab=VDD}
+N -1280 -510 -1160 -510 {}
+N -1160 -510 -1040 -510 {}
+N -1040 -510 -920 -510 {}
+N -920 -510 -920 -480 {}
+C {lab_pin.sym} -920 -480 0 1 {name=l913 sig_type=std_logic lab=VPRE}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 200 0 0 {name=MNPR1
+L=4
+W=2
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -1280 170 -1280 140 {}
+N -1280 140 -1320 140 {}
+N -1320 140 -1320 200 {}
+C {lab_pin.sym} -1280 230 0 1 {name=l914 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -1280 200 0 1 {name=l915 sig_type=std_logic lab=VSS}
+N -1280 140 -1240 140 {}
+C {lab_pin.sym} -1240 140 0 1 {name=l950 sig_type=std_logic lab=VPRE}

@@ -53,8 +53,8 @@ T {ITL2} 125 256 0 1 0.2 0.2 {}
 B 5 147.5 277.5 152.5 282.5 {name=IREF dir=out}
 L 4 130 280 150 280 {}
 T {IREF} 125 276 0 1 0.2 0.2 {}
-B 5 147.5 297.5 152.5 302.5 {name=IKP dir=out}
+B 5 147.5 297.5 152.5 302.5 {name=IBN dir=out}
 L 4 130 300 150 300 {}
-T {IKP} 125 296 0 1 0.2 0.2 {}
+T {IBN} 125 296 0 1 0.2 0.2 {}
 T {@symname} -40 200 0 0 0.3 0.3 {}
 T {@name} -40 -40 0 0 0.3 0.3 {}

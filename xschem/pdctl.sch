@@ -4,23 +4,39 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -320 0 0 {name=p3 lab=PD}
-C {ipin.sym} -400 -280 0 0 {name=p4 lab=BIAS_EN}
-C {ipin.sym} -400 -240 0 0 {name=p5 lab=RUN}
-C {ipin.sym} -400 -200 0 0 {name=p6 lab=READY_IN}
-C {ipin.sym} -400 -160 0 0 {name=p7 lab=AMPOK_IN}
-C {opin.sym} -400 -120 0 0 {name=p8 lab=ENA}
-C {opin.sym} -400 -80 0 0 {name=p9 lab=ENB}
-C {opin.sym} -400 -40 0 0 {name=p10 lab=HOLD}
-C {opin.sym} -400 0 0 0 {name=p11 lab=HOLDB}
-C {opin.sym} -400 40 0 0 {name=p12 lab=READY}
-C {opin.sym} -400 80 0 0 {name=p13 lab=AMP_OK}
-C {iopin.sym} -400 120 0 0 {name=p14 lab=N1}
-C {iopin.sym} -400 160 0 0 {name=p15 lab=N2}
-C {iopin.sym} -400 200 0 0 {name=p16 lab=IKP}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNPD
+C {iopin.sym} -180 -420 0 1 {name=p74 lab=VDD}
+C {iopin.sym} -180 420 0 1 {name=p75 lab=VSS}
+C {ipin.sym} -120 0 0 0 {name=p1 lab=PD}
+C {ipin.sym} -120 -200 0 0 {name=p4 lab=BIAS_EN}
+C {ipin.sym} 1020 0 0 0 {name=p15 lab=RUN}
+C {ipin.sym} 1980 0 0 0 {name=p26 lab=READY_IN}
+C {ipin.sym} 2580 0 0 0 {name=p32 lab=AMPOK_IN}
+C {opin.sym} 660 330 0 0 {name=p13 lab=ENA}
+C {opin.sym} 920 0 0 0 {name=p14 lab=ENB}
+C {opin.sym} 1760 0 0 0 {name=p25 lab=HOLD}
+C {opin.sym} 1770 -200 0 0 {name=p24 lab=HOLDB}
+C {opin.sym} 2360 0 0 0 {name=p31 lab=READY}
+C {opin.sym} 2960 0 0 0 {name=p37 lab=AMP_OK}
+C {iopin.sym} 4820 -20 0 0 {name=p70 lab=N1}
+C {iopin.sym} 4100 -20 0 0 {name=p56 lab=N2}
+C {iopin.sym} 3500 -20 0 0 {name=p44 lab=IBN}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPPD
+L=0.35
+W=1
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -100 0 1 {name=l2 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNPD
 L=0.35
 W=0.42
 nf=1
@@ -35,12 +51,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=PDB}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PD}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {small inverter, L=0.35 for low leakage at ff and 85 C} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPPD
+C {lab_pin.sym} 20 100 0 1 {name=l3 lab=VSS}
+N 20 -130 20 -420 {}
+N 20 130 20 420 {}
+N -20 -100 -20 100 {}
+N 20 -70 20 70 {}
+T {L 0.35 against leakage at ff 85 C} 45 150 0 0 0.13 0.13 {}
+N -120 0 -20 0 {}
+C {sky130_fd_pr/pfet_01v8.sym} 240 -100 0 0 {name=MPBEA
 L=0.35
 W=1
 nf=1
@@ -55,11 +73,24 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=VDD}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=PD}
-C {lab_pin.sym} 320 30 0 0 {name=l7 lab=PDB}
-C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNBEA
+C {lab_pin.sym} 260 -100 0 1 {name=l5 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 360 -100 0 0 {name=MPBEB
+L=0.35
+W=1
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -100 0 1 {name=l6 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 240 70 0 0 {name=MNBEA
 L=0.35
 W=0.84
 nf=1
@@ -74,12 +105,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=ENN}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=BIAS_EN}
-C {lab_pin.sym} 620 30 0 0 {name=l11 lab=SBE}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
-T {minimum nand, stacked nfets doubled} 540 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MNBEB
+C {lab_pin.sym} 260 70 0 1 {name=l7 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 240 190 0 0 {name=MNBEB
 L=0.35
 W=0.84
 nf=1
@@ -94,69 +121,25 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=SBE}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=PDB}
-C {lab_pin.sym} 920 30 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPBEA
-L=0.35
-W=1
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDD}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=BIAS_EN}
-C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=ENN}
-C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MPBEB
-L=0.35
-W=1
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VDD}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=PDB}
-C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=ENN}
-C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MNENA
-L=0.35
-W=1
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=ENA}
-C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=ENN}
-C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=VSS}
-C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=VSS}
-T {drives the bias tree switches, about 0.1 pF} 1740 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MPENA
+C {lab_pin.sym} 260 190 0 1 {name=l8 lab=VSS}
+N 260 -130 260 -420 {}
+N 380 -130 380 -420 {}
+N 260 220 260 420 {}
+N 260 -70 380 -70 {}
+N 260 -70 260 40 {}
+N 260 100 260 160 {}
+N 220 -100 220 70 {}
+N 340 -100 340 250 {}
+N 340 250 220 250 {}
+N 220 250 220 190 {}
+T {NAND of BIAS_EN and PDB} 285 260 0 0 0.13 0.13 {}
+N -120 -200 180 -200 {}
+N 180 -200 180 0 {}
+N 180 0 220 0 {}
+N 20 0 60 0 {}
+N 60 0 60 250 {}
+N 60 250 220 250 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MPENA
 L=0.35
 W=2.5
 nf=1
@@ -171,11 +154,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=VDD}
-C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=ENN}
-C {lab_pin.sym} 2120 30 0 0 {name=l31 lab=ENA}
-C {lab_pin.sym} 2120 0 0 0 {name=l32 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNENB
+C {lab_pin.sym} 620 -100 0 1 {name=l9 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MNENA
 L=0.35
 W=1
 nf=1
@@ -190,12 +170,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 170 0 0 {name=l33 lab=ENB}
-C {lab_pin.sym} -20 200 0 0 {name=l34 lab=ENA}
-C {lab_pin.sym} 20 230 0 0 {name=l35 lab=VSS}
-C {lab_pin.sym} 20 200 0 0 {name=l36 lab=VSS}
-T {drives the discharge switches and the loop presets} -60 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MPENB
+C {lab_pin.sym} 620 100 0 1 {name=l10 lab=VSS}
+N 620 -130 620 -420 {}
+N 620 130 620 420 {}
+N 580 -100 580 100 {}
+N 620 -70 620 70 {}
+T {drives the bias tree switches} 645 150 0 0 0.13 0.13 {}
+N 260 0 580 0 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 -100 0 0 {name=MPENB
 L=0.35
 W=2.5
 nf=1
@@ -210,11 +192,48 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 170 0 0 {name=l37 lab=VDD}
-C {lab_pin.sym} 280 200 0 0 {name=l38 lab=ENA}
-C {lab_pin.sym} 320 230 0 0 {name=l39 lab=ENB}
-C {lab_pin.sym} 320 200 0 0 {name=l40 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MNRUN
+C {lab_pin.sym} 860 -100 0 1 {name=l11 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 840 100 0 0 {name=MNENB
+L=0.35
+W=1
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 860 100 0 1 {name=l12 lab=VSS}
+N 860 -130 860 -420 {}
+N 860 130 860 420 {}
+N 820 -100 820 100 {}
+N 860 -70 860 70 {}
+T {ENB, complement of ENA} 885 150 0 0 0.13 0.13 {}
+N 620 0 820 0 {}
+N 660 0 660 330 {}
+N 860 0 920 0 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 -100 0 0 {name=MPRUN
+L=0.35
+W=1
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1100 -100 0 1 {name=l16 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 100 0 0 {name=MNRUN
 L=0.35
 W=0.42
 nf=1
@@ -229,31 +248,46 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 170 0 0 {name=l41 lab=RUNB}
-C {lab_pin.sym} 580 200 0 0 {name=l42 lab=RUN}
-C {lab_pin.sym} 620 230 0 0 {name=l43 lab=VSS}
-C {lab_pin.sym} 620 200 0 0 {name=l44 lab=VSS}
-T {small inverter, L=0.35 for low leakage at ff and 85 C} 540 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MPRUN
+C {lab_pin.sym} 1100 100 0 1 {name=l17 lab=VSS}
+N 1100 -130 1100 -420 {}
+N 1100 130 1100 420 {}
+N 1060 -100 1060 100 {}
+N 1100 -70 1100 70 {}
+T {RUN inverted} 1125 150 0 0 0.13 0.13 {}
+N 1020 0 1060 0 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 -100 0 0 {name=MPHLA
 L=0.35
-W=1
+W=2
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 170 0 0 {name=l45 lab=VDD}
-C {lab_pin.sym} 880 200 0 0 {name=l46 lab=RUN}
-C {lab_pin.sym} 920 230 0 0 {name=l47 lab=RUNB}
-C {lab_pin.sym} 920 200 0 0 {name=l48 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MNHLA
+C {lab_pin.sym} 1340 -100 0 1 {name=l18 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 -100 0 0 {name=MPHLB
+L=0.35
+W=2
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1460 -100 0 1 {name=l19 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 70 0 0 {name=MNHLA
 L=0.35
 W=1.68
 nf=1
@@ -268,12 +302,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 170 0 0 {name=l49 lab=HOLDB}
-C {lab_pin.sym} 1180 200 0 0 {name=l50 lab=ENA}
-C {lab_pin.sym} 1220 230 0 0 {name=l51 lab=SHL}
-C {lab_pin.sym} 1220 200 0 0 {name=l52 lab=VSS}
-T {drives the kick switch and the presets} 1140 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MNHLB
+C {lab_pin.sym} 1340 70 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 190 0 0 {name=MNHLB
 L=0.35
 W=1.68
 nf=1
@@ -288,69 +318,26 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 170 0 0 {name=l53 lab=SHL}
-C {lab_pin.sym} 1480 200 0 0 {name=l54 lab=RUNB}
-C {lab_pin.sym} 1520 230 0 0 {name=l55 lab=VSS}
-C {lab_pin.sym} 1520 200 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MPHLA
-L=0.35
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1820 170 0 0 {name=l57 lab=VDD}
-C {lab_pin.sym} 1780 200 0 0 {name=l58 lab=ENA}
-C {lab_pin.sym} 1820 230 0 0 {name=l59 lab=HOLDB}
-C {lab_pin.sym} 1820 200 0 0 {name=l60 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 200 0 0 {name=MPHLB
-L=0.35
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 170 0 0 {name=l61 lab=VDD}
-C {lab_pin.sym} 2080 200 0 0 {name=l62 lab=RUNB}
-C {lab_pin.sym} 2120 230 0 0 {name=l63 lab=HOLDB}
-C {lab_pin.sym} 2120 200 0 0 {name=l64 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MNHOLD
-L=0.35
-W=1
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 370 0 0 {name=l65 lab=HOLD}
-C {lab_pin.sym} -20 400 0 0 {name=l66 lab=HOLDB}
-C {lab_pin.sym} 20 430 0 0 {name=l67 lab=VSS}
-C {lab_pin.sym} 20 400 0 0 {name=l68 lab=VSS}
-T {drives the presets} -60 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MPHOLD
+C {lab_pin.sym} 1340 190 0 1 {name=l21 lab=VSS}
+N 1340 -130 1340 -420 {}
+N 1460 -130 1460 -420 {}
+N 1340 220 1340 420 {}
+N 1340 -70 1460 -70 {}
+N 1340 -70 1340 40 {}
+N 1340 100 1340 160 {}
+N 1300 -100 1300 70 {}
+N 1420 -100 1420 250 {}
+N 1420 250 1300 250 {}
+N 1300 250 1300 190 {}
+T {NAND of ENA and RUNB} 1365 260 0 0 0.13 0.13 {}
+N 1100 0 1140 0 {}
+N 1140 0 1140 250 {}
+N 1140 250 1300 250 {}
+N 660 0 660 -220 {}
+N 660 -220 1260 -220 {}
+N 1260 -220 1260 0 {}
+N 1260 0 1300 0 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 -100 0 0 {name=MPHOLD
 L=0.35
 W=2.5
 nf=1
@@ -365,11 +352,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 370 0 0 {name=l69 lab=VDD}
-C {lab_pin.sym} 280 400 0 0 {name=l70 lab=HOLDB}
-C {lab_pin.sym} 320 430 0 0 {name=l71 lab=HOLD}
-C {lab_pin.sym} 320 400 0 0 {name=l72 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MNRDA
+C {lab_pin.sym} 1700 -100 0 1 {name=l22 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 100 0 0 {name=MNHOLD
 L=0.35
 W=1
 nf=1
@@ -384,12 +368,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 370 0 0 {name=l73 lab=RDB}
-C {lab_pin.sym} 580 400 0 0 {name=l74 lab=READY_IN}
-C {lab_pin.sym} 620 430 0 0 {name=l75 lab=VSS}
-C {lab_pin.sym} 620 400 0 0 {name=l76 lab=VSS}
-T {predriver} 540 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=MPRDA
+C {lab_pin.sym} 1700 100 0 1 {name=l23 lab=VSS}
+N 1700 -130 1700 -420 {}
+N 1700 130 1700 420 {}
+N 1660 -100 1660 100 {}
+N 1700 -70 1700 70 {}
+T {HOLD for the presets} 1725 150 0 0 0.13 0.13 {}
+N 1340 0 1660 0 {}
+N 1620 0 1620 -200 {}
+N 1620 -200 1770 -200 {}
+N 1700 0 1760 0 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2040 -100 0 0 {name=MPRDA
 L=0.35
 W=2.5
 nf=1
@@ -404,31 +393,30 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 370 0 0 {name=l77 lab=VDD}
-C {lab_pin.sym} 880 400 0 0 {name=l78 lab=READY_IN}
-C {lab_pin.sym} 920 430 0 0 {name=l79 lab=RDB}
-C {lab_pin.sym} 920 400 0 0 {name=l80 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MNRDY
+C {lab_pin.sym} 2060 -100 0 1 {name=l27 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2040 100 0 0 {name=MNRDA
 L=0.35
-W=5
+W=1
 nf=1
 mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 370 0 0 {name=l81 lab=READY}
-C {lab_pin.sym} 1180 400 0 0 {name=l82 lab=RDB}
-C {lab_pin.sym} 1220 430 0 0 {name=l83 lab=VSS}
-C {lab_pin.sym} 1220 400 0 0 {name=l84 lab=VSS}
-T {pin driver, 1 pF in about 2 ns} 1140 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=MPRDY
+C {lab_pin.sym} 2060 100 0 1 {name=l28 lab=VSS}
+N 2060 -130 2060 -420 {}
+N 2060 130 2060 420 {}
+N 2020 -100 2020 100 {}
+N 2060 -70 2060 70 {}
+T {first stage} 2085 150 0 0 0.13 0.13 {}
+N 1980 0 2020 0 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2280 -100 0 0 {name=MPRDY
 L=0.35
 W=12
 nf=1
@@ -443,50 +431,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 370 0 0 {name=l85 lab=VDD}
-C {lab_pin.sym} 1480 400 0 0 {name=l86 lab=RDB}
-C {lab_pin.sym} 1520 430 0 0 {name=l87 lab=READY}
-C {lab_pin.sym} 1520 400 0 0 {name=l88 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MNAKA
-L=0.35
-W=1
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1820 370 0 0 {name=l89 lab=AKB}
-C {lab_pin.sym} 1780 400 0 0 {name=l90 lab=AMPOK_IN}
-C {lab_pin.sym} 1820 430 0 0 {name=l91 lab=VSS}
-C {lab_pin.sym} 1820 400 0 0 {name=l92 lab=VSS}
-T {predriver} 1740 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 400 0 0 {name=MPAKA
-L=0.35
-W=2.5
-nf=1
-mult=1
-ad=0.725
-pd=5.58
-as=0.725
-ps=5.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 370 0 0 {name=l93 lab=VDD}
-C {lab_pin.sym} 2080 400 0 0 {name=l94 lab=AMPOK_IN}
-C {lab_pin.sym} 2120 430 0 0 {name=l95 lab=AKB}
-C {lab_pin.sym} 2120 400 0 0 {name=l96 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNAOK
+C {lab_pin.sym} 2300 -100 0 1 {name=l29 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 100 0 0 {name=MNRDY
 L=0.35
 W=5
 nf=1
@@ -501,12 +447,53 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 570 0 0 {name=l97 lab=AMP_OK}
-C {lab_pin.sym} -20 600 0 0 {name=l98 lab=AKB}
-C {lab_pin.sym} 20 630 0 0 {name=l99 lab=VSS}
-C {lab_pin.sym} 20 600 0 0 {name=l100 lab=VSS}
-T {pin driver, 1 pF in about 2 ns} -60 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MPAOK
+C {lab_pin.sym} 2300 100 0 1 {name=l30 lab=VSS}
+N 2300 -130 2300 -420 {}
+N 2300 130 2300 420 {}
+N 2260 -100 2260 100 {}
+N 2300 -70 2300 70 {}
+T {5/12: READY into 1 pF} 2325 150 0 0 0.13 0.13 {}
+N 2060 0 2260 0 {}
+N 2300 0 2360 0 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2640 -100 0 0 {name=MPAKA
+L=0.35
+W=2.5
+nf=1
+mult=1
+ad=0.725
+pd=5.58
+as=0.725
+ps=5.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2660 -100 0 1 {name=l33 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 100 0 0 {name=MNAKA
+L=0.35
+W=1
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2660 100 0 1 {name=l34 lab=VSS}
+N 2660 -130 2660 -420 {}
+N 2660 130 2660 420 {}
+N 2620 -100 2620 100 {}
+N 2660 -70 2660 70 {}
+T {first stage} 2685 150 0 0 0.13 0.13 {}
+N 2580 0 2620 0 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2880 -100 0 0 {name=MPAOK
 L=0.35
 W=12
 nf=1
@@ -521,11 +508,76 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 570 0 0 {name=l101 lab=VDD}
-C {lab_pin.sym} 280 600 0 0 {name=l102 lab=AKB}
-C {lab_pin.sym} 320 630 0 0 {name=l103 lab=AMP_OK}
-C {lab_pin.sym} 320 600 0 0 {name=l104 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MD1
+C {lab_pin.sym} 2900 -100 0 1 {name=l35 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 100 0 0 {name=MNAOK
+L=0.35
+W=5
+nf=1
+mult=1
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2900 100 0 1 {name=l36 lab=VSS}
+N 2900 -130 2900 -420 {}
+N 2900 130 2900 420 {}
+N 2860 -100 2860 100 {}
+N 2900 -70 2900 70 {}
+T {5/12: AMP_OK into 1 pF} 2925 150 0 0 0.13 0.13 {}
+N 2660 0 2860 0 {}
+N 2900 0 2960 0 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3360 -300 0 0 {name=MQU
+L=1
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3380 -300 0 1 {name=l38 lab=VDD}
+N 3380 -330 3380 -420 {}
+C {lab_pin.sym} 3340 -300 0 0 {name=l39 lab=HOLD}
+T {MQU: QG to VDD outside BIAS, copies off} 3300 -470 0 0 0.13 0.13 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3480 -300 0 0 {name=MQD
+L=2
+W=32
+nf=1
+mult=1
+ad=9.28
+pd=64.58
+as=9.28
+ps=64.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3500 -300 0 1 {name=l40 lab=VDD}
+N 3500 -330 3500 -420 {}
+N 3460 -300 3460 -360 {}
+T {MQD 32/2: the section's Mpr diode at IB1/2} 3525 -330 0 0 0.13 0.13 {}
+N 3500 -270 3500 -200 {}
+N 3500 -200 3500 -130 {}
+N 3500 -200 3420 -200 {}
+N 3420 -200 3420 -360 {}
+N 3380 -270 3380 -200 {}
+N 3380 -200 3420 -200 {}
+C {lab_pin.sym} 3420 -360 0 0 {name=l41 lab=QG}
+C {sky130_fd_pr/nfet_01v8.sym} 3480 -100 0 0 {name=MQS
 L=0.5
 W=2
 nf=1
@@ -540,12 +592,194 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 570 0 0 {name=l105 lab=N1}
-C {lab_pin.sym} 580 600 0 0 {name=l106 lab=ENB}
-C {lab_pin.sym} 620 630 0 0 {name=l107 lab=VSS}
-C {lab_pin.sym} 620 600 0 0 {name=l108 lab=VSS}
-T {discharge, 20 pF in about 0.1 us; L=0.5 keeps the off leakage low} 540 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=MD2
+C {lab_pin.sym} 3500 -100 0 1 {name=l42 lab=VSS}
+C {lab_pin.sym} 3460 -100 0 0 {name=l43 lab=HOLD}
+N 3500 -70 3500 -20 {}
+T {MQS: IBN flows only in BIAS} 3525 -90 0 0 0.13 0.13 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3720 -300 0 0 {name=MB2
+L=2
+W=32
+nf=1
+mult=1
+ad=9.28
+pd=64.58
+as=9.28
+ps=64.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3740 -300 0 1 {name=l45 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3720 150 0 0 {name=MDT2
+L=1
+W=40
+nf=1
+mult=1
+ad=11.6
+pd=80.58
+as=11.6
+ps=80.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3740 150 0 1 {name=l46 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3720 300 0 0 {name=MDB2
+L=1
+W=40
+nf=1
+mult=1
+ad=11.6
+pd=80.58
+as=11.6
+ps=80.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3740 300 0 1 {name=l47 lab=VSS}
+N 3740 -330 3740 -420 {}
+N 3740 330 3740 420 {}
+N 3700 -300 3700 -360 {}
+N 3740 -270 3740 60 {}
+N 3740 60 3740 120 {}
+N 3740 120 3700 120 {}
+N 3700 120 3700 150 {}
+N 3740 180 3740 270 {}
+N 3740 270 3700 270 {}
+N 3700 270 3700 300 {}
+T {Md2, Md1: 40/1 stack at IB1/2} 3765 110 0 0 0.13 0.13 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3840 -300 0 0 {name=MFP2
+L=2
+W=64
+nf=1
+mult=1
+ad=18.56
+pd=128.58
+as=18.56
+ps=128.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3860 -300 0 1 {name=l48 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3840 150 0 0 {name=MF2
+L=1
+W=40
+nf=1
+mult=1
+ad=11.6
+pd=80.58
+as=11.6
+ps=80.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3860 150 0 1 {name=l49 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3840 300 0 0 {name=MS2
+L=1
+W=40
+nf=1
+mult=1
+ad=11.6
+pd=80.58
+as=11.6
+ps=80.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3860 300 0 1 {name=l50 lab=VSS}
+N 3860 -330 3860 -420 {}
+N 3860 330 3860 420 {}
+N 3820 -300 3820 -360 {}
+N 3860 -270 3860 -200 {}
+N 3860 -200 3860 120 {}
+N 3740 60 3780 60 {}
+N 3780 60 3780 150 {}
+N 3780 150 3820 150 {}
+N 3860 180 3860 220 {}
+N 3860 220 3860 270 {}
+N 3860 270 3820 270 {}
+N 3820 270 3820 300 {}
+T {Mf 40/1 follower, fed 2 IB1/2 by 64/2} 3885 110 0 0 0.13 0.13 {}
+T {Ms 40/1: the n node} 3885 340 0 0 0.13 0.13 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3960 -100 0 0 {name=MCG2
+L=0.5
+W=4
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 3960 300 0 0 {name=MNF2
+L=1
+W=40
+nf=1
+mult=1
+ad=11.6
+pd=80.58
+as=11.6
+ps=80.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3980 300 0 1 {name=l51 lab=VSS}
+N 3980 330 3980 420 {}
+C {lab_pin.sym} 3940 -100 0 0 {name=l52 lab=VSS}
+N 3860 -200 3980 -200 {}
+N 3980 -200 3980 -130 {}
+N 3980 -100 3980 -130 {}
+N 3980 -70 3980 270 {}
+N 3980 270 3940 270 {}
+N 3940 270 3940 300 {}
+T {fold as in the section} 4005 -60 0 0 0.13 0.13 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4080 60 0 0 {name=MH2
+L=0.5
+W=10
+nf=1
+mult=1
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4100 60 0 1 {name=l53 lab=VSS}
+C {lab_pin.sym} 4060 60 0 0 {name=l54 lab=HOLD}
+N 3860 220 4100 220 {}
+N 4100 220 4100 90 {}
+C {lab_pin.sym} 4100 220 0 1 {name=l55 lab=VQ2}
+N 4100 30 4100 -20 {}
+T {10/0.5 preset switch, equal on both} 4125 100 0 0 0.13 0.13 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 300 0 0 {name=MD2
 L=0.5
 W=2
 nf=1
@@ -560,13 +794,135 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 570 0 0 {name=l109 lab=N2}
-C {lab_pin.sym} 880 600 0 0 {name=l110 lab=ENB}
-C {lab_pin.sym} 920 630 0 0 {name=l111 lab=VSS}
-C {lab_pin.sym} 920 600 0 0 {name=l112 lab=VSS}
-T {discharge, the only device on N2 while running} 840 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MKD
+C {lab_pin.sym} 4220 300 0 1 {name=l57 lab=VSS}
+N 4220 330 4220 420 {}
+C {lab_pin.sym} 4180 300 0 0 {name=l58 lab=ENB}
+N 4220 270 4220 0 {}
+N 4220 0 4100 0 {}
+T {to VSS in power-down} 4245 250 0 0 0.13 0.13 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4440 -300 0 0 {name=MB1
+L=2
+W=32
+nf=1
+mult=1
+ad=9.28
+pd=64.58
+as=9.28
+ps=64.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4460 -300 0 1 {name=l59 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4440 150 0 0 {name=MDT1
 L=1
+W=40
+nf=1
+mult=1
+ad=11.6
+pd=80.58
+as=11.6
+ps=80.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4460 150 0 1 {name=l60 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4440 300 0 0 {name=MDB1
+L=1
+W=40
+nf=1
+mult=1
+ad=11.6
+pd=80.58
+as=11.6
+ps=80.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4460 300 0 1 {name=l61 lab=VSS}
+N 4460 -330 4460 -420 {}
+N 4460 330 4460 420 {}
+N 4420 -300 4420 -360 {}
+N 4460 -270 4460 60 {}
+N 4460 60 4460 120 {}
+N 4460 120 4420 120 {}
+N 4420 120 4420 150 {}
+N 4460 180 4460 270 {}
+N 4460 270 4420 270 {}
+N 4420 270 4420 300 {}
+T {Md2, Md1: 40/1 stack at IB1/2} 4485 110 0 0 0.13 0.13 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4560 -300 0 0 {name=MFP1
+L=2
+W=64
+nf=1
+mult=1
+ad=18.56
+pd=128.58
+as=18.56
+ps=128.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4580 -300 0 1 {name=l62 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4560 150 0 0 {name=MF1
+L=1
+W=40
+nf=1
+mult=1
+ad=11.6
+pd=80.58
+as=11.6
+ps=80.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4580 150 0 1 {name=l63 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4560 300 0 0 {name=MS1
+L=1
+W=40
+nf=1
+mult=1
+ad=11.6
+pd=80.58
+as=11.6
+ps=80.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4580 300 0 1 {name=l64 lab=VSS}
+N 4580 -330 4580 -420 {}
+N 4580 330 4580 420 {}
+N 4540 -300 4540 -360 {}
+N 4580 -270 4580 -200 {}
+N 4580 -200 4580 120 {}
+N 4460 60 4500 60 {}
+N 4500 60 4500 150 {}
+N 4500 150 4540 150 {}
+N 4580 180 4580 220 {}
+N 4580 220 4580 270 {}
+N 4580 270 4540 270 {}
+N 4540 270 4540 300 {}
+T {Mf 40/1 follower, fed 2 IB1/2 by 64/2} 4605 110 0 0 0.13 0.13 {}
+T {Ms 40/1: the n node} 4605 340 0 0 0.13 0.13 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4680 -100 0 0 {name=MCG1
+L=0.5
 W=4
 nf=1
 mult=1
@@ -580,68 +936,96 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 570 0 0 {name=l113 lab=VDD}
-C {lab_pin.sym} 1180 600 0 0 {name=l114 lab=IKP}
-C {lab_pin.sym} 1220 630 0 0 {name=l115 lab=IKP}
-C {lab_pin.sym} 1220 600 0 0 {name=l116 lab=VDD}
-T {kick diode, 1 uA from the bias tree} 1140 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=MKM
+C {sky130_fd_pr/nfet_01v8.sym} 4680 300 0 0 {name=MNF1
 L=1
-W=4
+W=40
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=11.6
+pd=80.58
+as=11.6
+ps=80.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 570 0 0 {name=l117 lab=VDD}
-C {lab_pin.sym} 1480 600 0 0 {name=l118 lab=IKP}
-C {lab_pin.sym} 1520 630 0 0 {name=l119 lab=K}
-C {lab_pin.sym} 1520 600 0 0 {name=l120 lab=VDD}
-T {kick copy, 1 uA} 1440 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=MKS
+C {lab_pin.sym} 4700 300 0 1 {name=l65 lab=VSS}
+N 4700 330 4700 420 {}
+C {lab_pin.sym} 4660 -100 0 0 {name=l66 lab=VSS}
+N 4580 -200 4700 -200 {}
+N 4700 -200 4700 -130 {}
+N 4700 -100 4700 -130 {}
+N 4700 -70 4700 270 {}
+N 4700 270 4660 270 {}
+N 4660 270 4660 300 {}
+T {fold as in the section} 4725 -60 0 0 0.13 0.13 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 60 0 0 {name=MH1
 L=0.5
-W=1
+W=10
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4820 60 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 4780 60 0 0 {name=l68 lab=HOLD}
+N 4580 220 4820 220 {}
+N 4820 220 4820 90 {}
+C {lab_pin.sym} 4820 220 0 1 {name=l69 lab=VQ1}
+N 4820 30 4820 -20 {}
+T {10/0.5 preset switch, equal on both} 4845 100 0 0 0.13 0.13 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4920 -300 0 0 {name=MKK
+L=2
+W=16
+nf=1
+mult=1
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 570 0 0 {name=l121 lab=K}
-C {lab_pin.sym} 1780 600 0 0 {name=l122 lab=HOLDB}
-C {lab_pin.sym} 1820 630 0 0 {name=l123 lab=N1}
-C {lab_pin.sym} 1820 600 0 0 {name=l124 lab=VDD}
-T {kick switch, small for little charge injection} 1740 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 600 0 0 {name=MKU
+C {lab_pin.sym} 4940 -300 0 1 {name=l71 lab=VDD}
+N 4940 -330 4940 -420 {}
+N 4900 -300 4900 -360 {}
+N 4940 -270 4940 220 {}
+N 4940 220 4820 220 {}
+T {MKK 16/2: IB1/4 more into C1's replica, the kick} 4965 -230 0 0 0.13 0.13 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5040 300 0 0 {name=MD1
 L=0.5
-W=1
+W=2
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 570 0 0 {name=l125 lab=VDD}
-C {lab_pin.sym} 2080 600 0 0 {name=l126 lab=ENA}
-C {lab_pin.sym} 2120 630 0 0 {name=l127 lab=IKP}
-C {lab_pin.sym} 2120 600 0 0 {name=l128 lab=VDD}
-T {gate pull-up in power-down} 2040 645 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5060 300 0 1 {name=l72 lab=VSS}
+N 5060 330 5060 420 {}
+C {lab_pin.sym} 5020 300 0 0 {name=l73 lab=ENB}
+N 5060 270 5060 0 {}
+N 5060 0 4820 0 {}
+T {to VSS in power-down} 5085 250 0 0 0.13 0.13 {}
+N 3420 -360 4900 -360 {}
+N -180 -420 5280 -420 {}
+N -180 420 5280 420 {}
+T {pdctl: enables, HOLD, pin drivers and the preset of C1 and C2 from a replica of the n node} -180 -560 0 0 0.3 0.3 {}

@@ -53,8 +53,8 @@ T {N1} -125 256 0 0 0.2 0.2 {}
 B 5 -152.5 277.5 -147.5 282.5 {name=N2 dir=inout}
 L 4 -150 280 -130 280 {}
 T {N2} -125 276 0 0 0.2 0.2 {}
-B 5 -152.5 297.5 -147.5 302.5 {name=IKP dir=inout}
+B 5 -152.5 297.5 -147.5 302.5 {name=IBN dir=inout}
 L 4 -150 300 -130 300 {}
-T {IKP} -125 296 0 0 0.2 0.2 {}
+T {IBN} -125 296 0 0 0.2 0.2 {}
 T {@symname} -40 200 0 0 0.3 0.3 {}
 T {@name} -40 -40 0 0 0.3 0.3 {}
