@@ -39,11 +39,12 @@ poly units of L = 55 µm, about 172 kΩ at tt), so the integrator needs no input
 source from VBP (three 2 µA units and one of 2.5 µA) less the drain current of an NMOS device (W = 2 µm, L = 4 µm) whose
 gate is ERR. When the amplitude is high, ERR rises, the sink takes more current and the trim falls.
 
-With HOLD high, ERR is connected to VPRE, the gate of a diode four times the trim device's width fed from two 2 µA
-units, so the trim starts near 7.5 µA, which is what the sine needs at ss on the extracted core, and the lower plate
-of C_agc is held at VSS. The trim source, the preset and R_z were last changed for the burst mode at ss (see the
-amplitude loop's note on the burst mode at ss, which also holds the earlier values). With PD high, ERR is held at VDD, where the trim is zero, the lower
-plate is discharged, and the trim sources stop because ``peakdet`` pulls VBP to VDD.
+With HOLD high, ERR is connected to VPRE, the gate of two units of the trim device fed from five 2 µA units, so the
+trim starts near 3.5 µA, the need of the settled macro at tt plus a little (see the power-down control's notes for
+the needs at ss and ff), and the lower plate of C_agc is held at VSS. The trim source, the preset and R_z were last changed for the burst mode at ss (see the
+amplitude loop's note on the burst mode at ss, which also holds the earlier values). With PD high, ERR and the lower
+plate are held at VSS, and the trim sources stop because ``peakdet`` pulls VBP to VDD. BIAS then charges ERR up to VPRE
+from the preset's 10 µA feed, which takes about 2.5 µs by estimate (30 pF over 0.8 V at 10 µA).
 
 Window comparator
 -----------------

@@ -92,20 +92,8 @@ N 1420 -100 1700 -100 {}
 N -700 -600 -540 -600 {}
 N -540 -600 -400 -600 {}
 N -400 -600 -280 -600 {}
-N -400 -90 -400 -600 {}
-N -400 -60 -400 -90 {}
-N -400 -30 -400 0 {}
-N -400 0 -400 30 {}
-N -400 0 -360 0 {}
-N -400 60 -400 90 {}
-N -400 90 -400 400 {}
-N -440 -60 -440 0 {}
-N -440 0 -440 60 {}
 N -280 -600 580 -600 {}
 N 580 -600 820 -600 {}
-N 580 -90 580 -600 {}
-N 580 -60 580 -90 {}
-N 580 -30 580 0 {}
 N 820 -600 920 -600 {}
 N 920 -600 1020 -600 {}
 N 1020 -600 1120 -600 {}
@@ -156,38 +144,6 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} -480 130 0 0 {name=l11 sig_type=std_logic lab=HOLDB}
-C {sky130_fd_pr/pfet_01v8.sym} -420 -60 0 0 {name=MPIPD
-L=0.5
-W=0.84
-nf=1
-mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} -420 60 0 0 {name=MNIPD
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} -440 0 0 0 {name=l29 sig_type=std_logic lab=PD}
-C {lab_pin.sym} -360 0 0 1 {name=l30 sig_type=std_logic lab=PDB}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -540 0 0 {name=MPPR0
 L=2.5
 W=16
@@ -307,7 +263,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 400 120 0 0 {name=l19 sig_type=std_logic lab=PD}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -60 0 0 {name=MPPE
+C {sky130_fd_pr/nfet_01v8.sym} 560 60 0 0 {name=MNPE
 L=0.5
 W=0.42
 nf=1
@@ -319,10 +275,10 @@ ps=1.42
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 540 -60 0 0 {name=l20 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 540 60 0 0 {name=l20 sig_type=std_logic lab=PD}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -540 0 0 {name=MPT11
 L=2.5
 W=16
@@ -486,7 +442,7 @@ T {MNPR: two units of MNT at 5 uA each, so the trim preset is 8.5 - 5 uA, near t
 T {30 pF} 225 55 0 0 0.15 0.15 {}
 T {about 167 kOhm at tt (agc bench): zero near 32 kHz, damps the loop without kicking it at ss} 215 115 0 0 0.15 0.15 {}
 T {short rz in hold} 330 125 0 0 0.15 0.15 {}
-T {trim off in PD} 590 -55 0 0 0.15 0.15 {}
+T {ERR to VSS in PD: BIAS charges it to VPRE from the 10 uA feed} 600 70 0 0 0.15 0.15 {}
 T {8.5 uA: trim range with margin at ss} 830 -535 0 0 0.15 0.15 {}
 T {W/L 0.5: margin at 8.5 uA} 830 205 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1300 -540 0 0 {name=MPPR1
@@ -588,3 +544,6 @@ C {lab_pin.sym} -1280 230 0 1 {name=l914 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -1280 200 0 1 {name=l915 sig_type=std_logic lab=VSS}
 N -1280 140 -1240 140 {}
 C {lab_pin.sym} -1240 140 0 1 {name=l950 sig_type=std_logic lab=VPRE}
+N 580 0 580 30 {}
+N 580 90 580 400 {}
+N 580 60 580 90 {}
