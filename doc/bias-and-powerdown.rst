@@ -128,7 +128,7 @@ wake_peak (uA)                   67.3 *    51.4      no value  28.8
 ready_outside (us)               --        9.55      no value  0
 ===============================  ========  ========  ========  ===========
 
-The starred figures of the first column were taken from its waveform and its t_ready_s measure by hand, because the earlier deck wrote no ready column. At tt the 5 MHz clock gives a wake-up of 33.3 us (wake_peak 51.4 uA, ready_outside 0). At tt the same run with ERR pulled to VDD in power-down gave 21.7 us, 35.9 uA and 14.7 us.
+The starred figures of the first column were taken from its waveform and its t_ready_s measure by hand, because the earlier deck wrote no ready column. At tt the 5 MHz clock gives a wake-up of 33.3 us (wake_peak 51.4 uA, ready_outside 0) and the 20 MHz clock 28.8 us (51.4 uA, 46.5 us, with READY up 9.5 us after the release). At ss only the 20 MHz clock gives figures: 29.4 us, 96.1 uA and 67.9 us. At tt the same run with ERR pulled to VDD in power-down gave 21.7 us, 35.9 uA and 14.7 us.
 
 At tt the largest current comes in the first 3 us of BIAS, while ERR climbs from VSS to its preset with the trim high and the replicas charge the capacitors from VSS. Through the rest of BIAS OUT0 and OUT180 sit at about −23 and +23 uA, because the presets stand about 6 mV above the level the sections settle to in the macro (see the note on the replica level). READY rises once at 16 us for about 1 us while the amplitude passes through the window after the release, and again later while the outputs settle at 9.0 to 9.6 uA against the 10 uA target, so ready_outside also counts the amplitude loop's set point error.
 
@@ -137,11 +137,11 @@ At ss the outputs sit at −27 to −15 uA through BIAS and, after the release, 
 Reset in power-down
 -------------------
 
-``make rewake`` runs the macro at tt with a cold release at 1 us and a second release 2 us after a power-down pulse at 61 us, and compares each output's one-cycle amplitude 40 us after each release (the configuration rewake outside CI, limit 1%). It has not been run on this revision yet.
+``make rewake`` runs the macro at tt with a cold release at 1 us and a second release 2 us after a power-down pulse at 61 us, and compares each output's one-cycle amplitude 40 us after each release (the configuration rewake outside CI, limit 1%). On the present drawn core, whose z servos have no reset input yet, the worst output reads 9.14 uA after the cold release and 9.65 uA after the second, 5.6% apart (rewake, tt, extracted core, schematic blocks, 25 December). C1, C2 and C_agc start every wake-up from the same levels, so the difference is left by the z servos' charge, and the check is to be rerun once the core's reset input is driven by ENB.
 
 Known limitations
 -----------------
 
 The trim preset is a fixed current, as before, only nearer the need at tt. The debug transients of the wakeup deck (extracted core, before this change) settle ERR at 0.847 V at tt, 0.835 V at ss and 0.848 V at ff, which with the agc bench's trim curves is a trim of about 3.4, 4.5 to 5 and 2.6 uA. The needed ERR is thus nearly a fixed voltage, while a current-defined VPRE moves against it (0.70 V at tt and 0.65 V at ff in the same runs). A replica that tracks the corner by construction needs a DC replica of the sections' gm·RK, which was not built.
 
-wake_peak is missed at tt by the DC of BIAS and by the switch-on transient. ready_window is missed at tt by the settled amplitude's error.
+wake_peak is missed at tt by the DC of BIAS and by the first microseconds of BIAS. ready_window is missed at tt by the settled amplitude's error. The wake-up at ss gives no value at 10 and 5 MHz, which the design before did not (26.0 us).
