@@ -15,7 +15,7 @@ xpk VDD VSS iref d0 d90 d180 d270 enb err low high vbp peakdet
 xagc VDD VSS vbp enb hold err itl1 itl2 agc
 xwin VDD VSS enb low high amp_ok_int wincomp
 
-* power-down control, kick and logic drivers
+* power-down control: enables, presets of C1 and C2 and logic drivers
 xpd VDD VSS PD bias_en run ready_seq amp_ok_int ena enb hold holdb READY AMP_OK n1 n2 ibn pdctl
 
 * estimated wire loads between blocks
