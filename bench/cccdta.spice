@@ -11,7 +11,7 @@ vrun run 0 {vdd}
 * host bias outputs and the bias tree
 xib1 vhost ib1 host_source iref={ib1}
 xib2 vhost ib2 host_source iref=10u
-xbias vdd 0 ib1 ib2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ikp biastree
+xbias vdd 0 ib1 ib2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ibn biastree
 
 * nominal tail trim on both tails, as the amplitude loop sets it
 xtrim1 vhost itl1 host_source iref={trim}

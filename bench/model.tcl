@@ -80,15 +80,15 @@ vrun run 0 {vdd}
 * bias trees of the core and of the load core
 xib1 vhost ib1 host_source iref={ib1}
 xib2 vhost ib2 host_source iref={ib2}
-xbias vdd 0 ib1 ib2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itb1 itl2 iref ikp biastree
+xbias vdd 0 ib1 ib2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itb1 itl2 iref ibn biastree
 vtb1 itb1 itl1 0
 xlib1 vhost lib1 host_source iref={ib1}
 xlib2 vhost lib2 host_source iref={ib2}
-xlbias vdd 0 lib1 lib2 ena enb libp1 libp2 libq1 libq2 libr1 libr2 litl1 litl2 liref likp biastree
+xlbias vdd 0 lib1 lib2 ena enb libp1 libp2 libq1 libq2 libr1 libr2 litl1 litl2 liref libn biastree
 vref iref 0 0.9
-vkp ikp 0 0.9
+vbn ibn 0 0.9
 vlref liref 0 0.9
-vlkp likp 0 0.9
+vlbn libn 0 0.9
 
 * trim on every tail, as the amplitude loop sets it
 xt1 vhost itl1 host_source iref={trim}
@@ -245,10 +245,10 @@ venb enb 0 0
 vrun run 0 {vdd}
 xib1 vhost ib1 host_source iref={ib1}
 xib2 vhost ib2 host_source iref=10u
-xbias vdd 0 ib1 ib2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ikp biastree
+xbias vdd 0 ib1 ib2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ibn biastree
 xtrim1 vhost itl1 host_source iref={trim}
 xtrim2 vhost itl2 host_source iref={trim}
-xlk ikp ikp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xln ibn ibn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs vdd 0 p n oa ob xp xn dp dm ibp1 ibq1 ibr1 itl1 run s section
 iinp 0 p dc 0 ac 1
 iinn 0 n dc 0 ac 0

@@ -11,10 +11,10 @@ vrun run 0 {vdd}
 * host bias outputs and the bias trees
 xib1 vhost ib1 host_source iref={ib1}
 xib2 vhost ib2 host_source iref=10u
-xbias vdd 0 ib1 ib2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ikp biastree
+xbias vdd 0 ib1 ib2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ibn biastree
 xib1p vhost ib1p host_source iref={ib1}
 xib2p vhost ib2p host_source iref=10u
-xbiasp vdd 0 ib1p ib2p ena enb ibpp ibpu ibqp ibqu ibrp ibru itlp itlu irefp ikpp biastree
+xbiasp vdd 0 ib1p ib2p ena enb ibpp ibpu ibqp ibqu ibrp ibru itlp itlu irefp ibnp biastree
 
 * nominal tail trim on each tail, as the amplitude loop sets it
 xtrim1 vhost itl1 host_source iref={trim}

@@ -1,7 +1,7 @@
 * blocks and wire loads of the niaquad macro, included inside each view of its subcircuit
 
 * bias tree
-xbias VDD VSS IB1 IB2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ikp biastree
+xbias VDD VSS IB1 IB2 ena enb ibp1 ibp2 ibq1 ibq2 ibr1 ibr2 itl1 itl2 iref ibn biastree
 
 * allpass loop: section 2 feeds section 1 inverted; the z corrections s1 and s2 are preset until RUN
 xcore VDD VSS OUT0 OUT90 OUT180 OUT270 d0 d90 d180 d270 p1 n1 n2 n1 p1
@@ -12,8 +12,8 @@ xpk VDD VSS iref d0 d90 d180 d270 enb err low high vbp peakdet
 xagc VDD VSS vbp enb hold err itl1 itl2 agc
 xwin VDD VSS enb low high amp_ok_int wincomp
 
-* power-down control, kick and logic drivers
-xpd VDD VSS PD bias_en run ready_seq amp_ok_int ena enb hold holdb READY AMP_OK n1 n2 ikp pdctl
+* power-down control: enables, presets of C1 and C2 and logic drivers
+xpd VDD VSS PD bias_en run ready_seq amp_ok_int ena enb hold holdb READY AMP_OK n1 n2 ibn pdctl
 
 * estimated wire loads between blocks
 cw_p1 p1 VSS 30f
