@@ -2,7 +2,8 @@
 # run from build/layout: magic -dnull -noconsole -rcfile $MAGICRC ../../layout/niaquad_core.tcl
 
 # devices of one section, with the schematic's net names: name type w l units drain gate source bulk
-# a resistor (type r) gives its terminals as drain and source and its length as l; rd is eight segments
+# a resistor (type r) gives its terminals as drain and source and its length as l; rd and rr are drawn
+# as segments in series, and the pair's degeneration resistor (Rrs) is rg beside the replica source rs
 # nets that are not section ports are local to the section
 set devices {
     pr     p 32    2      2 IBP IBP VDD VDD
@@ -13,114 +14,91 @@ set devices {
     vcn    n 1     4      1 VCN VCN VSS VSS
     vcp    p 1     1      1 VCP VCP VDD VDD
     qc     n 4     2      1 VCP net1 VSS VSS
-    pzb    p 4     4      1 VCPZ VCPZ VDD VDD
-    pzn    n 40    1      2 VCPZ net4 VSS VSS
-    pz     p 190   2     10 net2 IBP VDD VDD
-    pzc    p 190   0.5   10 Z VCPZ net2 VDD
+    pz     p 192   2      6 net2 IBP VDD VDD
+    pzc    p 24    0.5    2 Z VSS net2 net2
     pbp    p 32    2      2 net3 IBP VDD VDD
-    d2p    n 40    1      2 net3 net3 net4 VSS
-    d1p    n 40    1      2 net4 net4 VSS VSS
-    pfp    p 64    2      4 net5 IBP VDD VDD
-    mfp    n 40    1      2 net5 net3 P VSS
+    d2p    n 40    1      2 net3 net3 IQ VSS
+    d1p    n 40    1      2 IQ IQ VSS VSS
+    pfp    p 64    2      4 net4 IBP VDD VDD
+    mfp    n 40    1      2 net4 net3 P VSS
     msp    n 40    1      2 P P VSS VSS
-    cgp    p 4     0.5    1 net6 VSS net5 net5
-    nfp    n 40    1      2 net6 net6 VSS VSS
-    pbn    p 32    2      2 net7 IBP VDD VDD
-    d2n    n 40    1      2 net7 net7 net8 VSS
-    d1n    n 40    1      2 net8 net8 VSS VSS
-    pfn    p 64    2      4 net9 IBP VDD VDD
-    mfn    n 40    1      2 net9 net7 N VSS
+    cgp    p 4     0.5    1 net5 VSS net4 net4
+    nfp    n 40    1      2 net5 net5 VSS VSS
+    pbn    p 32    2      2 net6 IBP VDD VDD
+    d2n    n 40    1      2 net6 net6 net7 VSS
+    d1n    n 40    1      2 net7 net7 VSS VSS
+    pfn    p 64    2      4 net8 IBP VDD VDD
+    mfn    n 40    1      2 net8 net6 N VSS
     msn    n 40    1      2 N N VSS VSS
-    cgn    p 4     0.5    1 net10 VSS net9 net9
-    nfn    n 40    1      2 net10 net10 VSS VSS
+    cgn    p 4     0.5    1 net9 VSS net8 net8
+    nfn    n 40    1      2 net9 net9 VSS VSS
+    st1    n 20    1      1 net15 IQ VSS VSS
+    st2    n 20    1      1 net28 IQ VSS VSS
     zp1    n 40    1      2 Z P VSS VSS
-    zp2    n 40    1      2 Z net6 VSS VSS
+    zp2    n 40    1      2 Z net5 VSS VSS
     zn1    n 40    1      2 Z N VSS VSS
     zn2    n 40    1      2 Z N VSS VSS
-    zn3    n 40    1      2 Z net10 VSS VSS
-    zn4    n 40    1      2 Z net10 VSS VSS
-    tp     p 40    0.5    2 net11 net11 VDD VDD
-    tr     n 16    2      1 net11 ITAIL VSS VSS
-    tail1  p 60    0.5    3 net12 net11 VDD VDD
-    g1     p 40    0.25   2 net16 Z net12 net12
-    tail2  p 60    0.5    3 net13 net11 VDD VDD
-    g2     p 40    0.25   2 net29 VR net13 net13
+    zn3    n 40    1      2 Z net9 VSS VSS
+    zn4    n 40    1      2 Z net9 VSS VSS
+    tp     p 40    0.5    2 net10 net10 VDD VDD
+    tr     n 16    2      1 net10 ITAIL VSS VSS
+    tail1  p 60    0.5    3 net11 net10 VDD VDD
+    g1     p 40    0.25   2 net15 Z net11 net11
+    tail2  p 60    0.5    3 net12 net10 VDD VDD
+    g2     p 40    0.25   2 net28 VR net12 net12
     t      n 16    2      1 ITAIL ITAIL VSS VSS
-    p1     p 20    1      1 net14 net15 VDD VDD
-    c1     p 20    0.5    1 net15 VCP net14 VDD
-    f1     n 20    0.5    1 net15 VCN net16 VSS
-    s1     n 55    4      3 net16 ITAIL VSS VSS
-    o1     p 100   1      5 net17 net15 VDD VDD
-    oc1    p 100   0.5    5 OUTA VCP net17 VDD
-    onc1   n 100   1      5 OUTA VCN net57 VSS
-    on1    n 100   2      5 net57 net36 VSS VSS
-    xp1    p 10    1      1 net18 net15 VDD VDD
-    xpc1   p 10    0.5    1 XP VCP net18 VDD
-    xpc2   n 10    1      1 XP VCN net19 VSS
-    xp2    n 10    2      1 net19 net36 VSS VSS
-    dp1    p 20    1      1 net20 net15 VDD VDD
-    dpc1   p 20    0.5    1 DP VCP net20 VDD
-    dpc2   n 20    1      1 DP VCN net21 VSS
-    dp2    n 20    2      1 net21 net36 VSS VSS
-    k1     p 20    1      1 net22 net15 VDD VDD
-    kc1    p 20    0.5    1 net23 VCP net22 VDD
-    nc1    n 20    1      1 net23 VCN net24 VSS
-    n1     n 20    2      1 net24 net23 VSS VSS
-    sf1    p 10    1      1 net25 net15 VDD VDD
-    sfc1   p 10    0.5    1 s GCP net25 VDD
-    sfc4   n 10    1      1 s GCN net26 VSS
-    sf4    n 10    2      1 net26 net36 VSS VSS
-    p2     p 20    1      1 net27 net28 VDD VDD
-    c2     p 20    0.5    1 net28 VCP net27 VDD
-    f2     n 20    0.5    1 net28 VCN net29 VSS
-    s2     n 55    4      3 net29 ITAIL VSS VSS
-    o2     p 100   1      5 net30 net28 VDD VDD
-    oc2    p 100   0.5    5 OUTB VCP net30 VDD
-    onc2   n 100   1      5 OUTB VCN net58 VSS
-    on2    n 100   2      5 net58 net23 VSS VSS
-    xn1    p 10    1      1 net31 net28 VDD VDD
-    xnc1   p 10    0.5    1 XN VCP net31 VDD
-    xnc2   n 10    1      1 XN VCN net32 VSS
-    xn2    n 10    2      1 net32 net23 VSS VSS
-    dm1    p 20    1      1 net33 net28 VDD VDD
-    dmc1   p 20    0.5    1 DM VCP net33 VDD
-    dmc2   n 20    1      1 DM VCN net34 VSS
-    dm2    n 20    2      1 net34 net23 VSS VSS
-    k2     p 20    1      1 net35 net28 VDD VDD
-    kc2    p 20    0.5    1 net36 VCP net35 VDD
-    nc2    n 20    1      1 net36 VCN net37 VSS
-    n2     n 20    2      1 net37 net36 VSS VSS
-    sv1a   p 10    1      1 net38 net15 VDD VDD
-    sv1b   p 10    1      1 net39 net15 net38 VDD
-    sv1c   p 10    1      1 net40 net15 net39 VDD
-    sv1d   p 10    1      1 net41 net15 net40 VDD
-    sv1e   p 10    1      1 net42 net15 net41 VDD
-    sv1f   p 10    1      1 net43 net15 net42 VDD
-    sv1g   p 10    1      1 net44 net15 net43 VDD
-    sv1h   p 10    1      1 net45 net15 net44 VDD
-    sv1i   p 10    1      1 net46 net15 net45 VDD
-    svc1   p 10    0.5    1 s VCP net46 VDD
-    svc4   n 10    1      1 s VCN net47 VSS
-    sv4h   n 10    2      1 net47 net36 net48 VSS
-    sv4g   n 10    2      1 net48 net36 net49 VSS
-    sv4f   n 10    2      1 net49 net36 net50 VSS
-    sv4e   n 10    2      1 net50 net36 net51 VSS
-    sv4d   n 10    2      1 net51 net36 net52 VSS
-    sv4c   n 10    2      1 net52 net36 net53 VSS
-    sv4b   n 10    2      1 net53 net36 net54 VSS
-    sv4a   n 10    2      1 net54 net36 VSS VSS
-    hi2    p 2     2      1 net55 HOLD VDD VDD
-    hi1    n 1     2      1 net55 HOLD VSS VSS
-    cup    p 2     0.5    1 GCP HOLD VDD VDD
-    ctp    n 2     0.5    1 GCP HOLD VCP VSS
-    ctq    p 2     0.5    1 GCP net55 VCP VDD
-    cnq    p 2     0.5    1 GCN net55 VCN VDD
-    cnp    n 2     0.5    1 GCN HOLD VCN VSS
-    cdn    n 2     0.5    1 GCN net55 VSS VSS
-    corr   n 4     1      1 Z s net56 VSS
-    dum2   p 100   1     10 VDD net28 VDD VDD
-    dum1   n 90    2      9 VSS net23 VSS VSS
-    rs     r 1     8      1 net13 - net12 VSS
+    p1     p 20    1      2 net13 net14 VDD VDD
+    c1     p 20    0.5    2 net14 VCP net13 VDD
+    f1     n 20    0.5    1 net14 VCN net15 VSS
+    s1     n 55    4      3 net15 ITAIL VSS VSS
+    o1     p 100   1     10 net16 net14 VDD VDD
+    oc1    p 100   0.5   10 OUTA VCP net16 VDD
+    onc1   n 100   1     10 OUTA VCN net38 VSS
+    on1    n 100   2     10 net38 net35 VSS VSS
+    xp1    p 10    1      1 net17 net14 VDD VDD
+    xpc1   p 10    0.5    1 XP VCP net17 VDD
+    xpc2   n 10    1      1 XP VCN net18 VSS
+    xp2    n 10    2      1 net18 net35 VSS VSS
+    dp1    p 20    1      2 net19 net14 VDD VDD
+    dpc1   p 20    0.5    2 DP VCP net19 VDD
+    dpc2   n 20    1      2 DP VCN net20 VSS
+    dp2    n 20    2      2 net20 net35 VSS VSS
+    k1     p 20    1      2 net21 net14 VDD VDD
+    kc1    p 20    0.5    2 net22 VCP net21 VDD
+    nc1    n 20    1      2 net22 VCN net23 VSS
+    n1     n 20    2      2 net23 net22 VSS VSS
+    sp     p 10    1      1 net24 net14 VDD VDD
+    spc    p 10    0.5    1 S VCP net24 VDD
+    snc    n 10    1      1 S VCN net25 VSS
+    sn     n 10    2      1 net25 net35 VSS VSS
+    p2     p 20    1      2 net26 net27 VDD VDD
+    c2     p 20    0.5    2 net27 VCP net26 VDD
+    f2     n 20    0.5    1 net27 VCN net28 VSS
+    s2     n 55    4      3 net28 ITAIL VSS VSS
+    o2     p 100   1     10 net29 net27 VDD VDD
+    oc2    p 100   0.5   10 OUTB VCP net29 VDD
+    onc2   n 100   1     10 OUTB VCN net39 VSS
+    on2    n 100   2     10 net39 net22 VSS VSS
+    xn1    p 10    1      1 net30 net27 VDD VDD
+    xnc1   p 10    0.5    1 XN VCP net30 VDD
+    xnc2   n 10    1      1 XN VCN net31 VSS
+    xn2    n 10    2      1 net31 net22 VSS VSS
+    dm1    p 20    1      2 net32 net27 VDD VDD
+    dmc1   p 20    0.5    2 DM VCP net32 VDD
+    dmc2   n 20    1      2 DM VCN net33 VSS
+    dm2    n 20    2      2 net33 net22 VSS VSS
+    k2     p 20    1      2 net34 net27 VDD VDD
+    kc2    p 20    0.5    2 net35 VCP net34 VDD
+    nc2    n 20    1      2 net35 VCN net36 VSS
+    n2     n 20    2      2 net36 net35 VSS VSS
+    corr   n 20    2      1 Z S net37 VSS
+    rs     p 8     1      1 net40 IBQ VDD VDD
+    rc     n 80    2      4 net40 net40 net41 VSS
+    swp    p 1     0.5    1 S RUN net40 VDD
+    swn    n 1     0.5    1 S net42 net40 VSS
+    ip     p 1     0.35   1 net42 RUN VDD VDD
+    in     n 0.42  0.35   1 net42 RUN VSS VSS
+    rg     r 1     8      1 net12 - net11 VSS
     rd1    r 1     20     1 VSS - rd1 VSS
     rd2    r 1     20     1 rd1 - rd2 VSS
     rd3    r 1     20     1 rd2 - rd3 VSS
@@ -128,7 +106,26 @@ set devices {
     rd5    r 1     20     1 rd4 - rd5 VSS
     rd6    r 1     20     1 rd5 - rd6 VSS
     rd7    r 1     20     1 rd6 - rd7 VSS
-    rd8    r 1     20     1 rd7 - net56 VSS
+    rd8    r 1     20     1 rd7 - rd8 VSS
+    rd9    r 1     20     1 rd8 - rd9 VSS
+    rd10   r 1     20     1 rd9 - rd10 VSS
+    rd11   r 1     20     1 rd10 - rd11 VSS
+    rd12   r 1     20     1 rd11 - rd12 VSS
+    rd13   r 1     20     1 rd12 - rd13 VSS
+    rd14   r 1     20     1 rd13 - rd14 VSS
+    rd15   r 1     20     1 rd14 - rd15 VSS
+    rd16   r 1     20     1 rd15 - rd16 VSS
+    rd17   r 1     20     1 rd16 - rd17 VSS
+    rd18   r 1     20     1 rd17 - rd18 VSS
+    rd19   r 1     20     1 rd18 - rd19 VSS
+    rd20   r 1     20     1 rd19 - rd20 VSS
+    rd21   r 1     20     1 rd20 - rd21 VSS
+    rd22   r 1     20     1 rd21 - net37 VSS
+    rr1    r 1     22     1 VSS - rr1 VSS
+    rr2    r 1     22     1 rr1 - rr2 VSS
+    rr3    r 1     22     1 rr2 - rr3 VSS
+    rr4    r 1     22     1 rr3 - rr4 VSS
+    rr5    r 1     22     1 rr4 - net41 VSS
     rpr    p 8     1      1 IBR IBR VDD VDD
     rpb2   p 8     1      1 tr1 IBR VDD VDD
     rmb    n 32    1      2 tr1 tr1 tr2 VSS
@@ -144,47 +141,55 @@ set devices {
     rfb    n 1     5      1 tr5 tr5 Z VSS
 }
 
-# capacitors of one section: name w l top bottom
+# integrator units of one section: name w l top bottom
 set capacitors {
-    cs1 50 50 s VSS
-    cs2 50 50 s VSS
+    cs1 50 50 S VSS
+    cs2 50 50 S VSS
+    cs3 50 50 S VSS
+    cs4 50 50 S VSS
+    cs5 50 50 S VSS
 }
 
 # section ports on the core's nets
 set ports(1) {P P1 N N1 OUTA OUT0 OUTB OUT180 XP P2 XN N2 DP D0 DM D180
-    IBP IBP1 IBQ IBQ1 IBR IBR1 ITAIL ITL1}
+    IBP IBP1 IBQ IBQ1 IBR IBR1 ITAIL ITL1 S S1}
 set ports(2) {P P2 N N2 OUTA OUT90 OUTB OUT270 XP X2P XN X2N DP D90 DM D270
-    IBP IBP2 IBQ IBQ2 IBR IBR2 ITAIL ITL2}
-set shared {VDD VSS HOLD}
+    IBP IBP2 IBQ IBQ2 IBR IBR2 ITAIL ITL2 S S2}
+set shared {VDD VSS RUN}
 set core_ports {VDD VSS OUT0 OUT90 OUT180 OUT270 D0 D90 D180 D270 P1 N1 N2 X2P X2N
-    IBP1 IBQ1 IBR1 ITL1 IBP2 IBQ2 IBR2 ITL2 HOLD}
+    IBP1 IBQ1 IBR1 ITL1 IBP2 IBQ2 IBR2 ITL2 RUN S1 S2}
 
 # rows, top to bottom; the units of the two sections alternate in pairs, AB BA AB, and the units of a
 # braced group are spread among each other about the group's middle
 set rows {
-    {pb bias mirrors} {pr qr qa qb vcp pzb pbp pfp pbn pfn rpr rpb2 rpb1 rpa rpb}
+    {pb bias mirrors and the replica source} {pr qr qa qb vcp rs pbp pfp pbn pfn rpr rpb2 rpb1 rpa rpb}
     {pz z source and its cascode} {pz pzc}
     {pt tails, pair and fold common-gates} {tp tail1 tail2 g1 g2 cgp cgn}
-    {po pin sources, their diodes and cascodes} {{c1 kc1 oc1 oc2 kc2 c2} {p1 k1 o1 o2 k2 p2}}
-    {pk copy bank} {xp1 xn1 xpc1 xnc1 dp1 dm1 dpc1 dmc1 sf1 sfc1}
-    {ps servo stack, its dummy load and hold switches} {sv1a sv1b sv1c sv1d sv1e sv1f sv1g sv1h sv1i svc1 dum2 hi2 cup ctq cnq}
-    {lp translinear loops} {d1p d2p mfp msp nfp d1n d2n mfn msn nfn}
-    {zm z mirrors} {zp1 zp2 zn1 zn2 zn3 zn4 pzn}
-    {nk folds and tail sinks} {tr t f1 f2 s1 s2 sfc4 sf4}
-    {no pin sinks, their diodes and cascodes} {{xpc2 dpc2 nc2 onc1 onc2 nc1 dmc2 xnc2} {xp2 dp2 n2 on1 on2 n1 dm2 xn2}}
-    {ns servo sinks, their dummy load and hold switches} {svc4 sv4h sv4g sv4f sv4e sv4d sv4c sv4b sv4a dum1 hi1 ctp cnp cdn corr qn qc vcn}
+    {pc cascodes of the bank diodes and the pin sources} {{c1 kc1 oc1 oc2 kc2 c2}}
+    {po bank diodes and pin sources} {{p1 k1 o1 o2 k2 p2}}
+    {pk copy bank, sense copy, preset switch and inverter} {xp1 xn1 xpc1 xnc1 dp1 dm1 dpc1 dmc1 sp spc swp ip}
+    {lp translinear loops and standing sinks} {d1p d2p mfp msp nfp st1 st2 d1n d2n mfn msn nfn}
+    {zm z mirrors} {zp1 zp2 zn1 zn2 zn3 zn4}
+    {nk folds, tail sinks and sense sink} {tr t f1 f2 s1 s2 snc sn}
+    {nc cascodes of the NMOS bank and the pin sinks} {{xpc2 dpc2 nc2 onc1 onc2 nc1 dmc2 xnc2}}
+    {no NMOS bank diodes and pin sinks} {{xp2 dp2 n2 on1 on2 n1 dm2 xn2}}
+    {nx z correction, replica diode, preset switch and cascode bias} {corr rc swn in qn qc vcn}
     {nr transresistor} {rmb rmc rm1 rm2 rfa rra rrb rfb}
-    {rr resistors} {rs rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8}
+    {rr resistors} {rg rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 rd16 rd17 rd18 rd19
+        rd20 rd21 rd22 rr1 rr2 rr3 rr4 rr5}
 }
 
 # the eight units of C, common-centroid: ABBA over BAAB
 set array {{A B B A} {B A A B}}
 set array_net {A N1 B N2}
-set low_columns {{0 3} {1 2}}
+
+# the integrator units below it by section, section 1 outside and section 2 inside
+set low_array {{1 2 2 1} {1 2 2 1} {1 2 - -}}
 
 # wiring pitches (um)
 set track_pitch 0.6
 set trunk_pitch 1.6
+set track_space 0.6
 set unit_gap(n) 0.4
 set unit_gap(p) 1.4
 set unit_gap(r) 1.0
@@ -287,13 +292,35 @@ foreach {name type w l units d g s b} $devices {
     set device($name) [list $type $w $l $units $d $g $s $b]
 }
 
+# nets on more than one row, or on a capacitor, run to a trunk
+set capacitor_nets {VSS N1 N2}
+foreach section {1 2} {
+    foreach {name w l top bottom} $capacitors {
+        lappend capacitor_nets [net_of $top $section] [net_of $bottom $section]
+    }
+}
+foreach {title members} $rows {
+    foreach name [concat {*}$members] {
+        foreach section {1 2} {
+            foreach net [lrange $device($name) 4 7] {
+                if {$net ne "-"} { dict lappend rows_of [net_of $net $section] [lindex $title 0] }
+            }
+        }
+    }
+}
+foreach {net titles} $rows_of {
+    set global($net) [expr {[llength [lsort -unique $titles]] > 1 || $net in $capacitor_nets}]
+}
+foreach rail {VDD VSS} {
+    set global($rail) 1
+}
+
 load niaquad_core -silent
 
 # rows of units with a gate channel above and a drain, source and bulk channel below
 set stubs {}
 set first_section 2
 set y 0.0
-set row_right 0.0
 foreach {title members} $rows {
     set title [lindex $title 0]
     set sequence {}
@@ -354,41 +381,75 @@ foreach {title members} $rows {
         set row_height [expr {max($row_height, [height $type $wu $lu])}]
     }
 
-    # tracks: gate nets above the row, the rest below; each section's nets keep together, on the side
-    # that alternates from row to row, with the shared nets between them
-    set top_nets {}
-    set bottom_nets {}
-    foreach unit $placed {
-        lassign $unit wu lu nets
-        foreach {pin net} $nets {
-            if {[side $type $pin] eq "up"} {
-                if {$net ni $top_nets} { lappend top_nets $net }
-            } elseif {$net ni $bottom_nets} {
-                lappend bottom_nets $net
-            }
-        }
-    }
-    set first_section [expr {$first_section == 1 ? 2 : 1}]
-    set top_nets [lsort -command by_owner $top_nets]
-    set bottom_nets [lsort -command by_owner $bottom_nets]
-    set y_top_track [expr {$y - 0.8}]
-    set row_center [expr {$y - 1.6 - [llength $top_nets] * $track_pitch - $row_height / 2.0}]
-    set y_bottom_track [expr {$row_center - $row_height / 2.0 - 0.8}]
-    foreach net $top_nets {
-        set track($net,$title,up) $y_top_track
-        set y_top_track [expr {$y_top_track - $track_pitch}]
-    }
-    foreach net $bottom_nets {
-        set track($net,$title,down) $y_bottom_track
-        set y_bottom_track [expr {$y_bottom_track - $track_pitch}]
-    }
-
-    # units
+    # unit places; a net on both sides of this row alone joins its two tracks by a metal3 jumper at its
+    # first gate or upper resistor end, and a net on more than one row runs on to its trunk
     set x 0.0
+    set places {}
+    set spans [dict create]
     foreach unit $placed {
         lassign $unit wu lu nets
         set half [half_width $type $wu $lu]
         set x [r2 [expr {$x + $half}]]
+        lappend places $x
+        foreach {pin place} [terminals $type $x 0.0 $wu $lu] {
+            if {![dict exists $nets $pin]} continue
+            dict lappend spans [dict get $nets $pin],[side $type $pin] [r2 [lindex $place 0]]
+        }
+        set x [expr {$x + $half + $unit_gap($type)}]
+    }
+    set row_end($title) $x
+    foreach key [dict keys $spans] {
+        lassign [split $key ,] net side
+        if {$side eq "up" && !$global($net) && [dict exists $spans $net,down]} {
+            set jumper_x($net) [lindex [dict get $spans $key] 0]
+            dict lappend spans $net,down $jumper_x($net)
+        }
+    }
+
+    # tracks: gate nets above the row, the rest below; each section's nets keep together, on the side
+    # that alternates from row to row, with the shared nets between them, and nets that do not overlap
+    # share a track
+    set first_section [expr {$first_section == 1 ? 2 : 1}]
+    foreach side {up down} {
+        set nets_of_side {}
+        foreach key [dict keys $spans] {
+            lassign [split $key ,] net key_side
+            if {$key_side eq $side} { lappend nets_of_side $net }
+        }
+        set levels($side) {}
+        foreach net [lsort -command by_owner $nets_of_side] {
+            set xs [dict get $spans $net,$side]
+            set low [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+            set high [expr {$global($net) ? 1e9 : [tcl::mathfunc::max {*}$xs] + 0.2}]
+            set level 0
+            foreach taken $levels($side) {
+                set free 1
+                foreach {a b} $taken {
+                    if {$low < $b + $track_space && $high > $a - $track_space} { set free 0 }
+                }
+                if {$free} break
+                incr level
+            }
+            if {$level == [llength $levels($side)]} { lappend levels($side) {} }
+            lset levels($side) $level [concat [lindex $levels($side) $level] $low $high]
+            set level_of($net,$side) $level
+        }
+    }
+    set row_center [expr {$y - 1.6 - [llength $levels(up)] * $track_pitch - $row_height / 2.0}]
+    set y_bottom_track [expr {$row_center - $row_height / 2.0 - 0.8}]
+    foreach key [array names level_of] {
+        lassign [split $key ,] net side
+        if {$side eq "up"} {
+            set track($net,$title,up) [expr {$y - 0.8 - $level_of($key) * $track_pitch}]
+        } else {
+            set track($net,$title,down) [expr {$y_bottom_track - $level_of($key) * $track_pitch}]
+        }
+    }
+    array unset level_of
+
+    # units
+    foreach unit $placed x $places {
+        lassign $unit wu lu nets
         set cell [unit_cell $type $wu $lu]
         box ${x}um [r2 $row_center]um ${x}um [r2 $row_center]um
         getcell $cell child 0 0 parent ${x}um [r2 $row_center]um
@@ -397,36 +458,21 @@ foreach {title members} $rows {
             if {![dict exists $nets $pin]} continue
             lappend stubs [list [dict get $nets $pin] $title [side $type $pin] [r2 $xt] $yt]
         }
-        set x [expr {$x + $half + $unit_gap($type)}]
     }
-    set row_right [expr {max($row_right, $x)}]
-    set y [expr {$y_bottom_track - 1.4}]
+    set y [expr {$y_bottom_track - ([llength $levels(down)] - 1) * $track_pitch - 1.4}]
 }
 if {[lsort $placed_names] ne [lsort [array names device]]} {
     error "rows and device table differ"
 }
 set y_bottom $y
 
-# every net on more than one track, or on a capacitor, gets a vertical trunk on metal3
-set capacitor_nets {VSS N1 N2}
-foreach section {1 2} {
-    foreach {name w l top bottom} $capacitors {
-        lappend capacitor_nets [net_of $top $section] [net_of $bottom $section]
-    }
-}
-foreach stub $stubs {
-    lassign $stub net title side
-    dict lappend channels $net "$title,$side"
-}
-set trunk_nets {}
-foreach net [dict keys $channels] {
-    set channels_of_net [lsort -unique [dict get $channels $net]]
-    dict set channels $net $channels_of_net
-    if {[llength $channels_of_net] > 1 || $net in $capacitor_nets} {
-        lappend trunk_nets $net
-    }
-}
-set x_trunk [expr {$row_right + 2.0}]
+# trunks on metal3 right of the rows
+set trunk_nets [lsort -unique [lmap stub $stubs {
+    set net [lindex $stub 0]
+    if {!$global($net)} continue
+    set net
+}]]
+set x_trunk [expr {[tcl::mathfunc::max {*}[lmap {title x} [array get row_end] {set x}]] + 2.0}]
 foreach net $trunk_nets {
     set trunk_x($net) $x_trunk
     set x_trunk [expr {$x_trunk + $trunk_pitch}]
@@ -444,6 +490,11 @@ foreach key [dict keys $track_x] {
     lassign [split $key ,] net title side
     set xs [dict get $track_x $key]
     set yk $track($net,$title,$side)
+    if {[info exists jumper_x($net)]} {
+        lappend xs $jumper_x($net)
+        via2 $jumper_x($net) $yk
+        lappend jumper_y($net) $yk
+    }
     set x_low [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
     set x_high [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
     if {[info exists trunk_x($net)]} {
@@ -510,25 +561,44 @@ foreach net {N1 N2} y_bus [list $y_n1 $y_n2] {
     to_trunk $net $x0 $y_bus
 }
 
-# servo capacitors of each section, below the array, section 1 outside
-set y_low [expr {$y_n2 - 4.0 - $unit}]
-set low_caps {}
-foreach section {1 2} columns $low_columns {
-    foreach {name w l top bottom} $capacitors column $columns {
-        set x_cap [expr {$x0 + $column * $pitch}]
-        set y_cap [expr {$y_low + $unit - $l}]
-        rect m3 [expr {$x_cap - 1.0}] [expr {$y_cap - 4.0}] [expr {$x_cap + $w + 1.0}] [expr {$y_low + $unit + 1.0}]
-        mim $x_cap $y_cap $w $l
-        lappend low_caps [list [expr {$x_cap + $w / 2.0 - 2.0}] [net_of $top $section] m4 $y_cap]
-        lappend low_caps [list [expr {$x_cap + $w / 2.0 + 2.0}] [net_of $bottom $section] m3 [expr {$y_cap - 2.0}]]
+# integrator units on their own VSS sheet; each joins its section's metal4 bus in the gap toward the
+# middle, and the buses leave below the block, the leftmost highest
+set y_low_top [expr {$y_n2 - 4.0}]
+set low_rows [llength $low_array]
+set low_bottom [expr {$y_low_top - $low_rows * $pitch + $gap}]
+rect m3 [expr {$x0 - 4.0}] [expr {$low_bottom - 1.0}] [expr {$x0 + 4 * $pitch - $gap + 1.0}] [expr {$y_low_top + 1.0}]
+via3 [expr {$x0 - 2.0}] [expr {$y_low_top - $pitch}]
+to_trunk VSS [expr {$x0 - 2.0}] [expr {$y_low_top - $pitch}]
+foreach section {1 2} {
+    set count($section) 0
+}
+set row 0
+foreach row_sections $low_array {
+    foreach section $row_sections column {0 1 2 3} {
+        if {$section eq "-"} continue
+        incr count($section)
+        set x [expr {$x0 + $column * $pitch}]
+        set y [expr {$y_low_top - $row * $pitch - $unit}]
+        mim $x $y $unit $unit
+        set x_gap [expr {$x0 + ($column < 2 ? $column + 1 : $column) * $pitch - $gap / 2.0}]
+        set yc [expr {$y + $unit / 2.0}]
+        rect m4 [expr {min($x + $unit / 2.0, $x_gap) - 0.5}] [expr {$yc - 0.5}] \
+            [expr {max($x + $unit / 2.0, $x_gap) + 0.5}] [expr {$yc + 0.5}]
+        set bus_net($x_gap) [net_of [lindex $capacitors 3] $section]
+        lappend bus_top($x_gap) $yc
+    }
+    incr row
+}
+foreach section {1 2} {
+    if {$count($section) != [llength $capacitors] / 5} {
+        error "section $section has $count($section) integrator units"
     }
 }
-set y_wire [expr {$y_low - 6.0}]
-foreach entry [lsort -real -index 0 $low_caps] {
-    lassign $entry xc net plate y_plate
-    if {$plate eq "m3"} { via3 $xc $y_plate }
-    rect m4 [expr {$xc - 0.3}] $y_wire [expr {$xc + 0.3}] [expr {$y_plate + 0.5}]
-    to_trunk $net $xc $y_wire
+set y_wire [expr {$low_bottom - 4.0}]
+foreach x_gap [lsort -real [array names bus_net]] {
+    set y_high [tcl::mathfunc::max {*}$bus_top($x_gap)]
+    rect m4 [expr {$x_gap - 0.5}] [expr {$y_wire - 0.5}] [expr {$x_gap + 0.5}] [expr {$y_high + 0.5}]
+    to_trunk $bus_net($x_gap) $x_gap $y_wire
     set y_wire [expr {$y_wire - 2.0}]
 }
 
@@ -549,6 +619,11 @@ foreach net $trunk_nets {
     set ys $trunk_y($net)
     rect m3 [expr {$trunk_x($net) - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.35}] \
         [expr {$trunk_x($net) + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.35}]
+}
+foreach net [array names jumper_x] {
+    set ys $jumper_y($net)
+    rect m3 [expr {$jumper_x($net) - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+        [expr {$jumper_x($net) + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
 }
 
 # port labels on metal
