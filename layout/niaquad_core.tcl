@@ -466,12 +466,33 @@ if {[lsort $placed_names] ne [lsort [array names device]]} {
 }
 set y_bottom $y
 
-# trunks on metal3 right of the rows
-set trunk_nets [lsort -unique [lmap stub $stubs {
+# trunks on metal3 right of the rows: section 1's nets, the shared ones, and section 2's in mirror order, so
+# that each net's neighbours are alike in both sections and no net runs beside the other section's
+foreach {name type w l units d g s b} $devices {
+    foreach net [list $d $g $s $b] {
+        set net1 [net_of $net 1]
+        set net2 [net_of $net 2]
+        if {$net ne "-" && $net1 ne $net2 && ![info exists counterpart($net1)] && ![info exists counterpart($net2)]} {
+            set counterpart($net1) $net2
+            set counterpart($net2) $net1
+        }
+    }
+}
+set left {}
+set middle {}
+set right {}
+foreach stub $stubs {
     set net [lindex $stub 0]
-    if {!$global($net)} continue
-    set net
-}]]
+    if {!$global($net) || $net in [concat $left $middle $right]} continue
+    if {![info exists counterpart($net)] || $counterpart($net) in [concat $left $right]} {
+        lappend middle $net
+        continue
+    }
+    set first [expr {$owner($net) == 1 ? $net : $counterpart($net)}]
+    lappend left $first
+    set right [linsert $right 0 $counterpart($first)]
+}
+set trunk_nets [concat $left $middle $right]
 set x_trunk [expr {[tcl::mathfunc::max {*}[lmap {title x} [array get row_end] {set x}]] + 2.0}]
 foreach net $trunk_nets {
     set trunk_x($net) $x_trunk
