@@ -240,6 +240,17 @@ These runs are on the extracted core of ``signoff/niaquad_core.toml`` unless the
    ss, 20 seeds). One or two samples in twenty lie over 3 degrees whichever draw is taken, so the row's pass
    with the kept layout (0.094 to 2.60 degrees) rests on its draw; the schematic's 4.11 degrees in sample 10
    says as much.
+10. The redesigned cccdta (z source from the fold sources' units, bipolar z correction with its preset,
+    standing sinks, copy bank of W = 10 um units) in the core redrawn for it, with the trunks in the
+    alphabetical order of their nets: 0.106 to 3.096 degrees over the 20 samples at 1.12 to 1.18 MHz,
+    three over 3 (samples 1, 16 and 19), and 0.88 degrees without mismatch against 0.13 for the schematic
+    (core configuration run and core bench, ss, extracted, IB1 = 9.5 uA, 25 December). See the note on the
+    trunk order.
+11. The same core with the trunks in mirror order: 0.072 to 2.10 degrees over the 20 samples (mean 0.82,
+    standard deviation 0.73), all within 3, and 0.40 degrees without mismatch (whole run of the core's
+    configuration, 25 December, 10:21, and core bench, ss, extracted). The row is met. The bench's
+    IB1 of 9.5 uA puts these cells at 1.16 MHz extracted and 1.38 MHz on the schematic, above the 1 MHz at
+    which the row is defined.
 
 phase_stretch (quadrature error at most 1 degree at tt) and the section's pin skew
 ----------------------------------------------------------------------------------
