@@ -1,8 +1,7 @@
 core: phase error of the drawn pair of sections, loop opened at section 1's input
 .include ../build/netlist/biastree.spice
-* IB1 of 9.5 uA puts the extracted core near 1 MHz at ss; with the push-pull pins it ran at 0.89 MHz
-* on the previous 8 uA
-.param ib1=9.5u ib2=10u
+* IB1 of 7.3 uA puts the extracted core near 1 MHz at ss
+.param ib1=7.3u ib2=10u
 
 * the loop is opened where section 2's copies X2P and X2N enter section 1 (N1 and P1); a test current
 * drives P1 and N1 in opposition, and X2P and X2N feed section 1 of a second core, so the break sees
