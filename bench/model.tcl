@@ -6,8 +6,8 @@ source [file join [file dirname [info script]] macro.tcl]
 source [file join [file dirname [info script]] .. tools modelfit.tcl]
 
 namespace eval model {
-    variable ib1_points {2e-6 4e-6 8e-6 16e-6}
-    variable ib1_ref 8e-6
+    variable ib1_points {2e-6 4e-6 6e-6 8e-6 16e-6}
+    variable ib1_ref 6e-6
     variable trim_nominal 2.4e-6
     variable trim_points {5e-6 7.5e-6}
     variable parameters [dict create]
@@ -66,9 +66,10 @@ xd out vc mc vsup sky130_fd_pr__pfet_01v8 l=2 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 p
 }
 }
 
-# The drawn core, extracted, with the loop opened where section 2's copies enter section 1, as in the
-# core bench, but with the amplitude loop's trim on both tails. Prints Rn and C of each section from
-# its n node's admittance, each section's phase and gain at its own 1/(2 pi Rn C), and the base tail.
+# The core as the run gives it, schematic or extracted, with the loop opened where section 2's copies
+# enter section 1, as in the core bench, but with the amplitude loop's trim on both tails. Prints Rn and
+# C of each section from its n node's admittance, each section's phase and gain at its own 1/(2 pi Rn C)
+# and at the opened loop's 180 degrees, and the base tail.
 proc model::core_deck {name ib1 trim} {
     write $name [format {.param ib1=%g ib2=10u trim=%g
 vdd vdd 0 {vdd}
@@ -141,20 +142,6 @@ op
 let tail_base_ua = 1e6*i(vtb1)
 set tail = $&tail_base_ua
 
-* each section's output DC as a fraction of id, read on the pins
-let dc1_ua = 1e6*(i(vload0) - i(vload180))/20
-let dc2_ua = 1e6*(i(vload270) - i(vload90))/20
-set dc1 = $&dc1_ua
-set dc2 = $&dc2_ua
-let a0 = 1e6*i(vd0)
-let a90 = 1e6*i(vd90)
-let a180 = 1e6*i(vd180)
-let a270 = 1e6*i(vd270)
-set a0 = $&a0
-set a90 = $&a90
-set a180 = $&a180
-set a270 = $&a270
-
 * rn and c of each section from its n node's admittance at 20 kHz
 alter itp ac=0
 ac lin 1 20k 20k
@@ -213,23 +200,7 @@ let rn2_kohm = {$y2plot}.rn2_kohm
 let c2_pf = {$y2plot}.c2_pf
 let tail_base_ua = $tail
 print rn1_kohm c1_pf rn2_kohm c2_pf excess1_deg excess2_deg section_gain1 section_gain2
-print excess1_osc_deg excess2_osc_deg gain1_osc gain2_osc f180_mhz loop_gain tail_base_ua
-let dc1_ua = $dc1
-let dc2_ua = $dc2
-print dc1_ua dc2_ua
-
-ac lin 1 $fosc $fosc
-let out1_drive = (i(vload0) - i(vload180))/20
-
-* the detector copies' DC in units of id: DC over each copy's gain from id, averaged over the pair,
-* so that it is the offset that the detector's sum of squares sees
-let k0 = real(i(vd0)/out1_drive)
-let k180 = real(i(vd180)/out1_drive)
-let k90 = real(i(vd90)/((i(vload270) - i(vload90))/20))
-let k270 = real(i(vd270)/((i(vload270) - i(vload90))/20))
-let det_dc1_ua = 0.5*($a0/k0 + $a180/k180)
-let det_dc2_ua = 0.5*($a90/k90 + $a270/k270)
-print k0 k180 k90 k270 det_dc1_ua det_dc2_ua
+print excess1_osc_deg excess2_osc_deg phase1_osc phase2_osc gain1_osc gain2_osc f180_mhz loop_gain tail_base_ua
 .endc
 } $ib1 $trim [host_source]]
 }
@@ -413,16 +384,12 @@ proc model::fit {figures} {
         set section [section [dict get $figures $name] $g $name]
         set tag [format %.0f [expr {$ib1 * 1e6}]]
         foreach {figure key} {rn1_%su_kohm rn1 rn2_%su_kohm rn2 excess1_%su_deg e1 excess2_%su_deg e2
-                excess1_osc_%su_deg o1 excess2_osc_%su_deg o2 gmrk1_%su g1 gmrk2_%su g2 f180_%su_mhz f180
-                dc1_%su_ua dc1 dc2_%su_ua dc2 det_dc1_%su_ua det1 det_dc2_%su_ua det2} {
+                excess1_osc_%su_deg o1 excess2_osc_%su_deg o2 gmrk1_%su g1 gmrk2_%su g2 f180_%su_mhz f180} {
             puts [format "[format $figure $tag] = %.5g" [dict get $section $key]]
         }
         lappend rn_mean [expr {sqrt([dict get $section rn1] * [dict get $section rn2])}]
         lappend pole_mean [expr {sqrt([dict get $section x1] * [dict get $section x2])}]
         lappend gain_mean [expr {sqrt([dict get $section g1] * [dict get $section g2])}]
-        foreach key {dc1 dc2 det1 det2} {
-            lappend over($key) [dict get $section $key]
-        }
         if {$ib1 == $ib1_ref} {
             set reference $section
         }
@@ -430,9 +397,6 @@ proc model::fit {figures} {
     lassign [modelfit::log_quadratic $ib1_points $rn_mean $ib1_ref] - rn_slope rn_curv
     lassign [modelfit::log_quadratic $ib1_points $pole_mean $ib1_ref] - pole_slope pole_curv
     lassign [modelfit::log_quadratic $ib1_points $gain_mean $ib1_ref] - gain_slope gain_curv
-    foreach key {dc1 dc2 det1 det2} {
-        set shape($key) [modelfit::quadratic $ib1_points $over($key) $ib1_ref]
-    }
     set base [dict get $reference base]
 
     # over the tail at the reference IB1
@@ -440,25 +404,15 @@ proc model::fit {figures} {
     set tails [list [expr {$base * 1e-6 + $trim_nominal}]]
     set pole_tail [list [lindex $pole_mean $index]]
     set gain_tail [list [lindex $gain_mean $index]]
-    foreach key {dc1 dc2 det1 det2} {
-        set over_tail($key) [list [dict get $reference $key]]
-    }
     foreach trim $trim_points {
         set name core_trim_[format %.0f [expr {$trim * 1e7}]]
         set section [section [dict get $figures $name] $g $name]
         lappend tails [expr {$base * 1e-6 + $trim}]
         lappend pole_tail [expr {sqrt([dict get $section x1] * [dict get $section x2])}]
         lappend gain_tail [expr {sqrt([dict get $section g1] * [dict get $section g2])}]
-        foreach key {dc1 dc2 det1 det2} {
-            lappend over_tail($key) [dict get $section $key]
-        }
     }
     set pole_tail_exp [modelfit::log_slope $tails $pole_tail]
     set gain_tail_exp [modelfit::log_slope $tails $gain_tail]
-    set ratios [lmap tail $tails {expr {$tail / [lindex $tails 0]}}]
-    foreach key {dc1 dc2 det1 det2} {
-        set tail_slope($key) [modelfit::line $ratios $over_tail($key)]
-    }
 
     # amplitude loop
     lassign [modelfit::require [dict get $figures agc] \
@@ -478,19 +432,10 @@ proc model::fit {figures} {
             err_nom $err_nom trim_max [expr {$trim_max * 1e-6}] \
             trim_preset [expr {$preset * 1e-6}] amp_ratio [expr {1 + $setpoint / 100}] kd [expr {$kd * 1e-6}] \
             det_pole [expr {$det_pole * 1e6}] rz [expr {$rz * 1e3}] cagc [expr {$cagc * 1e-12}] cerr [expr {$cerr * 1e-12}] \
-            dc1 [expr {[lindex $shape(dc1) 0] * 1e-6}] dc1_slope [expr {[lindex $shape(dc1) 1] * 1e-6}] \
-            dc1_curv [expr {[lindex $shape(dc1) 2] * 1e-6}] dc2 [expr {[lindex $shape(dc2) 0] * 1e-6}] \
-            dc2_slope [expr {[lindex $shape(dc2) 1] * 1e-6}] dc2_curv [expr {[lindex $shape(dc2) 2] * 1e-6}] \
-            det1 [expr {[lindex $shape(det1) 0] * 1e-6}] det1_slope [expr {[lindex $shape(det1) 1] * 1e-6}] \
-            det1_curv [expr {[lindex $shape(det1) 2] * 1e-6}] det2 [expr {[lindex $shape(det2) 0] * 1e-6}] \
-            det2_slope [expr {[lindex $shape(det2) 1] * 1e-6}] det2_curv [expr {[lindex $shape(det2) 2] * 1e-6}] \
-            dc1_tail [expr {$tail_slope(dc1) * 1e-6}] dc2_tail [expr {$tail_slope(dc2) * 1e-6}] \
-            det1_tail [expr {$tail_slope(det1) * 1e-6}] det2_tail [expr {$tail_slope(det2) * 1e-6}] \
             win_low [expr {(1 + $low / 100) / (1 + $setpoint / 100)}] \
             win_high [expr {(1 + $high / 100) / (1 + $setpoint / 100)}]]
         set printed [list rn1_kohm $rn1 rn2_kohm $rn2 c1_pf $c1 c2_pf $c2 gain_np $g gmrk1 $g1 gmrk2 $g2 \
-            excess1_deg $e1 excess2_deg $e2 excess1_osc_deg $o1 excess2_osc_deg $o2 xpole1 $x1 xpole2 $x2 \
-            dc1_ua $dc1 dc2_ua $dc2 det_dc1_ua $det1 det_dc2_ua $det2]
+            excess1_deg $e1 excess2_deg $e2 excess1_osc_deg $o1 excess2_osc_deg $o2 xpole1 $x1 xpole2 $x2]
     }
     foreach {figure value} [concat $printed [list rn_ib1_exp [expr {-$rn_slope}] gain_tail_exp $gain_tail_exp \
             xpole_tail_exp $pole_tail_exp tail_base_ua $base trim_gain_us $trim_gain trim_max_ua $trim_max rz_kohm $rz cagc_pf $cagc cerr_pf $cerr \
@@ -505,21 +450,17 @@ proc model::fit {figures} {
 proc model::section {figures g context} {
     set pi [expr {acos(-1)}]
     lassign [modelfit::require $figures {rn1_kohm c1_pf rn2_kohm c2_pf excess1_deg excess2_deg
-        excess1_osc_deg excess2_osc_deg gain1_osc gain2_osc f180_mhz tail_base_ua dc1_ua dc2_ua
-        det_dc1_ua det_dc2_ua} $context] \
-        rn1 c1 rn2 c2 e1 e2 o1 o2 t1 t2 f180 base dc1 dc2 det1 det2
-    set result [dict create rn1 $rn1 c1 $c1 rn2 $rn2 c2 $c2 e1 $e1 e2 $e2 o1 $o1 o2 $o2 f180 $f180 base $base \
-        dc1 $dc1 dc2 $dc2 det1 $det1 det2 $det2]
-    foreach k {1 2} rn [list $rn1 $rn2] c [list $c1 $c2] excess [list $o1 $o2] gain [list $t1 $t2] {
-        if {$excess <= 0 || $excess >= 89} {
-            macro::fail [format "%s: excess phase of %.3g degrees in section %d, outside what one pole gives" \
-                $context $excess $k]
-        }
+        excess1_osc_deg excess2_osc_deg phase1_osc phase2_osc gain1_osc gain2_osc f180_mhz tail_base_ua} \
+        $context] rn1 c1 rn2 c2 e1 e2 o1 o2 p1 p2 t1 t2 f180 base
+    set result [dict create rn1 $rn1 c1 $c1 rn2 $rn2 c2 $c2 e1 $e1 e2 $e2 o1 $o1 o2 $o2 f180 $f180 base $base]
+    foreach k {1 2} rn [list $rn1 $rn2] c [list $c1 $c2] phase [list $p1 $p2] gain [list $t1 $t2] {
         set u [expr {$f180 * 1e6 * 2 * $pi * $rn * 1e3 * $c * 1e-12}]
-        set radians [expr {$excess * $pi / 180}]
-        set allpass [expr {sqrt(($u * $u + ($g - 1) ** 2) / ($u * $u + 1))}]
-        dict set result x$k [expr {$u / tan($radians)}]
-        dict set result g$k [expr {$gain / cos($radians) / $allpass}]
+        if {[catch {modelfit::section_pole $u $g $phase $gain} constants]} {
+            macro::fail "$context, section $k: $constants"
+        }
+        lassign $constants pole gmrk
+        dict set result x$k $pole
+        dict set result g$k $gmrk
     }
     return $result
 }
@@ -599,8 +540,8 @@ proc model::model_run {name ib1 {tstop 80u} {cycles 20}} {
 
 # IB1 for a frequency in the model: two points, then power-law steps to 0.1%
 proc model::model_ib1 {target} {
-    set ib1a 6e-6
-    set ib1b 12e-6
+    set ib1a 5e-6
+    set ib1b 8e-6
     set fa [dict get [model_run model_search1 $ib1a] freq_mhz]
     set fb [dict get [model_run model_search2 $ib1b] freq_mhz]
     set ib1 [macro::ib1_for $target $ib1a $fa $ib1b $fb]
@@ -634,7 +575,8 @@ proc model::agreement {} {
     puts [format "model_amplitude_error_pct = %.4g" [dict get $result amplitude_error_pct]]
     puts [format "model_thd_dbc = %.2f" [dict get $result thd_dbc]]
 
-    # the transistors at the same IB1: the macro with the extracted core, as the spectrum bench runs it
+    # the transistors at the same IB1: the macro on the run's core, schematic or extracted, as the
+    # spectrum bench runs it
     set table [macro::transient macro [list ib1 $ib1] 100u]
     if {[catch {oscmeas::spectrum $table 20} measured]} {
         macro::fail "macro at ib1 = $ib1: $measured"

@@ -16,7 +16,7 @@ parameter real rout = 1e3 from (0:inf);
 parameter real copy = 10 from (0:inf);
 
 // translinear input: Rn(IB1) = rn * exp(-rn_slope L - rn_curv L^2), L = ln(IB1 / ib1_ref)
-parameter real ib1_ref = 8e-6 from (0:inf);
+parameter real ib1_ref = 6e-6 from (0:inf);
 parameter real rn1 = 6e3 from (0:inf);
 parameter real rn2 = 6e3 from (0:inf);
 parameter real rn_slope = 1 from [0:inf);
@@ -39,24 +39,6 @@ parameter real xpole2 = 2.7 from (0:inf);
 parameter real xpole_slope = 0;
 parameter real xpole_curv = 0;
 parameter real xpole_tail_exp = 0;
-
-// each section's output DC at the pins and at the detector
-parameter real dc1 = 0;
-parameter real dc1_slope = 0;
-parameter real dc1_curv = 0;
-parameter real dc2 = 0;
-parameter real dc2_slope = 0;
-parameter real dc2_curv = 0;
-parameter real det1 = 0;
-parameter real det1_slope = 0;
-parameter real det1_curv = 0;
-parameter real det2 = 0;
-parameter real det2_slope = 0;
-parameter real det2_curv = 0;
-parameter real dc1_tail = 0;
-parameter real dc2_tail = 0;
-parameter real det1_tail = 0;
-parameter real det2_tail = 0;
 
 // tails: base plus trim, both scaled by IB2
 parameter real tail_base = 3.6e-6 from (0:inf);
@@ -85,7 +67,6 @@ real gs, tn, soft, hold;
 real en, released, iref1, iref2, lnib, rn_shape;
 real a1, a2, ax1, ax2, tail, tail_ratio, trim, vtrim, ilim, g1, g2, pole;
 real iz1, iz2, id1, id2, in1, in2, sum, sset, ierr, verr, amp, ok;
-real offset1, offset2, det_offset1, det_offset2, dtail;
 
 analog function real sigmoid;
     input z;
@@ -142,13 +123,6 @@ analog begin
     in1 = -id2;
     in2 = id1;
 
-    // output DC of each section, on the pins and on the detector's inputs
-    dtail = tail_ratio - 1;
-    offset1 = en * 1e6 * (dc1 + dc1_slope * lnib + dc1_curv * lnib * lnib + dc1_tail * dtail);
-    offset2 = en * 1e6 * (dc2 + dc2_slope * lnib + dc2_curv * lnib * lnib + dc2_tail * dtail);
-    det_offset1 = en * 1e6 * (det1 + det1_slope * lnib + det1_curv * lnib * lnib + det1_tail * dtail);
-    det_offset2 = en * 1e6 * (det2 + det2_slope * lnib + det2_curv * lnib * lnib + det2_tail * dtail);
-
     // n nodes: x follows the input through Rn C; z takes p less gnp times n
     I(x1) <+ gs * (ddt(tn * V(x1)) + a1 * tn * (V(x1) - in1));
     I(x2) <+ gs * (ddt(tn * V(x2)) + a2 * tn * (V(x2) - in2));
@@ -166,7 +140,7 @@ analog begin
     I(w2) <+ gs * 1e3 * (1 - en) * V(w2);
 
     // detector: quadrature sum of squares against the set point from IB2
-    sum = (id1 + det_offset1) * (id1 + det_offset1) + (id2 + det_offset2) * (id2 + det_offset2);
+    sum = id1 * id1 + id2 * id2;
     sset = pow(amp_ratio * 1e6 * iref2, 2) / (copy * copy) + 1e-9;
     I(dq) <+ gs * (ddt(tn * V(dq)) + 2 * `M_PI * det_pole * tn * (V(dq) - 0.5e6 * kd * (sum / sset - 1)));
     I(dq) <+ gs * 1e3 * (1 - en) * V(dq);
@@ -188,9 +162,9 @@ analog begin
     I(amp_ok) <+ (V(amp_ok) - vdd * ok) / rout;
 
     // output pins: OUT0 = +10 id1, OUT90 = -10 id2, OUT180 = -10 id1, OUT270 = +10 id2
-    I(out0) <+ -1e-6 * copy * (id1 + offset1);
-    I(out90) <+ 1e-6 * copy * (id2 + offset2);
-    I(out180) <+ 1e-6 * copy * (id1 + offset1);
-    I(out270) <+ -1e-6 * copy * (id2 + offset2);
+    I(out0) <+ -1e-6 * copy * id1;
+    I(out90) <+ 1e-6 * copy * id2;
+    I(out180) <+ 1e-6 * copy * id1;
+    I(out270) <+ -1e-6 * copy * id2;
 end
 endmodule

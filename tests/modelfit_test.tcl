@@ -66,32 +66,37 @@ fails "quadratic: a repeated point is not a third" {modelfit::log_quadratic {2e-
 fails "quadratic: a negative value fails" {modelfit::log_quadratic {2e-6 4e-6 8e-6} {1 -2 3} 8e-6} {not positive}
 fails "quadratic: unequal counts fail" {modelfit::log_quadratic {2e-6 4e-6 8e-6} {1 2} 8e-6} {abscissae}
 
-# an output DC of 0.2 - 0.05 L + 0.01 L^2 uA, of either sign, in either order
-set ds {}
-foreach x $xs {
-    set l [expr {log($x / 8e-6)}]
-    lappend ds [expr {0.2 - 0.05 * $l + 0.01 * $l * $l}]
-}
-lassign [modelfit::quadratic $xs $ds 8e-6] c0 c1 c2
-near "linear quadratic: value at the reference" $c0 0.19999 0.20001
-near "linear quadratic: slope" $c1 -0.05001 -0.04999
-near "linear quadratic: curvature" $c2 0.00999 0.01001
-lassign [modelfit::quadratic [lreverse $xs] [lmap d [lreverse $ds] {expr {-$d}}] 8e-6] c0 c1 c2
-near "linear quadratic: negated values in reverse order" $c0 -0.20001 -0.19999
-fails "linear quadratic: two points fail" {modelfit::quadratic {2e-6 4e-6} {1 2} 8e-6} {three distinct}
-fails "linear quadratic: a zero abscissa fails" {modelfit::quadratic {0 4e-6 8e-6} {1 2 3} 8e-6} {not positive}
-
-# a straight line of slope -0.3 against the tail ratio, either order
-near "line: slope" [modelfit::line {1.0 1.43 1.85} {0.5 0.371 0.245}] -0.3001 -0.2999
-near "line: reverse order" [modelfit::line {1.85 1.0} {0.245 0.5}] -0.3001 -0.2999
-fails "line: one distinct point fails" {modelfit::line {1.0 1.0} {0.5 0.6}} {two distinct}
-
 # a tail exponent of -0.7, rising and falling
 near "slope: falling law" [modelfit::log_slope {6e-6 8.6e-6 11.1e-6} \
     [list [expr {0.4 * 6 ** -0.7}] [expr {0.4 * 8.6 ** -0.7}] [expr {0.4 * 11.1 ** -0.7}]]] -0.7001 -0.6999
 near "slope: rising law, reverse order" [modelfit::log_slope {11.1e-6 6e-6} \
     [list [expr {11.1 ** 0.5}] [expr {6 ** 0.5}]]] 0.4999 0.5001
 fails "slope: one point fails" {modelfit::log_slope {6e-6} {1}} {two distinct}
+
+# a section with its pole at 3 times 1/(2 pi Rn C) and gm RK 1.1, read at u = 0.78
+proc section_case {u g pole gmrk} {
+    set allpass [expr {atan2($u, 1 - $g) - atan($u)}]
+    set lag [expr {atan($u / $pole)}]
+    set magnitude [expr {sqrt(($u * $u + ($g - 1) ** 2) / ($u * $u + 1))}]
+    return [list [expr {($allpass - $lag) * 180 / acos(-1)}] [expr {$gmrk * $magnitude * cos($lag)}]]
+}
+lassign [section_case 0.78 2.0 3.0 1.1] phase gain
+lassign [modelfit::section_pole 0.78 2.0 $phase $gain] pole gmrk
+near "section: pole" $pole 2.9999 3.0001
+near "section: gm RK" $gmrk 1.0999 1.1001
+lassign [section_case 1.3 2.0 0.8 0.9] phase gain
+lassign [modelfit::section_pole 1.3 2.0 $phase $gain] pole gmrk
+near "section: pole below the corner" $pole 0.7999 0.8001
+near "section: gm RK below one" $gmrk 0.8999 0.9001
+
+# a gain of 1.8 moves the allpass's own phase by 6 degrees at u = 0.78, which is not excess phase
+lassign [section_case 0.78 1.8 3.0 1.1] phase gain
+lassign [modelfit::section_pole 0.78 1.8 $phase $gain] pole gmrk
+near "section: pole with a gain of 1.8" $pole 2.9999 3.0001
+near "section: gm RK with a gain of 1.8" $gmrk 1.0999 1.1001
+fails "section: a phase ahead of the allpass fails" {modelfit::section_pole 0.78 2.0 110 1.0} {excess phase}
+fails "section: zero u fails" {modelfit::section_pole 0 2.0 90 1.0} {positive}
+fails "section: garbled phase fails" {modelfit::section_pole 0.78 2.0 nan 1.0} {not a number}
 
 # frequency error in % of the transistors', either side
 near "error: model 3% high" [modelfit::error_pct 1.03 1.0] 2.9999 3.0001

@@ -54,37 +54,6 @@ proc modelfit::log_quadratic {xs ys ref} {
     return [least_squares $rows 3]
 }
 
-# y = c0 + c1 L + c2 L^2 with L = ln(x / ref), least squares, for values of either sign
-proc modelfit::quadratic {xs ys ref} {
-    if {[llength $xs] != [llength $ys]} {
-        fail "[llength $xs] abscissae against [llength $ys] values"
-    }
-    if {[llength [lsort -unique -real $xs]] < 3} {
-        fail "a quadratic needs three distinct points, got [llength $xs]"
-    }
-    set rows {}
-    foreach x $xs y $ys {
-        if {$x <= 0} {
-            fail "log abscissa that is not positive ($x)"
-        }
-        set l [expr {log($x / $ref)}]
-        lappend rows [list 1.0 $l [expr {$l * $l}] $y]
-    }
-    return [least_squares $rows 3]
-}
-
-# slope of y against x, least squares
-proc modelfit::line {xs ys} {
-    if {[llength $xs] != [llength $ys] || [llength [lsort -unique -real $xs]] < 2} {
-        fail "a slope needs two distinct points of equal count"
-    }
-    set rows {}
-    foreach x $xs y $ys {
-        lappend rows [list 1.0 $x $y]
-    }
-    return [lindex [least_squares $rows 2] 1]
-}
-
 # slope of ln y against ln x, least squares
 proc modelfit::log_slope {xs ys} {
     if {[llength $xs] != [llength $ys] || [llength [lsort -unique -real $xs]] < 2} {
@@ -147,6 +116,30 @@ proc modelfit::least_squares {rows count} {
         set result [linsert $result 0 $c($i)]
     }
     return $result
+}
+
+# One section's excess pole and gm RK from its phase lag and gain at one frequency, where u is that
+# frequency times 2 pi Rn C and g the n-to-p gain. The allpass (1 - g + ju) / (1 + ju) is taken with the
+# measured g, so that a gain off two is not read as excess phase. Returns {pole gmrk}, the pole over
+# 1/(2 pi Rn C).
+proc modelfit::section_pole {u g phase_deg gain} {
+    foreach {name value} [list u $u g $g phase $phase_deg gain $gain] {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            fail "$name is not a number: '$value'"
+        }
+    }
+    if {$u <= 0 || $g <= 0 || $gain <= 0} {
+        fail "u, g and the gain must be positive, got $u, $g and $gain"
+    }
+    set pi [expr {acos(-1)}]
+    set allpass_deg [expr {(atan2($u, 1 - $g) - atan($u)) * 180 / $pi}]
+    set excess [expr {$allpass_deg - $phase_deg}]
+    if {$excess <= 0 || $excess >= 89} {
+        fail [format "excess phase of %.3g degrees, outside what one pole gives" $excess]
+    }
+    set radians [expr {$excess * $pi / 180}]
+    set magnitude [expr {sqrt(($u * $u + ($g - 1) ** 2) / ($u * $u + 1))}]
+    return [list [expr {$u / tan($radians)}] [expr {$gain / cos($radians) / $magnitude}]]
 }
 
 # the model's frequency against the transistors', in % of the transistors'
