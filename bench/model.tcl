@@ -431,14 +431,16 @@ proc model::fit {figures} {
             tail_base [expr {$base * 1e-6}] trim_nom $trim_nominal trim_gain [expr {$trim_gain * 1e-6}] \
             err_nom $err_nom trim_max [expr {$trim_max * 1e-6}] \
             trim_preset [expr {$preset * 1e-6}] amp_ratio [expr {1 + $setpoint / 100}] kd [expr {$kd * 1e-6}] \
-            det_pole [expr {$det_pole * 1e6}] rz [expr {$rz * 1e3}] cagc [expr {$cagc * 1e-12}] cerr [expr {$cerr * 1e-12}] \
+            det_pole [expr {$det_pole * 1e6}] rz [expr {$rz * 1e3}] cagc [expr {$cagc * 1e-12}] \
+            cerr [expr {$cerr * 1e-12}] \
             win_low [expr {(1 + $low / 100) / (1 + $setpoint / 100)}] \
             win_high [expr {(1 + $high / 100) / (1 + $setpoint / 100)}]]
         set printed [list rn1_kohm $rn1 rn2_kohm $rn2 c1_pf $c1 c2_pf $c2 gain_np $g gmrk1 $g1 gmrk2 $g2 \
             excess1_deg $e1 excess2_deg $e2 excess1_osc_deg $o1 excess2_osc_deg $o2 xpole1 $x1 xpole2 $x2]
     }
     foreach {figure value} [concat $printed [list rn_ib1_exp [expr {-$rn_slope}] gain_tail_exp $gain_tail_exp \
-            xpole_tail_exp $pole_tail_exp tail_base_ua $base trim_gain_us $trim_gain trim_max_ua $trim_max rz_kohm $rz cagc_pf $cagc cerr_pf $cerr \
+            xpole_tail_exp $pole_tail_exp tail_base_ua $base trim_gain_us $trim_gain trim_max_ua $trim_max \
+            rz_kohm $rz cagc_pf $cagc cerr_pf $cerr \
             kd_ua_per_ln $kd det_pole_mhz $det_pole setpoint_pct $setpoint]] {
         puts [format "%s = %.5g" $figure $value]
     }
