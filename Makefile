@@ -79,21 +79,23 @@ sim: deps netlist rtl layout
 	gnuplot -e "data='$(SPECTRUM_RUN)/spectrum.txt'; out='build/plots/outputs_$(CORNER).png'" tools/outputs.gp
 	@echo "picture: build/plots/outputs_$(CORNER).png"
 
-# sweeps: the model's tuning curve with the transistors' points, and the model's 200-cycle spectrum
+# sweeps: the model's tuning curve with the transistors' points, and the model's 200-cycle spectrum.
+# SIM_OPTIONS=--schematic runs them on the schematic core while the drawn core lags the cells.
+SIM_OPTIONS ?=
 SWEEP_RUN := build/signoff/niaquad.sim.sweep/spec/sweep/$(CORNER)
 MODEL_SWEEP_RUN := build/signoff/niaquad.sim.model_sweep/spec/model_sweep/$(CORNER)
 MODEL_SPECTRUM_RUN := build/signoff/niaquad.sim.model_spectrum/spec/model_spectrum/$(CORNER)
 
 sweep-tuning: deps netlist rtl layout model
-	signoff sim $(CONFIG) model_sweep --corner $(CORNER)
-	signoff sim $(CONFIG) sweep --corner $(CORNER)
+	signoff sim $(CONFIG) model_sweep --corner $(CORNER) $(SIM_OPTIONS)
+	signoff sim $(CONFIG) sweep --corner $(CORNER) $(SIM_OPTIONS)
 	@mkdir -p build/plots
 	gnuplot -e "model='$(MODEL_SWEEP_RUN)/model_sweep.csv'; data='$(SWEEP_RUN)/sweep.csv'; \
 	  out='build/plots/tuning_$(CORNER).png'" tools/tuning.gp
 	@echo "tuning curve: $(MODEL_SWEEP_RUN)/model_sweep.csv, $(SWEEP_RUN)/sweep.csv, build/plots/tuning_$(CORNER).png"
 
 spectrum-model: deps netlist rtl layout model
-	signoff sim $(CONFIG) model_spectrum --corner $(CORNER)
+	signoff sim $(CONFIG) model_spectrum --corner $(CORNER) $(SIM_OPTIONS)
 	@mkdir -p build/plots
 	gnuplot -e "data='$(MODEL_SPECTRUM_RUN)/model_spectrum.csv'; out='build/plots/spectrum_model_$(CORNER).png'" \
 	  tools/spectrum.gp

@@ -373,9 +373,11 @@ CI wall time (at most 40 minutes on 8 cores)
 model_agreement (model frequency within 3% of the transistors' at the same IB1)
 -------------------------------------------------------------------------------
 
-Every run below is the model bench through ``signoff sim`` (block runs on the extracted core and the
-schematic cells, then the model, then one 100 us macro transient on the extracted core at the model's IB1
-for 1 MHz), unless it is named a debug transient or a hand run of the model deck.
+Attempts 1 to 5 were made on the previous cccdta, whose sections had about 45 degrees of excess phase and
+whose pins carried up to 5 uA of DC. Every run of theirs is the model bench through ``signoff sim`` (block
+runs on the extracted core and the schematic cells, then the model, then one 100 us macro transient on the
+extracted core at the model's IB1 for 1 MHz), unless it is named a debug transient or a hand run of the
+model deck.
 
 1. One excess pole per section placed, as the section bench reads it, by the phase at 1/(2 pi Rn C): with
    the extracted core's 51.8 and 44.5 degrees at IB1 = 8 uA, the model gives 0.946 MHz at IB1 = 9.60 uA
@@ -389,7 +391,9 @@ for 1 MHz), unless it is named a debug transient or a hand run of the model deck
    opened core at the model's IB1 and the trim that the model settles at (3.53 uA) puts the loop's 180
    degrees at 1.003 MHz, so the fit holds to 0.3%. The macro's trim in a debug transient is 3.43 uA, and a
    closed core alone with a fixed trim of 3.53 uA runs at 1.008 MHz (40 us debug transient, tt). The
-   difference lies in the running macro (see the model's note on the trim ripple).
+   difference lay in the running macro, where section 2's output DC, through the detector's sum of squares,
+   put a ripple of 0.40 to 0.45 uA peak to peak at the oscillation frequency on the trim (debug transients,
+   tt, extracted core).
 3. Each section's output DC added to the detector's inputs and the pins, and a measured coupling from each
    tail to the next section's input (0.010 and 0.059 A/A at IB1 = 8 uA) driven by the trim's ripple: 4.25%
    at tt (model IB1 9.79 uA, transistors 1.0443 MHz). With the detector's measured pole (3.22 MHz) added,
@@ -400,4 +404,9 @@ for 1 MHz), unless it is named a debug transient or a hand run of the model deck
    read C 3 to 9% low at 20 kHz. Not kept.
 5. Attempt 4 with the plain break of the core bench: 3.04% at tt (model 0.9999 MHz at IB1 = 9.61 uA,
    transistors 1.0313 MHz). The model's amplitude is 6.99% under 10 uA against the transistors' 7.96%,
-   where attempt 2 gave 0.45%. Kept; the corners' figures are in the model's page.
+   where attempt 2 gave 0.45%. Kept until the cccdta was redesigned.
+
+On the redesigned cccdta, with each section's z DC set by construction and the bipolar correction on node
+S, the model loses its output DC terms and the bench fits at IB1 = 6 uA, near the new IB1 for 1 MHz. The
+row is then met at every corner without an attempt: 0.052% at tt, 0.334% at ss and 0.161% at ff (model,
+each corner, schematic core, 25 December). The figures are in the model's page.

@@ -30,27 +30,28 @@ pole follow IB1 in the same form and the tail as a power law:
     gmrk_k(IB1, ITAIL) = gmrk_k exp(gain_slope L + gain_curv L^2) (ITAIL / ITAIL_nom)^gain_tail_exp
     xpole_k(IB1, ITAIL) = xpole_k exp(xpole_slope L + xpole_curv L^2) (ITAIL / ITAIL_nom)^xpole_tail_exp
 
-The tail is ITAIL = (IB2 / 10 uA) (tail_base + trim). Each section's output carries a DC, dc_k, which
-follows IB1 in the quadratic form above and the tail linearly. It appears on the pins and at the
-detector's inputs, but not in the loop, where it is already the result of the loop and the z servos. The
-detector forms the quadrature sum of squares S = (id_1 + dc_1)^2 + (id_2 + dc_2)^2 and gives the error
-current through one pole at det_pole:
+The tail is ITAIL = (IB2 / 10 uA) (tail_base + trim). The detector forms the quadrature sum of squares
+S = id_1^2 + id_2^2 and gives the error current through one pole at det_pole:
 
     Ierr = (kd / 2) (S / S_set - 1) / (1 + s / (2 pi det_pole)),   S_set = (amp_ratio IB2 / 10)^2
 
 so that kd is the error current per unit of ln A at the set point, as the detector bench defines it. With
-no DC the sum has no ripple. The DC of DP and DM has opposite signs, so a DC of id turns into a term at the
-oscillation frequency and raises S, and the loop settles with the AC amplitude below its set point, as the
-macro does. The integrator is C_agc in series with R_z on the error node, which has its own capacitance
-C_err, and the trim falls from its nominal value with the node's voltage by the trim gain, limited
-smoothly to trim_min and trim_max:
+both sections at one amplitude and in quadrature, S is the squared amplitude and carries no ripple. The integrator is C_agc in series with R_z on
+the error node, which has its own capacitance C_err, and the trim falls from its nominal value with the
+node's voltage by the trim gain, limited smoothly to trim_min and trim_max:
 
     C_err dv_err/dt = Ierr - (v_err - v_c) / R_z,   C_agc dv_c/dt = (v_err - v_c) / R_z
     trim = trim_nom + trim_gain (err_nom - v_err)
 
 AMP_OK is high while sqrt(S), over the set point and through a lag of win_tau, lies between win_low and
 win_high, with tanh edges of 0.5 % of the set point, and is driven through rout. The lag stands for the
-comparators' own. Without it, the ripple that the output DC puts on S makes AMP_OK follow the oscillation.
+comparators' own.
+
+The model has no output DC. Each section's z DC is set by construction, and the bipolar correction on node
+S trims the rest at a unity gain near 6 kHz, so the pins carry 0.1 to 0.5 uA against 10 uA of signal
+(pindc bench, schematic core, tt, ss and ff). The correction is not a state of the model. It is live in
+the bench's core runs, so what little phase it adds near the loop's frequency is inside the fitted pole and
+gain.
 
 Bias, BIAS state and power-down
 -------------------------------
@@ -58,10 +59,11 @@ Bias, BIAS state and power-down
 BIAS_EN and RUN are read against VDD/2 through a tanh of 2 % of VDD. With BIAS_EN low, both bias currents,
 the outputs and AMP_OK are zero and every state is pulled to zero. With BIAS_EN high and RUN low, x_1 is held
 at the kick (the kick voltage over Rn_1), x_2 at zero and both nodes of the integrator at the voltage that
-gives trim_preset. When RUN rises, the states are released and the loop starts from the kick. The held kick drives the
-sections to a static output, and the window's input sweeps up through the window once as it settles, so
-AMP_OK pulses for about 0.3 us early in BIAS (hand run at the tt parameters, bias from 2 us, run from 10 us).
-It then rises 21 us after RUN and falls with BIAS_EN.
+gives trim_preset. When RUN rises, the states are released and the loop starts from the kick. The held kick
+drives the sections to a static output, and the window's input sweeps up through the window once as it
+settles, so AMP_OK pulses for 0.49 us early in BIAS (hand run of the model deck with the parameters of the tt
+run below, IB1 = 6.34 uA, bias from 2 us, run from 10 us). It then rises 23.4 us after RUN and falls with
+BIAS_EN.
 
 Ports
 -----
@@ -85,23 +87,24 @@ Parameters and their sources
 
 The model bench (``bench/model.tcl``, bench ``model``) measures every parameter at the corner it runs at and
 writes them into the ``.model`` card of its run. Nothing is carried from another bench or another corner.
+The core runs use the core as the run gives it, the schematic with ``--schematic`` and the extracted layout
+otherwise.
 
 =================== ================================================================================
 parameter           source
 =================== ================================================================================
-rn1, rn2, c1, c2    admittance of each section's n node at 20 kHz, extracted core, IB1 = 8 uA
-rn_slope, rn_curv   least-squares fit of ln Rn over IB1 = 2, 4, 8 and 16 uA
-gnp                 n-to-p gain of the z copies at 20 kHz, section schematic with the servo held
-                    (the cccdta bench's method)
+rn1, rn2, c1, c2    admittance of each section's n node at 20 kHz, core, IB1 = 6 uA
+rn_slope, rn_curv   least-squares fit of ln Rn over IB1 = 2, 4, 6, 8 and 16 uA
+gnp                 n-to-p gain of the z copies at 20 kHz, section schematic with the correction
+                    held (the cccdta bench's method)
 xpole1, xpole2      the pole, over 1/(2 pi Rn C), that gives each section's measured phase at the
-                    opened loop's 180 degree frequency, extracted core, IB1 = 8 uA, nominal trim
+                    opened loop's 180 degree frequency, against the allpass of the measured gnp,
+                    core, IB1 = 6 uA, nominal trim
 gmrk1, gmrk2        each section's gain at that frequency, divided by the pole's and the allpass's
                     magnitude there
-slopes, curvatures  least-squares fits over IB1 = 2, 4, 8 and 16 uA
-tail exponents      least-squares slopes over trims of 2.4, 5 and 7.5 uA at IB1 = 8 uA
-tail_base           the bias tree's tail current, extracted-core run
-dc1, dc2            each section's DC on the pins at the operating point, over IB1 and the trims
-det1, det2          the detector copies' DC over each copy's gain from id, averaged over the pair
+slopes, curvatures  least-squares fits over IB1 = 2, 4, 6, 8 and 16 uA
+tail exponents      least-squares slopes over trims of 2.4, 5 and 7.5 uA at IB1 = 6 uA
+tail_base           the bias tree's tail current, core run
 trim_gain, err_nom  trim curve of the integrator at the nominal trim of 2.4 uA (agc bench circuit)
 trim_max            trim with the error node at 0.3 V
 trim_preset         trim with HOLD high (agc bench circuit)
@@ -115,48 +118,51 @@ win_tau             4 us, from the wincomp bench's ramp lag (3.88 % at about 1 %
 kick                10 mV (the kick row's middle), not measured by the model bench
 =================== ================================================================================
 
-The section bench reads the excess phase at 1/(2 pi Rn C). On the extracted core that frequency lies 40 to
-55 % above the loop's 180 degree frequency, and the phase measured there (52 and 45 degrees at IB1 = 8 uA, tt)
-puts a single pole at 0.79 and 1.02 times 1/(2 pi Rn C). The model then runs at 0.946 MHz where it runs at
-1.000 MHz with the pole placed near the loop's frequency (hand run of the model deck, tt). The model bench
-therefore places the pole by the phase at the loop's own 180 degree frequency, and prints both.
+The excess pole is placed by the phase where the loop runs rather than at 1/(2 pi Rn C), where the section
+bench reads it, because one pole fitted far from the oscillation frequency is wrong there. On the new
+sections 1/(2 pi Rn C) lies 24 % above the loop's 180 degree frequency at IB1 = 6 uA, and the two readings
+(15.4 and 12.2 degrees for section 1, tt) put the pole at 3.64 and 3.73 times 1/(2 pi Rn C), so one pole
+describes the section well over that range. The bench prints both. The pole is read against the allpass of
+the measured n-to-p gain, (1 - g + ju) / (1 + ju) with u = 2 pi f Rn C, and not against the ideal one of a
+gain of two. A gain of 1.8 moves the allpass's own phase by about 6 degrees near the loop's frequency, and
+read as excess phase that would be counted twice in the model.
 
 Model bench
 -----------
 
-The bench runs, two at a time, six AC runs of the drawn core (extracted) with the loop opened as in the core
-bench and the trim on every tail, at IB1 = 2, 4, 8 and 16 uA with the nominal trim of 2.4 uA and at
-IB1 = 8 uA with trims of 5 and 7.5 uA. It then runs the section's schematic for the n-to-p gain, the agc
-bench's circuit for the trim curve and the integrator, and the peakdet bench's circuit for the detector,
-each with its own short control section. It writes the ``.model`` card, finds the model's IB1 for 1 MHz to
-0.1 % (two model runs, then power-law steps), and runs the macro with the extracted core at that IB1 for
-100 us, as the spectrum bench does. It prints the block figures at every IB1, the parameters, the model's
-and the transistors' frequency and amplitude, and freq_error_pct, the model's frequency against the
-transistors' in % of the transistors'.
+The bench runs, two at a time, seven AC runs of the core with the loop opened as in the core bench and the
+trim on every tail, at IB1 = 2, 4, 6, 8 and 16 uA with the nominal trim of 2.4 uA and at IB1 = 6 uA with
+trims of 5 and 7.5 uA. It then runs the section's schematic for the n-to-p gain, the agc bench's circuit for
+the trim curve and the integrator, and the peakdet bench's circuit for the detector, each with its own short
+control section. It writes the ``.model`` card, finds the model's IB1 for 1 MHz to 0.1 % (model runs at 5
+and 8 uA, then power-law steps), and runs the macro with the same core at that IB1 for 100 us, as the
+spectrum bench does. It prints the block figures at every IB1, the parameters, the model's and the
+transistors' frequency and amplitude, and freq_error_pct, the model's frequency against the transistors' in
+% of the transistors'.
 
 Results at the three corners
 ----------------------------
 
-Model bench, one ``signoff sim`` run at each corner (25 December), blocks on the extracted core and the
-schematic cells, transistor frequency from the macro with the extracted core. Two numbers in a cell are
-section 1 and section 2. Rn, C, the excess phase and f180 are at IB1 = 8 uA and the nominal trim.
+Model bench, one ``signoff sim ... model --corner C --schematic`` run at each corner (25 December), blocks
+and macro on the schematic core, since the drawn core has not yet been redrawn for the new cccdta. Two
+numbers in a cell are section 1 and section 2. Rn, C, the excess phase and f180 are at IB1 = 6 uA and the
+nominal trim.
 
 =============================================== =============== =============== ===============
 figure                                          tt              ss              ff
 =============================================== =============== =============== ===============
-Rn at 8 uA (kohm)                               4.992, 5.009    4.499, 4.511    5.700, 5.712
-Rn of section 1 at 2 and 16 uA (kohm)           18.56, 2.627    16.42, 2.394    21.45, 2.973
-exponent of Rn against IB1                      -0.936          -0.921          -0.947
-C (pF)                                          21.57, 21.45    23.99, 23.92    19.26, 19.09
+Rn at 6 uA (kohm)                               6.544, 6.544    5.872, 5.874    7.497, 7.495
+Rn of section 1 at 2 and 16 uA (kohm)           18.56, 2.627    16.42, 2.393    21.46, 2.973
+exponent of Rn against IB1                      -0.940          -0.926          -0.950
+C (pF)                                          20.57, 20.58    22.99, 23.01    18.26, 18.28
 n-to-p gain (section schematic)                 1.9997          1.9997          1.9997
-excess phase at 1/(2 pi Rn C) (deg)             51.8, 44.5      42.8, 36.0      65.6, 58.9
-excess phase at the loop's 180 degrees (deg)    30.9, 27.0      27.2, 23.4      36.0, 32.8
-loop's 180 degree frequency, 8 uA (MHz)         0.873           0.935           0.767
-excess pole over 1/(2 pi Rn C)                  0.988, 1.156    1.235, 1.466    0.729, 0.814
-gm RK                                           1.115, 1.069    0.981, 0.946    1.254, 1.214
-gm RK's exponent against the tail               0.479           0.541           0.476
-the pole's exponent against the tail            0.323           0.186           0.453
-output DC of id (uA)                            -0.064, 0.242   0.017, 0.246    -0.040, 0.130
+excess phase at 1/(2 pi Rn C) (deg)             15.4, 15.1      13.1, 12.9      18.8, 18.4
+excess phase at the loop's 180 degrees (deg)    12.2, 12.0      10.7, 10.6      14.3, 14.0
+loop's 180 degree frequency, 6 uA (MHz)         0.955           0.977           0.905
+excess pole over 1/(2 pi Rn C)                  3.731, 3.814    4.392, 4.431    3.055, 3.123
+gm RK                                           1.038, 1.035    0.927, 0.928    1.145, 1.140
+gm RK's exponent against the tail               0.517           0.581           0.521
+the pole's exponent against the tail            0.253           0.156           0.303
 base tail (uA)                                  3.598           3.590           3.607
 trim gain (uS)                                  35.77           39.86           31.94
 trim at the error node's low end (uA)           8.63            8.59            8.66
@@ -166,37 +172,51 @@ C_err (pF)                                      0.107           0.109           
 kd (uA per unit of ln A)                        0.363           0.474           0.266
 detector pole (MHz)                             3.22            2.77            3.88
 detector set point (% of 10 uA)                 -0.46           -0.95           -0.09
-model's IB1 for 1 MHz (uA)                      9.611           8.650           12.078
-model's frequency there (MHz)                   0.99992         1.0002          0.99983
-transistors' frequency there (MHz)              1.0313          1.0548          1.0142
-freq_error_pct (limit 3)                        3.04 (missed)   5.17 (missed)   1.42
-amplitude error, model / transistors (%)        6.99 / 7.96     12.16 / 13.54   4.47 / 4.45
-model's THD at 1 MHz (dBc)                      -30.97          -27.20          -33.78
-bench wall time, CPU time                       3 m 46 s, 5 m   4 m 3 s, 5 m    3 m 34 s, 5 m
-                                                19 s            44 s            57 s
+model's IB1 for 1 MHz (uA)                      6.336           6.136           6.853
+model's frequency there (MHz)                   1.0000          1.0000          1.0008
+transistors' frequency there (MHz)              0.9995          1.0034          0.9992
+freq_error_pct (limit 3)                        0.052           0.334           0.161
+amplitude error, model / transistors (%)        0.52 / 0.38     1.00 / 0.88     0.16 / 0.32
+model's THD at 1 MHz (dBc)                      -44.29          -47.67          -41.27
+bench wall time, CPU time                       3 m 2 s, 3 m    2 m 32 s, 3 m   2 m 20 s, 3 m
+                                                56 s            6 s             15 s
 =============================================== =============== =============== ===============
 
-The ss and ff runs were made before AMP_OK's window got its lag. A tt run with the lag gave 3.0428 %
-against 3.0430 % without it (model bench, tt), so the lag does not bear on the frequency.
+The model's IB1 for 1 MHz lies within 0.8 % of the spectrum bench's on the schematic core (6.29, 6.06 and
+6.83 uA at tt, ss and ff), and the row model_agreement is met at every corner on the schematic core. The
+extracted core in the build is still the previous cccdta's, with other ports, so the row has not been run on
+an extracted core of this circuit.
 
 The bench runs two ngspice processes at a time in its block part. The macro transient takes about one
 minute of the run time.
 
-The model and the transistors agree on the amplitude within 1.4 % at every corner, and on the frequency
-within 1.4 % at ff. At tt and ss the transistors run 3.0 % and 5.2 % faster than the model, which
-reproduces the opened loop's own 180 degree frequency to 0.3 %. The difference comes from the trim's
-ripple at the oscillation frequency in the running macro and from the slow z servos, and is described in
-the model's note on the trim ripple. The attempts on the row are listed with the others.
-
 Planted fault
 -------------
 
-``tests/faults/n_gain_short.patch`` draws one unit of each pair of n-branch z copies at W = 32 um. On a
-patched copy of the tree, ``signoff sim signoff/niaquad.toml cccdta --corner tt`` gives gain_ratio_np
-1.7988 against 1.99 to 2.01 (gain_two missed). The model bench's gain run on the same patched cells gives
-1.7988, and the model with that gain and the tt parameters of model_agreement attempt 2 runs at 0.951 MHz
-at the IB1 where it gave 1.000 MHz (hand run of the model deck). The fault is a [[fault]] on the row
-gain_two.
+``tests/faults/n_gain_short.patch`` draws the second unit of each n-branch copy into z (Mzn2 and Mzn4) at
+W = 32 um instead of 40 um. It is a [[fault]] on the row gain_two. The runs below are on a patched copy of
+the tree at tt, schematic core.
+
+=================================================== ================ ================
+figure                                              design           with the fault
+=================================================== ================ ================
+gain_ratio_np, cccdta bench (gain_two, 1.99 to 2.01) 1.9997 (met)     1.7988 (missed)
+n-to-p gain, model bench's gain run                 1.9997           1.7988
+excess phase at the loop's 180 degrees, 6 uA (deg)  12.2, 12.0       19.9, 19.7
+excess pole over 1/(2 pi Rn C)                      3.731, 3.814     2.910, 2.846
+loop's 180 degree frequency, 6 uA (MHz)             0.955            0.840
+model's IB1 for 1 MHz (uA)                          6.336            7.374
+model's frequency at IB1 = 6.336 uA (MHz)           1.000            0.886
+=================================================== ================ ================
+
+The gain of 1.8 leaves the allpass's zero off its pole, so each section turns less phase at a given
+frequency and the loop finds its 180 degrees lower: the model's frequency falls by 11.4 % at the design's
+IB1, and its IB1 for 1 MHz rises by 16 % (model bench on the patched tree, and a hand run of its model deck
+at 6.336 uA). The excess phase that the core runs read over the ideal allpass rises by 7.7 degrees, but the
+bench reads the pole against the allpass of the measured gain, and the pole itself moves by only a fifth.
+The macro with the fault did not give 20 whole cycles in its 100 us transient at 7.374 uA (16 cycles), so
+the model bench printed no freq_error_pct on the patched tree. The gain of 1.8 also costs loop gain, and
+the amplitude loop takes longer to start the oscillation.
 
 Tuning curve
 ------------
