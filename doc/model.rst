@@ -119,13 +119,13 @@ kick                10 mV (the kick row's middle), not measured by the model ben
 =================== ================================================================================
 
 The excess pole is placed by the phase where the loop runs rather than at 1/(2 pi Rn C), where the section
-bench reads it, because one pole fitted far from the oscillation frequency is wrong there. On the new
+bench reads it, because one pole fitted far from the oscillation frequency is wrong there. On these
 sections 1/(2 pi Rn C) lies 24 % above the loop's 180 degree frequency at IB1 = 6 uA, and the two readings
 (15.4 and 12.2 degrees for section 1, tt) put the pole at 3.64 and 3.73 times 1/(2 pi Rn C), so one pole
 describes the section well over that range. The bench prints both. The pole is read against the allpass of
 the measured n-to-p gain, (1 - g + ju) / (1 + ju) with u = 2 pi f Rn C, and not against the ideal one of a
 gain of two. A gain of 1.8 moves the allpass's own phase by about 6 degrees near the loop's frequency, and
-read as excess phase that would be counted twice in the model.
+that shift, read as excess phase, would be counted twice in the model.
 
 Model bench
 -----------
@@ -213,7 +213,7 @@ The gain of 1.8 leaves the allpass's zero off its pole, so each section turns le
 frequency and the loop finds its 180 degrees lower: the model's frequency falls by 11.4 % at the design's
 IB1, and its IB1 for 1 MHz rises by 16 % (model bench on the patched tree, and a hand run of its model deck
 at 6.336 uA). The excess phase that the core runs read over the ideal allpass rises by 7.7 degrees, but the
-bench reads the pole against the allpass of the measured gain, and the pole itself moves by only a fifth.
+bench reads the pole against the allpass of the measured gain, and the fitted pole moves by about a fifth.
 The macro with the fault did not give 20 whole cycles in its 100 us transient at 7.374 uA (16 cycles), so
 the model bench printed no freq_error_pct on the patched tree. The gain of 1.8 also costs loop gain, and
 the amplitude loop takes longer to start the oscillation.
@@ -221,47 +221,53 @@ the amplitude loop takes longer to start the oscillation.
 Tuning curve
 ------------
 
-``make sweep-tuning`` at tt (25 December) ran the bench ``model_sweep`` (the model bench's block runs,
-then the model at each IB1 for 100 us) and the bench ``sweep`` (the macro with the extracted core at each
-IB1 for 100 us, two transients at a time). Amplitudes are the mean of the four outputs' fundamentals over
-the last 20 cycles. The picture is ``doc/plots/tuning_tt.png``, drawn by ``tools/tuning.gp`` from these
-runs.
+``make sweep-tuning CORNER=tt SIM_OPTIONS=--schematic`` (25 December) ran the bench ``model_sweep`` (the
+model bench's block runs, then the model at each IB1 for 100 us) and the bench ``sweep`` (the macro at each
+IB1 for 100 us, two transients at a time), both on the schematic core, in 5 m 46 s. Amplitudes are the mean
+of the four outputs' fundamentals over the last 20 cycles. The picture is
+``doc/plots/tuning_tt_schematic.png``, drawn by ``tools/tuning.gp`` from these runs. Without
+``SIM_OPTIONS`` the target stops at ``model_sweep``, because the extracted core in the build is the previous
+cccdta's and lacks the RUN, S1 and S2 ports.
 
 ======== ================ ===================== ================= ====================== =============
 IB1 (uA) model (MHz)      transistors (MHz)     model less trans. model amplitude (uA)   transistors
 ======== ================ ===================== ================= ====================== =============
-2        0.3123           0.3184                -1.9 %            9.93                   9.61
-3        0.4322           0.4383                -1.4 %            9.91                   9.65
-4        0.5387           0.5465                -1.4 %            9.87                   9.66
-6        0.7242           0.7384                -1.9 %            9.76                   9.62
-8        0.8842           0.9076                -2.6 %            9.61                   9.50
-11       1.0924           1.1284                -3.2 %            9.33                   9.25
-16       1.3846           1.4201                -2.5 %            8.74                   8.94
+2        0.3765           0.3796                -0.8 %            9.955                  9.943
+3        0.5355           0.5358                -0.1 %            9.954                  9.951
+4        0.6834           0.6829                +0.1 %            9.953                  9.954
+6        0.9564           0.9559                +0.1 %            9.953                  9.969
+8        1.2080           1.2073                +0.1 %            9.952                  9.981
+11       1.5582           1.5530                +0.3 %            9.952                  9.998
+16       2.0935           2.0624                +1.5 %            9.950                  10.04
 ======== ================ ===================== ================= ====================== =============
 
-The model covers 0.31 to 1.38 MHz over the IB1 range at tt, and the transistors 0.32 to 1.42 MHz. The sweep
-was not run at ss or ff.
+The model covers 0.377 to 2.09 MHz over the IB1 range at tt, and the transistors 0.380 to 2.06 MHz, both on
+the schematic core. The two agree within 0.3 % from 3 to 11 uA. At 16 uA, the end farthest from the 6 uA
+reference, the quadratic fits of the pole and of gm RK in ln IB1 leave 1.5 %. The sweep was not run at ss
+or ff.
 
 Spectrum
 --------
 
-``make spectrum-model`` at tt (25 December) ran the bench ``model_spectrum``: the model bench's block runs,
-the model's IB1 for 1 MHz (9.611 uA), and 270 us of the model, of which the last 200 cycles are analysed.
-The picture is ``doc/plots/spectrum_model_tt.png``, drawn by ``tools/spectrum.gp`` from this run.
+``make spectrum-model CORNER=tt SIM_OPTIONS=--schematic`` (25 December, 3 m 13 s) ran the bench
+``model_spectrum``: the model bench's block runs on the schematic core, the model's IB1 for 1 MHz
+(6.336 uA), and 270 us of the model, of which the last 200 cycles are analysed. The picture is
+``doc/plots/spectrum_model_tt_schematic.png``, drawn by ``tools/spectrum.gp`` from this run. Without
+``SIM_OPTIONS`` the target stops for the same reason as the tuning curve.
 
 =================================== ==================== ====================
 figure (model, tt)                  OUT0, OUT180         OUT90, OUT270
 =================================== ==================== ====================
-frequency                           0.9999 MHz
-amplitude (uA)                      9.624                9.301
-THD (dBc)                           -31.13               -30.97
-HD2, HD3, HD4, HD5 (dBc)            -31.2, -49.3,        -31.3, -42.2,
-                                    -68.8, -76.1         -61.7, -72.8
-phase error between outputs         2.41 deg
+frequency                           1.0000 MHz
+amplitude (uA)                      9.958                9.948
+THD (dBc)                           -44.54               -44.29
+HD2, HD3, HD5, HD7 (dBc)            -158.6, -44.5,       -152.3, -44.3,
+                                    -73.6, -102.2        -73.4, -102.0
+phase error between outputs         0.109 deg
 =================================== ==================== ====================
 
-The second harmonic comes from the trim's ripple at the oscillation frequency, which the output DC causes
-through the detector and which modulates gm RK. Without the output DC (model_agreement attempt 2) the
-model gave -43.3 dBc at tt. The transistors give -34.3 dBc at tt (spectrum bench, whole run in the
-README), so the model's second harmonic is about 3 dB high. The phase error comes from the two sections'
-different excess poles (0.988 and 1.156 times 1/(2 pi Rn C)). The spectrum was not run at ss or ff.
+The model's distortion is the odd series of its tanh limit. With no output DC the amplitude loop sees no
+ripple, and the second harmonic is gone. The transistors give -35.8 dBc at 6 uA and -38.0 dBc at 8 uA (the
+sweep above, tt, schematic core), so the model's spectrum does not stand in for the transistors' THD, which
+the spectrum bench measures. The phase error comes from the two sections' different excess poles (3.731 and
+3.814 times 1/(2 pi Rn C)). The spectrum was not run at ss or ff.

@@ -16,7 +16,7 @@ parameter real rout = 1e3 from (0:inf);
 parameter real copy = 10 from (0:inf);
 
 // translinear input: Rn(IB1) = rn * exp(-rn_slope L - rn_curv L^2), L = ln(IB1 / ib1_ref)
-parameter real ib1_ref = 6e-6 from (0:inf);
+parameter real ib1_ref = 8e-6 from (0:inf);
 parameter real rn1 = 6e3 from (0:inf);
 parameter real rn2 = 6e3 from (0:inf);
 parameter real rn_slope = 1 from [0:inf);
@@ -65,7 +65,7 @@ parameter real kick = 10e-3;
 
 real gs, tn, soft, hold;
 real en, released, iref1, iref2, lnib, rn_shape;
-real a1, a2, ax1, ax2, tail, tail_ratio, trim, vtrim, ilim, g1, g2, pole;
+real a1, a2, ax1, ax2, tail, tail_ratio, trim, ilim, g1, g2, pole;
 real iz1, iz2, id1, id2, in1, in2, sum, sset, ierr, verr, amp, ok;
 
 analog function real sigmoid;
