@@ -1,7 +1,7 @@
 agcstep: amplitude-loop response to a 5 percent step of the amplitude reference
 .include ../spice/niaquad.spice
-* IB1 that gives 1 MHz at tt (spectrum bench)
-.param ib1=6.3u ib2=10u tclk=100n tpd=200n tpdoff=1
+* IB1 that gives 1 MHz at tt on the extracted core (spectrum bench)
+.param ib1=8.2u ib2=10u tclk=100n tpd=200n tpdoff=1
 .include host.spice
 
 * 5% step of the amplitude reference alone: 0.1 uA more in each of the detector's 2 uA reference strings.

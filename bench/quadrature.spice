@@ -1,7 +1,7 @@
 quadrature: four outputs at the 1 MHz IB1, amplitude and phase over the last 20 cycles, settling over the 20 before
 .include ../spice/niaquad.spice
-* IB1 that gives 1 MHz at tt (spectrum bench)
-.param ib1=6.3u ib2=10u tclk=100n tpd=200n tpdoff=1
+* IB1 that gives 1 MHz at tt on the extracted core (spectrum bench)
+.param ib1=8.2u ib2=10u tclk=100n tpd=200n tpdoff=1
 .include host.spice
 
 .control

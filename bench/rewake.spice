@@ -1,6 +1,6 @@
 rewake: a wake-up 2 us after a short power-down, against the cold wake-up before it
 .include ../spice/niaquad.spice
-.param ib1=9.4u ib2=10u tclk=100n
+.param ib1=8.2u ib2=10u tclk=100n
 
 vdd vdd 0 {vdd}
 vhost vhost 0 {vdd}

@@ -1,7 +1,7 @@
 wakeup: power-down release to settled amplitude, sequencer co-simulated
 .include ../spice/niaquad.spice
-* IB1 that gives 1 MHz at tt (spectrum bench)
-.param ib1=6.3u ib2=10u tclk=100n tpd=1u tpdoff=1
+* IB1 that gives 1 MHz at tt on the extracted core (spectrum bench)
+.param ib1=8.2u ib2=10u tclk=100n tpd=1u tpdoff=1
 .include host.spice
 
 .control

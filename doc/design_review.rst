@@ -240,6 +240,77 @@ that record it.
        servo's fast mode); the cost at ff -20 C is listed under tune_low in the attempts
      - quadrature at ss, 20 samples; tuning at ff -20 C
 
+Review of the drawn core
+------------------------
+
+The drawn core met its own configuration, but the macro carried up to 6 uA of DC on section 2's pins, each
+section added about 45 degrees of excess phase at the top of IB1, and the outputs clipped at 50 uA during
+BIAS. The findings and their fixes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - G1
+     - z's DC was a balance of large currents held by a servo that could only sink (Mpz at 5.94 Iq against
+       six sinks of about 6 Iq), and XP and XN were halves of a W = 20 um diode copied by W = 10 um devices.
+       Section 2's servo sat at its rail in the loop and its pins carried 3.5 uA of DC at tt.
+     - blocks phase_mismatch, amplitude_mismatch, thd at ff and tune_high at -20 C
+     - Mpz is six units of the Mpr unit, the same units as the fold sources that set the sinks' DC, behind a
+       grounded-gate cascode that gives it the fold sources' Vsd; every copy-bank device is built of W = 10 um
+       units; the correction is bipolar, sinking the transresistor's 0.7 uA gate-shift current at mid-range
+     - project rows pin_dc (every corner, IB1 = 2, 9.4 and 16 uA, with each correction node printed) and
+       pin_dc_typ (the z-source fault); phase_mismatch and amplitude_mismatch at ss
+   * - G2
+     - The servo nulled a ratio of series stacks (nine PMOS against eight NMOS units), not the current that
+       leaves the section, and its stacks and dummies loaded the bank gates; its fast mode was tied off.
+     - blocks servo_residual at the pins, adds to G3
+     - the correction senses one copy of the XP structure (a W = 10 um PMOS unit and a W = 10 um NMOS unit
+       with their cascodes); no fast mode is drawn, the integrator is preset from a replica while RUN is low
+     - servo_residual read at the pins and servo_phase (section bench); the sense-cascode fault F2
+   * - G3
+     - The copy bank's pole did not follow IB1, so each section added 44.7 degrees of excess phase at
+       IB1 = 16 uA (section bench, 27 C).
+     - blocks tune_high at 85 C
+     - a standing current of Iq/2 in each fold sink, the servo stacks and dummies off the bank gates
+     - project row excess_phase (section bench at IB1 = 2, 9.4 and 16 uA); tune_high at 85 C
+   * - G4
+     - The section bench hid G1: 1 MOhm on P and N gave the servo 1.75 uA of room where the loop left 0.145 uA.
+     - hides G1 at the block
+     - the section bench drives P and N from a previous section and loads XP and XN with a next section, with
+       no resistor on any node
+     - section bench
+   * - G5
+     - The start forced currents: N1 and N2 discharged to VSS, about 1 uA forced into N1 for the whole of
+       BIAS, and a trim preset of 7.8 uA at every corner, so the outputs clipped at 50 uA during BIAS.
+     - blocks wake_peak
+     - C1 and C2 preset from replicas of the n-side input loop, C1 fed IB1/4 more; the trim preset from two
+       units of the trim device
+     - project row wake_peak (wakeup bench, every corner)
+   * - G6
+     - The servo integrators kept their charge in power-down, so a wake-up 2 us after a short power-down
+       differed by 4 to 5% from a cold one.
+     - costs wake-up repeatability
+     - every integrating node is set while PD is high: the z corrections (preset while RUN is low), C_agc,
+       the detector, C1 and C2
+     - ``make rewake`` (one run at tt, outside CI), recorded in the power-down notes
+   * - G7
+     - At ss, 1.98 V, -20 C READY rose with the outputs at 3.0 to 3.6 uA peak.
+     - blocks READY's meaning
+     - G1 removes the DC that the detector read as amplitude; the wakeup bench checks the window
+     - project row ready_window (wakeup bench, every corner); spectrum and wakeup at the three crossings
+   * - G8
+     - The core took 3.69e5 um2, about five times the plan's 300 x 250 um for the whole macro.
+     - costs area
+     - open: the core was redrawn for the new cells at 3.41e5 um2, but the compact folded groups are left to
+       the next revision
+     - the goal on niaquad_core.area_um2, listed in ``signoff/pending``
+
 Planted faults
 --------------
 
