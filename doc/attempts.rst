@@ -421,3 +421,81 @@ On the redesigned cccdta, with each section's z DC set by construction and the b
 S, the model loses its output DC terms and the bench fits at IB1 = 6 uA, near the new IB1 for 1 MHz. The
 row is then met at every corner without an attempt: 0.052% at tt, 0.334% at ss and 0.161% at ff (model,
 each corner, schematic core, 25 December). The figures are in the model's page.
+
+Attempts on the circuit of the drawn core's review
+==================================================
+
+The cccdta, the section bench, the power-down control and the drawn core were changed on 25 December (the
+design review's findings G1 to G7). The attempts below were made on the new circuit. A hand-run section deck
+is the section bench's circuit with its own control section, run with ngspice at tt; a ring operating
+point is the DC solution of the core's two sections with the bias tree and the trim held at its nominal
+current, at ss, 1.62 V, -20 C, seeds 1 to 20, schematic; both are debug runs outside the sign-off tool.
+
+excess_phase (at most 15 degrees at IB1 = 2, 9.4 and 16 uA)
+-----------------------------------------------------------
+
+At IB1 = 16 uA, tt, the hand-run deck puts about 11 degrees in the z node (0.33 pF against RK), 2 degrees in
+the PMOS bank and 21 degrees in the NMOS bank, which is a second mirror behind the PMOS bank.
+
+1. Servo stacks and dummies off the bank gates, standing current of Iq/2 in the fold sinks (kept): 27.9,
+   24.6 and 33.0 degrees at tt, ss and ff, from 5.2 and 19.8 degrees at 2 and 9.4 uA at tt (section, each
+   corner, schematic). The old cell gave 47.2 degrees at tt and 16 uA (hand-run deck of the old bench).
+2. Standing current of Iq/4: 26.1 degrees at ss and 39.0 at ff (section, ss and ff, schematic). Not kept,
+   because the 85 C end of the tuning needs the faster bank.
+3. Bank units: the NMOS bank at L = 1 um gave 3.1 degrees less at tt and 16 uA, the PMOS bank at L = 0.5 um
+   5.3 degrees less and both 8.3 degrees less, about 19.6 degrees (hand-run deck); the NMOS bank diode fed
+   at twice and four times the current gave 1.4 and 0.7 degrees less. Not kept: the shorter units raise the
+   mismatch of the copies that set the pins' and the next section's DC. Taking each pin's NMOS half from a
+   pair of its own, which removes the second mirror, was costed at about 150 uA of supply and not drawn.
+
+section_margin (at least 50 mV at every corner)
+-----------------------------------------------
+
+The worst device at ss is the sense copy's PMOS unit, which carries the same current as every bank copy; at
+IB1 = 16 uA the standing current raises the bank current from 3 to 7 uA.
+
+1. Correction sink W = 8 um with 400 kohm: 62.9 mV at tt, 30.0 mV at ss, 79.3 mV at ff (section, each corner,
+   schematic).
+2. Standing current of Iq/4 and 480 kohm: 48.3 mV at ss, 20.0 mV at ff, where the correction sink leaves
+   saturation (section, ss and ff, schematic).
+3. Correction sink W = 20 um with 440 kohm (kept): 62.7, 29.7 and 48.9 mV at tt, ss and ff (section, each
+   corner, schematic).
+4. Source units of W = 16 um with 220 kohm and a 50 pF integrator: 62.9, 30.1 and 99.2 mV (section, each
+   corner, schematic).
+
+phase_mismatch, amplitude_mismatch and quadrature_settled (20 samples at ss)
+----------------------------------------------------------------------------
+
+1. The new cccdta with the old power-down control, schematic core: 19 of 20 samples with a sine at 0.52 to
+   2.90 degrees (sigma 0.71), amplitude errors of 0.5 to 49.7%, settling 0.28 to 4.2%; sample 13 gave no
+   value (quadrature, ss, 20 samples, schematic core, IB1 = 6.3 uA). The low amplitudes come with the
+   correction at its end, see the note on the correction's range.
+2. The kept circuit with the new power-down control, extracted core: 7 of 20 samples without a sine (latched
+   with up to 8 uA of DC and no oscillation); of the 13 others, 12 at 0.79 to 3.61 degrees and one at 117
+   degrees, amplitude errors 10.6 to 53%, settling 0.08 to 10.6% (quadrature, ss, 20 samples, extracted core,
+   IB1 = 8.2 uA).
+3. Source units of W = 16 um, the same units as the fold sources: 13 of 20 samples without a value
+   (quadrature, ss, 20 samples, extracted core); the nominal correction nodes sat at 1.08 to 1.15 V at
+   9.4 uA, near their top (pindc, ss, extracted core). See the note on the source units.
+4. Source units of W = 16 um with the integrator doubled to 50 pF and the degeneration halved to 220 kohm,
+   so that the correction's gain and range double at the same unity gain: 8 of 20 without a value, the other
+   12 at 0.57 to 4.36 degrees and 5.1 to 56% (quadrature, ss, 20 samples, extracted core); the nominal
+   correction nodes stayed between 0.69 and 1.0 V at every IB1, but the pins' DC rose to -1.34 uA at tt and
+   16 uA (pindc, tt, extracted core). Not kept.
+
+Ring operating points on the schematic show the range that is needed: the kept correction sits at its end
+in 7 of 20 seeds, and with +-2 uA of range in none (see the note on the correction's range). Three ways to
+that range were tried on the section bench and dropped: a fixed 0.8 uA source on z with 200 kohm gave 1.55
+degrees of correction phase and -6 mV of sink margin at ff; a sense attenuated four times through a diode
+at P's voltage gave 120 to 180 nA of systematic residual; the correction taken at the bank diode's node
+left the sink out of saturation by 155 to 333 mV.
+
+wake_peak (at most 15 uA between release and READY)
+---------------------------------------------------
+
+1. and 2. are the power-down control's first cuts, recorded in its notes (replica of Ms alone: about
+   +-30 uA through BIAS; replicas of the whole n-side loop: 51.4 uA at tt on the old core).
+3. The same control with the new cccdta: 106.6 uA at tt and 85.6 uA at ss (wakeup, tt and ss, schematic
+   core). The peak lies 1 to 2.5 us after release, while N1 and N2, held at VSS in power-down, charge to
+   their operating point through the loops' followers; z meanwhile sits at its rail and the banks run at
+   their full current. Through the rest of BIAS the outputs carry 13 uA, the 10 mV kick through Rn.
