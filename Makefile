@@ -10,7 +10,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/niaquad_core.spice
 
-.PHONY: all deps netlist rtl model sim test unit-test signoff pending sweep-tuning spectrum-model plot-wakeup crossings rewake clean
+.PHONY: all deps netlist rtl model sim test unit-test signoff pending sweep-tuning spectrum-model plot-wakeup crossings crossings-macro rewake clean
 
 all: netlist rtl model synth flow
 
@@ -130,6 +130,19 @@ crossings: netlist rtl
 	  printf '%b\n' "$$out" | grep -v '^Not a sign-off' >> build/crossings.txt; \
 	done; done
 	@cat build/crossings.txt
+
+# the macro's spectrum and wake-up at the supply and temperature crossings, outside CI
+MACRO_CROSSINGS := ss_high_vdd ff_low_vdd tt_low_vdd_hot
+
+crossings-macro: netlist rtl layout
+	@mkdir -p build
+	@: > build/crossings_macro.txt
+	@for bench in spectrum wakeup; do for corner in $(MACRO_CROSSINGS); do \
+	  out=$$(signoff sim mk/macro_crossings.toml $$bench --corner $$corner 2>&1) \
+	    || out="$$out\n$$bench $$corner: run failed"; \
+	  printf '%b\n' "$$out" | grep -v '^Not a sign-off' >> build/crossings_macro.txt; \
+	done; done
+	@cat build/crossings_macro.txt
 
 # a wake-up that follows a 2 us power-down against the cold one before it, at tt, outside CI
 rewake: netlist rtl layout

@@ -210,7 +210,7 @@ proc macro::spectrum {} {
 proc macro::tuning {} {
     set missing 0
     write_deck tune_low [list ib1 2e-6] 100u
-    write_deck tune_high [list ib1 16e-6] 60u
+    write_deck tune_high [list ib1 16e-6] 100u
     run_decks {tune_low tune_high}
     foreach {name ib1 figure} {low 2e-6 f_low_mhz high 16e-6 f_high_mhz} {
         if {[catch {oscmeas::spectrum [table tune_$name] 20} result]} {
