@@ -493,9 +493,11 @@ left the sink out of saturation by 155 to 333 mV.
 wake_peak (at most 15 uA between release and READY)
 ---------------------------------------------------
 
-1. and 2. are the power-down control's first cuts, recorded in its notes (replica of Ms alone: about
-   +-30 uA through BIAS; replicas of the whole n-side loop: 51.4 uA at tt on the old core).
+1. Replica of Ms alone: about +-30 uA through BIAS (the power-down control's first cut, in its notes).
+2. Replicas of the whole n-side loop: 51.4 uA at tt on the old core (the power-down control's notes).
 3. The same control with the new cccdta: 106.6 uA at tt and 85.6 uA at ss (wakeup, tt and ss, schematic
    core). The peak lies 1 to 2.5 us after release, while N1 and N2, held at VSS in power-down, charge to
    their operating point through the loops' followers; z meanwhile sits at its rail and the banks run at
    their full current. Through the rest of BIAS the outputs carry 13 uA, the 10 mV kick through Rn.
+4. The same on the extracted core: 100.2, 87.7 and 68.7 uA at tt, ss and ff (wakeup, each corner, extracted
+   core, whole run of 25 December, 11:10).

@@ -111,47 +111,40 @@ replica's overdrive only. The section gain at f90 varies from 0.91 (ss) to 1.03 
 Measured figures
 ----------------
 
-Section bench, schematic, IB1 from the bias tree at 6 uA (margins at 16 uA), nominal trim, next section
-and detector as loads. The pin skew is the angle between OUTA and the inverted OUTB at 1 MHz. With two
-equal sections it is about the quadrature error of the macro, whose four outputs alternate between OUTA
-and OUTB.
+Section bench, schematic, the section under test driven by a previous section's XP and XN and loaded by a
+next section and the detector, IB1 from the bias tree at 6 uA (margins at 16 uA), nominal trim (whole run of
+RUNSTAMP2). The excess phase is the section's phase beyond 90 degrees at its own 1/(2 pi Rn C); the residual
+is the DC of id read at the pins.
 
-====== ======= ======== ======== ========== ========= ========= ============ ============== ==========
-corner Rn      C        f90      gain f90   excess    margin    id DC        servo, 0.7 MHz pin skew
-====== ======= ======== ======== ========== ========= ========= ============ ============== ==========
-tt     5.96 k  20.6 pF  0.955 M  1.001      23.6 deg  116.0 mV  -121.4 nA    0.59 deg       0.66 deg
-ss     5.82 k  23.0 pF  0.927 M  0.921      18.3 deg  53.0 mV   33.9 nA      0.47 deg       0.78 deg
-ff     5.55 k  18.3 pF  1.054 M  1.046      32.4 deg  125.5 mV  -95.0 nA     0.71 deg       0.94 deg
-====== ======= ======== ======== ========== ========= ========= ============ ============== ==========
+====== ======= ======== ========= ============================ ========= ========= ==============
+corner Rn      C        f90       excess at 2, 9.4, 16 uA      margin    residual  correction phase
+====== ======= ======== ========= ============================ ========= ========= ==============
+tt     6.54 k  20.6 pF  0.960 M   5.2, 19.9, 27.9 deg          62.7 mV   1.3 nA    0.86 deg
+ss     5.87 k  23.0 pF  0.984 M   4.1, 17.1, 24.6 deg          29.7 mV   -5.8 nA   0.66 deg
+ff     7.49 k  18.3 pF  0.908 M   6.9, 23.8, 33.0 deg          48.9 mV   4.8 nA    1.12 deg
+====== ======= ======== ========= ============================ ========= ========= ==============
 
-Over 20 mismatch samples at ss (section bench, schematic), the phase at 1 MHz spreads from -105.2 to -86.8
-degrees (sigma 4.78 degrees), Rn from 5.08 to 6.61 kohm (sigma 7.4%), 1/(2 pi Rn C) with a sigma of 7.6%,
-the pin skew from 0.47 to 1.14 degrees, the residual DC from -177 to 384 nA, and the worst margin falls to
--175 mV on one sample. An allpass section turns a relative error of its corner frequency into the same
-error of its phase in radians, so 7.6% accounts for 4.4 of the 4.78 degrees. The spread is that of Rn.
-Rn is set by the four 40 um2 NMOS devices of each translinear loop, which work in weak inversion. At the
-kit's mismatch slope the loop's threshold error has a sigma near 1.9 mV, about 5% of current, and the
-64 um2 quiescent sources add about 2% each. This is arithmetic and was not simulated device by device. A
-sigma near 0.7 degree needs the loop devices and their sources several times larger, and was not tried.
+The correction node sits at 0.81, 0.87 and 0.74 V at tt, ss and ff (IB1 = 6 uA), inside its range of about
+0.45 to 1.25 V.
 
-Transres bench, schematic, 1 uA at 1 MHz:
+Transres bench, schematic, 1 uA at 1 MHz, same run:
 
 ====== ========= ========= ========= ==========
 corner RK        HD2       HD3       margin
 ====== ========= ========= ========= ==========
-tt     27.0 k    -57.7 dBc -69.4 dBc 144.8 mV
-ss     25.9 k    -61.1 dBc -63.7 dBc 110.0 mV
-ff     25.9 k    -53.6 dBc -74.3 dBc 157.4 mV
+tt     28.1 k    -57.1 dBc -64.5 dBc 143.0 mV
+ss     25.5 k    -61.6 dBc -65.4 dBc 105.6 mV
+ff     31.1 k    -48.9 dBc -65.2 dBc 149.1 mV
 ====== ========= ========= ========= ==========
 
-cccdta bench, schematic, 1 uA a side, every copy into its real load:
+cccdta bench, schematic, 1 uA a side, every copy into its real load, same run:
 
 ====== ======== ============ ============ ============= =========== =========== ========
 corner gain two copy error   HD3 low trim HD3 high trim section HD2 section HD3 pin skew
 ====== ======== ============ ============ ============= =========== =========== ========
-tt     1.9998   1.62% (DP)   -42.7 dBc    -54.0 dBc     -36.2 dBc   -41.3 dBc   0.65 deg
-ss     1.9997   1.18% (DP)   -43.6 dBc    -55.0 dBc     -33.7 dBc   -42.2 dBc   0.78 deg
-ff     1.9998   2.84% (OUTA) -41.1 dBc    -54.2 dBc     -44.1 dBc   -40.5 dBc   0.93 deg
+tt     1.9997   0.47%        -44.1 dBc    -52.7 dBc     -34.7 dBc   -41.5 dBc   0.12 deg
+ss     1.9997   0.65%        -44.3 dBc    -54.0 dBc     -33.7 dBc   -41.6 dBc   -0.15 deg
+ff     1.9997   0.87%        -42.1 dBc    -51.3 dBc     -36.8 dBc   -40.5 dBc   0.21 deg
 ====== ======== ============ ============ ============= =========== =========== ========
 
 The HD3 columns for the trim ends drive z alone. The section columns drive p and n, so they include the
@@ -160,14 +153,8 @@ translinear input, and they are read on OUTA.
 Open points
 -----------
 
-The excess phase (18 to 32 degrees) is larger than the first cut's 12 degrees. Most of it is the bank
-diode's gate node: the pin, detector, next-section and sense copies hang on a diode of 3 uA, a pole near 6
-to 10 MHz, and the fold node and the NMOS bank add a few degrees each. The same pole makes the low trim
-end's HD3: the bank current is 1.8 +- 1 uA there, and the gate node's capacitive current follows the
-logarithm of it.
-
-Every output copy reads 1.2 to 2.8% below its ratio at 1 MHz (cccdta bench). At DC the gm ratios of the
-pin and detector copies are within 0.2% of their sizes (operating point at ff), so the loss is dynamic and
-common to both halves of each output. The PMOS half of XP and XN is one W = 10 um device against a
-W = 20 um diode, and it reads 3.8% high at DC at ff, which hides the same loss on those two outputs. Both
-are listed as open items with their attempts.
+The excess phase at the top of IB1 (25 to 33 degrees on the schematic) comes mostly from the NMOS bank, a
+second mirror behind the PMOS bank (about 21 degrees at 16 uA and tt), and from z's own node (about 11
+degrees); the drawn core's wiring adds about as much again (model bench, extracted core). The z correction
+reaches about 0.7 uA each way, which mismatch at ss exceeds in part of the samples (see the note on the
+correction's range). Both are listed with their attempts.

@@ -20,8 +20,8 @@ amplitude loop trims the transconductor tails for the residue.
            |    |                            |   |
         +--+----+---+                 +------+---+--------------+
         |  biastree |-----------------|  pdctl   | niaquad_seq  |
-        +--+----+---+   ENA ENB HOLD  +--+-------+--------------+
-           |    |                        | kick        |     |
+        +--+----+---+ ENA ENB HOLD IBN +--+------+--------------+
+           |    |                        | presets     |     |
    IB1     |    | tails, RK bias         v           READY AMP_OK
      +-----v----v-----+    +id1      +----------------+
      |   section 1    |------------->|   section 2    |
@@ -37,13 +37,13 @@ amplitude loop trims the transconductor tails for the residue.
 
 | block | view | function |
 |---|---|---|
-| cccdta | xschem | translinear current-differencing input, z mirrors of gain 1 and 2, PMOS transconductor pair, cascoded copy bank to the pins, the next section and the detector, z servo |
+| cccdta | xschem | translinear current-differencing input, z mirrors of gain 1 and 2, z source of the fold sources' units, PMOS transconductor pair, cascoded copy bank to the pins, the next section and the detector, bipolar z correction preset while RUN is low |
 | transres | xschem | two matched triode devices whose gates differ by a shift that follows z |
-| biastree | xschem | cascode mirrors of IB1 and IB2, power-down gating of both pins |
+| biastree | xschem | cascode mirrors of IB1 and IB2, power-down gating of both pins, IB1/2 for the presets |
 | peakdet | xschem | square-law detector: the sum of the squares of the four detector currents against the same sum of a reference |
 | agc | xschem | current-mode integrator with a series-R zero, trimming both tails |
 | wincomp | xschem | window comparator at -10% and +10% of the detector target, AMP_OK |
-| pdctl | xschem | capacitor hold and kick, detector and integrator presets, 1.8 V logic drivers |
+| pdctl | xschem | C1 and C2 preset from replicas of the n-side input loop, C1 10 mV above, integrator preset, 1.8 V logic drivers |
 | niaquad_core | SPICE, drawn | both sections with their capacitors |
 | niaquad | SPICE | the macro |
 | niaquad_seq | SystemVerilog | wake-up sequencer with its clock gate |
@@ -54,7 +54,7 @@ amplitude loop trims the transconductor tails for the residue.
 | pin | direction | level | function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | one supply |
-| IB1 | input | 2 to 16 uA into the pin, pin at 0.6 to 0.75 V | frequency; about 9.2 uA gives 1 MHz at tt |
+| IB1 | input | 2 to 16 uA into the pin, pin at 0.6 to 0.75 V | frequency; about 8.2 uA gives 1 MHz at tt |
 | IB2 | input | 10 uA into the pin | loop gain, amplitude and detector reference |
 | PD | input | 1.8 V logic | high: power-down, asynchronous reset of the sequencer, clock gated |
 | CLK | input | 1.8 V logic, 5 to 20 MHz, 10 MHz nominal | sequencer clock |
@@ -83,29 +83,32 @@ one run at ff), because the clock gate's input stage conducts near its threshold
 
 ## Electrical characteristics
 
-Figures are from one whole sign-off run of this revision (25 December 2026, 06:46, `.ci/run` in a fresh
-clone), unless a row names another run. The source says which netlist made each figure: "extracted core" is
-the macro with both sections and their capacitors simulated from the drawn core's capacitance-only
-extraction and the other blocks from their schematics, "schematic" a block bench on the schematic netlists,
-"model" the Verilog-A model with parameters measured at the same corner, "RTL" the sequencer in Icarus and
-"gates" the sequencer after the stock flow. Open rows are missed and listed among the open items below.
+Figures are from one whole sign-off run of this revision (RUNSTAMP, `.ci/run` in a fresh clone), unless a row
+names another run. The source says which netlist made each figure: "extracted core" is the macro with both
+sections and their capacitors simulated from the drawn core's capacitance-only extraction and the other
+blocks from their schematics, "schematic" a block bench on the schematic netlists, "model" the Verilog-A
+model with parameters measured at the same corner, "RTL" the sequencer in Icarus and "gates" the sequencer
+after the stock flow. Open rows are missed and listed among the open items below.
 
 | row | condition | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
-| IB1 for 1 MHz | | | 9.19 uA | 7.96 uA | 11.81 uA | extracted core |
-| amplitude error, worst output (function, function_typ) | 1 MHz | 10% at tt, 20% | 7.49% | 12.84% | 4.29% | extracted core |
-| THD, worst output (thd) | 1 MHz | -30 dBc | -34.33 dBc | -35.67 dBc | -23.56 dBc (open) | extracted core |
-| THD, stretch (thd_stretch) | 1 MHz | -40 dBc at tt | -34.33 dBc (missed) | | | extracted core |
-| phase error between adjacent outputs | 1 MHz | | 1.74 deg | 1.97 deg | 1.51 deg | extracted core |
-| phase error, stretch (phase_stretch) | IB1 = 9.4 uA | 1 deg at tt | 1.78 deg (missed) | | | extracted core |
-| frequency at IB1 = 2 uA (tune_low) | -20 C, 85 C | 0.7 MHz or less | 0.369, 0.263 MHz | 0.339, 0.241 MHz | no value at -20 C (open), 0.281 MHz | extracted core |
-| frequency at IB1 = 16 uA (tune_high) | -20 C, 85 C | 1.4 MHz or more | no value at -20 C, 1.177 MHz (open) | 1.565, 1.138 MHz (open) | no value at -20 C, 1.209 MHz (open) | extracted core |
-| wake-up to 10% of final amplitude (wakeup) | 10 MHz clock | 50 us | 27.7 us | 26.0 us | 29.1 us | extracted core |
-| wake-up, 5 and 20 MHz clock | | 50 us | 41.8, 20.1 us | | | extracted core |
-| amplitude-loop overshoot, 5% step (agc_stability) | | 20% | 2.58% | 2.92% | 11.22% | extracted core |
-| supply current (supply_current) | 1 MHz, both bias currents | 0.6 mA at tt | 0.460 mA | 0.536 mA | 0.446 mA | extracted core |
-| power-down current (pd_current) | PD high, 10 MHz clock | 2 uA at ff | | | 0.321 uA | extracted core, gates |
-| model frequency against the transistors (model_agreement) | model's IB1 for 1 MHz | 3% | 3.04% (open) | 5.18% (open) | 1.42% | model, extracted core |
+| IB1 for 1 MHz | | | 8.24 uA | 7.76 uA | 9.17 uA | extracted core |
+| amplitude error, worst output (function, function_typ) | 1 MHz | 10% at tt, 20% | 0.71% | 0.52% | 1.24% | extracted core |
+| THD, worst output (thd) | 1 MHz | -30 dBc | -36.28 dBc | -33.66 dBc | -35.33 dBc | extracted core |
+| THD, stretch (thd_stretch) | 1 MHz | -40 dBc at tt | -36.28 dBc (missed) | | | extracted core |
+| phase error between adjacent outputs | 1 MHz | | 0.97 deg | 1.95 deg | 0.38 deg | extracted core |
+| phase error, stretch (phase_stretch) | IB1 = 8.2 uA | 1 deg at tt | 0.98 deg | | | extracted core |
+| largest DC of any pin (pin_dc) | IB1 = 2, 9.4, 16 uA | 1 uA | -0.54 uA | -0.64 uA | -0.35 uA | extracted core |
+| frequency at IB1 = 2 uA (tune_low) | -20 C, 85 C | 0.7 MHz or less | 0.378, 0.283 MHz | 0.345, 0.260 MHz | 0.414, 0.308 MHz | extracted core |
+| frequency at IB1 = 16 uA (tune_high) | -20 C, 85 C | 1.4 MHz or more | 1.749, 1.389 MHz (open) | no value, no value (open) | 1.874, 1.482 MHz | extracted core |
+| wake-up to 10% of final amplitude (wakeup) | 10 MHz clock | 50 us | 18.5 us | 20.9 us | 22.1 us | extracted core |
+| wake-up, 5 and 20 MHz clock | | 50 us | 28.7, 13.1 us | | | extracted core |
+| largest output current between release and READY (wake_peak) | 10 MHz clock | 15 uA | 100.2 uA (open) | 87.7 uA (open) | 68.7 uA (open) | extracted core |
+| READY high while an amplitude lies outside the window (ready_window) | | 0 us | 1.16 us (open) | 0 | 0 | extracted core |
+| amplitude-loop overshoot, 5% step (agc_stability) | | 20% | 8.11% | 9.48% | 16.39% | extracted core |
+| supply current (supply_current) | 1 MHz, both bias currents | 0.6 mA at tt | 0.501 mA | 0.586 mA | 0.460 mA | extracted core |
+| power-down current (pd_current) | PD high, 10 MHz clock | 2 uA at ff | | | 0.363 uA | extracted core, gates |
+| model frequency against the transistors (model_agreement) | model's IB1 for 1 MHz | 3% | 2.85% | 2.34% | 2.78% | model, extracted core |
 | sequencer testbench failures (seq_bench) | 5, 10, 20 MHz | 0 | 0 | | | model, RTL |
 | unknown outputs after reset (seq_reset) | | 0 | 0 | | | RTL |
 | routing and DRC violations (seq_route) | | 0 | 0 | | | gates |
@@ -113,57 +116,50 @@ extraction and the other blocks from their schematics, "schematic" a block bench
 | worst hold slack (seq_hold) | 20 MHz, slow and fast, 5% derate | 0 ns | 0.117 ns | | | gates |
 
 The tuning rows show two figures, at -20 C and 85 C. "No value" means that the outputs at that end of IB1
-were not a regulated 10 uA sine: at IB1 = 16 uA and -20 C they are 34.5% (tt) and 85.7% (ff) off 10 uA, and
-at IB1 = 2 uA, ff, -20 C the loop runs a burst mode 81.3% off.
-
-Each output sinks or sources its sine around a DC set by its push-pull copies. Out of the pin, OUT0, OUT90,
-OUT180 and OUT270 carry -0.96, -3.53, 0.93 and 3.50 uA at tt, -0.55, -4.62, 0.48 and 4.55 uA at ss and
-0.08, -2.09, -0.10 and 2.07 uA at ff (spectrum, extracted core, whole run of 25 December, 02:42, on the
-same circuits).
+were not a settled 10 uA sine: at ss, -20 C only 18 whole cycles lay in the 60 us record of that run, and at
+ss, 85 C the amplitude is 28% off 10 uA.
 
 ### Mismatch, 20 samples at ss
 
 | row | limit | result | source |
 |---|---|---|---|
-| phase error (phase_mismatch) | 3 deg | 13 sine samples 1.82 to 11.14 deg (mean 5.52, sigma 2.94); 1 burst mode at 123 deg; 6 no value (open) | extracted core, IB1 = 9.4 uA |
-| amplitude error (amplitude_mismatch) | 20% | 13 sine samples 4.5 to 60.3% (mean 24.2, sigma 15.6) (open) | extracted core |
-| settling between the last 20 cycles and the 20 before (quadrature_settled) | 1% | 0.13 to 4.97%, one sample still growing at 99.6% (open) | extracted core |
-| phase error of the opened core (core_phase_mismatch) | 3 deg | 0.094 to 2.597 deg (mean 0.83, sigma 0.70) | extracted by the sign-off tool, AC |
-| detector set point (setpoint_sigma) | 2% | sigma 4.35% (open) | schematic |
+| phase error (phase_mismatch) | 3 deg | 7 samples no value; 12 at 0.79 to 3.61 deg (mean 2.17, sigma 1.04); one at 117 deg (open) | extracted core, IB1 = 8.2 uA |
+| amplitude error (amplitude_mismatch) | 20% | 13 samples at 10.6 to 53.2% (mean 24.4, sigma 13.1) (open) | extracted core |
+| settling between the last 20 cycles and the 20 before (quadrature_settled) | 1% | 0.08 to 10.6% (open) | extracted core |
+| phase error of the opened core (core_phase_mismatch) | 3 deg | 0.044 to 2.41 deg (mean 0.92, sigma 0.78) | extracted by the sign-off tool, AC, IB1 = 7.3 uA |
+| detector set point (setpoint_sigma) | 2% | sigma 5.39% (open) | schematic |
 
-Six samples gave no value because too few whole cycles of i0 - i180 were left in the record (9 to 33 where
-20 or 40 are needed) or none. The sigma is over the 13 sine samples.
+Five of the seven samples without a value latch with up to 8 uA of DC on the pins and no oscillation; the
+other two had 20 and 29 whole cycles of i0 - i180 where 40 are needed. The z corrections, about 0.7 uA each
+way, run out in these samples.
 
 ### Block rows
 
 | row (bench) | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| section saturation margin at IB1 = 16 uA (section) | 50 mV | 113.8 mV | 45.3 mV (open) | 144.9 mV | schematic |
-| servo residual DC, servo phase at 0.7 MHz (section) | 200 nA, 1.15 deg | -126 nA, 0.58 deg | 41 nA, 0.46 deg | -82 nA, 0.66 deg | schematic |
+| section excess phase at IB1 = 2, 9.4, 16 uA (section) | 15 deg | 5.2, 19.9, 27.9 deg (open) | 4.1, 17.1, 24.6 deg (open) | 6.9, 23.8, 33.0 deg (open) | schematic |
+| section saturation margin at IB1 = 16 uA (section) | 50 mV | 62.7 mV | 29.7 mV (open) | 48.9 mV (open) | schematic |
+| correction residual DC, correction phase at 0.7 MHz (section) | 200 nA, 1.15 deg | 1.3 nA, 0.86 deg | -5.8 nA, 0.66 deg | 4.8 nA, 1.12 deg | schematic |
 | n-to-p gain ratio (cccdta) | 1.99 to 2.01 | 1.9997 | 1.9997 | 1.9997 | schematic |
-| worst copy ratio error (cccdta) | 1% | 1.78% (open) | 1.15% (open) | 4.38% (open) | schematic |
-| transconductor HD3 at the low / high trim end (cccdta) | -46 dBc | -41.6 (open) / -53.2 | -44.1 (open) / -55.4 | -36.4 (open) / -50.3 | schematic |
+| worst copy ratio error (cccdta) | 1% | 0.47% | 0.65% | 0.87% | schematic |
+| transconductor HD3 at the low / high trim end (cccdta) | -46 dBc | -44.1 (open) / -52.7 | -44.3 (open) / -54.0 | -42.1 (open) / -51.3 | schematic |
 | transresistor HD2 / HD3 (transres) | -46 dBc | -57.1 / -64.5 | -61.6 / -65.4 | -48.9 / -65.2 | schematic |
 | saturation margins: transres, biastree, peakdet, agc, wincomp | 50 mV | 143, 103, 99.8, 111, 98.9 mV | 106, 103, 82.6, 95.1, 82.0 mV | 149, 101, 113, 126, 115 mV | schematic |
-| detector set point at 0.7 / 1.0 / 1.4 MHz (peakdet) | 3% | -0.58 / -0.46 / -0.15% | -1.09 / -0.95 / -0.61% | -0.21 / -0.09 / 0.14% | schematic |
+| detector set point at 0.7 / 1.0 / 1.4 MHz (peakdet) | 3% | -0.58 / -0.46 / -0.15% | -1.09 / -0.95 / -0.61% | -0.20 / -0.08 / 0.15% | schematic |
 | comparator offsets, low / high (wincomp) | 3.33% | -0.81 / -1.14% | -1.01 / -1.49% | -0.74 / -0.97% | schematic |
-| start-up kick (pdctl) | 5 to 20 mV | 11.8 mV | 10.1 mV | 13.8 mV | schematic |
-| power-down current without the sequencer's cells (pdanalog) | 2 uA | | | 0.211 uA | extracted core |
-
-The block benches were also run at the crossings of the supply, temperature and passive ranges (ss at
-1.98 V, ff and tt at 1.62 V and 85 C, and passives against transistors). The section's margin at ss with low
-passives (45.3 mV), the copy ratio and the low-trim HD3 miss there as at the corners, and every other block
-row holds.
+| C1 step left by the release of HOLD (pdctl) | 5 to 20 mV | 6.7 mV | 5.9 mV | 7.8 mV | schematic |
+| power-down current without the sequencer's cells (pdanalog) | 2 uA | | | 0.255 uA | extracted core |
 
 ## Power-down and wake-up
 
 With PD high, both bias pins are opened, every mirror gate is pulled to its rail, the capacitors of both
-sections, the detector and the integrator are discharged, and the sequencer is held in reset with its clock
-gated. After PD falls, the sequencer releases its reset synchronously (two clocks), enables the bias
-(BIAS), and 128 clocks later releases the capacitors (RUN). The loop starts from a defined kick, because
-one section's capacitor is held 10 mV above the other's during BIAS. READY rises when AMP_OK has been
-sampled high on 8 clocks in a row, and falls when it has been sampled low on 8. A RUN that sees no AMP_OK
-for 1024 clocks returns to BIAS for a new kick.
+sections, the detector and the integrator are set to their power-down levels, and the sequencer is held in
+reset with its clock gated. After PD falls, the sequencer releases its reset synchronously (two clocks),
+enables the bias (BIAS), and 128 clocks later releases the capacitors (RUN). During BIAS, C1 and C2 are held
+at replicas of the n node's operating voltage, C1 about 10 mV above C2, the integrator at its trim preset and
+each section's z correction at its mid-range replica, so the loop starts from a defined kick. READY rises when
+AMP_OK has been sampled high on 8 clocks in a row, and falls when it has been sampled low on 8. A RUN that
+sees no AMP_OK for 1024 clocks returns to BIAS for a new kick.
 
 | event, clocks after PD falls | clock edge | at 10 MHz |
 |---|---|---|
@@ -171,37 +167,38 @@ for 1024 clocks returns to BIAS for a new kick.
 | capacitors released | 131 | 13.1 us |
 | RUN timeout back to BIAS | 1155 | 116 us |
 
-During BIAS the sections are biased while their capacitors are held, and both flip between saturated
-states about once a microsecond, so the outputs swing up to about 50 uA peak in that interval (plot below).
-READY is low throughout, and the outputs must be ignored until READY rises.
+In the first 2.5 us after release the outputs swing up to about 100 uA, while N1 and N2 charge from VSS to
+their operating point, and through the rest of BIAS OUT0 and OUT180 carry about 20 uA of DC from the kick
+(plot below). READY is low throughout, and the outputs must be ignored until READY rises (row wake_peak,
+open).
 
 ![wake-up at tt](plots/wakeup_tt.png)
 
-The plot is from `make plot-wakeup` at tt (25 December, 04:15, on the same circuits; extracted core, other
-blocks schematic, sequencer co-simulated, 10 MHz clock, IB1 = 9.4 uA), which gave a wake-up of 27.68 us, as
-the whole run did.
+The plot is from the wakeup bench at tt in the whole run above (extracted core, other blocks schematic,
+sequencer co-simulated, 10 MHz clock, IB1 = 8.2 uA), which gave a wake-up of 18.5 us. A wake-up that follows
+a 2 us power-down is compared with a cold one by `make rewake` (REWAKE).
 
 ## Tuning
 
 The frequency follows IB1 nearly in proportion, because Rn falls as IB1^-0.94 (model bench, extracted
 core, tt). The curve below is the model's at tt, with the transistor macro's points beside it
-(`make sweep-tuning`, 25 December, extracted core, 100 us a point). At tt the transistors run from
-0.318 MHz at IB1 = 2 uA to 1.420 MHz at 16 uA, and the model sits 1.4 to 3.2% below them. IB1 for 1 MHz is
-9.19 uA at tt, 7.96 uA at ss and 11.81 uA at ff (spectrum, extracted core). The sweep was not run at ss
-or ff. The tuning rows at both temperature ends are in the table of electrical characteristics.
+(`make sweep-tuning SIM_OPTIONS=--schematic`, 25 December, schematic core); it was not rerun on the extracted
+core. IB1 for 1 MHz is 8.24 uA at tt, 7.76 uA at ss and 9.17 uA at ff (spectrum, extracted core). The tuning
+rows at both temperature ends are in the table of electrical characteristics.
 
-![tuning curve at tt](plots/tuning_tt.png)
+![tuning curve at tt](plots/tuning_tt_schematic.png)
 
 ## Output spectrum
 
-The outputs at tt after settling are drawn below over the last 3 us of a spectrum run (whole run of
-25 December, 02:42, on the same circuits, extracted core, IB1 = 9.19 uA). The spectrum bench gives -34.33 dBc at tt. The harmonics of a 200-cycle record come from
-the model (`make spectrum-model`, tt, 25 December), whose second harmonic of -31.2 dBc lies about 3 dB
-above the transistors' THD, because it carries the trim's ripple at the oscillation frequency.
+The outputs at tt after settling are drawn below over the last 3 us of the spectrum run at tt in the whole
+run above (extracted core, IB1 = 8.24 uA), which gives -36.28 dBc. The harmonics of a 200-cycle record come
+from the model (`make spectrum-model SIM_OPTIONS=--schematic`, tt, 25 December, schematic core), whose THD of
+-44.3 dBc holds only the odd harmonics of its soft limit, so the model does not stand in for the
+transistors' THD.
 
 ![outputs at tt](plots/outputs_tt.png)
 
-![model spectrum at tt](plots/spectrum_model_tt.png)
+![model spectrum at tt](plots/spectrum_model_tt_schematic.png)
 
 ## Behavioural model
 
@@ -213,22 +210,22 @@ Its parameters are measured by the model bench at the corner it runs at, from th
 block schematics, and the bench compares the model's frequency with the transistor macro's at the model's
 IB1 for 1 MHz (row model_agreement, 3%).
 
-Model bench, extracted core and block schematics, whole run of 25 December, 06:46:
+Model bench, extracted core and block schematics, whole run above (each pair is section 1, section 2; Rn, C,
+gm RK and the excess phase at IB1 = 6 uA):
 
 | figure (model bench) | tt | ss | ff |
 |---|---|---|---|
-| Rn of each section at IB1 = 8 uA | 4.99, 5.01 kohm | 4.50, 4.51 kohm | 5.70, 5.71 kohm |
-| C of each section | 21.6, 21.5 pF | 24.0, 23.9 pF | 19.3, 19.1 pF |
-| gm RK of each section | 1.115, 1.069 | 0.981, 0.946 | 1.254, 1.214 |
-| excess phase at 1/(2 pi Rn C), each section | 51.8, 44.5 deg | 42.8, 36.0 deg | 65.6, 58.9 deg |
+| Rn of each section | 6.54, 6.54 kohm | 5.87, 5.87 kohm | 7.50, 7.49 kohm |
+| C of each section | 21.6, 20.7 pF | 24.0, 23.2 pF | 19.3, 18.4 pF |
+| gm RK of each section | 1.063, 1.069 | 0.948, 0.955 | 1.178, 1.184 |
+| excess phase at 1/(2 pi Rn C), each section | 26.3, 30.7 deg | 22.4, 26.1 deg | 31.6, 36.4 deg |
+| excess phase at IB1 = 16 uA, each section | 47.6, 54.7 deg | 41.7, 47.1 deg | 54.3, 64.4 deg |
 | R_z, C_agc of the integrator | 167 kohm, 29.9 pF | 180 kohm, 33.4 pF | 152 kohm, 26.6 pF |
-| model's IB1 for 1 MHz | 9.61 uA | 8.65 uA | 12.08 uA |
-| transistors' frequency at that IB1 | 1.0313 MHz | 1.0548 MHz | 1.0142 MHz |
-| freq_error_pct (limit 3%) | 3.04 (open) | 5.18 (open) | 1.42 |
+| model's IB1 for 1 MHz | 7.96 uA | 7.56 uA | 8.84 uA |
+| freq_error_pct (limit 3%) | 2.85 | 2.34 | 2.78 |
 
-The model reproduces the opened loop's 180 degree frequency within 0.3%, but the running macro is faster at
-tt and ss, because a ripple of the tail trim at the oscillation frequency, caused by section 2's output DC
-through the detector, is not in the model. model_agreement stays open at tt and ss.
+The drawn core's wiring adds about as much excess phase again as the section bench's schematic shows (27.9
+degrees at 16 uA and tt), which is why the 85 C end of the tuning falls short at tt.
 
 ## Sequencer implementation
 
@@ -237,7 +234,7 @@ with the PDK's integrated clock gate (dlclkp) in place of the RTL's latch and ga
 synthesis (20 flops with asynchronous reset, one clock gate, 1003 um2) and 99 after routing, 11 of them hold
 buffers.
 
-Whole run of 25 December, 06:46; the per-corner slacks are from the flow's timing in that run's seqflow bench.
+Whole run above; the per-corner slacks are from the flow's timing in that run's seqflow bench.
 
 | figure (bench) | limit | result |
 |---|---|---|
@@ -246,39 +243,38 @@ Whole run of 25 December, 06:46; the per-corner slacks are from the flow's timin
 | detailed-route DRC errors, antenna nets and KLayout DRC markers (seqflow) | 0 | 0, 0, 0 |
 | worst setup slack at 20 MHz with a 5% derate, slow / fast Liberty (seqflow) | 0 ns | 37.187 / 38.837 ns |
 | worst hold slack at 20 MHz with a 5% derate, slow / fast Liberty (seqflow) | 0 ns | 0.813 / 0.117 ns |
-| power-down current at ff with a 10 MHz clock, of it in the cells (powerdown) | 2 uA | 0.321 uA, 0.110 uA |
+| power-down current at ff with a 10 MHz clock (powerdown) | 2 uA | 0.363 uA |
 
 The flow's own LVS (`make lvs` of the flow scripts) fails as installed, because KLayout cannot read the tie
 cell's resistors in the flow's netlist, so the sequencer has no LVS result.
 
 ## Layout
 
-The drawn core holds both sections and their eight 5 pF capacitor units in a common-centroid ABBA over
-BAAB array, the translinear loops, z mirrors, pairs and copy banks interleaved A/B with dummies at the row
-ends. It is DRC-clean in KLayout and Magic and matches its schematic in LVS (272 devices, 24 ports; core
-configuration, whole run of 25 December, 06:46). Its area is 3.69e5 um2, about
-five times the plan's 300 x 250 um for the whole macro.
+The drawn core holds both sections, their eight 5 pF capacitor units in a common-centroid ABBA over BAAB
+array and each section's five integrator units for the z correction; the translinear loops, z mirrors, pairs
+and copy banks are interleaved A/B with dummies at the row ends. It is DRC-clean in KLayout and Magic and
+matches its schematic in LVS (234 devices, 26 ports; core configuration, whole run above). Its area is
+3.41e5 um2, about 4.5 times the plan's bound of 7.5e4 um2 for the drawn core (open).
 
 ![layout of the core](plots/niaquad_core.png)
 
 ## Open items
 
 Every item below is printed by `make test` from the open-items list, with its figures and reason, and each
-missed row has at least three recorded attempts in the design notes.
+missed row has at least three recorded attempts on this circuit in the design notes.
 
 | item | figure | reason |
 |---|---|---|
-| thd at ff | -23.56 dBc | section 2's outputs carry a second harmonic of about -24 dBc beside their DC offset |
-| tune_high | 1.14 to 1.21 MHz at 85 C; no regulated sine at -20 C at tt and ff | the core's tuning range at 85 C; at -20 C the 16 uA end does not regulate with the slow z servos |
-| tune_low at ff, -20 C | burst mode, 81.3% off | the z servos run in their slow mode only; their fast mode holds this end but raises the overshoot at tt to 22% |
-| phase_mismatch, amplitude_mismatch, quadrature_settled | see the mismatch table | the output DC that the slow z servos are still removing, and a latch during BIAS |
-| section_margin at ss | 45.3 mV | the sink of the balance cascode's bias; a wider diode met it but moved the macro's z balance |
-| copy_ratio | 1.15 to 4.38% | dynamic loss of the copy bank at 1 MHz |
-| hd3_trim_low | -36.4 to -44.1 dBc | the bank diodes' node at the low trim end |
-| setpoint_sigma | 4.35% | threshold mismatch of the detector's squarers |
-| model_agreement at tt and ss | 3.04%, 5.18% | the running macro is faster than the opened loop that the model reproduces, through a trim ripple at the oscillation frequency |
-| core area | 3.69e5 um2 | about five times the plan's 300 x 250 um for the whole macro |
-| thd_stretch, phase_stretch | -34.33 dBc, 1.78 deg at tt | stretch rows, printed and gating nothing |
+| phase_mismatch, amplitude_mismatch, quadrature_settled | see the mismatch table | the z corrections' range of about 0.7 uA each way is short of what mismatch needs at ss |
+| tune_high | 1.389 MHz at tt 85 C; no value at ss | the drawn core's excess phase at the top of IB1 |
+| excess_phase | 24.6 to 33.0 deg at 16 uA | the NMOS bank is a second mirror behind the PMOS bank; the z node adds about 11 deg |
+| wake_peak | 68.7 to 100.2 uA | N1 and N2 charge from VSS after release; the kick puts 20 uA on OUT0 and OUT180 through BIAS |
+| ready_window | 1.16 us at tt | READY rises while an output is still outside 10 uA +-10% |
+| section_margin | 29.7 mV at ss, 48.9 mV at ff | the bank copies at IB1 = 16 uA with the standing current at ss; the correction's sink at ff |
+| hd3_trim_low | -42.1 to -44.3 dBc | the bank diodes' node at the low trim end |
+| setpoint_sigma | 5.39% | threshold mismatch of the detector's squarers |
+| core area (goal) | 3.41e5 um2 | the groups of the drawn core are not folded yet |
+| thd_stretch | -36.28 dBc at tt | stretch row, printed and gating nothing |
 
 The flow's own LVS of the sequencer fails as installed and was not run as a check. The outputs swing
 during BIAS, so they must be ignored until READY rises.
