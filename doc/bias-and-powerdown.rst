@@ -137,7 +137,7 @@ At ss the outputs sit at −27 to −15 uA through BIAS and, after the release, 
 Reset in power-down
 -------------------
 
-``make rewake`` runs the macro at tt with a cold release at 1 us and a second release 2 us after a power-down pulse at 61 us, and compares each output's one-cycle amplitude 40 us after each release (the configuration rewake outside CI, limit 1%). On the present drawn core, whose z servos have no reset input yet, the worst output reads 9.14 uA after the cold release and 9.65 uA after the second, 5.6% apart (rewake, tt, extracted core, schematic blocks, 25 December). C1, C2 and C_agc start every wake-up from the same levels, so the difference is left by the z servos' charge, and the check is to be rerun once the core's reset input is driven by ENB.
+``make rewake`` runs the macro at tt with a cold release at 1 us and a second release 2 us after a power-down pulse at 61 us, and compares each output's one-cycle amplitude 40 us after each release (the configuration rewake outside CI, limit 1%). With the z corrections preset while RUN is low, the worst output reads 9.960 uA after the cold release and 9.970 uA after the second, 0.1% apart (rewake, tt, extracted core, schematic blocks, 25 December). On the previous core, whose z servos kept their charge, the same check gave 5.6%.
 
 Known limitations
 -----------------

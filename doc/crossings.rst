@@ -105,3 +105,28 @@ Every row of transres, biastree, peakdet, agc, wincomp and pdctl holds its limit
 detector's least margin is 70.2 mV and the comparator's 74.4 mV, both at D, where fast transistors meet
 slow passives. The copy ratio and the low-trim HD3 of cccdta miss at every crossing as at the corners, and
 are listed in ``signoff/pending``.
+
+The macro at the supply and temperature crossings
+-------------------------------------------------
+
+The spectrum and wakeup benches of the macro were run once, outside CI, on the cells of the drawn core's
+review (``make crossings-macro``, configuration macro_crossings, extracted core, 25 December). The block
+benches above were run on the previous cells and were not rerun on these.
+
+=============================================  ===========  ===========  ==============  ===========
+figure (bench)                                 ss 1.98 V    ff 1.62 V    tt 1.62 V       limit
+                                               -20 C        85 C         85 C
+=============================================  ===========  ===========  ==============  ===========
+IB1 for 1 MHz (spectrum, uA)                   7.75         9.02         10.00
+amplitude error, worst output (spectrum, %)    0.72         1.03         0.79            20
+THD, worst output (spectrum, dBc)              -35.50       -36.33       -37.74          -30
+phase error (spectrum, deg)                    1.26         0.58         0.84
+supply current (spectrum, mA)                  0.529        0.481        0.521
+wake-up (wakeup, us)                           16.7         19.8         14.7            50
+largest output current before READY (uA)      115.3        80.8         92.4            15
+READY high outside the window (us)             0.90         0            0               0
+=============================================  ===========  ===========  ==============  ===========
+
+Every spectrum and wake-up row holds at the crossings. wake_peak misses at all three, as at the corners,
+and READY rises 0.90 us early at ss, 1.98 V, -20 C, as it does at tt; both are listed in
+``signoff/pending`` with the corner figures.

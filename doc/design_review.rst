@@ -298,12 +298,14 @@ BIAS. The findings and their fixes:
      - costs wake-up repeatability
      - every integrating node is set while PD is high: the z corrections (preset while RUN is low), C_agc,
        the detector, C1 and C2
-     - ``make rewake`` (one run at tt, outside CI), recorded in the power-down notes
+     - ``make rewake`` (one run at tt, outside CI): 0.1% between the cold and the second wake-up, recorded
+       in the power-down notes
    * - G7
      - At ss, 1.98 V, -20 C READY rose with the outputs at 3.0 to 3.6 uA peak.
      - blocks READY's meaning
      - G1 removes the DC that the detector read as amplitude; the wakeup bench checks the window
      - project row ready_window (wakeup bench, every corner); spectrum and wakeup at the three crossings
+       (range crossings notes)
    * - G8
      - The core took 3.69e5 um2, about five times the plan's 300 x 250 um for the whole macro.
      - costs area
