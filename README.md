@@ -97,7 +97,8 @@ at ss the z corrections, whose range is about 0.7 uA each way, run out in part o
 samples latch or settle far from 10 uA (see the note on the correction's range).
 
 The outputs at tt after settling are in `doc/plots/outputs_tt.png`, drawn by `tools/outputs.gp` from a
-spectrum run at tt (OUTPUTS_RUN).
+spectrum run at tt of the whole run of 25 December, 11:10, on the same sources (extracted core,
+IB1 = 8.24 uA).
 The powerdown row simulates the sequencer's synthesised netlist on the PDK's standard-cell models, with
 CLK a 10 MHz logic clock of 1 ns edges. CLK must be driven with logic edges: with a rail-to-rail 10 MHz
 sine, as the other macro benches use to save simulation time, the macro drew 5.7 uA at ff in an earlier

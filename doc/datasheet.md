@@ -174,9 +174,11 @@ open).
 
 ![wake-up at tt](plots/wakeup_tt.png)
 
-The plot is from the wakeup bench at tt in the whole run above (extracted core, other blocks schematic,
-sequencer co-simulated, 10 MHz clock, IB1 = 8.2 uA), which gave a wake-up of 18.5 us. A wake-up that follows
-a 2 us power-down is compared with a cold one by `make rewake` (REWAKE).
+The plot is from the wakeup bench at tt in the whole run of 25 December, 11:10, on the same sources
+(extracted core, other blocks schematic, sequencer co-simulated, 10 MHz clock, IB1 = 8.2 uA), which gave a
+wake-up of 18.5 us. A wake-up that follows
+a 2 us power-down is compared with a cold one by `make rewake`: 40 us after each release the worst output
+reads 9.960 and 9.970 uA, 0.1% apart (rewake, tt, extracted core, 25 December).
 
 ## Tuning
 
@@ -191,7 +193,7 @@ rows at both temperature ends are in the table of electrical characteristics.
 ## Output spectrum
 
 The outputs at tt after settling are drawn below over the last 3 us of the spectrum run at tt in the whole
-run above (extracted core, IB1 = 8.24 uA), which gives -36.28 dBc. The harmonics of a 200-cycle record come
+run of 25 December, 11:10, on the same sources (extracted core, IB1 = 8.24 uA), which gave -36.28 dBc. The harmonics of a 200-cycle record come
 from the model (`make spectrum-model SIM_OPTIONS=--schematic`, tt, 25 December, schematic core), whose THD of
 -44.3 dBc holds only the odd harmonics of its soft limit, so the model does not stand in for the
 transistors' THD.
