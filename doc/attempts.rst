@@ -501,3 +501,18 @@ wake_peak (at most 15 uA between release and READY)
    their full current. Through the rest of BIAS the outputs carry 13 uA, the 10 mV kick through Rn.
 4. The same on the extracted core: 100.2, 87.7 and 68.7 uA at tt, ss and ff (wakeup, each corner, extracted
    core, whole run of 25 December, 11:10).
+
+tune_high (1.4 MHz or more at IB1 = 16 uA, -20 and 85 C)
+--------------------------------------------------------
+
+1. The new cccdta on the schematic core: 1.762 MHz at tt 85 C, 1.620 at ss 85 C and 1.934 at ff 85 C, and
+   2.09 to 2.49 MHz at -20 C, every end a regulated sine (tuning, each corner, schematic core, 25 December).
+2. The same cells drawn and extracted: 1.749 and 1.389 MHz at tt, -20 and 85 C, no value at ss (at -20 C
+   18 whole cycles in the 60 us record, at 85 C 28% off 10 uA), 1.874 and 1.482 MHz at ff (tuning, each
+   corner, extracted core, whole run of 25 December, 11:10). The drawn core's wiring raises each section's
+   excess phase at 16 uA from 27.9 degrees (section bench, schematic) to 47.6 and 54.7 (model bench,
+   extracted core, tt).
+3. The end at 16 uA given a 100 us record, as the end at 2 uA has, so that the -20 C end at ss settles
+   within the record; the figures are those of the last whole run in the open items. The bank variants of
+   excess_phase attempt 3 (up to 8.3 degrees less at 16 uA on the schematic) were not drawn, for the
+   matching reason given there.
