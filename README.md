@@ -120,7 +120,11 @@ transistors' points beside it and draws it, and `make spectrum-model` runs a 200
 model at 1 MHz. `make model` compiles the model (`model/niaquad.va`) with OpenVAF; its design, parameters
 and the runs of both sweeps are in the model notes. `make plot-wakeup` draws the wake-up from power-down
 at one corner. `make crossings` runs the block benches once at the crossings of the supply, temperature and
-passive ranges (`mk/crossings.toml`, outside CI); its figures are in the range crossings notes.
+passive ranges (`mk/crossings.toml`, outside CI), and `make crossings-macro` runs the macro's spectrum and
+wakeup benches at the three supply and temperature crossings (`mk/macro_crossings.toml`, outside CI); their
+figures are in the range crossings notes. `make rewake` compares a wake-up after a 2 us power-down with the
+cold one before it (outside CI, power-down notes). `SIM_OPTIONS=--schematic` runs the sweeps on the
+schematic core.
 `make synth` writes the sequencer's gate-level netlist and its SPICE view (`build/synth/niaquad_seq.spice`)
 for the powerdown bench, and `make flow` places and routes the sequencer with the stock OpenROAD flow in
 `build/flow`; `make all` and `make test` run both.
