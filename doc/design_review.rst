@@ -336,8 +336,9 @@ the copy.
      - LVS of the drawn core against the schematic
      - ``[[fault]]`` cap_unit_swapped of the configuration niaquad_core, which must fail lvs
    * - F2
-     - A slip in the section's schematic: the cascode of the servo's sink-side sense copy on VCP instead of
-       VCN, so the servo's sense is lost and its residual DC grows.
+     - A slip in the section's schematic: the cascode of the z correction's sink-side sense copy on VCP
+       instead of VCN, so the sense is lost and the residual DC grows (-1019 nA at tt, section bench on the
+       patched schematic).
      - blocks amplitude_mismatch and the detector's balance
      - row servo_residual (section bench, every corner)
      - ``[[fault]]`` servo_sense_cascode of the configuration niaquad, which must fail spec:servo_residual
@@ -353,3 +354,10 @@ the copy.
      - blocks the READY timing of the sequencer's description
      - row seq_bench (the testbench around the oscillator model at 5, 10 and 20 MHz)
      - ``[[fault]]`` seq_filter_short of the configuration niaquad, which must fail spec:seq_bench
+   * - F5
+     - A slip in the section's schematic and layout alike: z's quiescent source one unit short, five
+       W = 32 um units where the fold sources need six, so z carries Iq more sink than source, beyond the
+       correction's range.
+     - blocks pin_dc and every macro row
+     - row pin_dc_typ (pindc bench at tt, the same figure as pin_dc)
+     - ``[[fault]]`` z_source_short of the configuration niaquad, which must fail spec:pin_dc_typ
