@@ -2,7 +2,7 @@ CCCDTA failure: the z correction runs out of range under mismatch
 ==================================================================
 
 Seen in the quadrature bench at ss with 20 mismatch samples (schematic core, 25 December): one sample gave
-no value and five settled 24 to 50% below the 10 uA target with 1.4 to 4.4 uA of DC on the pins. In a
+no value and six settled 24 to 50% away from the 10 uA target, with up to 4.4 uA of DC on the pins. In a
 debug transient of sample 10 (the bench's deck with the correction nodes saved) S2 fell through the whole
 record, from 0.70 V to 0.25 V, and the DC on OUT90 and OUT270 stayed at -3 and +4.7 uA.
 
