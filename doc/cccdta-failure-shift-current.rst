@@ -12,5 +12,5 @@ range.
 
 Fix. The fixed source is gone. The correction's sink carries the shift current at mid-range, which makes the
 correction bipolar by about the shift current, and the preset replica is fed from IBQ, the copy of the same
-IB2 current. The same bench then gave 1.3 nA at tt with the correction node at 0.78 to 0.87 V (section,
+IB2 current. The same bench then gave 1.3 nA at tt with the correction node at 0.74 to 0.87 V (section,
 each corner, schematic, 25 December).

@@ -13,7 +13,7 @@ grows with IB1. The copies then sink 1 to 3% less than 6 Iq, which the correctio
 shift current. The W = 32 um unit happens to give about the same amount the other way.
 
 Fix, partly. The core keeps the six W = 32 um units, which put the correction nearer its middle over the
-IB1 range on the drawn core (pin_dc met at tt, pindc, extracted core). A balance that holds by construction
+IB1 range on the drawn core (pin_dc met at every corner, pindc, extracted core). A balance that holds by construction
 needs the z copies at their diodes' Vds, which the plan's replica of the zero-signal diodes at z's own level
 would give; it was not built in this revision. The attempt with the W = 16 um units, with the integrator
 doubled and the degeneration halved, is in the attempts record.
