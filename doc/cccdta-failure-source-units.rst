@@ -12,8 +12,9 @@ modulation: they work at z, about 0.5 V, while their diodes sit at their own Vgs
 grows with IB1. The copies then sink 1 to 3% less than 6 Iq, which the correction must sink on top of the
 shift current. The W = 32 um unit happens to give about the same amount the other way.
 
-Fix, partly. The core keeps the six W = 32 um units, which put the correction nearer its middle over the
-IB1 range on the drawn core (pin_dc met at every corner, pindc, extracted core). A balance that holds by construction
-needs the z copies at their diodes' Vds, which the plan's replica of the zero-signal diodes at z's own level
+Fix, partly. The core keeps the six W = 32 um units, with which both correction nodes stay inside their
+range at every corner and IB1 on the drawn core, 0.43 to 0.85 V, though near the sink's end at 16 uA
+(pin_dc met at every corner, pindc, extracted core, whole run of 25 December, 11:10). A balance that holds
+by construction needs the z copies at their diodes' Vds, which the plan's replica of the zero-signal diodes at z's own level
 would give; it was not built in this revision. The attempt with the W = 16 um units, with the integrator
 doubled and the degeneration halved, is in the attempts record.
