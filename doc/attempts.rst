@@ -513,6 +513,8 @@ tune_high (1.4 MHz or more at IB1 = 16 uA, -20 and 85 C)
    excess phase at 16 uA from 27.9 degrees (section bench, schematic) to 47.6 and 54.7 (model bench,
    extracted core, tt).
 3. The end at 16 uA given a 100 us record, as the end at 2 uA has, so that the -20 C end at ss settles
-   within the record; the figures are those of the last whole run in the open items. The bank variants of
+   within the record: 1.746 and 1.389 MHz at tt, 1.632 and 1.302 MHz at ss, 1.874 and 1.479 MHz at ff, -20 and
+   85 C, every end a sine within 2.4% of 10 uA (tuning, each corner, extracted core, whole run of 25 December,
+   11:55). The bank variants of
    excess_phase attempt 3 (up to 8.3 degrees less at 16 uA on the schematic) were not drawn, for the
    matching reason given there.

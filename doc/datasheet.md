@@ -83,7 +83,7 @@ one run at ff), because the clock gate's input stage conducts near its threshold
 
 ## Electrical characteristics
 
-Figures are from one whole sign-off run of this revision (RUNSTAMP, `.ci/run` in a fresh clone), unless a row
+Figures are from one whole sign-off run of this revision (25 December 2026, 11:55, `.ci/run` in a fresh clone), unless a row
 names another run. The source says which netlist made each figure: "extracted core" is the macro with both
 sections and their capacitors simulated from the drawn core's capacitance-only extraction and the other
 blocks from their schematics, "schematic" a block bench on the schematic netlists, "model" the Verilog-A
@@ -94,13 +94,13 @@ after the stock flow. Open rows are missed and listed among the open items below
 |---|---|---|---|---|---|---|
 | IB1 for 1 MHz | | | 8.24 uA | 7.76 uA | 9.17 uA | extracted core |
 | amplitude error, worst output (function, function_typ) | 1 MHz | 10% at tt, 20% | 0.71% | 0.52% | 1.24% | extracted core |
-| THD, worst output (thd) | 1 MHz | -30 dBc | -36.28 dBc | -33.66 dBc | -35.33 dBc | extracted core |
+| THD, worst output (thd) | 1 MHz | -30 dBc | -36.28 dBc | -33.65 dBc | -35.33 dBc | extracted core |
 | THD, stretch (thd_stretch) | 1 MHz | -40 dBc at tt | -36.28 dBc (missed) | | | extracted core |
 | phase error between adjacent outputs | 1 MHz | | 0.97 deg | 1.95 deg | 0.38 deg | extracted core |
 | phase error, stretch (phase_stretch) | IB1 = 8.2 uA | 1 deg at tt | 0.98 deg | | | extracted core |
 | largest DC of any pin (pin_dc) | IB1 = 2, 9.4, 16 uA | 1 uA | -0.54 uA | -0.64 uA | -0.35 uA | extracted core |
 | frequency at IB1 = 2 uA (tune_low) | -20 C, 85 C | 0.7 MHz or less | 0.378, 0.283 MHz | 0.345, 0.260 MHz | 0.414, 0.308 MHz | extracted core |
-| frequency at IB1 = 16 uA (tune_high) | -20 C, 85 C | 1.4 MHz or more | 1.749, 1.389 MHz (open) | no value, no value (open) | 1.874, 1.482 MHz | extracted core |
+| frequency at IB1 = 16 uA (tune_high) | -20 C, 85 C | 1.4 MHz or more | 1.746, 1.389 MHz (open) | 1.632, 1.302 MHz (open) | 1.874, 1.479 MHz | extracted core |
 | wake-up to 10% of final amplitude (wakeup) | 10 MHz clock | 50 us | 18.5 us | 20.9 us | 22.1 us | extracted core |
 | wake-up, 5 and 20 MHz clock | | 50 us | 28.7, 13.1 us | | | extracted core |
 | largest output current between release and READY (wake_peak) | 10 MHz clock | 15 uA | 100.2 uA (open) | 87.7 uA (open) | 68.7 uA (open) | extracted core |
@@ -115,9 +115,7 @@ after the stock flow. Open rows are missed and listed among the open items below
 | worst setup slack (seq_setup) | 20 MHz, slow and fast, 5% derate | 0 ns | 37.187 ns | | | gates |
 | worst hold slack (seq_hold) | 20 MHz, slow and fast, 5% derate | 0 ns | 0.117 ns | | | gates |
 
-The tuning rows show two figures, at -20 C and 85 C. "No value" means that the outputs at that end of IB1
-were not a settled 10 uA sine: at ss, -20 C only 18 whole cycles lay in the 60 us record of that run, and at
-ss, 85 C the amplitude is 28% off 10 uA.
+The tuning rows show two figures, at -20 C and 85 C; every end was a regulated sine within 2.4% of 10 uA.
 
 ### Mismatch, 20 samples at ss
 
@@ -268,7 +266,7 @@ missed row has at least three recorded attempts on this circuit in the design no
 | item | figure | reason |
 |---|---|---|
 | phase_mismatch, amplitude_mismatch, quadrature_settled | see the mismatch table | the z corrections' range of about 0.7 uA each way is short of what mismatch needs at ss |
-| tune_high | 1.389 MHz at tt 85 C; no value at ss | the drawn core's excess phase at the top of IB1 |
+| tune_high | 1.389 MHz at tt and 1.302 MHz at ss, 85 C | the drawn core's excess phase at the top of IB1 |
 | excess_phase | 24.6 to 33.0 deg at 16 uA | the NMOS bank is a second mirror behind the PMOS bank; the z node adds about 11 deg |
 | wake_peak | 68.7 to 100.2 uA | N1 and N2 charge from VSS after release; the kick puts 20 uA on OUT0 and OUT180 through BIAS |
 | ready_window | 1.16 us at tt | READY rises while an output is still outside 10 uA +-10% |
