@@ -123,7 +123,7 @@ THD, worst output (spectrum, dBc)              -35.50       -36.33       -37.74 
 phase error (spectrum, deg)                    1.26         0.58         0.84
 supply current (spectrum, mA)                  0.529        0.481        0.521
 wake-up (wakeup, us)                           16.7         19.8         14.7            50
-largest output current before READY (uA)      115.3        80.8         92.4            15
+largest output current before READY (uA)       115.3        80.8         92.4            15
 READY high outside the window (us)             0.90         0            0               0
 =============================================  ===========  ===========  ==============  ===========
 
