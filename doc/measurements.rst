@@ -59,25 +59,25 @@ Commands
     tclsh tools/oscmeas.tcl wakeup FILE [--release T] [--cycles N]
     tclsh tools/oscmeas.tcl overshoot FILE --step T [--cycles N]
 
-========================  =========  ==========================================
-Figure                    Command    Meaning
-========================  =========  ==========================================
-freq_mhz                  spectrum   oscillation frequency, MHz
-amplitude_error_pct       spectrum   worst amplitude error from 10 uA peak, %
-thd_dbc                   spectrum   worst THD of the four outputs, dBc
-phase_error_deg           spectrum   worst quadrature error, degrees
-idd_ma                    spectrum   mean supply current, mA (with idd only)
-amp0_ua .. amp270_ua      spectrum   fundamental peak amplitude per output, uA
-thd0_dbc .. thd270_dbc    spectrum   THD per output, dBc
-settling_pct              quadrature worst amplitude change over N cycles, %
-dc0_ua .. dc270_ua        pindc      mean current out of each output pin, uA
-pin_dc_ua                 pindc      the pin DC of largest magnitude, signed, uA
-A_v, B_v                  pindc      mean of each node given with ``--nodes``, V
-t_wake_us                 wakeup     release to settled amplitude, us
-overshoot_pct             overshoot  envelope overshoot after a step, %
-amp_initial_ua            overshoot  mean amplitude before the step, uA
-amp_final_ua              overshoot  mean amplitude at the end, uA
-========================  =========  ==========================================
+========================  ==========  ==========================================
+Figure                    Command     Meaning
+========================  ==========  ==========================================
+freq_mhz                  spectrum    oscillation frequency, MHz
+amplitude_error_pct       spectrum    worst amplitude error from 10 uA peak, %
+thd_dbc                   spectrum    worst THD of the four outputs, dBc
+phase_error_deg           spectrum    worst quadrature error, degrees
+idd_ma                    spectrum    mean supply current, mA (with idd only)
+amp0_ua .. amp270_ua      spectrum    fundamental peak amplitude per output, uA
+thd0_dbc .. thd270_dbc    spectrum    THD per output, dBc
+settling_pct              quadrature  worst amplitude change over N cycles, %
+dc0_ua .. dc270_ua        pindc       mean current out of each output pin, uA
+pin_dc_ua                 pindc       the pin DC of largest magnitude, signed, uA
+A_v, B_v                  pindc       mean of each node given with ``--nodes``, V
+t_wake_us                 wakeup      release to settled amplitude, us
+overshoot_pct             overshoot   envelope overshoot after a step, %
+amp_initial_ua            overshoot   mean amplitude before the step, uA
+amp_final_ua              overshoot   mean amplitude at the end, uA
+========================  ==========  ==========================================
 
 ``N`` defaults to 20 and times ``T`` are in seconds. The command exits with
 status 1 and a message on standard error, and prints no figure, whenever a

@@ -204,7 +204,7 @@ the tree at tt, schematic core.
 =================================================== ================ ================
 figure                                              design           with the fault
 =================================================== ================ ================
-gain_ratio_np, cccdta bench (gain_two, 1.99 to 2.01) 1.9997 (met)     1.7988 (missed)
+gain_ratio_np, cccdta bench (gain_two)              1.9997 (met)     1.7988 (missed)
 n-to-p gain, model bench's gain run                 1.9997           1.7988
 excess phase at the loop's 180 degrees, 6 uA (deg)  12.2, 12.0       19.9, 19.7
 excess pole over 1/(2 pi Rn C)                      3.731, 3.814     2.910, 2.846
