@@ -72,7 +72,7 @@ Rows marked open are in `signoff/pending` with their reason.
 | frequency at IB1 = 16 uA, -20 and 85 C (tuning) | 1.4 MHz or more | 1.746, 1.389 MHz (open) | 1.632, 1.302 MHz (open) | 1.874, 1.479 MHz | extracted core |
 | frequency at IB1 = 2 uA, -20 and 85 C (tuning) | 0.7 MHz or less | 0.378, 0.283 MHz | 0.345, 0.260 MHz | 0.414, 0.308 MHz | extracted core |
 | quadrature at IB1 = 8.2 uA: phase, settling (quadrature) | 1 deg stretch, 1% at tt | 0.98 deg, 0.56% | | | extracted core |
-| the same over 20 samples (quadrature) | 3 deg, 20%, 1% at ss | | 7 with no value; 12 at 0.79 to 3.61 deg and one at 117 deg, 10.6 to 53.2%, 0.08 to 10.6% (open) | | extracted core |
+| the same over 20 samples (quadrature) | 3 deg, 20%, 1% at ss | | 7 with no value; 12 at 0.79 to 3.61 deg and one at 117 deg, 10.6 to 53.2%, 0.09 to 10.7% (open) | | extracted core |
 | phase error, 20 samples at IB1 = 7.3 uA (core, AC) | 3 deg at ss | | 0.044 to 2.41 deg (mean 0.92, sigma 0.78) | | extracted (tool) |
 | section excess phase at IB1 = 2, 9.4, 16 uA (section) | 15 deg | 5.2, 19.9, 27.9 deg (open) | 4.1, 17.1, 24.6 deg (open) | 6.9, 23.8, 33.0 deg (open) | schematic |
 | section saturation margin, IB1 = 16 uA (section) | 50 mV | 62.7 mV | 29.7 mV (open) | 48.9 mV (open) | schematic |

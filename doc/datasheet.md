@@ -123,7 +123,7 @@ The tuning rows show two figures, at -20 C and 85 C; every end was a regulated s
 |---|---|---|---|
 | phase error (phase_mismatch) | 3 deg | 7 samples no value; 12 at 0.79 to 3.61 deg (mean 2.17, sigma 1.04); one at 117 deg (open) | extracted core, IB1 = 8.2 uA |
 | amplitude error (amplitude_mismatch) | 20% | 13 samples at 10.6 to 53.2% (mean 24.4, sigma 13.1) (open) | extracted core |
-| settling between the last 20 cycles and the 20 before (quadrature_settled) | 1% | 0.08 to 10.6% (open) | extracted core |
+| settling between the last 20 cycles and the 20 before (quadrature_settled) | 1% | 0.09 to 10.7% (open) | extracted core |
 | phase error of the opened core (core_phase_mismatch) | 3 deg | 0.044 to 2.41 deg (mean 0.92, sigma 0.78) | extracted by the sign-off tool, AC, IB1 = 7.3 uA |
 | detector set point (setpoint_sigma) | 2% | sigma 5.39% (open) | schematic |
 
