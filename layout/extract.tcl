@@ -1,8 +1,7 @@
 # Extracts the drawn core for the macro's simulations: capacitance only, like the sign-off tool's own
 # extraction, but with parallel devices of the same size merged into one instance of multiplier m, so
 # that the macro's transients evaluate each matched array once, and with coupling capacitances under
-# 1 fF left out (about 3,900 of 4,600, 0.85 pF of 22.5 pF). A 10 us transient of the macro at ss then
-# took 1.4 times the schematic's time, against 2.5 times with every capacitance and device.
+# 1 fF left out, which keeps the macro's transients near the schematic's run time.
 # Run from build/layout after layout/niaquad_core.tcl; writes build/extracted/niaquad_core.spice.
 crashbackups stop
 drc off
