@@ -1,7 +1,7 @@
 # Extracts the drawn core for the macro's simulations: capacitance only, like the sign-off tool's own
 # extraction, but with parallel devices of the same size merged into one instance of multiplier m, so
 # that the macro's transients evaluate each matched array once, and with coupling capacitances under
-# 1 fF left out, which keeps the macro's transients near the schematic's run time.
+# 1 fF left out, to keep the macro's transients short.
 # Run from build/layout after layout/niaquad_core.tcl; writes build/extracted/niaquad_core.spice.
 crashbackups stop
 drc off
