@@ -467,33 +467,25 @@ proc oscmeas::release_from_pd {table} {
     if {$high - $low < 0.1} {
         fail "[dict get $table path]: pd never switches"
     }
-    set middle [expr {0.5 * ($low + $high)}]
-    set release {}
-    set lastTime [lindex $times 0]
-    set lastValue [lindex $pd 0]
-    foreach time [lrange $times 1 end] value [lrange $pd 1 end] {
-        if {$lastValue >= $middle && $value < $middle} {
-            set release [expr {$lastTime + ($lastValue - $middle) * ($time - $lastTime) / ($lastValue - $value)}]
-        }
-        set lastTime $time
-        set lastValue $value
-    }
-    if {$release eq ""} {
+    set falls [falling_crossings $times $pd [expr {0.5 * ($low + $high)}]]
+    if {$falls eq ""} {
         fail "[dict get $table path]: pd never falls"
     }
-    return $release
+    return [lindex $falls end]
 }
 
 proc oscmeas::pd_falls {table} {
-    set times [column $table time]
-    set pd [column $table pd]
-    set middle [logic_threshold $table]
+    falling_crossings [column $table time] [column $table pd] [logic_threshold $table]
+}
+
+# times at which the values fall through the threshold, interpolated
+proc oscmeas::falling_crossings {times values threshold} {
     set falls {}
     set lastTime [lindex $times 0]
-    set lastValue [lindex $pd 0]
-    foreach time [lrange $times 1 end] value [lrange $pd 1 end] {
-        if {$lastValue >= $middle && $value < $middle} {
-            lappend falls [expr {$lastTime + ($lastValue - $middle) * ($time - $lastTime) / ($lastValue - $value)}]
+    set lastValue [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$lastValue >= $threshold && $value < $threshold} {
+            lappend falls [expr {$lastTime + ($lastValue - $threshold) * ($time - $lastTime) / ($lastValue - $value)}]
         }
         set lastTime $time
         set lastValue $value
