@@ -117,32 +117,31 @@ bench-%: netlist rtl layout
 clean:
 	rm -rf build
 
-# block benches at the crossings of the supply, temperature and passive ranges, outside CI
+# benches at the crossings of the specification's ranges, outside CI:
+# $(call run_crossings,CONFIG,BENCHES,CORNERS,OUTPUT)
+define run_crossings
+	@mkdir -p build
+	@: > $(4)
+	@for bench in $(2); do for corner in $(3); do \
+	  out=$$(signoff sim $(1) $$bench --corner $$corner 2>&1) \
+	    || out="$$out\n$$bench $$corner: run failed"; \
+	  printf '%b\n' "$$out" | grep -v '^Not a sign-off' >> $(4); \
+	done; done
+	@cat $(4)
+endef
+
+# block benches at the crossings of the supply, temperature and passive ranges
 CROSSINGS := ss_high_vdd ff_low_vdd tt_low_vdd_hot ff_passives_high ss_passives_low
 CROSSING_BENCHES := section cccdta transres biastree peakdet agc wincomp pdctl
 
 crossings: netlist rtl
-	@mkdir -p build
-	@: > build/crossings.txt
-	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
-	  out=$$(signoff sim mk/crossings.toml $$bench --corner $$corner 2>&1) \
-	    || out="$$out\n$$bench $$corner: run failed"; \
-	  printf '%b\n' "$$out" | grep -v '^Not a sign-off' >> build/crossings.txt; \
-	done; done
-	@cat build/crossings.txt
+	$(call run_crossings,mk/crossings.toml,$(CROSSING_BENCHES),$(CROSSINGS),build/crossings.txt)
 
-# the macro's spectrum and wake-up at the supply and temperature crossings, outside CI
+# the macro's spectrum and wake-up at the supply and temperature crossings
 MACRO_CROSSINGS := ss_high_vdd ff_low_vdd tt_low_vdd_hot
 
 crossings-macro: netlist rtl layout
-	@mkdir -p build
-	@: > build/crossings_macro.txt
-	@for bench in spectrum wakeup; do for corner in $(MACRO_CROSSINGS); do \
-	  out=$$(signoff sim mk/macro_crossings.toml $$bench --corner $$corner 2>&1) \
-	    || out="$$out\n$$bench $$corner: run failed"; \
-	  printf '%b\n' "$$out" | grep -v '^Not a sign-off' >> build/crossings_macro.txt; \
-	done; done
-	@cat build/crossings_macro.txt
+	$(call run_crossings,mk/macro_crossings.toml,spectrum wakeup,$(MACRO_CROSSINGS),build/crossings_macro.txt)
 
 # a wake-up that follows a 2 us power-down against the cold one before it, at tt, outside CI
 rewake: netlist rtl layout
