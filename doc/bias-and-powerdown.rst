@@ -130,7 +130,7 @@ ready_outside (us)               --        9.55      no value  0
 
 These runs used the previous core. With the cccdta of this revision on the extracted core, the wakeup bench
 gives wake-ups of 18.5, 20.9 and 22.1 us, wake_peak of 100.2, 87.7 and 68.7 uA and ready_outside of 1.16, 0
-and 0 us at tt, ss and ff (wakeup, each corner, extracted core, whole run of 25 December, 11:55).
+and 0 us at tt, ss and ff (wakeup, each corner, extracted core, whole run of 25 December, 12:40).
 
 The starred figures of the first column were taken from its waveform and its t_ready_s measure by hand, because the earlier deck wrote no ready column. At tt the 5 MHz clock gives a wake-up of 33.3 us (wake_peak 51.4 uA, ready_outside 0) and the 20 MHz clock 28.8 us (51.4 uA, 46.5 us, with READY up 9.5 us after the release). At ss only the 20 MHz clock gives figures: 29.4 us, 96.1 uA and 67.9 us. At tt the same run with ERR pulled to VDD in power-down gave 21.7 us, 35.9 uA and 14.7 us.
 

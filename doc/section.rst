@@ -113,7 +113,7 @@ Measured figures
 
 Section bench, schematic, the section under test driven by a previous section's XP and XN and loaded by a
 next section and the detector, IB1 from the bias tree at 6 uA (margins at 16 uA), nominal trim (whole run of
-25 December, 11:55). The excess phase is the section's phase beyond 90 degrees at its own 1/(2 pi Rn C); the residual
+25 December, 12:40). The excess phase is the section's phase beyond 90 degrees at its own 1/(2 pi Rn C); the residual
 is the DC of id read at the pins.
 
 ====== ======= ======== ========= ============================ ========= ========= ==============

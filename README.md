@@ -39,7 +39,7 @@ of the structure that feeds the next section, nulls what mismatch leaves.
 
 ## Results
 
-The figures below are from one whole run of `.ci/run` on this revision's sources (25 December 2026, 11:55, in a fresh clone
+The figures below are from one whole run of `.ci/run` on this revision's sources (25 December 2026, 12:40, in a fresh clone
 with an empty HOME), except where a row names another run. The datasheet (niaquad datasheet, under doc/)
 gives the same figures with the pins, the operating conditions and the plots. Each column is a corner (tt:
 1.8 V, 27 C; ss: 1.62 V, -20 C, high R and C; ff: 1.98 V, 85 C, low R and C). The source column says which
@@ -59,7 +59,7 @@ Rows marked open are in `signoff/pending` with their reason.
 | figure (bench) | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | IB1 for 1 MHz (spectrum) | | 8.24 uA | 7.76 uA | 9.17 uA | extracted core |
-| worst output amplitude error at 1 MHz (spectrum) | 10% at tt, 20% | 0.71% | 0.52% | 1.24% | extracted core |
+| worst output amplitude error at 1 MHz (spectrum) | 10% at tt, 20% | 0.71% | 0.51% | 1.24% | extracted core |
 | worst THD at 1 MHz (spectrum) | -30 dBc; stretch -40 dBc at tt | -36.28 dBc (stretch missed) | -33.65 dBc | -35.33 dBc | extracted core |
 | phase error between adjacent outputs at 1 MHz (spectrum) | | 0.97 deg | 1.95 deg | 0.38 deg | extracted core |
 | supply current with bias, 1 MHz (spectrum) | 0.6 mA at tt | 0.501 mA | 0.586 mA | 0.460 mA | extracted core |
@@ -68,11 +68,11 @@ Rows marked open are in `signoff/pending` with their reason.
 | wake-up at 5 and 20 MHz clock (wakeup) | 50 us | 28.7, 13.1 us | | | extracted core |
 | largest output current before READY (wakeup) | 15 uA | 100.2 uA (open) | 87.7 uA (open) | 68.7 uA (open) | extracted core |
 | READY high with an amplitude outside the window (wakeup) | 0 us | 1.16 us (open) | 0 | 0 | extracted core |
-| overshoot for a 5% reference step (agcstep) | 20% | 8.11% | 9.48% | 16.39% | extracted core |
+| overshoot for a 5% reference step (agcstep) | 20% | 8.11% | 9.52% | 16.39% | extracted core |
 | frequency at IB1 = 16 uA, -20 and 85 C (tuning) | 1.4 MHz or more | 1.746, 1.389 MHz (open) | 1.632, 1.302 MHz (open) | 1.874, 1.479 MHz | extracted core |
 | frequency at IB1 = 2 uA, -20 and 85 C (tuning) | 0.7 MHz or less | 0.378, 0.283 MHz | 0.345, 0.260 MHz | 0.414, 0.308 MHz | extracted core |
 | quadrature at IB1 = 8.2 uA: phase, settling (quadrature) | 1 deg stretch, 1% at tt | 0.98 deg, 0.56% | | | extracted core |
-| the same over 20 samples (quadrature) | 3 deg, 20%, 1% at ss | | 7 with no value; 12 at 0.79 to 3.61 deg and one at 117 deg, 10.6 to 53.2%, 0.09 to 10.7% (open) | | extracted core |
+| the same over 20 samples (quadrature) | 3 deg, 20%, 1% at ss | | 7 with no value; 12 at 0.79 to 3.61 deg and one at 117 deg, 10.6 to 53.2%, 0.08 to 10.7% (open) | | extracted core |
 | phase error, 20 samples at IB1 = 7.3 uA (core, AC) | 3 deg at ss | | 0.044 to 2.41 deg (mean 0.92, sigma 0.78) | | extracted (tool) |
 | section excess phase at IB1 = 2, 9.4, 16 uA (section) | 15 deg | 5.2, 19.9, 27.9 deg (open) | 4.1, 17.1, 24.6 deg (open) | 6.9, 23.8, 33.0 deg (open) | schematic |
 | section saturation margin, IB1 = 16 uA (section) | 50 mV | 62.7 mV | 29.7 mV (open) | 48.9 mV (open) | schematic |
@@ -102,10 +102,11 @@ sine, as the other macro benches use to save simulation time, the macro drew 5.7
 revision, 5.5 uA of it in the cells, because the clock gate's input stage conducts near its threshold at
 every edge (see the sequencer notes, Power-down current).
 
-A whole `.ci/run` took 2250 s on 8 cores in that run: 2050 s for the macro's configuration and 459 s for
-the core's, run side by side. The figures repeat those of a whole `make signoff` in the working tree on the
-same circuits (25 December, 11:10) except in the last digits of some transient rows (THD at ss -33.65 dBc
-against -33.66 dBc) and at IB1 = 16 uA, whose record was lengthened from 60 to 100 us between the two runs.
+A whole `.ci/run` took 1966 s on 8 cores in that run: 1805 s for the macro's configuration and 388 s for
+the core's, run side by side. An earlier whole `.ci/run` on the same circuits (25 December, 11:55) gave the
+same figures except in the last digits of some transient rows (overshoot at ss 9.48% against 9.52%, amplitude
+error at ss 0.52% against 0.51%); a whole `make signoff` in the working tree (25 December, 11:10) differed
+from both only there and at IB1 = 16 uA, whose record was lengthened from 60 to 100 us after it.
 
 Open items are listed in `signoff/pending`, which `make test` prints.
 

@@ -83,7 +83,7 @@ one run at ff), because the clock gate's input stage conducts near its threshold
 
 ## Electrical characteristics
 
-Figures are from one whole sign-off run of this revision (25 December 2026, 11:55, `.ci/run` in a fresh clone), unless a row
+Figures are from one whole sign-off run of this revision (25 December 2026, 12:40, `.ci/run` in a fresh clone), unless a row
 names another run. The source says which netlist made each figure: "extracted core" is the macro with both
 sections and their capacitors simulated from the drawn core's capacitance-only extraction and the other
 blocks from their schematics, "schematic" a block bench on the schematic netlists, "model" the Verilog-A
@@ -93,7 +93,7 @@ after the stock flow. Open rows are missed and listed among the open items below
 | row | condition | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
 | IB1 for 1 MHz | | | 8.24 uA | 7.76 uA | 9.17 uA | extracted core |
-| amplitude error, worst output (function, function_typ) | 1 MHz | 10% at tt, 20% | 0.71% | 0.52% | 1.24% | extracted core |
+| amplitude error, worst output (function, function_typ) | 1 MHz | 10% at tt, 20% | 0.71% | 0.51% | 1.24% | extracted core |
 | THD, worst output (thd) | 1 MHz | -30 dBc | -36.28 dBc | -33.65 dBc | -35.33 dBc | extracted core |
 | THD, stretch (thd_stretch) | 1 MHz | -40 dBc at tt | -36.28 dBc (missed) | | | extracted core |
 | phase error between adjacent outputs | 1 MHz | | 0.97 deg | 1.95 deg | 0.38 deg | extracted core |
@@ -105,7 +105,7 @@ after the stock flow. Open rows are missed and listed among the open items below
 | wake-up, 5 and 20 MHz clock | | 50 us | 28.7, 13.1 us | | | extracted core |
 | largest output current between release and READY (wake_peak) | 10 MHz clock | 15 uA | 100.2 uA (open) | 87.7 uA (open) | 68.7 uA (open) | extracted core |
 | READY high while an amplitude lies outside the window (ready_window) | | 0 us | 1.16 us (open) | 0 | 0 | extracted core |
-| amplitude-loop overshoot, 5% step (agc_stability) | | 20% | 8.11% | 9.48% | 16.39% | extracted core |
+| amplitude-loop overshoot, 5% step (agc_stability) | | 20% | 8.11% | 9.52% | 16.39% | extracted core |
 | supply current (supply_current) | 1 MHz, both bias currents | 0.6 mA at tt | 0.501 mA | 0.586 mA | 0.460 mA | extracted core |
 | power-down current (pd_current) | PD high, 10 MHz clock | 2 uA at ff | | | 0.363 uA | extracted core, gates |
 | model frequency against the transistors (model_agreement) | model's IB1 for 1 MHz | 3% | 2.85% | 2.34% | 2.78% | model, extracted core |
@@ -123,7 +123,7 @@ The tuning rows show two figures, at -20 C and 85 C; every end was a regulated s
 |---|---|---|---|
 | phase error (phase_mismatch) | 3 deg | 7 samples no value; 12 at 0.79 to 3.61 deg (mean 2.17, sigma 1.04); one at 117 deg (open) | extracted core, IB1 = 8.2 uA |
 | amplitude error (amplitude_mismatch) | 20% | 13 samples at 10.6 to 53.2% (mean 24.4, sigma 13.1) (open) | extracted core |
-| settling between the last 20 cycles and the 20 before (quadrature_settled) | 1% | 0.09 to 10.7% (open) | extracted core |
+| settling between the last 20 cycles and the 20 before (quadrature_settled) | 1% | 0.08 to 10.7% (open) | extracted core |
 | phase error of the opened core (core_phase_mismatch) | 3 deg | 0.044 to 2.41 deg (mean 0.92, sigma 0.78) | extracted by the sign-off tool, AC, IB1 = 7.3 uA |
 | detector set point (setpoint_sigma) | 2% | sigma 5.39% (open) | schematic |
 
