@@ -51,8 +51,9 @@ Window comparator
 
 LOW and HIGH are high-impedance current-comparison nodes. LOW rises when the amplitude passes 0.9 of the target and
 HIGH rises when it passes 1.1. AMP_OK is the NOR of the inverted LOW, HIGH and PD, through a two-inverter buffer. Both
-nodes are pulled to VSS in power-down, so that no gate input floats. The comparators have no hysteresis, but the
-detector's ripple is under 0.3 % of ln A, so AMP_OK does not chatter.
+nodes are pulled to VSS in power-down, so that no gate input floats. The comparators have no hysteresis,
+so AMP_OK can toggle more than once while the amplitude passes slowly through a window edge. READY's 8-clock filter
+hides this.
 
 Ports
 -----

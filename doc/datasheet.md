@@ -104,7 +104,7 @@ after the stock flow. Open rows are missed and listed among the open items below
 | wake-up to 10% of final amplitude (wakeup) | 10 MHz clock | 50 us | 18.5 us | 20.9 us | 22.1 us | extracted core |
 | wake-up, 5 and 20 MHz clock | | 50 us | 28.7, 13.1 us | | | extracted core |
 | largest output current between release and READY (wake_peak) | 10 MHz clock | 15 uA | 100.2 uA (open) | 87.7 uA (open) | 68.7 uA (open) | extracted core |
-| READY high while an amplitude lies outside the window (ready_window) | | 0 us | 1.16 us (open) | 0 | 0 | extracted core |
+| READY high while an amplitude lies outside the window (ready_window) | | 0 us | 1.16 us (open) | 0 at IB1 = 8.2 uA; fails at 1 MHz | 0 | extracted core |
 | amplitude-loop overshoot, 5% step (agc_stability) | | 20% | 8.11% | 9.52% | 16.39% | extracted core |
 | supply current (supply_current) | 1 MHz, both bias currents | 0.6 mA at tt | 0.501 mA | 0.586 mA | 0.460 mA | extracted core |
 | power-down current (pd_current) | PD high, 10 MHz clock | 2 uA at ff | | | 0.363 uA | extracted core, gates |
@@ -168,7 +168,8 @@ sees no AMP_OK for 1024 clocks returns to BIAS for a new kick.
 In the first 2.5 us after release the outputs swing up to about 100 uA, while N1 and N2 charge from VSS to
 their operating point, and through the rest of BIAS OUT0 and OUT180 carry about 20 uA of DC from the kick
 (plot below). READY is low throughout, and the outputs must be ignored until READY rises (row wake_peak,
-open).
+open). At ss, READY's first rise can be followed by a fall and a second rise, when it
+rises while the amplitude overshoots through the window's upper edge.
 
 ![wake-up at tt](plots/wakeup_tt.png)
 
