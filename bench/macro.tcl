@@ -1,6 +1,6 @@
 # Runs the macro benches that need more than one transient: each transient is
 # its own ngspice run, because the co-simulated sequencer starts only once in a run.
-#   tclsh bench/macro.tcl spectrum|tuning|sweep|pindc
+#   tclsh bench/macro.tcl spectrum|tuning|sweep|pindc|agcstep
 
 source [file join [file dirname [info script]] .. tools oscmeas.tcl]
 
@@ -60,7 +60,8 @@ proc macro::table {name} {
 
 # nodes: vector names and the expressions they are taken from, written to NAME.nodes.txt
 # on the transient's own time points
-proc macro::write_deck {name params tstop {nodes {}}} {
+# extra: netlist lines of the bench's own stimulus, written before the control block
+proc macro::write_deck {name params tstop {nodes {}} {extra {}}} {
     variable dir
     set channel [open [file join $dir $name.spice] w]
     puts $channel "niaquad $name"
@@ -72,6 +73,9 @@ proc macro::write_deck {name params tstop {nodes {}}} {
         puts $channel ".param $key=$value"
     }
     puts $channel ".include spice/host.spice"
+    foreach line $extra {
+        puts $channel $line
+    }
     puts $channel ".control"
     puts $channel [join [concat save i(vload0) i(vload90) i(vload180) i(vload270) i(vdd) i(vib1) i(vib2) [dict values $nodes]]]
     puts $channel "tran 2n $tstop 0 10n"
@@ -346,6 +350,70 @@ proc macro::pindc {} {
     }
 }
 
+# Stimulus of the amplitude-loop step: 0.1 uA more in each of the detector's 2 uA reference strings
+# (into xpk's rp11, out of rm11), a 5% step of the amplitude reference alone. Step k is armed at
+# arm k and fires at the next rising zero crossing of the output current it names, so that steps
+# triggered by OUT0, OUT90, OUT180 and OUT270 land a quarter cycle apart. Each step ramps in 100 ns;
+# odd steps raise the reference and even steps lower it back. Each latch is a 1 pF node that a
+# behavioural source charges to 1 V once its condition holds; they are the bench's, not the macro's.
+proc macro::step_sources {triggers arms} {
+    set lines {}
+    set sum {}
+    set sign +
+    set k 0
+    foreach output $triggers arm $arms {
+        incr k
+        set i "i(vload$output)"
+        lappend lines \
+            "* step $k: armed at $arm s, fires as OUT$output rises through zero" \
+            "ba$k 0 a$k i = ((time > $arm && $i < 0) || v(a$k) > 0.5) ? 1m*(1 - v(a$k)) : 0" \
+            "ca$k a$k 0 1p" \
+            "ra$k a$k 0 1e12" \
+            "bf$k 0 f$k i = ((v(a$k) > 0.5 && $i > 0) || v(f$k) > 0.5) ? 1m*(1 - v(f$k)) : 0" \
+            "cf$k f$k 0 1p" \
+            "rf$k f$k 0 1e12" \
+            "br$k 0 r$k i = (v(f$k) > 0.5 && v(r$k) < 1) ? 10u : 0" \
+            "cr$k r$k 0 1p" \
+            "rr$k r$k 0 1e12"
+        append sum " $sign min(v(r$k), 1)"
+        set sign [expr {$sign eq "+" ? "-" : "+"}]
+    }
+    lappend lines \
+        "bstepp 0 xdut.xpk.rp11 i = 0.1u*($sum)" \
+        "bstepm xdut.xpk.rm11 0 i = 0.1u*($sum)"
+    return $lines
+}
+
+# Amplitude-loop overshoot for a 5% step of its reference, on a settled loop (first step 99 us after
+# the release), up and down at four phases a quarter cycle apart: two transients side by side, each
+# with four steps 25 us apart, up, down, up, down. Deck a fires them at OUT0, OUT90, OUT180 and OUT270,
+# deck b at OUT90, OUT180, OUT270 and OUT0, so each direction meets all four phases. Each step is
+# judged up to the next one, its levels over 10 cycles; overshoot_pct is the worst of the eight.
+proc macro::agcstep {} {
+    set arms {100e-6 125e-6 150e-6 175e-6}
+    set decks {agcstep_a {0 90 180 270} agcstep_b {90 180 270 0}}
+    dict for {name triggers} $decks {
+        write_deck $name [list ib1 8.2e-6] 200u {} [step_sources $triggers $arms]
+    }
+    run_decks [dict keys $decks]
+    set worst {}
+    dict for {name triggers} $decks {
+        if {[catch {oscmeas::overshoot_steps [table $name] $arms 10} figures]} {
+            fail "$name: $figures"
+        }
+        foreach output $triggers number {1 2 3 4} direction {up down up down} {
+            set value [dict get $figures overshoot_${number}_pct]
+            puts [oscmeas::format_figure overshoot_${direction}_${output}_pct $value]
+            puts [oscmeas::format_figure amp_before_${direction}_${output}_ua [dict get $figures amp_initial_${number}_ua]]
+            puts [oscmeas::format_figure amp_after_${direction}_${output}_ua [dict get $figures amp_final_${number}_ua]]
+            if {$worst eq "" || $value > $worst} {
+                set worst $value
+            }
+        }
+    }
+    puts [oscmeas::format_figure overshoot_pct $worst]
+}
+
 # the model bench sources this file for its procedures
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     macro::prepare
@@ -354,6 +422,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         tuning {macro::tuning}
         sweep {macro::sweep}
         pindc {macro::pindc}
-        default {macro::fail "usage: tclsh bench/macro.tcl spectrum|tuning|sweep|pindc"}
+        agcstep {macro::agcstep}
+        default {macro::fail "usage: tclsh bench/macro.tcl spectrum|tuning|sweep|pindc|agcstep"}
     }
 }

@@ -57,7 +57,7 @@ Commands
     tclsh tools/oscmeas.tcl quadrature FILE [--cycles N]
     tclsh tools/oscmeas.tcl pindc FILE [--cycles N] [--nodes A,B]
     tclsh tools/oscmeas.tcl wakeup FILE [--release T] [--cycles N]
-    tclsh tools/oscmeas.tcl overshoot FILE --step T [--cycles N]
+    tclsh tools/oscmeas.tcl overshoot FILE --step T[,T...] [--cycles N]
 
 ========================  ==========  ==========================================
 Figure                    Command     Meaning
@@ -77,6 +77,9 @@ t_wake_us                 wakeup      release to settled amplitude, us
 overshoot_pct             overshoot   envelope overshoot after a step, %
 amp_initial_ua            overshoot   mean amplitude before the step, uA
 amp_final_ua              overshoot   mean amplitude at the end, uA
+overshoot_K_pct           overshoot   with several steps: step K's overshoot, %
+amp_initial_K_ua          overshoot   with several steps: level before step K, uA
+amp_final_K_ua            overshoot   with several steps: level after step K, uA
 ========================  ==========  ==========================================
 
 ``N`` defaults to 20 and times ``T`` are in seconds. The command exits with
@@ -158,6 +161,12 @@ Overshoot
     a rising step, or of ``(final - envelope)`` for a falling one, and never
     less than zero. Then ``overshoot_pct = excursion / |change| * 100``. A
     change below 0.5% of the final amplitude is rejected as no step.
+    With several step times, which must rise, each step is judged up to the
+    next: its final value is taken over the N cycles before the next step (the
+    record's end for the last), its initial value does not reach back past the
+    step before, and ``overshoot_pct`` is the worst of the steps. The agcstep
+    bench (``tclsh bench/macro.tcl agcstep``) takes four steps in each of two
+    records, with N = 10.
 
 Accuracy
 --------

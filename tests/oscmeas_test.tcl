@@ -224,6 +224,30 @@ check "step down" [list overshoot [case step_down.txt] --step 5e-6 --cycles 10] 
     amp_final_ua 9.99 10.01
 }
 
+# four steps up, down, up, down: the worst (16.3%) first, then last; each step's
+# own figure is printed under its number
+check "steps, worst first" [list overshoot [case steps_worst_first.txt] --step 5e-6,30e-6,55e-6,80e-6 --cycles 10] {
+    overshoot_pct 15.8 16.4
+    overshoot_1_pct 15.8 16.4
+    overshoot_2_pct 4.3 4.7
+    overshoot_3_pct 4.3 4.7
+    overshoot_4_pct 9.2 9.6
+    amp_initial_2_ua 10.49 10.51
+    amp_final_2_ua 9.99 10.01
+}
+check "steps, worst last" [list overshoot [case steps_worst_last.txt] --step 5e-6,30e-6,55e-6,80e-6 --cycles 10] {
+    overshoot_pct 15.8 16.4
+    overshoot_1_pct 4.3 4.7
+    overshoot_2_pct 9.2 9.6
+    overshoot_4_pct 15.8 16.4
+    amp_initial_4_ua 10.49 10.51
+    amp_final_4_ua 9.99 10.01
+}
+check "steps out of order" [list overshoot [case steps_worst_first.txt] --step 30e-6,5e-6 --cycles 10] {fails "must rise"}
+check "steps too close" [list overshoot [case steps_worst_first.txt] --step 5e-6,10e-6 --cycles 10] {fails "falls inside"}
+check "steps garbled" [list overshoot [case steps_worst_first.txt] --step 5e-6,early --cycles 10] {fails "needs times"}
+check "several steps for another command" [list spectrum [case steps_worst_first.txt] --step 5e-6,30e-6] {fails "usage"}
+
 # pin DC: 3, 2, 1 and 0.5 uA with alternating signs at 1.03 MHz, where a mean
 # over the whole record instead of whole cycles is 0.06 to 0.08 uA off
 check "pin DC, largest positive first, with nodes" [list pindc [case pindc_positive_first.txt] --nodes s1,s2] {

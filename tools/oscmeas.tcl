@@ -680,7 +680,12 @@ proc oscmeas::rewake {table delay {cycles 20}} {
         pd_gap_us [expr {($warm - $cold) * 1e6}]
 }
 
-proc oscmeas::overshoot {table step {cycles 20}} {
+# Overshoot of the amplitude after a step of its reference at time STEP. The level before is the
+# mean amplitude of the four outputs over up to CYCLES cycles before the step (not reaching back
+# past FROM), the level after is the mean over the CYCLES cycles before UNTIL (the record's end if
+# empty), and the overshoot is the largest one-cycle envelope beyond the level after, in the
+# direction of the change, between the step and UNTIL, in % of the change.
+proc oscmeas::overshoot {table step {cycles 20} {from {}} {until {}}} {
     variable outputs
     set times [column $table time]
     foreach name $outputs {
@@ -690,13 +695,23 @@ proc oscmeas::overshoot {table step {cycles 20}} {
         fail "step at $step s lies outside the record"
     }
     lassign [last_cycles $table $cycles] frequency start stop
-    if {$step >= $start} {
-        fail "the step at $step s falls inside the last $cycles cycles"
-    }
     set period [expr {1.0 / $frequency}]
-    set before [expr {min($cycles, int(floor(($step - [lindex $times 0]) / $period)))}]
+    if {$until ne ""} {
+        if {$until > [lindex $times end]} {
+            fail "the window after the step at $step s ends at $until s, past the record"
+        }
+        set stop $until
+        set start [expr {$until - $cycles * $period}]
+    }
+    if {$step >= $start} {
+        fail "the step at $step s falls inside the last $cycles cycles before [format %g $stop] s"
+    }
+    if {$from eq ""} {
+        set from [lindex $times 0]
+    }
+    set before [expr {min($cycles, int(floor(($step - $from) / $period)))}]
     if {$before < 2} {
-        fail "fewer than 2 cycles before the step"
+        fail "fewer than 2 cycles before the step at $step s"
     }
 
     # mean of the four outputs: levels before and at the end, and the envelope
@@ -718,12 +733,12 @@ proc oscmeas::overshoot {table step {cycles 20}} {
 
     set change [expr {$final - $initial}]
     if {abs($change) < 0.005 * $final} {
-        fail "the mean amplitude moves by less than 0.5% across the step"
+        fail "the mean amplitude moves by less than 0.5% across the step at $step s"
     }
     set direction [expr {$change > 0 ? 1.0 : -1.0}]
     set excursion 0.0
     foreach time $envelopeTimes amplitude $sum {
-        if {$time > $step} {
+        if {$time > $step && $time <= $stop} {
             set excursion [expr {max($excursion, $direction * ($amplitude - $final))}]
         }
     }
@@ -733,10 +748,41 @@ proc oscmeas::overshoot {table step {cycles 20}} {
         amp_final_ua [expr {$final * 1e6}]
 }
 
+# Several steps in one record, each judged up to the next (the last up to the record's end):
+# each step's figures get its number, 1 first, and overshoot_pct is the worst of them.
+proc oscmeas::overshoot_steps {table steps {cycles 20}} {
+    if {[llength $steps] < 1} {
+        fail "no step times"
+    }
+    set previous {}
+    foreach step $steps {
+        if {$previous ne "" && $step <= $previous} {
+            fail "step times must rise: $step s after $previous s"
+        }
+        set previous $step
+    }
+    set figures [dict create]
+    set worst {}
+    set number 0
+    foreach step $steps until [concat [lrange $steps 1 end] [list {}]] from [concat [list {}] [lrange $steps 0 end-1]] {
+        incr number
+        set result [overshoot $table $step $cycles $from $until]
+        dict for {name value} $result {
+            dict set figures [regsub {_(pct|ua)$} $name "_${number}_\\1"] $value
+        }
+        set value [dict get $result overshoot_pct]
+        if {$worst eq "" || $value > $worst} {
+            set worst $value
+        }
+    }
+    dict set figures overshoot_pct $worst
+    return $figures
+}
+
 # command line
 
 proc oscmeas::usage {} {
-    fail "usage: oscmeas.tcl spectrum|quadrature FILE \[--cycles N\] | pindc FILE \[--cycles N\] \[--nodes A,B\] | wakeup FILE \[--release T\] \[--cycles N\] | overshoot FILE --step T \[--cycles N\] | rewake FILE --delay T \[--cycles N\]"
+    fail "usage: oscmeas.tcl spectrum|quadrature FILE \[--cycles N\] | pindc FILE \[--cycles N\] \[--nodes A,B\] | wakeup FILE \[--release T\] \[--cycles N\] | overshoot FILE --step T\[,T...\] \[--cycles N\] | rewake FILE --delay T \[--cycles N\]"
 }
 
 proc oscmeas::number_option {options name kind} {
@@ -782,7 +828,20 @@ proc oscmeas::main {arguments} {
         set cycles 20
     }
     set release [number_option $options --release time]
-    set step [number_option $options --step time]
+    # --step takes one time, or several joined by commas (overshoot only)
+    set steps {}
+    if {[dict exists $options --step]} {
+        foreach value [split [dict get $options --step] ,] {
+            if {![string is double -strict $value]} {
+                fail "--step needs times in seconds, got '[dict get $options --step]'"
+            }
+            lappend steps $value
+        }
+    }
+    set step [lindex $steps 0]
+    if {[llength $steps] > 1 && $command ne "overshoot"} {
+        usage
+    }
     set nodes {}
     if {[dict exists $options --nodes]} {
         if {$command ne "pindc"} {
@@ -820,10 +879,14 @@ proc oscmeas::main {arguments} {
             set figures [wakeup [read_table $path] $release $cycles]
         }
         overshoot {
-            if {$step eq "" || $release ne ""} {
+            if {$steps eq "" || $release ne ""} {
                 usage
             }
-            set figures [overshoot [read_table $path] $step $cycles]
+            if {[llength $steps] == 1} {
+                set figures [overshoot [read_table $path] [lindex $steps 0] $cycles]
+            } else {
+                set figures [overshoot_steps [read_table $path] $steps $cycles]
+            }
         }
         rewake {
             if {$delay eq "" || $release ne "" || $step ne ""} {

@@ -264,6 +264,43 @@ write_case step_up.txt [list time {*}$outputs] [step 10e-6 10.5e-6]
 write_case step_down.txt [list time {*}$outputs] [step 10.5e-6 10e-6]
 write_case step_none.txt [list time {*}$outputs] [step 10e-6 10e-6]
 
+# Four amplitude steps, 25 us apart from 5 us, each a second-order response with a
+# 12 us ringing period and its own damping: 0.5, 0.6 and 0.7 give envelope
+# overshoots of 16.3%, 9.5% and 4.6%. Each step has settled before the next.
+proc steps {levels zetas} {
+    global pi
+    set omega [expr {2.0 * $pi * 1e6}]
+    set ringing [expr {2.0 * $pi / 12e-6}]
+    set rows {}
+    for {set index 0} {$index <= 4200} {incr index} {
+        set time [expr {$index * 25e-9}]
+        set level [lindex $levels 0]
+        foreach from [lrange $levels 0 end-1] to [lrange $levels 1 end] zeta $zetas \
+                at {5e-6 30e-6 55e-6 80e-6} {
+            set after [expr {$time - $at}]
+            if {$after <= 0} {
+                continue
+            }
+            set root [expr {sqrt(1.0 - $zeta ** 2)}]
+            set decay [expr {$zeta * $ringing / $root}]
+            set response [expr {1.0 - exp(-$decay * $after) * (cos($ringing * $after) \
+                + $zeta / $root * sin($ringing * $after))}]
+            set level [expr {$level + ($to - $from) * $response}]
+        }
+        set row [list $time]
+        set phase 0.0
+        foreach scale {1.0 0.98 1.02 1.0} {
+            lappend row [expr {30e-6 + $scale * $level * cos($omega * $time + $phase * $pi / 180.0)}]
+            set phase [expr {$phase - 90.0}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+set stepLevels {10e-6 10.5e-6 10e-6 10.5e-6 10e-6}
+write_case steps_worst_first.txt [list time {*}$outputs] [steps $stepLevels {0.5 0.7 0.7 0.6}]
+write_case steps_worst_last.txt [list time {*}$outputs] [steps $stepLevels {0.7 0.6 0.7 0.5}]
+
 # inputs that must fail
 set rows [quadrature 1e6 24e-6 25e-9 $plain 350e-6]
 write_case missing_column.txt {time i0 i90 i270 idd} [lmap row $rows {lreplace $row 3 3}]

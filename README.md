@@ -68,7 +68,7 @@ Rows marked open are in `signoff/pending` with their reason.
 | wake-up at 5 and 20 MHz clock (wakeup) | 50 us | 28.7, 13.1 us | | | extracted core |
 | largest output current before READY (wakeup) | 15 uA | 100.2 uA (open) | 87.7 uA (open) | 68.7 uA (open) | extracted core |
 | READY high with an amplitude outside the window (wakeup) | 0 us | 1.16 us (open) | 0 at IB1 = 8.2 uA; fails at 1 MHz | 0 | extracted core |
-| overshoot for a 5% reference step (agcstep) | 20% | 8.11% | 9.52% | 16.39% | extracted core |
+| worst overshoot of eight 5% reference steps, up and down at four phases (agcstep) | 20% | 21.91% (open) | 22.02% (open) | 22.52% (open) | extracted core |
 | frequency at IB1 = 16 uA, -20 and 85 C (tuning) | 1.4 MHz or more | 1.746, 1.389 MHz (open) | 1.632, 1.302 MHz (open) | 1.874, 1.479 MHz | extracted core |
 | frequency at IB1 = 2 uA, -20 and 85 C (tuning) | 0.7 MHz or less | 0.378, 0.283 MHz | 0.345, 0.260 MHz | 0.414, 0.308 MHz | extracted core |
 | quadrature at IB1 = 8.2 uA: phase, settling (quadrature) | 1 deg stretch, 1% at tt | 0.98 deg, 0.56% | | | extracted core |

@@ -105,7 +105,7 @@ after the stock flow. Open rows are missed and listed among the open items below
 | wake-up, 5 and 20 MHz clock | | 50 us | 28.7, 13.1 us | | | extracted core |
 | largest output current between release and READY (wake_peak) | 10 MHz clock | 15 uA | 100.2 uA (open) | 87.7 uA (open) | 68.7 uA (open) | extracted core |
 | READY high while an amplitude lies outside the window (ready_window) | | 0 us | 1.16 us (open) | 0 at IB1 = 8.2 uA; fails at 1 MHz | 0 | extracted core |
-| amplitude-loop overshoot, 5% step (agc_stability) | | 20% | 8.11% | 9.52% | 16.39% | extracted core |
+| amplitude-loop overshoot, worst of eight 5% steps up and down at four phases (agc_stability) | | 20% | 21.91% (open) | 22.02% (open) | 22.52% (open) | extracted core |
 | supply current (supply_current) | 1 MHz, both bias currents | 0.6 mA at tt | 0.501 mA | 0.586 mA | 0.460 mA | extracted core |
 | power-down current (pd_current) | PD high, 10 MHz clock | 2 uA at ff | | | 0.363 uA | extracted core, gates |
 | model frequency against the transistors (model_agreement) | model's IB1 for 1 MHz | 3% | 2.85% | 2.34% | 2.78% | model, extracted core |
