@@ -34,17 +34,20 @@ IREF, and VCN from a copy of that branch, so every bias of the detector starts a
 Integrator and trim
 -------------------
 
-ERR is the integrator's node. The error current flows into C_agc (30 pF) in series with the zero resistor R_z (three
-poly units of L = 55 µm, about 172 kΩ at tt), so the integrator needs no input pair. Each trim output is a fixed 8.5 µA
-source from VBP (three 2 µA units and one of 2.5 µA) less the drain current of an NMOS device (W = 2 µm, L = 4 µm) whose
-gate is ERR. When the amplitude is high, ERR rises, the sink takes more current and the trim falls.
+ERR is the integrator's node. The error current flows into C_agc in series with the zero resistor R_z, so the
+integrator needs no input pair. C_agc is 19 PMOS devices of W = L = 20 µm in accumulation, about 60 pF: the gates are
+ERR, and sources, drains and n-well are R_z's upper node, so the capacitance stays within about 10 % over ERR's range
+and only the well's junction, a few pF, hangs on that node. An NMOS capacitor would put its channel's depletion
+capacitance to the substrate across R_z (see the note on the NMOS integrating capacitor). R_z is three poly units of
+L = 33 µm, about 100 kΩ. Each trim output is a fixed 8.5 µA source from VBP (three 2 µA units and one of 2.5 µA) less
+the drain current of an NMOS device (W = 2 µm, L = 4 µm) whose gate is ERR. When the amplitude is high, ERR rises, the
+sink takes more current and the trim falls.
 
 With HOLD high, ERR is connected to VPRE, the gate of two units of the trim device fed from five 2 µA units, so the
 trim starts near 3.5 µA, the need of the settled macro at tt plus a little (see the power-down control's notes for
-the needs at ss and ff), and the lower plate of C_agc is held at VSS. The trim source, the preset and R_z were last changed for the burst mode at ss (see the
-amplitude loop's note on the burst mode at ss, which also holds the earlier values). With PD high, ERR and the lower
-plate are held at VSS, and the trim sources stop because ``peakdet`` pulls VBP to VDD. BIAS then charges ERR up to VPRE
-from the preset's 10 µA feed, which takes about 2.5 µs by estimate (30 pF over 0.8 V at 10 µA).
+the needs at ss and ff), and R_z's upper node is held at VSS. With PD high, ERR and that node are held at VSS, and the
+trim sources stop because ``peakdet`` pulls VBP to VDD. BIAS then charges ERR up to VPRE from the preset's 10 µA feed,
+which takes about 5 µs by estimate (60 pF over 0.8 V at 10 µA), within the 6.4 µs of BIAS at a 20 MHz clock.
 
 Window comparator
 -----------------
@@ -127,22 +130,26 @@ tail current per volt, so above the zero the crossover is
 ================================== ========= ========= ========= ====================================
 quantity                           tt        ss        ff        run
 ================================== ========= ========= ========= ====================================
-K_d, µA per unit of ln A           0.366     0.475     0.262     peakdet bench
-R_z, kΩ                            68.6      109       92.3      agc bench
-C_agc, pF                          29.9      33.4      26.6      agc bench
-K_t, µS                            31.9      33.1      33.0      agc bench
-f_c / f for k = 1                  0.133     0.286     0.133     computed from the rows above
-zero, kHz                          78        44        65        computed from the rows above
+K_d, µA per unit of ln A           0.363     0.474     0.266     peakdet bench
+R_z, kΩ                            101.3     109.3     92.3      agc bench
+C_agc, pF                          60.8      61.5      59.9      agc bench
+K_t, µS                            35.8      39.9      32.0      agc bench
+k (gm·RK against the tail)         0.52      0.58      0.52      model bench
+f_c / f for k = 1                  0.219     0.344     0.131     computed from the rows above
+f_c / f for the k above            0.113     0.200     0.068     computed from the rows above
+zero, kHz                          25.8      23.7      28.8      computed from the rows above
 ================================== ========= ========= ========= ====================================
 
-The tt column has R_z of three units at L = 22 µm (agc bench, tt). The ss and ff columns are from the earlier
-units at L = 33 µm and were not rerun. The cell now has units of L = 66 µm, about 206 kΩ at tt, chosen by the agcstep bench (see
-agc_stability in the attempts); this table was not rerun with them.
+The K_d, R_z, C_agc and K_t rows are from ``signoff sim`` runs of the peakdet and agc benches on the schematic, one
+a corner, of 25 December; k is the model bench's exponent of gm·RK against the tail, from its last whole run. At
+1 MHz the crossover lies between 68 kHz (ff) and 200 kHz (ss), between f/15 and f/5, and the zero lies 2.4 to 8.4
+times below it. Above about f/3 the envelope's own lag within a cycle takes the phase that the zero gives, and the
+response then depends on the phase of the oscillation at which a step lands. The ripple of the ERR current at 4f
+is under 0.3 % of ln A, so the gain ripple is well under the plan's 0.3 %. No acquisition mode is used.
 
-At 1 MHz the crossover lies between 67 kHz (ff, k = 0.5) and 286 kHz (ss, k = 1), so it spreads around f/10 by the
-spread of K_d, which follows k·R² of the squarers. The zero lies 1 to 6.6 times below the crossover. At ff with
-k = 0.5 it falls near the crossover, which leaves about 45 degrees before other lags. The ripple of the ERR current at 4f is under 0.3 % of ln A, so the gain ripple is
-well under the plan's 0.3 %. No acquisition mode is used.
+The agcstep bench steps the reference by 5 % on a settled loop, up and down at four phases a quarter cycle apart
+(eight steps), and the worst overshoot is 12.4, 13.7 and 11.5 % at tt, ss and ff, against 20 % (the bench's two
+decks with this cell, each corner, extracted core, debug transients of 25 December).
 
 Measured figures
 ----------------
@@ -179,45 +186,24 @@ The table is of an earlier revision. With the VPC diode MPPC at W = 1.25 µm the
 99.8, 82.6 and 113.2 mV and set points at 1.0 MHz of -0.46, -0.95 and -0.09 % at tt, ss and ff (peakdet bench,
 each corner, schematic, 25 December).
 
-agc bench (trim curve with ERR driven, trims into tail diodes beside the bias tree's base tail):
+agc bench (trim curve with ERR driven, trims into tail diodes beside the bias tree's base tail; ``signoff sim``, one
+run a corner, schematic, 25 December, with the cell as it stands):
 
 =============================== ======= ======= =======
 figure                          tt      ss      ff
 =============================== ======= ======= =======
-err_trim_zero_v                 0.900   0.906   0.936
-err_nom_v (2.4 µA)              0.834   0.844   0.870
-err_trim_6u_v                   0.685   0.680   0.745
-trim_gain_us                    31.9    33.1    33.0
-rz_kohm                         68.6    109     92.3
-cagc_pf                         29.9    33.4    26.6
-trim_preset_ua                  2.43    1.94    3.48
-sat_margin_mv                   141     134     155
+err_trim_zero_v                 0.937   0.953   0.922
+err_nom_v (2.4 µA)              0.877   0.899   0.854
+err_trim_6u_v                   0.758   0.791   0.723
+trim_gain_us                    35.8    39.9    32.0
+rz_kohm                         101.3   109.3   92.3
+cagc_pf                         60.8    61.5    59.9
+trim_preset_ua                  3.59    3.57    3.61
+sat_margin_mv                   110.8   95.1    125.7
 =============================== ======= ======= =======
 
-The table above is of an earlier revision. The cell as it stands (8.5 µA trim sources, preset diode W = 8 µm,
-R_z units at L = 55 µm) gives, in the whole run of 25 December, 01:36 (agc bench, schematic):
-
-=============================== ======= ======= =======
-figure                          tt      ss      ff
-=============================== ======= ======= =======
-err_trim_zero_v                 0.936   0.952   0.922
-err_nom_v (2.4 µA)              0.876   0.899   0.854
-err_trim_6u_v                   0.757   0.790   0.722
-trim_gain_us                    35.7    39.8    31.9
-rz_kohm                         167     180     152
-cagc_pf                         29.9    33.4    26.6
-trim_preset_ua                  7.79    7.81    7.77
-sat_margin_mv                   142.5   121.0   150.7
-=============================== ======= ======= =======
-
-With the detector's VPC diode at W = 1.25 µm (the agc bench loads the integrator with the detector, whose ERR and
-VBP feed it) the whole run of 25 December, 02:42 gives a margin of 110.8, 95.1 and 125.7 mV at tt, ss and ff (agc bench,
-schematic); the other figures of the table move by under 0.3 %.
-
-In the earlier table the tt column is the run with the L = 22 µm zero resistor units; ss and ff were run with
-the earlier L = 33 µm units. The margin is the worst of the devices on ERR (the reference group, its cascode, the mirror's copy and cascode) and
-of the trim devices, at both ends of the trim range. These runs were made before the detector's VCN was moved to the
-VPC branch, which changed the detector's figures by under 0.02 %.
+The margin is the worst of the devices on ERR (the reference group, its cascode, the mirror's copy and cascode)
+and of the trim devices, at both ends of the trim range.
 
 wincomp bench (amplitude ramped from 0.8 to 1.25 of the target and back over 88 µs, edges averaged over the two
 directions; the ramp is scaled by the measured IREF). The offsets are the edges less 90 % and 110 % of the detector's
@@ -248,7 +234,4 @@ the signal mirror's copy error both act against a pedestal that is larger than t
 The amplitude follows IREF exactly, and the bias tree's IREF is 6 % high at tt, 3 % low at ss and 32 % high at ff
 (see the note on the reference current), so the set point rows miss although the detector alone holds 1 %. The
 cascodes of the reference currents have 3.4 mV of margin at ff, 1.98 V, 85 C, because VCN is shared with the squarer
-cascodes, which need a higher gate. The crossover spreads from 0.07·f to 0.29·f with K_d, and C_agc is limited by area. In one closed-loop run of the
-macro at tt (agcstep, schematic, with the macro connected to the new ports and the detector copies at 1.0), the
-amplitude settled at 9.84 µA and moved to 10.21 µA after the 5 % reference step, but it rang on the way with an
-overshoot of 4.3 times the step, so the loop is underdamped at tt and the proportional gain must come down.
+cascodes, which need a higher gate. The crossover spreads from 0.07·f to 0.34·f with K_d and k (see the small-signal model).

@@ -193,6 +193,28 @@ agc_stability (overshoot at most 20 %) with the square-law detector
    60 us, 25 December). Debug transients of the same deck gave 2.3, 3.1 and 19.97% with R_z units at L = 44 um
    and 2.4% at tt with L = 66 um, where one ss mismatch sample ran the burst mode.
 
+agc_stability and agc_step_worst on a settled loop, eight steps
+----------------------------------------------------------------
+
+The agcstep bench now steps a loop that has settled (from 100 us), up and down at four phases a quarter cycle
+apart, and reports the worst of the eight. On the loop of attempt 6 it gives 21.91, 22.02 and 22.52% at tt, ss
+and ff (agcstep, each corner, extracted core, 25 December). The figures below are from the bench's two decks run
+by hand with only the agc cell's lines changed (debug transients of agcstep, extracted core, 25 December); each
+is the worst of the eight steps.
+
+7. R_z halved (units at L = 27.5 um) and C_agc as MIM capacitors of 60 and 90 pF: 15.7% and 6.9% at tt; the
+   90 pF version 7.4% at ff. R_z at a third with 90 pF: 13.1% at tt. The crossover must come down and the zero
+   must stay several times below it; 90 pF of MIM is three times the area budget's integrator.
+8. The same 90 pF as 32 NMOS of W = L = 20 um in inversion, R_z halved: 43.7, 46.4 and 34.3% at tt, ss and ff.
+   The channel's depletion capacitance to the substrate shorts R_z (see the note on the NMOS integrating
+   capacitor).
+9. 90 pF as 28 PMOS of W = L = 20 um in accumulation, R_z halved (85 kOhm at tt, agc bench): 7.1, 8.3 and 5.6%;
+   but the wake-up took 29.5, 36.1 and 35.8 us against 18.5, 20.9 and 22.1 us before (wakeup, each corner,
+   extracted core, schematic of the other blocks), and 47.2 us at ff with a 5 MHz clock.
+10. 60 pF as 19 such PMOS, R_z units at L = 33 um: 12.4, 13.7 and 11.5%, wake-up 21.2, 24.7 and 28.8 us (wakeup
+    decks with the same change, each corner, 10 MHz clock). Kept, as the balance between the step's overshoot
+    and the wake-up time.
+
 core_phase_mismatch (drawn core, at most 3 degrees on 20 samples at ss)
 -----------------------------------------------------------------------
 

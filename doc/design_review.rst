@@ -312,6 +312,12 @@ BIAS. The findings and their fixes:
      - open: the core was redrawn for the new cells at 3.41e5 um2, but the compact folded groups are left to
        the next revision
      - the goal on niaquad_core.area_um2, listed in ``signoff/pending``
+   * - G9
+     - A 5% reference step on the settled loop overshoots 22% at every corner; the crossover near f/3 leaves
+       too little phase.
+     - blocks agc_stability
+     - R_z cut to 0.6 times, C_agc doubled as accumulation PMOS
+     - agcstep: eight steps, both directions, four phases
 
 Planted faults
 --------------

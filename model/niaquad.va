@@ -53,8 +53,8 @@ parameter real trim_preset = 7.8e-6 from [0:inf);
 parameter real amp_ratio = 1 from (0:inf);
 parameter real kd = 0.37e-6 from (0:inf);
 parameter real det_pole = 1e6 from (0:inf);
-parameter real rz = 170e3 from (0:inf);
-parameter real cagc = 30e-12 from (0:inf);
+parameter real rz = 100e3 from (0:inf);
+parameter real cagc = 60e-12 from (0:inf);
 parameter real cerr = 1e-12 from (0:inf);
 parameter real win_low = 0.9 from (0:inf);
 parameter real win_high = 1.1 from (0:inf);

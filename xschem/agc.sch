@@ -42,7 +42,8 @@ N -140 0 200 0 {}
 N 200 0 580 0 {}
 N 580 0 760 0 {}
 N 760 0 1360 0 {}
-N 200 0 200 30 {}
+N 200 0 200 60 {}
+N 200 60 220 60 {}
 N 200 270 200 400 {}
 N 180 120 180 180 {}
 N 180 180 180 240 {}
@@ -51,7 +52,10 @@ N 320 120 320 150 {}
 N 320 150 320 400 {}
 N 440 120 440 150 {}
 N 440 150 440 400 {}
-N 200 90 320 90 {lab=X}
+N 200 90 260 90 {lab=X}
+N 260 90 320 90 {lab=X}
+N 260 30 260 60 {lab=X}
+N 260 60 260 90 {lab=X}
 N 320 90 440 90 {lab=X}
 N 820 -540 820 -570 {}
 N 820 -570 820 -600 {}
@@ -210,24 +214,33 @@ spiceprefix=X
 }
 C {lab_pin.sym} -180 60 0 0 {name=l16 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} -140 60 0 0 {name=l17 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 60 0 0 {name=CAGC
-model=cap_mim_m3_1
-W=122
-L=122
-MF=1
-spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 240 60 0 0 {name=CAGC
+L=20
+W=20
+nf=1
+mult=19
+ad=5.8
+pd=40.58
+as=5.8
+ps=40.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 120 0 0 {name=RZ1
-L=55
+L=33
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 180 0 0 {name=RZ2
-L=55
+L=33
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 240 0 0 {name=RZ3
-L=55
+L=33
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -439,8 +452,8 @@ spiceprefix=X
 }
 T {five 2 uA units into two trim-device units: 5 uA each} -270 -535 0 0 0.15 0.15 {}
 T {MNPR: two units of MNT at 5 uA each, so the trim preset is 8.5 - 5 uA, near the need at tt plus a little} -270 205 0 0 0.15 0.15 {}
-T {30 pF} 225 55 0 0 0.15 0.15 {}
-T {about 167 kOhm at tt (agc bench): zero near 32 kHz, damps the loop without kicking it at ss} 215 115 0 0 0.15 0.15 {}
+T {C_agc: 19 PMOS of 20 x 20 um in accumulation, gate on ERR, well on X: about 60 pF, flat within 10% over 0.5 to 1 V; an NMOS would hang its channel-to-substrate capacitance on X and short R_z} 280 25 0 0 0.15 0.15 {}
+T {L = 33 um units, about 100 kOhm at tt: crossover 0.07 to 0.34 of f over the corners, zero near 25 kHz; 60 pF keeps the wake-up near 25 us} 215 115 0 0 0.15 0.15 {}
 T {short rz in hold} 330 125 0 0 0.15 0.15 {}
 T {ERR to VSS in PD: BIAS charges it to VPRE from the 10 uA feed} 600 70 0 0 0.15 0.15 {}
 T {8.5 uA: trim range with margin at ss} 830 -535 0 0 0.15 0.15 {}
