@@ -101,11 +101,14 @@ spectrum-model: deps netlist rtl layout model
 	  tools/spectrum.gp
 	@echo "spectrum: $(MODEL_SPECTRUM_RUN)/model_spectrum.csv, build/plots/spectrum_model_$(CORNER).png"
 
-# the wake-up from power-down at one corner, drawn
+# the wake-up from power-down at one corner, drawn. signoff sim exits non-zero while a row of the bench
+# is open (wake_peak), so its status is not the target's; a run that wrote no record fails at gnuplot,
+# because signoff empties the run folder before each run.
 WAKEUP_RUN := build/signoff/niaquad.sim.wakeup/spec/wakeup/$(CORNER)
 
 plot-wakeup: deps netlist rtl layout
-	signoff sim $(CONFIG) wakeup --corner $(CORNER)
+	-signoff sim $(CONFIG) wakeup --corner $(CORNER)
+	@test -s $(WAKEUP_RUN)/wakeup.txt || { echo "no wake-up record in $(WAKEUP_RUN)"; exit 1; }
 	@mkdir -p build/plots
 	gnuplot -e "data='$(WAKEUP_RUN)/wakeup.txt'; out='build/plots/wakeup_$(CORNER).png'" tools/wakeup.gp
 	@echo "picture: build/plots/wakeup_$(CORNER).png"
