@@ -148,8 +148,8 @@ response then depends on the phase of the oscillation at which a step lands. The
 is under 0.3 % of ln A, so the gain ripple is well under the plan's 0.3 %. No acquisition mode is used.
 
 The agcstep bench steps the reference by 5 % on a settled loop, up and down at four phases a quarter cycle apart
-(eight steps), and the worst overshoot is 12.4, 13.7 and 11.5 % at tt, ss and ff, against 20 % (the bench's two
-decks with this cell, each corner, extracted core, debug transients of 25 December).
+(eight steps), and the worst overshoot is 12.48, 13.67 and 11.49 % at tt, ss and ff, against 20 % (agcstep, each
+corner, extracted core, whole run of 25 December, 22:47). The same run gives a wake-up of 21.2, 24.7 and 28.8 µs.
 
 Measured figures
 ----------------

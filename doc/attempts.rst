@@ -213,7 +213,8 @@ is the worst of the eight steps.
    extracted core, schematic of the other blocks), and 47.2 us at ff with a 5 MHz clock.
 10. 60 pF as 19 such PMOS, R_z units at L = 33 um: 12.4, 13.7 and 11.5%, wake-up 21.2, 24.7 and 28.8 us (wakeup
     decks with the same change, each corner, 10 MHz clock). Kept, as the balance between the step's overshoot
-    and the wake-up time.
+    and the wake-up time. The whole run of 25 December, 22:47 gives 12.48, 13.67 and 11.49% and
+    21.2, 24.7 and 28.8 us (agcstep and wakeup, each corner, extracted core); both rows are met.
 
 core_phase_mismatch (drawn core, at most 3 degrees on 20 samples at ss)
 -----------------------------------------------------------------------

@@ -145,10 +145,11 @@ Results at the three corners
 
 Model bench, one ``signoff sim ... model --corner C --schematic`` run at each corner (25 December), blocks
 and macro on the schematic core, made before the drawn core was redrawn for the new cccdta. On the redrawn,
-extracted core the same bench gave 2.85%, 2.34% and 2.78% at tt, ss and ff, with the model's IB1 for 1 MHz at
+extracted core the same bench gave 2.86%, 2.28% and 2.81% at tt, ss and ff, with the model's IB1 for 1 MHz at
 7.96, 7.56 and 8.84 uA, and each section's excess phase at 1/(2 pi Rn C) and 6 uA at 26.3 and 30.7 degrees at
-tt (model bench, extracted core, whole run of 25 December, 11:10); the drawn core's wiring roughly doubles
-the schematic's excess phase. Two
+tt (model bench, extracted core, whole run of 25 December, 22:47); the drawn core's wiring roughly doubles
+the schematic's excess phase. The R_z and C_agc rows of the table are of the earlier amplitude loop; the
+present cell gives 101.4, 109.3 and 92.4 kohm and 60.3, 61.1 and 59.2 pF (same run). Two
 numbers in a cell are section 1 and section 2. Rn, C, the excess phase and f180 are at IB1 = 6 uA and the
 nominal trim.
 

@@ -39,7 +39,7 @@ of the structure that feeds the next section, nulls what mismatch leaves.
 
 ## Results
 
-The figures below are from one whole run of `.ci/run` on this revision's sources (25 December 2026, 12:40, in a fresh clone
+The figures below are from one whole run of `.ci/run` on this revision's circuits (25 December 2026, 22:47, in a fresh clone
 with an empty HOME), except where a row names another run. The datasheet (niaquad datasheet, under doc/)
 gives the same figures with the pins, the operating conditions and the plots. Each column is a corner (tt:
 1.8 V, 27 C; ss: 1.62 V, -20 C, high R and C; ff: 1.98 V, 85 C, low R and C). The source column says which
@@ -58,21 +58,21 @@ Rows marked open are in `signoff/pending` with their reason.
 
 | figure (bench) | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| IB1 for 1 MHz (spectrum) | | 8.24 uA | 7.76 uA | 9.17 uA | extracted core |
-| worst output amplitude error at 1 MHz (spectrum) | 10% at tt, 20% | 0.71% | 0.51% | 1.24% | extracted core |
-| worst THD at 1 MHz (spectrum) | -30 dBc; stretch -40 dBc at tt | -36.28 dBc (stretch missed) | -33.65 dBc | -35.33 dBc | extracted core |
-| phase error between adjacent outputs at 1 MHz (spectrum) | | 0.97 deg | 1.95 deg | 0.38 deg | extracted core |
-| supply current with bias, 1 MHz (spectrum) | 0.6 mA at tt | 0.501 mA | 0.586 mA | 0.460 mA | extracted core |
-| largest pin DC, IB1 = 2, 9.4 and 16 uA (pindc) | 1 uA | -0.54 uA | -0.64 uA | -0.35 uA | extracted core |
-| wake-up to 10% of final amplitude, 10 MHz clock (wakeup) | 50 us | 18.5 us | 20.9 us | 22.1 us | extracted core |
-| wake-up at 5 and 20 MHz clock (wakeup) | 50 us | 28.7, 13.1 us | | | extracted core |
+| IB1 for 1 MHz (spectrum) | | 8.25 uA | 7.76 uA | 9.18 uA | extracted core |
+| worst output amplitude error at 1 MHz (spectrum) | 10% at tt, 20% | 0.78% | 0.41% | 1.31% | extracted core |
+| worst THD at 1 MHz (spectrum) | -30 dBc; stretch -40 dBc at tt | -36.29 dBc (stretch missed) | -33.89 dBc | -35.15 dBc | extracted core |
+| phase error between adjacent outputs at 1 MHz (spectrum) | | 0.94 deg | 1.89 deg | 0.41 deg | extracted core |
+| supply current with bias, 1 MHz (spectrum) | 0.6 mA at tt | 0.502 mA | 0.586 mA | 0.460 mA | extracted core |
+| largest pin DC, IB1 = 2, 9.4 and 16 uA (pindc) | 1 uA | -0.55 uA | -0.61 uA | -0.35 uA | extracted core |
+| wake-up to 10% of final amplitude, 10 MHz clock (wakeup) | 50 us | 21.2 us | 24.7 us | 28.8 us | extracted core |
+| wake-up at 5 and 20 MHz clock (wakeup) | 50 us | 32.1, 25.0 us | | | extracted core |
 | largest output current before READY (wakeup) | 15 uA | 100.2 uA (open) | 87.7 uA (open) | 68.7 uA (open) | extracted core |
-| READY high with an amplitude outside the window (wakeup) | 0 us | 1.16 us (open) | 0 at IB1 = 8.2 uA; fails at 1 MHz | 0 | extracted core |
-| worst overshoot of eight 5% reference steps, up and down at four phases (agcstep) | 20% | 21.91% (open) | 22.02% (open) | 22.52% (open) | extracted core |
-| frequency at IB1 = 16 uA, -20 and 85 C (tuning) | 1.4 MHz or more | 1.746, 1.389 MHz (open) | 1.632, 1.302 MHz (open) | 1.874, 1.479 MHz | extracted core |
+| READY high with an amplitude outside the window (wakeup) | 0 us | 0 | 0 at IB1 = 8.2 uA; failed at 1 MHz on the previous amplitude loop, not rerun | 0 | extracted core |
+| worst overshoot of eight 5% reference steps, up and down at four phases (agcstep) | 20% | 12.48% | 13.67% | 11.49% | extracted core |
+| frequency at IB1 = 16 uA, -20 and 85 C (tuning) | 1.4 MHz or more | 1.744, 1.389 MHz (open) | 1.631, 1.302 MHz (open) | 1.870, 1.479 MHz | extracted core |
 | frequency at IB1 = 2 uA, -20 and 85 C (tuning) | 0.7 MHz or less | 0.378, 0.283 MHz | 0.345, 0.260 MHz | 0.414, 0.308 MHz | extracted core |
-| quadrature at IB1 = 8.2 uA: phase, settling (quadrature) | 1 deg stretch, 1% at tt | 0.98 deg, 0.56% | | | extracted core |
-| the same over 20 samples (quadrature) | 3 deg, 20%, 1% at ss | | 7 with no value; 12 at 0.79 to 3.61 deg and one at 117 deg, 10.6 to 53.2%, 0.08 to 10.7% (open) | | extracted core |
+| quadrature at IB1 = 8.2 uA: phase, settling (quadrature) | 1 deg stretch, 1% at tt | 0.94 deg, 0.61% | | | extracted core |
+| the same over 20 samples (quadrature) | 3 deg, 20%, 1% at ss | | 5 with no value; 15 at 0.65 to 6.41 deg, 10.5 to 54.8%, 0.02 to 5.9% (open) | | extracted core |
 | phase error, 20 samples at IB1 = 7.3 uA (core, AC) | 3 deg at ss | | 0.044 to 2.41 deg (mean 0.92, sigma 0.78) | | extracted (tool) |
 | section excess phase at IB1 = 2, 9.4, 16 uA (section) | 15 deg | 5.2, 19.9, 27.9 deg (open) | 4.1, 17.1, 24.6 deg (open) | 6.9, 23.8, 33.0 deg (open) | schematic |
 | section saturation margin, IB1 = 16 uA (section) | 50 mV | 62.7 mV | 29.7 mV (open) | 48.9 mV (open) | schematic |
@@ -80,8 +80,8 @@ Rows marked open are in `signoff/pending` with their reason.
 | worst copy ratio error (cccdta) | 1% | 0.47% | 0.65% | 0.87% | schematic |
 | transconductor HD3 at the low / high trim end (cccdta) | -46 dBc | -44.1 (open) / -52.7 | -44.3 (open) / -54.0 | -42.1 (open) / -51.3 | schematic |
 | set point sigma, 20 samples (peakdet) | 2% at ss | | 5.39% (open) | | schematic |
-| power-down current, sequencer as standard cells, 10 MHz clock running (powerdown) | 2 uA at ff | | | 0.363 uA | extracted core, gates |
-| model's frequency against the transistors at the model's IB1 for 1 MHz (model) | 3% | 2.85% | 2.34% | 2.78% | model against extracted core |
+| power-down current, sequencer as standard cells, 10 MHz clock running (powerdown) | 2 uA at ff | | | 0.362 uA | extracted core, gates |
+| model's frequency against the transistors at the model's IB1 for 1 MHz (model) | 3% | 2.86% | 2.28% | 2.81% | model against extracted core |
 | model's IB1 for 1 MHz (model) | | 7.96 uA | 7.56 uA | 8.84 uA | model |
 | failed checks of the sequencer's testbench, 5, 10 and 20 MHz (seqbench) | 0 | 0 | | | model, RTL |
 | unknown sequencer outputs after reset (seqreset) | 0 | 0 | | | RTL |
@@ -89,24 +89,24 @@ Rows marked open are in `signoff/pending` with their reason.
 | worst setup / hold slack at 20 MHz, slow and fast Liberty, 5% derate (seqflow) | 0 ns | 37.187 ns / 0.117 ns | | | gates |
 
 Each output pin sinks or sources its 10 uA peak sine around a DC set by its push-pull copies; the pindc
-bench holds every pin within 1 uA at each corner and at IB1 = 2, 9.4 and 16 uA (pindc, extracted core, worst -0.54, -0.64 and -0.35 uA at tt, ss and ff). Under mismatch
+bench holds every pin within 1 uA at each corner and at IB1 = 2, 9.4 and 16 uA (pindc, extracted core, worst -0.55, -0.61 and -0.35 uA at tt, ss and ff). Under mismatch
 at ss the z corrections, whose range is about 0.7 uA each way, run out in part of the samples, and those
 samples latch or settle far from 10 uA (see the note on the correction's range).
 
 The outputs at tt after settling are in `doc/plots/outputs_tt.png`, drawn by `tools/outputs.gp` from a
-spectrum run at tt of the whole run of 25 December, 11:10, on the same sources (extracted core,
-IB1 = 8.24 uA).
+spectrum run at tt of that whole run (extracted core, IB1 = 8.25 uA).
 The powerdown row simulates the sequencer's synthesised netlist on the PDK's standard-cell models, with
 CLK a 10 MHz logic clock of 1 ns edges. CLK must be driven with logic edges: with a rail-to-rail 10 MHz
 sine, as the other macro benches use to save simulation time, the macro drew 5.7 uA at ff in an earlier
 revision, 5.5 uA of it in the cells, because the clock gate's input stage conducts near its threshold at
 every edge (see the sequencer notes, Power-down current).
 
-A whole `.ci/run` took 1966 s on 8 cores in that run: 1805 s for the macro's configuration and 388 s for
-the core's, run side by side. An earlier whole `.ci/run` on the same circuits (25 December, 11:55) gave the
-same figures except in the last digits of some transient rows (overshoot at ss 9.48% against 9.52%, amplitude
-error at ss 0.52% against 0.51%); a whole `make signoff` in the working tree (25 December, 11:10) differed
-from both only there and at IB1 = 16 uA, whose record was lengthened from 60 to 100 us after it.
+A whole `.ci/run` took 4344 s on 8 cores in that run: 4015 s for the macro's configuration and 867 s for the
+core's, run side by side, far over the 30 minutes that CI aims at. The powerdown bench at ff alone ran 40
+minutes of it; its deck, run by hand on a quiet machine, takes 32 minutes with this amplitude loop and 33 with
+the one before (26 December), so the cell does not slow it. For the run's first 18 minutes three simulations of
+the working tree shared the machine, and the agcstep bench now runs two 200 us transients at each corner where
+it ran one of 110 us. The whole run before this revision's amplitude loop took 1966 s.
 
 Open items are listed in `signoff/pending`, which `make test` prints.
 

@@ -83,7 +83,7 @@ one run at ff), because the clock gate's input stage conducts near its threshold
 
 ## Electrical characteristics
 
-Figures are from one whole sign-off run of this revision (25 December 2026, 12:40, `.ci/run` in a fresh clone), unless a row
+Figures are from one whole sign-off run of this revision (25 December 2026, 22:47, `.ci/run` in a fresh clone), unless a row
 names another run. The source says which netlist made each figure: "extracted core" is the macro with both
 sections and their capacitors simulated from the drawn core's capacitance-only extraction and the other
 blocks from their schematics, "schematic" a block bench on the schematic netlists, "model" the Verilog-A
@@ -92,44 +92,44 @@ after the stock flow. Open rows are missed and listed among the open items below
 
 | row | condition | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
-| IB1 for 1 MHz | | | 8.24 uA | 7.76 uA | 9.17 uA | extracted core |
-| amplitude error, worst output (function, function_typ) | 1 MHz | 10% at tt, 20% | 0.71% | 0.51% | 1.24% | extracted core |
-| THD, worst output (thd) | 1 MHz | -30 dBc | -36.28 dBc | -33.65 dBc | -35.33 dBc | extracted core |
-| THD, stretch (thd_stretch) | 1 MHz | -40 dBc at tt | -36.28 dBc (missed) | | | extracted core |
-| phase error between adjacent outputs | 1 MHz | | 0.97 deg | 1.95 deg | 0.38 deg | extracted core |
-| phase error, stretch (phase_stretch) | IB1 = 8.2 uA | 1 deg at tt | 0.98 deg | | | extracted core |
-| largest DC of any pin (pin_dc) | IB1 = 2, 9.4, 16 uA | 1 uA | -0.54 uA | -0.64 uA | -0.35 uA | extracted core |
+| IB1 for 1 MHz | | | 8.25 uA | 7.76 uA | 9.18 uA | extracted core |
+| amplitude error, worst output (function, function_typ) | 1 MHz | 10% at tt, 20% | 0.78% | 0.41% | 1.31% | extracted core |
+| THD, worst output (thd) | 1 MHz | -30 dBc | -36.29 dBc | -33.89 dBc | -35.15 dBc | extracted core |
+| THD, stretch (thd_stretch) | 1 MHz | -40 dBc at tt | -36.29 dBc (missed) | | | extracted core |
+| phase error between adjacent outputs | 1 MHz | | 0.94 deg | 1.89 deg | 0.41 deg | extracted core |
+| phase error, stretch (phase_stretch) | IB1 = 8.2 uA | 1 deg at tt | 0.94 deg | | | extracted core |
+| largest DC of any pin (pin_dc) | IB1 = 2, 9.4, 16 uA | 1 uA | -0.55 uA | -0.61 uA | -0.35 uA | extracted core |
 | frequency at IB1 = 2 uA (tune_low) | -20 C, 85 C | 0.7 MHz or less | 0.378, 0.283 MHz | 0.345, 0.260 MHz | 0.414, 0.308 MHz | extracted core |
-| frequency at IB1 = 16 uA (tune_high) | -20 C, 85 C | 1.4 MHz or more | 1.746, 1.389 MHz (open) | 1.632, 1.302 MHz (open) | 1.874, 1.479 MHz | extracted core |
-| wake-up to 10% of final amplitude (wakeup) | 10 MHz clock | 50 us | 18.5 us | 20.9 us | 22.1 us | extracted core |
-| wake-up, 5 and 20 MHz clock | | 50 us | 28.7, 13.1 us | | | extracted core |
+| frequency at IB1 = 16 uA (tune_high) | -20 C, 85 C | 1.4 MHz or more | 1.744, 1.389 MHz (open) | 1.631, 1.302 MHz (open) | 1.870, 1.479 MHz | extracted core |
+| wake-up to 10% of final amplitude (wakeup) | 10 MHz clock | 50 us | 21.2 us | 24.7 us | 28.8 us | extracted core |
+| wake-up, 5 and 20 MHz clock | | 50 us | 32.1, 25.0 us | | | extracted core |
 | largest output current between release and READY (wake_peak) | 10 MHz clock | 15 uA | 100.2 uA (open) | 87.7 uA (open) | 68.7 uA (open) | extracted core |
-| READY high while an amplitude lies outside the window (ready_window) | | 0 us | 1.16 us (open) | 0 at IB1 = 8.2 uA; fails at 1 MHz | 0 | extracted core |
-| amplitude-loop overshoot, worst of eight 5% steps up and down at four phases (agc_stability) | | 20% | 21.91% (open) | 22.02% (open) | 22.52% (open) | extracted core |
-| supply current (supply_current) | 1 MHz, both bias currents | 0.6 mA at tt | 0.501 mA | 0.586 mA | 0.460 mA | extracted core |
-| power-down current (pd_current) | PD high, 10 MHz clock | 2 uA at ff | | | 0.363 uA | extracted core, gates |
-| model frequency against the transistors (model_agreement) | model's IB1 for 1 MHz | 3% | 2.85% | 2.34% | 2.78% | model, extracted core |
+| READY high while an amplitude lies outside the window (ready_window) | | 0 us | 0 | 0 at IB1 = 8.2 uA; failed at 1 MHz on the previous amplitude loop, not rerun | 0 | extracted core |
+| amplitude-loop overshoot, worst of eight 5% steps up and down at four phases (agc_stability) | | 20% | 12.48% | 13.67% | 11.49% | extracted core |
+| supply current (supply_current) | 1 MHz, both bias currents | 0.6 mA at tt | 0.502 mA | 0.586 mA | 0.460 mA | extracted core |
+| power-down current (pd_current) | PD high, 10 MHz clock | 2 uA at ff | | | 0.362 uA | extracted core, gates |
+| model frequency against the transistors (model_agreement) | model's IB1 for 1 MHz | 3% | 2.86% | 2.28% | 2.81% | model, extracted core |
 | sequencer testbench failures (seq_bench) | 5, 10, 20 MHz | 0 | 0 | | | model, RTL |
 | unknown outputs after reset (seq_reset) | | 0 | 0 | | | RTL |
 | routing and DRC violations (seq_route) | | 0 | 0 | | | gates |
 | worst setup slack (seq_setup) | 20 MHz, slow and fast, 5% derate | 0 ns | 37.187 ns | | | gates |
 | worst hold slack (seq_hold) | 20 MHz, slow and fast, 5% derate | 0 ns | 0.117 ns | | | gates |
 
-The tuning rows show two figures, at -20 C and 85 C; every end was a regulated sine within 2.4% of 10 uA.
+The tuning rows show two figures, at -20 C and 85 C; every end was a regulated sine within 9.5% of 10 uA (9.5% at ss, 85 C, IB1 = 2 uA; the others within 3%).
 
 ### Mismatch, 20 samples at ss
 
 | row | limit | result | source |
 |---|---|---|---|
-| phase error (phase_mismatch) | 3 deg | 7 samples no value; 12 at 0.79 to 3.61 deg (mean 2.17, sigma 1.04); one at 117 deg (open) | extracted core, IB1 = 8.2 uA |
-| amplitude error (amplitude_mismatch) | 20% | 13 samples at 10.6 to 53.2% (mean 24.4, sigma 13.1) (open) | extracted core |
-| settling between the last 20 cycles and the 20 before (quadrature_settled) | 1% | 0.08 to 10.7% (open) | extracted core |
+| phase error (phase_mismatch) | 3 deg | 5 samples no value; 15 at 0.65 to 6.41 deg (mean 2.32, sigma 1.42) (open) | extracted core, IB1 = 8.2 uA |
+| amplitude error (amplitude_mismatch) | 20% | 15 samples at 10.5 to 54.8% (mean 24.2, sigma 12.6) (open) | extracted core |
+| settling between the last 20 cycles and the 20 before (quadrature_settled) | 1% | 0.02 to 5.9% (open) | extracted core |
 | phase error of the opened core (core_phase_mismatch) | 3 deg | 0.044 to 2.41 deg (mean 0.92, sigma 0.78) | extracted by the sign-off tool, AC, IB1 = 7.3 uA |
 | detector set point (setpoint_sigma) | 2% | sigma 5.39% (open) | schematic |
 
-Five of the seven samples without a value latch with up to 8 uA of DC on the pins and no oscillation; the
-other two had 20 and 29 whole cycles of i0 - i180 where 40 are needed. The z corrections, about 0.7 uA each
-way, run out in these samples.
+Of the five samples without a value, three give no whole cycle of i0 - i180, one gives 1 and one 19, where
+20 are needed. The z corrections, about 0.7 uA each way, run out in part of the samples (see the note on the
+correction's range).
 
 ### Block rows
 
@@ -169,22 +169,23 @@ In the first 2.5 us after release the outputs swing up to about 100 uA, while N1
 their operating point, and through the rest of BIAS OUT0 and OUT180 carry about 20 uA of DC from the kick
 (plot below). READY is low throughout, and the outputs must be ignored until READY rises (row wake_peak,
 open). At ss, READY's first rise can be followed by a fall and a second rise, when it
-rises while the amplitude overshoots through the window's upper edge.
+rises while the amplitude overshoots through the window's upper edge (seen at 1.62 V, -20 C with IB1 set for
+1 MHz on the amplitude loop before its R_z and C_agc were changed, and not rerun since).
 
 ![wake-up at tt](plots/wakeup_tt.png)
 
-The plot is from the wakeup bench at tt in the whole run of 25 December, 11:10, on the same sources
-(extracted core, other blocks schematic, sequencer co-simulated, 10 MHz clock, IB1 = 8.2 uA), which gave a
-wake-up of 18.5 us. A wake-up that follows
-a 2 us power-down is compared with a cold one by `make rewake`: 40 us after each release the worst output
-reads 9.960 and 9.970 uA, 0.1% apart (rewake, tt, extracted core, 25 December).
+The plot is from `make plot-wakeup` at tt on this revision's circuits (signoff sim in the working tree,
+25 December, 23:05; extracted core, other blocks schematic, sequencer co-simulated, 10 MHz clock,
+IB1 = 8.2 uA), which gave a wake-up of 21.2 us, as the whole run did. A wake-up that follows a 2 us
+power-down is compared with a cold one by `make rewake`: 40 us after each release the worst output reads
+9.944 and 9.953 uA, 0.09% apart (rewake, tt, extracted core, 25 December, 22:55).
 
 ## Tuning
 
 The frequency follows IB1 nearly in proportion, because Rn falls as IB1^-0.94 (model bench, extracted
 core, tt). The curve below is the model's at tt, with the transistor macro's points beside it
 (`make sweep-tuning SIM_OPTIONS=--schematic`, 25 December, schematic core); it was not rerun on the extracted
-core. IB1 for 1 MHz is 8.24 uA at tt, 7.76 uA at ss and 9.17 uA at ff (spectrum, extracted core). The tuning
+core. IB1 for 1 MHz is 8.25 uA at tt, 7.76 uA at ss and 9.18 uA at ff (spectrum, extracted core). The tuning
 rows at both temperature ends are in the table of electrical characteristics.
 
 ![tuning curve at tt](plots/tuning_tt_schematic.png)
@@ -192,7 +193,7 @@ rows at both temperature ends are in the table of electrical characteristics.
 ## Output spectrum
 
 The outputs at tt after settling are drawn below over the last 3 us of the spectrum run at tt in the whole
-run of 25 December, 11:10, on the same sources (extracted core, IB1 = 8.24 uA), which gave -36.28 dBc. The harmonics of a 200-cycle record come
+run above (extracted core, IB1 = 8.25 uA), which gave -36.29 dBc. The harmonics of a 200-cycle record come
 from the model (`make spectrum-model SIM_OPTIONS=--schematic`, tt, 25 December, schematic core), whose THD of
 -44.3 dBc holds only the odd harmonics of its soft limit, so the model does not stand in for the
 transistors' THD.
@@ -221,9 +222,9 @@ gm RK and the excess phase at IB1 = 6 uA):
 | gm RK of each section | 1.063, 1.069 | 0.948, 0.955 | 1.178, 1.184 |
 | excess phase at 1/(2 pi Rn C), each section | 26.3, 30.7 deg | 22.4, 26.1 deg | 31.6, 36.4 deg |
 | excess phase at IB1 = 16 uA, each section | 47.6, 54.7 deg | 41.7, 47.1 deg | 54.3, 64.4 deg |
-| R_z, C_agc of the integrator | 167 kohm, 29.9 pF | 180 kohm, 33.4 pF | 152 kohm, 26.6 pF |
+| R_z, C_agc of the integrator | 101 kohm, 60.3 pF | 109 kohm, 61.1 pF | 92.4 kohm, 59.2 pF |
 | model's IB1 for 1 MHz | 7.96 uA | 7.56 uA | 8.84 uA |
-| freq_error_pct (limit 3%) | 2.85 | 2.34 | 2.78 |
+| freq_error_pct (limit 3%) | 2.86 | 2.28 | 2.81 |
 
 The drawn core's wiring adds about as much excess phase again as the section bench's schematic shows (27.9
 degrees at 16 uA and tt), which is why the 85 C end of the tuning falls short at tt.
@@ -270,12 +271,11 @@ missed row has at least three recorded attempts on this circuit in the design no
 | tune_high | 1.389 MHz at tt and 1.302 MHz at ss, 85 C | the drawn core's excess phase at the top of IB1 |
 | excess_phase | 24.6 to 33.0 deg at 16 uA | the NMOS bank is a second mirror behind the PMOS bank; the z node adds about 11 deg |
 | wake_peak | 68.7 to 100.2 uA | N1 and N2 charge from VSS after release; the kick puts 20 uA on OUT0 and OUT180 through BIAS |
-| ready_window | 1.16 us at tt | READY rises while an output is still outside 10 uA +-10% |
 | section_margin | 29.7 mV at ss, 48.9 mV at ff | the bank copies at IB1 = 16 uA with the standing current at ss; the correction's sink at ff |
 | hd3_trim_low | -42.1 to -44.3 dBc | the bank diodes' node at the low trim end |
 | setpoint_sigma | 5.39% | threshold mismatch of the detector's squarers |
 | core area (goal) | 3.41e5 um2 | the groups of the drawn core are not folded yet |
-| thd_stretch | -36.28 dBc at tt | stretch row, printed and gating nothing |
+| thd_stretch | -36.29 dBc at tt | stretch row, printed and gating nothing |
 
 The flow's own LVS of the sequencer fails as installed and was not run as a check. The outputs swing
 during BIAS, so they must be ignored until READY rises.
