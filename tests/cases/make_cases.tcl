@@ -231,52 +231,22 @@ write_case rewake_first.txt [list time {*}$outputs pd] [rewake {1.03 1.0 1.0 0.9
 write_case rewake_last.txt [list time {*}$outputs pd] [rewake {0.98 1.0 1.0 0.97}]
 write_case rewake_single.txt [list time {*}$outputs pd] [rewake {1.0 1.0 1.0 1.0} 1]
 
-# Amplitude step at 5 us, second-order response with damping 0.5 and a
-# 12 us ringing period, so the envelope overshoots by 16.3%.
-proc step {from to} {
-    global pi
-    set omega [expr {2.0 * $pi * 1e6}]
-    set zeta 0.5
-    set ringing [expr {2.0 * $pi / 12e-6}]
-    set decay [expr {$zeta * $ringing / sqrt(1.0 - $zeta ** 2)}]
-    set rows {}
-    for {set index 0} {$index <= 2000} {incr index} {
-        set time [expr {$index * 25e-9}]
-        set after [expr {$time - 5e-6}]
-        if {$after <= 0} {
-            set level $from
-        } else {
-            set response [expr {1.0 - exp(-$decay * $after) * (cos($ringing * $after) \
-                + $zeta / sqrt(1.0 - $zeta ** 2) * sin($ringing * $after))}]
-            set level [expr {$from + ($to - $from) * $response}]
-        }
-        set row [list $time]
-        set phase 0.0
-        foreach scale {1.0 0.98 1.02 1.0} {
-            lappend row [expr {30e-6 + $scale * $level * cos($omega * $time + $phase * $pi / 180.0)}]
-            set phase [expr {$phase - 90.0}]
-        }
-        lappend rows $row
-    }
-    return $rows
-}
-write_case step_up.txt [list time {*}$outputs] [step 10e-6 10.5e-6]
-write_case step_down.txt [list time {*}$outputs] [step 10.5e-6 10e-6]
-write_case step_none.txt [list time {*}$outputs] [step 10e-6 10e-6]
-
-# Four amplitude steps, 25 us apart from 5 us, each a second-order response with a
-# 12 us ringing period and its own damping: 0.5, 0.6 and 0.7 give envelope
-# overshoots of 16.3%, 9.5% and 4.6%. Each step has settled before the next.
-proc steps {levels zetas} {
+# Amplitude steps, 25 us apart from 5 us (up to four), each a second-order response
+# with a 12 us ringing period and its own damping: 0.5, 0.6 and 0.7 give envelope
+# overshoots of 16.3%, 9.5% and 4.6%. Each step has settled before the next. The
+# record has ROWS + 1 samples 25 ns apart.
+proc steps {levels zetas {rows 4200}} {
     global pi
     set omega [expr {2.0 * $pi * 1e6}]
     set ringing [expr {2.0 * $pi / 12e-6}]
+    set times [lrange {5e-6 30e-6 55e-6 80e-6} 0 [llength $zetas]-1]
+    set count $rows
     set rows {}
-    for {set index 0} {$index <= 4200} {incr index} {
+    for {set index 0} {$index <= $count} {incr index} {
         set time [expr {$index * 25e-9}]
         set level [lindex $levels 0]
         foreach from [lrange $levels 0 end-1] to [lrange $levels 1 end] zeta $zetas \
-                at {5e-6 30e-6 55e-6 80e-6} {
+                at $times {
             set after [expr {$time - $at}]
             if {$after <= 0} {
                 continue
@@ -297,6 +267,14 @@ proc steps {levels zetas} {
     }
     return $rows
 }
+# One amplitude step at 5 us with damping 0.5, so the envelope overshoots by 16.3%.
+proc step {from to} {
+    steps [list $from $to] {0.5} 2000
+}
+write_case step_up.txt [list time {*}$outputs] [step 10e-6 10.5e-6]
+write_case step_down.txt [list time {*}$outputs] [step 10.5e-6 10e-6]
+write_case step_none.txt [list time {*}$outputs] [step 10e-6 10e-6]
+
 set stepLevels {10e-6 10.5e-6 10e-6 10.5e-6 10e-6}
 write_case steps_worst_first.txt [list time {*}$outputs] [steps $stepLevels {0.5 0.7 0.7 0.6}]
 write_case steps_worst_last.txt [list time {*}$outputs] [steps $stepLevels {0.7 0.6 0.7 0.5}]
