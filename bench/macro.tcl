@@ -402,13 +402,14 @@ proc macro::agcstep {} {
             fail "$name: $figures"
         }
         foreach output $triggers number {1 2 3 4} direction {up down up down} {
-            set value [dict get $figures overshoot_${number}_pct]
-            puts [oscmeas::format_figure overshoot_${direction}_${output}_pct $value]
+            puts [oscmeas::format_figure overshoot_${direction}_${output}_pct [dict get $figures overshoot_${number}_pct]]
             puts [oscmeas::format_figure amp_before_${direction}_${output}_ua [dict get $figures amp_initial_${number}_ua]]
             puts [oscmeas::format_figure amp_after_${direction}_${output}_ua [dict get $figures amp_final_${number}_ua]]
-            if {$worst eq "" || $value > $worst} {
-                set worst $value
-            }
+        }
+        # overshoot_steps gives the worst of its record's four steps
+        set value [dict get $figures overshoot_pct]
+        if {$worst eq "" || $value > $worst} {
+            set worst $value
         }
     }
     puts [oscmeas::format_figure overshoot_pct $worst]

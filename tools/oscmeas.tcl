@@ -680,21 +680,46 @@ proc oscmeas::rewake {table delay {cycles 20}} {
         pd_gap_us [expr {($warm - $cold) * 1e6}]
 }
 
-# Overshoot of the amplitude after a step of its reference at time STEP. The level before is the
-# mean amplitude of the four outputs over up to CYCLES cycles before the step (not reaching back
-# past FROM), the level after is the mean over the CYCLES cycles before UNTIL (the record's end if
-# empty), and the overshoot is the largest one-cycle envelope beyond the level after, in the
-# direction of the change, between the step and UNTIL, in % of the change.
-proc oscmeas::overshoot {table step {cycles 20} {from {}} {until {}}} {
+# What every step of one record shares: the frequency and the last CYCLES cycles of the
+# record, and the mean one-cycle envelope of the four outputs, computed once.
+proc oscmeas::step_record {table cycles} {
     variable outputs
     set times [column $table time]
     foreach name $outputs {
         column $table $name
     }
+    lassign [last_cycles $table $cycles] frequency start stop
+    set count [llength $outputs]
+    set sum {}
+    foreach name $outputs {
+        lassign [envelope $times [column $table $name] $frequency] envelopeTimes envelope
+        if {$sum eq ""} {
+            set sum [lmap amplitude $envelope {expr {$amplitude / $count}}]
+        } else {
+            set sum [lmap total $sum amplitude $envelope {expr {$total + $amplitude / $count}}]
+        }
+    }
+    dict create frequency $frequency start $start stop $stop envelope_times $envelopeTimes envelope $sum
+}
+
+# Overshoot of the amplitude after a step of its reference at time STEP. The level before is the
+# mean amplitude of the four outputs over up to CYCLES cycles before the step (not reaching back
+# past FROM), the level after is the mean over the CYCLES cycles before UNTIL (the record's end if
+# empty), and the overshoot is the largest one-cycle envelope beyond the level after, in the
+# direction of the change, between the step and UNTIL, in % of the change. RECORD is the record's
+# step_record, made here if not given.
+proc oscmeas::overshoot {table step {cycles 20} {from {}} {until {}} {record {}}} {
+    variable outputs
+    if {$record eq ""} {
+        set record [step_record $table $cycles]
+    }
+    set times [column $table time]
     if {$step <= [lindex $times 0] || $step >= [lindex $times end]} {
         fail "step at $step s lies outside the record"
     }
-    lassign [last_cycles $table $cycles] frequency start stop
+    set frequency [dict get $record frequency]
+    set start [dict get $record start]
+    set stop [dict get $record stop]
     set period [expr {1.0 / $frequency}]
     if {$until ne ""} {
         if {$until > [lindex $times end]} {
@@ -714,21 +739,14 @@ proc oscmeas::overshoot {table step {cycles 20} {from {}} {until {}}} {
         fail "fewer than 2 cycles before the step at $step s"
     }
 
-    # mean of the four outputs: levels before and at the end, and the envelope
+    # mean of the four outputs: levels before and at the end
     set count [llength $outputs]
     set initial 0.0
     set final 0.0
-    set sum {}
     foreach name $outputs {
         set values [column $table $name]
         set initial [expr {$initial + [lindex [fourier $times $values [expr {$step - $before * $period}] $step $frequency 1] 0 0] / $count}]
         set final [expr {$final + [lindex [fourier $times $values $start $stop $frequency 1] 0 0] / $count}]
-        lassign [envelope $times $values $frequency] envelopeTimes envelope
-        if {$sum eq ""} {
-            set sum [lmap amplitude $envelope {expr {$amplitude / $count}}]
-        } else {
-            set sum [lmap total $sum amplitude $envelope {expr {$total + $amplitude / $count}}]
-        }
     }
 
     set change [expr {$final - $initial}]
@@ -737,7 +755,7 @@ proc oscmeas::overshoot {table step {cycles 20} {from {}} {until {}}} {
     }
     set direction [expr {$change > 0 ? 1.0 : -1.0}]
     set excursion 0.0
-    foreach time $envelopeTimes amplitude $sum {
+    foreach time [dict get $record envelope_times] amplitude [dict get $record envelope] {
         if {$time > $step && $time <= $stop} {
             set excursion [expr {max($excursion, $direction * ($amplitude - $final))}]
         }
@@ -761,12 +779,13 @@ proc oscmeas::overshoot_steps {table steps {cycles 20}} {
         }
         set previous $step
     }
+    set record [step_record $table $cycles]
     set figures [dict create]
     set worst {}
     set number 0
     foreach step $steps until [concat [lrange $steps 1 end] [list {}]] from [concat [list {}] [lrange $steps 0 end-1]] {
         incr number
-        set result [overshoot $table $step $cycles $from $until]
+        set result [overshoot $table $step $cycles $from $until $record]
         dict for {name value} $result {
             dict set figures [regsub {_(pct|ua)$} $name "_${number}_\\1"] $value
         }
